@@ -91,9 +91,9 @@ def test_hand_elmore_of_two_section_ladder(tmp_path):
                                  [("drv:X", "ladder:1", 150), ("ladder:1", "ff:D", 270)]))
     _, mpr, reference, _ = compare(spef, ["ladder"], "drv:X")
     hand = r1 * (c1 + c2) + r2 * c2
-    assert hand == pytest.approx(3.54e-12)
-    assert transfer.elmore(mpr)[1] == pytest.approx(hand, rel=1e-12)
-    assert transfer.elmore(reference)[1] == pytest.approx(hand, rel=1e-12)
+    assert hand == pytest.approx(3.54e-12, rel=1e-6, abs=0)
+    assert transfer.elmore(mpr)[1] == pytest.approx(hand, rel=1e-12, abs=0)
+    assert transfer.elmore(reference)[1] == pytest.approx(hand, rel=1e-12, abs=0)
 
 
 NETS = {
@@ -152,7 +152,7 @@ def test_victim_far_end_has_zero_m0(tmp_path):
     victim = [pin.name for pin in reduced.pins].index("ff_b:D")
     assert transfer.quiet(reference)[victim] and mpr[victim, 0] == 0.0
     # crosstalk rises first
-    assert mpr[victim, 1] > 0 and reference[victim, 1] == pytest.approx(mpr[victim, 1], rel=1e-9)
+    assert mpr[victim, 1] > 0 and reference[victim, 1] == pytest.approx(mpr[victim, 1], rel=1e-9, abs=0)
     assert np.isnan(gaps[victim, -1])
 
 
@@ -163,11 +163,11 @@ def test_coupling_capacitance_counted_once(tmp_path, mirrored):
     order_1 = reduced.matrix(1)
     a, b = ([index for index, pin in enumerate(reduced.pins) if pin.net == net] for net in ("line_a", "line_b"))
     # lines at 1 and 0 V at DC: order 1 of the current between them is the coupling capacitance
-    assert -order_1[np.ix_(a, b)].sum() == pytest.approx(3e-15, rel=1e-12)
-    assert order_1.sum() == pytest.approx(30e-15, rel=1e-12)
+    assert -order_1[np.ix_(a, b)].sum() == pytest.approx(3e-15, rel=1e-12, abs=0)
+    assert order_1.sum() == pytest.approx(30e-15, rel=1e-12, abs=0)
     # alone: listed coupling grounded
-    assert reduce(spef, ["line_a"]).matrix(1).sum() == pytest.approx(18e-15, rel=1e-12)
-    assert reduce(spef, ["line_b"]).matrix(1).sum() == pytest.approx(18e-15 if mirrored else 15e-15, rel=1e-12)
+    assert reduce(spef, ["line_a"]).matrix(1).sum() == pytest.approx(18e-15, rel=1e-12, abs=0)
+    assert reduce(spef, ["line_b"]).matrix(1).sum() == pytest.approx(18e-15 if mirrored else 15e-15, rel=1e-12, abs=0)
 
 
 def test_differences_just_past_the_limit():
@@ -197,7 +197,7 @@ def test_victim_scale_is_the_largest_m1_in_either_order(largest_first):
     reference = np.array(rows if largest_first else [rows[1], rows[0], rows[2]])
     mpr = reference.copy()
     mpr[2, 1] += 4e-21
-    assert transfer.differences(mpr, reference)[2, 1] == pytest.approx(4e-21 / 8e-12)
+    assert transfer.differences(mpr, reference)[2, 1] == pytest.approx(4e-21 / 8e-12, rel=1e-6, abs=0)
 
 
 def peak(tmp_path, text, nets):
@@ -245,23 +245,60 @@ def test_command_needs_one_driver(tmp_path, capsys):
     assert command.main([spef.path, "--awe", "--driver", "ff_0:D"]) == 1
 
 
-def test_command_reports_floating_island(tmp_path, capsys):
+def test_command_reports_capacitive_divider(tmp_path, capsys):
     spef = write(tmp_path, d_net("island", ["*I drv:X O", "*I ff:D I"],
-                                 [("drv:X", 1.0), ("island:1", 2.0), ("island:2", 0.5), ("ff:D", 1.5)],
+                                 [("drv:X", 1.0), ("island:1", 2.0), ("island:2", 0.5), ("island:2", "island:1", 0.3),
+                                  ("ff:D", 1.5)],
                                  [("drv:X", "island:1", 80), ("island:1", "ff:D", 45)]))
     assert command.main([spef.path]) == 1
-    number = Path(spef.path).read_text().splitlines().index("3 island:2 0.5") + 1
-    assert f"{spef.path}:{number}: node island:2 has capacitance but no resistor" in capsys.readouterr().out
+    number = Path(spef.path).read_text().splitlines().index("4 island:2 island:1 0.3") + 1
+    assert (f"{spef.path}:{number}: node island:2 has no resistive or inductive path to a pin of its net, and a "
+            "capacitor joins it to island:1") in capsys.readouterr().out
 
 
-def test_resistive_island_refused_by_both(tmp_path):
-    spef = write(tmp_path, d_net("island", ["*I drv:X O", "*I ff:D I"],
-                                 [("drv:X", 1.0), ("island:1", 2.0), ("island:2", 0.5), ("ff:D", 1.5)],
+ISLAND_PINS = ["*I drv:X O", "*I ff:D I"]
+ISLAND_CAPACITORS = [("drv:X", 1.0), ("island:1", 2.0), ("island:2", 0.5), ("ff:D", 1.5)]
+
+
+@pytest.mark.parametrize("resistors", [[("drv:X", "ff:D", 80), ("island:1", "island:2", 45)],
+                                       [("drv:X", "ff:D", 80), ("island:1", "island:2", 45),
+                                        ("island:2", "island:3", 0)],
+                                       [("drv:X", "ff:D", 80)]],
+                         ids=["resistive island", "island with a short", "capacitor-only nodes"])
+def test_floating_parts_left_out_by_both(tmp_path, resistors):
+    # to ground only: no current, the same moments as without the island
+    spef = write(tmp_path, d_net("island", ISLAND_PINS, ISLAND_CAPACITORS, resistors))
+    plain = write(tmp_path, d_net("island", ISLAND_PINS, [ISLAND_CAPACITORS[0], ISLAND_CAPACITORS[3]],
+                                  resistors[:1]), name="plain.spef")
+    reduced, mpr, reference, differences = compare(spef, ["island"], "drv:X")
+    assert reduced.unseen == {"island": pytest.approx(2.5e-15, rel=1e-12, abs=0)}
+    assert np.max(np.abs(differences)) <= 1e-12
+    assert np.array_equal(reduced.matrices, reduce(plain, ["island"]).matrices)
+    assert np.array_equal(reference, awe.moments(plain, ["island"], {"drv:X": 1.0}))
+
+
+def test_capacitive_divider_refused_by_both(tmp_path):
+    capacitors = ISLAND_CAPACITORS + [("island:2", "drv:X", 0.2)]
+    spef = write(tmp_path, d_net("island", ISLAND_PINS, capacitors,
                                  [("drv:X", "ff:D", 80), ("island:1", "island:2", 45)]))
-    with pytest.raises(SpefError, match="node island:2 of island is a floating island"):
+    number = Path(spef.path).read_text().splitlines().index("5 island:2 drv:X 0.2") + 1
+    message = rf"^{re.escape(spef.path)}:{number}: node island:2 has no resistive .* joins it to drv:X"
+    with pytest.raises(SpefError, match=message):
         reduce(spef, ["island"])
-    with pytest.raises(ValueError, match="singular"):
+    with pytest.raises(SpefError, match=message):
         awe.moments(spef, ["island"], {"drv:X": 1.0})
+
+
+def test_pin_without_path_refused_by_both(tmp_path):
+    spef = write(tmp_path, d_net("split", ["*I drv:X O", "*I ff_0:D I", "*I ff_1:D I"],
+                                 [("split:1", 2.0), ("ff_0:D", 1.0), ("ff_1:D", 1.5)],
+                                 [("drv:X", "split:1", 100), ("split:1", "ff_0:D", 50)]))
+    number = Path(spef.path).read_text().splitlines().index("*I ff_1:D I") + 1
+    message = rf"^{re.escape(spef.path)}:{number}: pin ff_1:D of net split has no resistive or inductive path to drv:X"
+    with pytest.raises(SpefError, match=message):
+        reduce(spef, ["split"])
+    with pytest.raises(SpefError, match=message):
+        awe.moments(spef, ["split"], {"drv:X": 1.0})
 
 
 def test_line_without_driver_has_no_moments(tmp_path):

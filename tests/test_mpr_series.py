@@ -56,11 +56,11 @@ def test_star_term_exact_to_kept_order(inductive):
     divisor_wide, divisor_short = wide.sum(axis=0), short.sum(axis=0)
     exact = series.quotient(series.product(wide[0], wide[1]), divisor_wide)[:5]
     kept = series.quotient(series.product(short[0], short[1]), divisor_short)
-    assert kept == pytest.approx(exact, rel=1e-12)
+    assert kept == pytest.approx(exact, rel=1e-12, abs=0)
     # the one-matrix form used in elimination: D T_a b
     padded = np.append(short[0], 0.0)
     matrix = series.divider(divisor_short) @ padded[series.toeplitz_index(5)]
-    assert matrix @ short[1] == pytest.approx(exact, rel=1e-12)
+    assert matrix @ short[1] == pytest.approx(exact, rel=1e-12, abs=0)
 
 
 def test_lowest_order():

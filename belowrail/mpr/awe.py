@@ -5,7 +5,8 @@ form (G + sC) x = b, x the node voltages, inductor currents and source currents;
 
 An inductor from a to b with current i adds the rows v_a - v_b - sL i = 0, a resistor of 0 ohm the row
 v_a - v_b = 0, and a pin held at value V the row v_p = V. This module holds the full network on purpose:
-it is the independent reference for MPR.
+it is the independent reference for MPR. It reads the SPEF through the same Cluster, so a floating part
+(no resistor or inductor to a pin), whose G rows would be empty, is left out here as well.
 """
 import numpy as np
 import scipy.sparse

@@ -7,10 +7,15 @@ the two listings must agree.
 
 A resistor or inductor of value 0 joins its two nodes into one, named after the first terminal in it;
 a pin so joined to an earlier pin is a shorted alias of it.
+
+A floating part, nodes that no resistor or inductor joins to a pin of their net, carries no current
+when its capacitors end on ground, and is left out with its capacitance counted in `unseen`. A
+capacitor from it to any other node, of any net, makes a capacitive divider without a DC path, and
+a pin not joined to the other pins of its net has no driver; both are refused with their line.
 """
 import numpy as np
 
-from .spef import SpefError
+from .spef import SpefError, internal_node
 
 GROUND = 0
 # mirrored listings agree
@@ -27,6 +32,20 @@ def find_root(parent, name):
         parent[name] = root
         name = following
     return root
+
+
+def _root(part, number):
+    """Root of number in a union-find array, halving the path on the way."""
+    while part[number] != number:
+        part[number] = part[part[number]]
+        number = part[number]
+    return number
+
+
+def _join(part, one, other):
+    one, other = _root(part, one), _root(part, other)
+    if one != other:
+        part[max(one, other)] = min(one, other)
 
 
 class Cluster:
@@ -60,6 +79,9 @@ class Cluster:
             else:
                 self.shorted[pin.name] = root
         self.pin_net = {pin.name: pin.net for pin in self.pins}
+        # floating node: its part, F per net no pin sees
+        self.floating = {}
+        self.unseen = {net: 0.0 for net in self.nets}
         # internal nodes kept as terminals, in the order given
         self.kept = []
         for name in keep:
@@ -98,42 +120,79 @@ class Cluster:
         return number
 
     def net_of(self, name):
-        """The group's net that a node belongs to, or None."""
+        """The group's net that a node belongs to, or None: a pin by its *CONN line, an internal node
+        net<delimiter>digits by its name."""
         if name in self.pin_net:
             return self.pin_net[name]
-        head, mark, _ = name.rpartition(self.spef.delimiter)
-        return head if mark and head in self.nets else None
+        head = name.rpartition(self.spef.delimiter)[0]
+        return head if head in self.nets and internal_node(name, head, self.spef.delimiter) else None
 
     def incidences(self):
-        """Resistive and inductive incidences of each node (the pre-pass); numbers every such node."""
+        """Resistive and inductive incidences of each node (the pre-pass); numbers every such node
+        but those of floating parts, which it takes out of the numbering."""
         counts = [0] * len(self.names)
+        part = list(range(len(self.names)))
         for net in self.nets:
             for section in ("RES", "INDUC"):
                 for element in self.spef.elements(net, section):
                     first, second = self.node(element.first), self.node(element.second)
                     counts.extend([0] * (len(self.names) - len(counts)))
+                    part.extend(range(len(part), len(self.names)))
                     # shorted elements
                     if first != second:
                         counts[first] += 1
                         counts[second] += 1
-        return counts
+                        _join(part, first, second)
+        return self._parts(part, counts)
+
+    def _parts(self, part, counts):
+        """Refuses a terminal apart from its net's first terminal; numbers the nodes again without the
+        floating parts; returns their counts."""
+        first = {}
+        for number in range(1, self.terminals + 1):
+            name = self.names[number]
+            net = self.net_of(name)
+            root = _root(part, number)
+            if net not in first:
+                first[net] = (root, name)
+            elif root != first[net][0]:
+                pin = next((pin for pin in self.pins if self.find(pin.name) == name), None)
+                where = f"{self.spef.path}:{pin.line}" if pin else self.spef.path
+                raise SpefError(f"{where}: {'pin' if pin else 'node'} {name} of net {net} has no resistive or "
+                                f"inductive path to {first[net][1]}")
+        driven = {root for root, _ in first.values()}
+        names, kept = [None], [0]
+        for number in range(1, len(self.names)):
+            root = _root(part, number)
+            if root in driven:
+                names.append(self.names[number])
+                kept.append(counts[number])
+            else:
+                self.floating[self.names[number]] = root
+        self.names = names
+        self.ids = {name: number for number, name in enumerate(names) if number}
+        return kept
 
     def capacitance(self):
         """Ground capacitance per node (F) and coupling capacitors {(i, j): F} inside the group.
 
-        Call after `incidences`: a node of the group that no resistor or inductor reaches and that is
-        no terminal is a floating island, reported with the line of its capacitor."""
+        Call after `incidences`. A capacitor at a floating part, or at a node that no resistor or
+        inductor reaches, adds to `unseen` when it ends on ground or in the same part, and is refused
+        with its line when it ends on any other node."""
         ground = np.zeros(len(self.names))
         # (i, j): ({net: F}, line)
         listed = {}
         for net in self.nets:
             for element in self.spef.elements(net, "CAP"):
-                first = self._known(element.first, element)
                 owner = None if element.second is None else self.net_of(element.second)
+                first = self.ids.get(self.find(element.first))
+                second = None if owner is None else self.ids.get(self.find(element.second))
+                if first is None or (owner is not None and second is None):
+                    self._unseen(net, element)
+                    continue
                 if owner is None:
                     ground[first] += element.value
                     continue
-                second = self._known(element.second, element)
                 if first == second:
                     continue
                 sides, _ = listed.setdefault((min(first, second), max(first, second)), ({}, element.line))
@@ -149,12 +208,18 @@ class Cluster:
             couplings[pair] = values[0]
         return ground, couplings
 
-    def _known(self, name, element):
-        number = self.ids.get(self.find(name))
-        if number is None:
-            raise SpefError(f"{self.spef.path}:{element.line}: node {name} has capacitance but no resistor "
-                            "or inductor: a floating island")
-        return number
+    def _unseen(self, net, element):
+        """A capacitor at a floating part: no pin sees it, unless it couples the part to another node,
+        of any net."""
+        first, second = self.find(element.first), None if element.second is None else self.find(element.second)
+        part = self.floating.get(first, first)
+        # a 0 F entry couples nothing
+        if second is not None and element.value > 0 and self.floating.get(second, second) != part:
+            node, other = (first, second) if first in self.floating or first not in self.ids else (second, first)
+            raise SpefError(f"{self.spef.path}:{element.line}: node {node} has no resistive or inductive path "
+                            f"to a pin of its net, and a capacitor joins it to {other}: a capacitive divider "
+                            "without a DC path")
+        self.unseen[net] += element.value
 
     def conductors(self):
         """Resistors and inductors of all nets, one from each net's *RES and *INDUC cursor in turn.
@@ -167,5 +232,6 @@ class Cluster:
                 element = next(cursor, None)
                 if element is None:
                     cursors.remove(cursor)
-                else:
+                # floating parts left out
+                elif self.find(element.first) in self.ids:
                     yield element

@@ -2,7 +2,7 @@
 Reduction): eliminating node k with neighbours N(k), ground included, adds y_ik y_jk / Y_kk to each pair
 (i, j) of N(k), Y_kk = sum_m y_km, one Gaussian elimination step on the nodal admittance matrix.
 """
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from functools import lru_cache
 
 import numpy as np
@@ -17,7 +17,8 @@ class Reduced:
     """Terminal matrices Y_-1 .. Y_{M-1} (matrices[0] is order -1), nodal, ground on the diagonal.
 
     The matrices are over `terminals`; a pin joined to an earlier one by a zero resistor is in
-    `shorted` and shares that terminal."""
+    `shorted` and shares that terminal. `unseen` is the capacitance per net of floating parts, which
+    no pin sees (cluster.py)."""
     nets: tuple
     pins: list
     terminals: list
@@ -25,6 +26,7 @@ class Reduced:
     matrices: np.ndarray
     frontier: tuple        # peak live nodes, peak live branches
     eliminated: int
+    unseen: dict = field(default_factory=dict)
 
     def terminal(self, pin):
         """Row of a pin in the matrices."""
@@ -150,7 +152,8 @@ class Elimination:
             self.attach(node)
         self.frontier.note()
         return Reduced(cluster.nets, cluster.pins, [pin.name for pin in cluster.terminal_pins] + cluster.kept,
-                       dict(cluster.shorted), self.matrices(terminals), self.frontier.peak, self.eliminated)
+                       dict(cluster.shorted), self.matrices(terminals), self.frontier.peak, self.eliminated,
+                       dict(cluster.unseen))
 
     def attach(self, node):
         """Node's ground capacitance and waiting coupling capacitors, into the frontier."""

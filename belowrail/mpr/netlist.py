@@ -11,7 +11,8 @@ def full_subckt(spef, nets, name):
 
     Ground and coupling capacitors follow the same reading as the reduction (a coupling capacitor to
     a net outside the group is grounded), so the two networks differ only by the reduction. A zero
-    resistor or inductor becomes a 0 V source, which ngspice takes where R = 0 would be refused.
+    resistor or inductor becomes a 0 V source, which ngspice takes where R = 0 would be refused. A
+    floating part, which would leave ngspice without a DC path, is left out as the reduction leaves it.
     """
     cluster = Cluster(spef, nets, merge=False)
     cluster.incidences()

@@ -18,9 +18,10 @@ exact, given exact branches and a divisor whose lowest order d is -1 or 0:
   uncoupled inductors and, from earlier steps, a_-1 b_-1 / Y_-1 of such numbers, all positive, so
   none can cancel in Y_kk and d = 0 means that all of them are zero. Then c has no order -1 or -2
   term, is exact up to M-1, and q starts at order 0, so the sum above never reaches Y_M.
-* A divisor of lowest order 1 or more (no resistive or inductive path at k) would need numerator
-  orders beyond M-1 and leaves a term of order -2 or below: such a node is a floating island and is
-  refused, never divided.
+* A divisor of lowest order 1 (a node joined by capacitors only) would give an exact quotient too,
+  since every branch at k then starts at order 1 and the series starts at order 1. The cluster never
+  divides by one: such a node carries no current when its capacitors end on ground and is left out
+  before elimination, and a capacitive divider is refused (cluster.py). `divider` refuses it.
 
 By induction every stored coefficient equals the exact expansion of the Schur complement, so the
 reduced terminal matrices carry the first M + 1 orders of the full network's admittances. Inductors

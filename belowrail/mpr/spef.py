@@ -21,11 +21,62 @@ DIRECTIONS = ("I", "O", "B")
 # attribute: values after it
 CONN_ATTRIBUTES = {"*C": 2, "*L": 1, "*S": 2, "*D": 1}
 INDEX = re.compile(r"\*\d+")
+DIGITS = re.compile(r"[0-9]+")
+# what may open a comment or a quoted string
+MARKS = re.compile(r'["\\]|/[/*]')
+# a quoted string, an escaped character, a comment mark, blanks, or a run of other characters
+PIECE = re.compile(r'"[^"]*"?|\\.?|//|/\*|/|\s+|[^"\\/\s]+')
+# a partial token after which a comment may open: nothing yet, or a number
+NUMBER = re.compile(r"|[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 ELEMENT_UNIT = {"CAP": "C", "RES": "R", "INDUC": "L"}
 
 
 class SpefError(ValueError):
     pass
+
+
+def internal_node(node, net, delimiter=":"):
+    """True when node is an internal node of net, net<delimiter>digits.
+
+    As OpenSTA reads SPEF, a name NAME<delimiter>SUFFIX is an instance pin first and an internal node
+    only when SUFFIX is all digits, so a net and an instance may share a name."""
+    head, mark, tail = node.rpartition(delimiter)
+    return bool(mark) and head == net and DIGITS.fullmatch(tail) is not None
+
+
+def uncommented(text, comment=False):
+    """(text with its comments blanked, whether a /* comment is still open at its end).
+
+    comment: a /* comment is open where text begins. As in OpenSTA's SPEF scanner, // ends the line and
+    /* runs to the next */ over any number of lines. Either opens where a token may begin, after a
+    number or a quoted string; inside a name they are part of it, so u1/*3 and a//b stay names."""
+    if not comment and not MARKS.search(text):
+        return text, False
+    kept = []
+    # the token read so far
+    current = ""
+    position = 0
+    while position < len(text):
+        if comment:
+            end = text.find("*/", position)
+            if end < 0:
+                return "".join(kept), True
+            # a comment separates tokens
+            kept.append(" ")
+            current = ""
+            position = end + 2
+            comment = False
+            continue
+        piece = PIECE.match(text, position).group()
+        position += len(piece)
+        if piece in ("//", "/*") and NUMBER.fullmatch(current):
+            if piece == "//":
+                break
+            comment = True
+            continue
+        kept.append(piece)
+        current = "" if piece[0] == '"' or piece.isspace() else current + piece
+    return "".join(kept), comment
 
 
 @dataclass(frozen=True)
@@ -56,6 +107,7 @@ class Section:
     offset: int
     line: int
     count: int = 0
+    comment: bool = False   # a /* comment open at offset
 
 
 @dataclass
@@ -72,10 +124,15 @@ class Spef:
     """Header, name map, ports and net index of one SPEF file.
 
     The index holds each *D_NET's section offsets, never its elements: every line is checked once on
-    opening, and a section is read again from its offset, with a file cursor of its own, on demand."""
+    opening, and a section is read again from its offset, with a file cursor of its own, on demand.
 
-    def __init__(self, path):
+    With keep_going, an error inside a *D_NET leaves that net out of `nets`, records it in `refused`
+    {net: 'path:line: message'} and reading resumes after its *END; header errors still raise."""
+
+    def __init__(self, path, keep_going=False):
         self.path = str(path)
+        self.keep_going = keep_going
+        self.refused = {}
         self.design = None
         self.standard = None
         self.divider = "/"
@@ -105,11 +162,8 @@ class Spef:
         return token
 
     def owner(self, node, net, pins):
-        """True when node belongs to net: one of its *CONN pins or a node net<delimiter>index."""
-        if node in pins:
-            return True
-        head, mark, _ = node.rpartition(self.delimiter)
-        return bool(mark) and head == net
+        """True when node belongs to net: one of its *CONN pins or an internal node net<delimiter>digits."""
+        return node in pins or internal_node(node, net, self.delimiter)
 
     # values
 
@@ -133,31 +187,67 @@ class Spef:
 
     # reading
 
-    def _lines(self, handle, line):
-        """(line number, offset, tokens) of each line with content, comments removed."""
+    def _lines(self, handle, line, comment=False):
+        """(line number, offset, tokens, whether a /* comment is open after it) of each line with
+        content, comments removed; comment: a /* comment is open where the handle stands."""
+        opened = None
         while True:
             offset = handle.tell()
             raw = handle.readline()
             if not raw:
+                if comment:
+                    raise self.error(opened or line, "/* comment has no */ before the end of the file")
                 return
             line += 1
-            text = raw.decode("utf-8", "replace")
-            if "//" in text:
-                text = text[:text.index("//")]
+            if not comment:
+                opened = line
+            text, comment = uncommented(raw.decode("utf-8", "replace"), comment)
             tokens = text.split()
             if tokens:
-                yield line, offset, tokens
+                yield line, offset, tokens, comment
+
+    def _open(self):
+        try:
+            return open(self.path, "rb")
+        except OSError as error:
+            raise SpefError(f"{self.path}: cannot be read: {error.strerror or error}") from None
+
+    def _refuse(self, name, error):
+        """Records a net's error; raises it when reading strictly."""
+        if not self.keep_going:
+            raise error
+        message = str(error)
+        self.refused[name] = f"{self.refused[name]}; {message}" if name in self.refused else message
+        # a name given twice is refused as a whole
+        self.nets.pop(name, None)
+
+    def _net_name(self, tokens, line):
+        """Name of the net on a *D_NET line that could not be read, as far as it can be told."""
+        if len(tokens) < 2:
+            return f"*D_NET at line {line}"
+        try:
+            return self.resolve(tokens[1], line)
+        except SpefError:
+            return tokens[1]
 
     def _index(self):
-        with open(self.path, "rb") as handle:
+        with self._open() as handle:
             last = 0
             net = None
             section = None
             pins = set()
             header_list = None
-            for line, offset, tokens in self._lines(handle, 0):
+            # a refused net's lines, up to its *END
+            skipping = False
+            for line, offset, tokens, comment in self._lines(handle, 0):
                 last = line
                 keyword = tokens[0]
+                if skipping:
+                    if keyword == "*END" and len(tokens) == 1:
+                        skipping = False
+                    if keyword != "*D_NET":
+                        continue
+                    skipping = False
                 if header_list is not None:
                     # header list entries
                     if not keyword.startswith("*") or INDEX.fullmatch(keyword):
@@ -166,45 +256,70 @@ class Spef:
                     header_list = None
                 if keyword == "*D_NET":
                     if net is not None:
-                        raise self.error(net.line, f"*D_NET {net.name} has no *END (next *D_NET at line {line})")
+                        self._refuse(net.name, self.error(net.line, f"*D_NET {net.name} has no *END (next "
+                                                                    f"*D_NET at line {line})"))
+                        net = None
                     self._due("D_NET", line)
-                    net = self._net(tokens, line)
+                    try:
+                        net = self._net(tokens, line)
+                    except SpefError as error:
+                        self._refuse(self._net_name(tokens, line), error)
+                        skipping = True
+                        continue
                     section, pins = None, set()
-                elif keyword == "*END":
-                    if net is None or len(tokens) != 1:
+                    continue
+                if net is None:
+                    if keyword == "*END":
                         raise self.error(line, "*END outside a *D_NET")
-                    if "CONN" not in net.sections:
-                        raise self.error(line, f"*D_NET {net.name} has no *CONN section")
-                    net.end_line = line
+                    header_list = self._header(tokens, line)
+                    continue
+                try:
+                    section, pins = self._net_line(net, section, pins, tokens, line, comment, handle)
+                except SpefError as error:
+                    self._refuse(net.name, error)
+                    net = None
+                    skipping = True
+                    continue
+                if keyword == "*END":
                     self.nets[net.name] = net
                     net = None
-                elif net is None:
-                    header_list = self._header(tokens, line)
-                elif keyword.startswith("*") and keyword[1:] in SECTIONS and len(tokens) == 1:
-                    name = keyword[1:]
-                    if any(SECTIONS.index(other) >= SECTIONS.index(name) for other in net.sections):
-                        raise self.error(line, f"{keyword} out of order or twice in *D_NET {net.name}")
-                    if name != "CONN" and "CONN" not in net.sections:
-                        raise self.error(line, f"{keyword} before *CONN: *D_NET {net.name} has no *CONN section")
-                    section = name
-                    net.sections[name] = Section(handle.tell(), line)
-                elif keyword.startswith("*") and not (section == "CONN" and keyword in ("*I", "*P", "*N")):
-                    raise self.error(line, f"unknown keyword {keyword} in *D_NET {net.name}")
-                elif section is None:
-                    raise self.error(line, f"{' '.join(tokens)!r} is not a section of a *D_NET")
-                elif section == "CONN":
-                    pin = self._conn(tokens, line, net.name)
-                    if pin is not None:
-                        pins.add(pin.name)
-                    net.sections[section].count += 1
-                else:
-                    element = self._element(section, tokens, line, net.name, pins)
-                    net.sections[section].count += 1
-                    if element.value == 0 and section != "CAP":
-                        net.shorts += 1
             if net is not None:
-                raise self.error(net.line, f"*D_NET {net.name} has no *END (the file ends at line {last})")
+                self._refuse(net.name, self.error(net.line, f"*D_NET {net.name} has no *END (the file ends "
+                                                            f"at line {last})"))
             self._due("D_NET", last)
+
+    def _net_line(self, net, section, pins, tokens, line, comment, handle):
+        """Checks one line inside a *D_NET; returns the section and the *CONN pin names so far."""
+        keyword = tokens[0]
+        if keyword == "*END":
+            if len(tokens) != 1:
+                raise self.error(line, f"*END of *D_NET {net.name} takes nothing after it")
+            if "CONN" not in net.sections:
+                raise self.error(line, f"*D_NET {net.name} has no *CONN section")
+            net.end_line = line
+        elif keyword.startswith("*") and keyword[1:] in SECTIONS and len(tokens) == 1:
+            name = keyword[1:]
+            if any(SECTIONS.index(other) >= SECTIONS.index(name) for other in net.sections):
+                raise self.error(line, f"{keyword} out of order or twice in *D_NET {net.name}")
+            if name != "CONN" and "CONN" not in net.sections:
+                raise self.error(line, f"{keyword} before *CONN: *D_NET {net.name} has no *CONN section")
+            section = name
+            net.sections[name] = Section(handle.tell(), line, comment=comment)
+        elif keyword.startswith("*") and not (section == "CONN" and keyword in ("*I", "*P", "*N")):
+            raise self.error(line, f"unknown keyword {keyword} in *D_NET {net.name}")
+        elif section is None:
+            raise self.error(line, f"{' '.join(tokens)!r} is not a section of a *D_NET")
+        elif section == "CONN":
+            pin = self._conn(tokens, line, net.name)
+            if pin is not None:
+                pins.add(pin.name)
+            net.sections[section].count += 1
+        else:
+            element = self._element(section, tokens, line, net.name, pins)
+            net.sections[section].count += 1
+            if element.value == 0 and section != "CAP":
+                net.shorts += 1
+        return section, pins
 
     def _due(self, keyword, line):
         """Refuses a header keyword given twice, or coming where a required one is due."""
@@ -254,6 +369,8 @@ class Spef:
             return self._name_map_entry
         elif name == "PORTS" and len(tokens) == 1:
             return self._port_entry
+        elif name in ("R_NET", "D_PNET", "R_PNET"):
+            raise self.error(line, f"{keyword} is not read: the reduction takes distributed nets (*D_NET) only")
         else:
             raise self.error(line, f"unknown header line {' '.join(tokens)!r}")
         return None
@@ -301,7 +418,7 @@ class Spef:
         if len(tokens) not in (3, 5) or (len(tokens) == 5 and tokens[3] != "*V"):
             raise self.error(line, "*D_NET takes a net, its total capacitance and an optional *V confidence")
         name = self.resolve(tokens[1], line)
-        if name in self.nets:
+        if name in self.nets or name in self.refused:
             raise self.error(line, f"net {name} appears twice")
         return Net(name, self.value(tokens[2], line, "C"), line)
 
@@ -369,10 +486,10 @@ class Spef:
         place = net.sections.get(section)
         if place is None or place.count == 0:
             return
-        with open(self.path, "rb") as handle:
+        with self._open() as handle:
             handle.seek(place.offset)
             remaining = place.count
-            for line, _, tokens in self._lines(handle, place.line):
+            for line, _, tokens, _ in self._lines(handle, place.line, place.comment):
                 yield parse(tokens, line)
                 remaining -= 1
                 if remaining == 0:

@@ -22,7 +22,7 @@ ci-sample: lib reduce-check
 # every test net: moments against AWE, then the exact realisation against the full net in ngspice,
 # driven through 1 kohm and by its own driver cell at each CI corner, loaded by the fresh libraries'
 # pin capacitances, and OpenSTA's tree SPEF against its full SPEF
-REDUCE_NETS = star h_tree chain star_unequal mesh one_resistor pin_on_driver stub ladder2
+REDUCE_NETS = star h_tree chain star_unequal mesh one_resistor pin_on_driver stub ladder2 fanout4 three_nets
 REDUCE_CHECK = --awe --check both --libraries build/lib --corners $(CORNERS)
 
 build/extracted/%.spice:

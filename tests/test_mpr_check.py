@@ -32,9 +32,20 @@ def test_long_chain_driver_node(tmp_path):
 
 @pytest.mark.parametrize("full, reduced, missed", [
     (100e-12, 105.01e-12, True), (100e-12, 104.99e-12, False),
-    (100e-12, 94.99e-12, True), (20e-12, 21.99e-12, False), (20e-12, 22.01e-12, True)])
+    (100e-12, 94.99e-12, True), (100e-12, 95.01e-12, False), (20e-12, 21.99e-12, False), (20e-12, 22.01e-12, True),
+    (20e-12, 18.01e-12, False), (20e-12, 17.99e-12, True)])
 def test_bound_is_5_percent_or_2_ps(full, reduced, missed):
     assert check.Row("net", "drv", "pin", "delay", full, reduced).missed is missed
+
+
+def test_zero_coupling_keeps_no_terminal(tmp_path):
+    # y's chain of 40 equal resistors is cut into 8 at equal resistance, at y:5, y:10 .. y:35; the 0 F
+    # line 'x y:3 0' adds no terminal, and x's chain of two is cut at x:1
+    spef = Spef(CASES / "net_zero_coupling.spef")
+    assert check.kept_nodes(spef, ["x", "y"]) == ["x:1"] + [f"y:{index}" for index in range(5, 40, 5)]
+    text = (CASES / "net_zero_coupling.spef").read_text()
+    (tmp_path / "half.spef").write_text(text.replace("x y:3 0\n", "x y:3 0.5\n"))
+    assert "y:3" in check.kept_nodes(Spef(tmp_path / "half.spef"), ["y"])
 
 
 def test_pin_without_capacitance_fails():
@@ -45,7 +56,7 @@ def test_pin_without_capacitance_fails():
 
 
 def test_load_from_our_library():
-    assert check.pin_capacitance(LIBERTY, "sg13g2_dfrbp_1", "D") == pytest.approx(2.055e-15, rel=0.01)
+    assert check.pin_capacitance(LIBERTY, "sg13g2_dfrbp_1", "D") == pytest.approx(2.055e-15, rel=0.01, abs=0)
 
 
 def test_driver_cell_and_opensta_on_the_star(tmp_path):
@@ -75,6 +86,22 @@ def test_opensta_check_needs_a_driver_cell(tmp_path):
 
 
 def test_driver_transition_is_the_third_index():
-    assert check.driver_transition(LIBERTY, "sg13g2_buf_1") == pytest.approx(0.0966e-9)
+    assert check.driver_transition(LIBERTY, "sg13g2_buf_1") == pytest.approx(0.0966e-9, rel=1e-6, abs=0)
     with pytest.raises(check.CheckError, match="sg13g2_nand2_1"):
         check.driver_transition(LIBERTY, "sg13g2_nand2_1")
+
+
+def pin_text(attributes):
+    body = "".join(f"      {line}\n" for line in attributes)
+    return f"library (x) {{\n  cell (c) {{\n    pin (A) {{\n{body}    }}\n  }}\n}}\n"
+
+
+@pytest.mark.parametrize("attributes, rising", [
+    (["capacitance : 0.002;", "rise_capacitance : 0.003;", "rise_capacitance_range (0.001, 0.004);"], 4e-15),
+    (["rise_capacitance_range (0.001, 0.004);", "rise_capacitance : 0.003;", "capacitance : 0.002;"], 4e-15),
+    (["capacitance : 0.002;", "rise_capacitance : 0.003;"], 3e-15),
+    (["capacitance : 0.002;"], 2e-15)])
+def test_rising_pin_load_as_opensta_takes_it(attributes, rising):
+    text = pin_text(attributes)
+    assert check.pin_capacitance(text, "c", "A") == pytest.approx(2e-15, rel=1e-12, abs=0)
+    assert check.pin_capacitance(text, "c", "A", rising=True) == pytest.approx(rising, rel=1e-12, abs=0)

@@ -27,12 +27,12 @@ def test_one_resistor_has_one_pole():
     load = names.index("ff_0:D")
     fit, fit_awe = pade.fit(mpr[load]), pade.fit(reference[load])
     tau = 120.0 * 2.1e-15
-    assert mpr[load] == pytest.approx([(-tau) ** k for k in range(4)], rel=1e-12)
+    assert mpr[load] == pytest.approx([(-tau) ** k for k in range(4)], rel=1e-12, abs=0)
     assert (fit.order, fit.fit_failure) == (1, False)
     assert fit.poles[0] < 0
-    assert fit.poles[0] == pytest.approx(-1 / transfer.elmore(mpr)[load], rel=1e-9)
-    assert fit.poles[0] == pytest.approx(fit_awe.poles[0], rel=1e-9)
-    assert fit.residues[0] == pytest.approx(1 / tau, rel=1e-9)
+    assert fit.poles[0] == pytest.approx(-1 / transfer.elmore(mpr)[load], rel=1e-9, abs=0)
+    assert fit.poles[0] == pytest.approx(fit_awe.poles[0], rel=1e-9, abs=0)
+    assert fit.residues[0] == pytest.approx(1 / tau, rel=1e-9, abs=0)
 
 
 def test_pin_on_drivers_node_has_no_pole():
@@ -44,7 +44,7 @@ def test_pin_on_drivers_node_has_no_pole():
     fits = [pade.fit(moments[far]) for moments in (mpr, reference)]
     assert [fit.order for fit in fits] == [2, 2]
     assert np.all(fits[0].poles < 0)
-    assert fits[0].poles == pytest.approx(fits[1].poles, rel=1e-9)
+    assert fits[0].poles == pytest.approx(fits[1].poles, rel=1e-9, abs=0)
 
 
 def test_near_single_pole_net(tmp_path):
@@ -65,8 +65,8 @@ def test_near_single_pole_net(tmp_path):
     fit, fit_awe = pade.fit(mpr[load]), pade.fit(reference[load])
     assert (fit.order, fit_awe.order, fit.fit_failure) == (1, 1, False)
     assert fit.poles[0] < 0
-    assert fit.poles[0] == pytest.approx(fit_awe.poles[0], rel=1e-9)
-    assert fit.poles[0] == pytest.approx(-1 / transfer.elmore(mpr)[load], rel=1e-12)
+    assert fit.poles[0] == pytest.approx(fit_awe.poles[0], rel=1e-9, abs=0)
+    assert fit.poles[0] == pytest.approx(-1 / transfer.elmore(mpr)[load], rel=1e-12, abs=0)
 
 
 def test_two_section_ladder_poles_by_hand():
@@ -77,9 +77,9 @@ def test_two_section_ladder_poles_by_hand():
     exact = np.sort(np.roots([r1 * c1 * r2 * c2, r1 * c1 + r1 * c2 + r2 * c2, 1.0]).real)[::-1]
     fit = pade.fit(mpr[names.index("ff_0:D")])
     assert (fit.order, fit.fit_failure) == (2, False)
-    assert fit.poles == pytest.approx(exact, rel=1e-9)
+    assert fit.poles == pytest.approx(exact, rel=1e-9, abs=0)
     # H(0) = 1 = -sum k / p
-    assert -np.sum(fit.residues / fit.poles) == pytest.approx(1.0, rel=1e-9)
+    assert -np.sum(fit.residues / fit.poles) == pytest.approx(1.0, rel=1e-9, abs=0)
 
 
 def series(numerator, denominator, count=4):
@@ -103,7 +103,7 @@ def test_low_pass_fit_failure_falls_back(denominator, trouble):
     fit = pade.fit(moments)
     assert (fit.order, fit.fit_failure) == (1, True)
     assert trouble in fit.note
-    assert fit.poles[0] == pytest.approx(moments[0] / moments[1], rel=1e-12)
+    assert fit.poles[0] == pytest.approx(moments[0] / moments[1], rel=1e-12, abs=0)
     assert fit.poles[0] < 0
 
 
@@ -114,7 +114,7 @@ def test_crosstalk_reports_its_poles(denominator, trouble):
     assert (fit.order, fit.fit_failure) == (2, False)
     assert "crosstalk" in fit.note and trouble in fit.note
     exact = np.roots([denominator[1], denominator[0], 1.0])
-    assert np.sort_complex(fit.poles) == pytest.approx(np.sort_complex(exact), rel=1e-9)
+    assert np.sort_complex(fit.poles) == pytest.approx(np.sort_complex(exact), rel=1e-9, abs=0)
 
 
 def test_coupled_victim_is_crosstalk():
@@ -131,8 +131,8 @@ def test_step_times_of_one_pole_by_hand():
     tau = 3e-12
     model = pade.one_pole(1.0, -tau)
     low, middle, high = pade.step_times(model)
-    assert middle == pytest.approx(tau * math.log(2), rel=1e-4)
-    assert high - low == pytest.approx(tau * math.log(4), rel=1e-4)
+    assert middle == pytest.approx(tau * math.log(2), rel=1e-4, abs=0)
+    assert high - low == pytest.approx(tau * math.log(4), rel=1e-4, abs=0)
 
 
 def test_step_times_refused_without_a_real_pole():

@@ -60,7 +60,7 @@ def test_paper_line_has_indefinite_y2_and_realises(tmp_path):
     reduced = paper_line(tmp_path)
     admittance = realise.orders(reduced)
     lowest = np.linalg.eigvalsh(-admittance[2])[0]
-    assert lowest == pytest.approx(-5.0e-28, rel=1e-2)
+    assert lowest == pytest.approx(-5.0e-28, rel=1e-2, abs=0)
     assert np.linalg.eigvalsh(realise.hankel(admittance))[0] < 0
 
     realisation = realise.realise(reduced)
@@ -110,7 +110,7 @@ def test_one_resistor_moments_by_hand():
     text = realise.subcircuit(realise.realise(reduced), "one", "tests")
     tau = 120.0 * 2.1e-15
     voltages, _ = realise.moments(text, {"data_in": 1.0})
-    assert voltages[1] == pytest.approx([(-tau) ** k for k in range(4)], rel=1e-12)
+    assert voltages[1] == pytest.approx([(-tau) ** k for k in range(4)], rel=1e-12, abs=0)
 
 
 def spef_text(name, pins, capacitors, resistors, inductors):
@@ -130,7 +130,7 @@ def test_pins_joined_by_an_inductor(tmp_path):
                                     [("ff_0:D", "ff_1:D", 3e-12)]))
     reduced = reduce(Spef(path), ["pair"])
     realisation = realise.realise(reduced)
-    assert ("L", "ff_0_D", "ff_1_D", pytest.approx(3e-12, rel=1e-12)) in realisation.elements
+    assert ("L", "ff_0_D", "ff_1_D", pytest.approx(3e-12, rel=1e-12, abs=0)) in realisation.elements
     text = realise.subcircuit(realisation, "pair", "tests")
     assert realise.worst_difference(reduced, text) <= 1e-9
 
@@ -164,3 +164,29 @@ def test_negative_eigenvalue_refused():
 
 def test_spice_names():
     assert realise.spice_names(["drv:X", "ff[0]:D", "drv_X", "DRV:x"]) == ["drv_X", "ff_0__D", "drv_X_2", "DRV_x_3"]
+
+
+def test_parse_refuses_a_source():
+    # a 0 V source joins a shorted pin in the one-port-per-pin form; read as open it would move the moments
+    text = ".subckt s a b\nR1 a b 100\nC1 b 0 1e-15\nV1 c a 0\n.ends s\n"
+    with pytest.raises(ValueError, match="V1: only R, C and L"):
+        realise.parse(text)
+    assert realise.parse(text.replace("V1 c a 0\n", "")) == (["a", "b"], [("R", "a", "b", 100.0), ("C", "b", "0", 1e-15)])
+
+
+def test_one_port_per_pin():
+    # ff_near:D is shorted to the driver's terminal and gets a port of its own
+    reduced = case("net_pin_on_driver", ["shared"])
+    realisation = realise.realise(reduced)
+    pins = [pin.name for pin in reduced.pins]
+    text = realise.subcircuit(realisation, "shared", "tests", pins)
+    assert ".subckt shared drv_X ff_near_D ff_far_D" in text.splitlines()
+    assert "V1 ff_near_D drv_X 0" in text.splitlines()
+    with pytest.raises(ValueError, match="only R, C and L"):
+        realise.parse(text)
+    # without the source the terminals' moments are those of the terminal form
+    plain = realise.subcircuit(realisation, "shared", "tests")
+    voltages, _ = realise.moments(plain, {"drv_X": 1.0})
+    joined, _ = realise.moments(text.replace("V1 ff_near_D drv_X 0\n", "").replace(" ff_near_D ff_far_D", " ff_far_D"),
+                                {"drv_X": 1.0})
+    assert joined == pytest.approx(voltages, rel=1e-12, abs=0)

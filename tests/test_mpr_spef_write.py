@@ -82,8 +82,8 @@ def test_tree_keeps_elmore_and_total_capacitance(tmp_path, case):
     for net in source.nets:
         assert_tree(written, net, Cluster(source, [net]).shorted)
         assert sum(1 for element in written.elements(net, "RES") if element.value > 0) == WRITTEN_RESISTORS[case]
-        assert written.net(net).total_cap == pytest.approx(source.net(net).total_cap, rel=1e-12)
-        assert capacitance(written, net) == pytest.approx(capacitance(source, net), rel=1e-12)
+        assert written.net(net).total_cap == pytest.approx(source.net(net).total_cap, rel=1e-12, abs=0)
+        assert capacitance(written, net) == pytest.approx(capacitance(source, net), rel=1e-12, abs=0)
         pins, reference = elmore(source, net)
         written_pins, delays = elmore(written, net)
         assert written_pins == pins
@@ -98,12 +98,12 @@ def test_hand_elmore_of_the_ladder(tmp_path):
     spef_write.write(path, CASES / "net_ladder2.spef")
     written = Spef(path)
     (resistor,) = written.elements("ladder", "RES")
-    assert resistor.value == pytest.approx(420.0, rel=1e-12)
+    assert resistor.value == pytest.approx(420.0, rel=1e-12, abs=0)
     capacitors = {element.first: element.value for element in written.elements("ladder", "CAP")}
     # C1 R1 / (R1 + R2) to the load, the rest to the driver
-    assert capacitors["ff_0:D"] == pytest.approx((7.0 + 4.0 * 150.0 / 420.0) * 1e-15, rel=1e-12)
-    assert capacitors["drv:X"] == pytest.approx(4.0 * 270.0 / 420.0 * 1e-15, rel=1e-12)
-    assert 420.0 * capacitors["ff_0:D"] == pytest.approx(3.54e-12, rel=1e-12)
+    assert capacitors["ff_0:D"] == pytest.approx((7.0 + 4.0 * 150.0 / 420.0) * 1e-15, rel=1e-12, abs=0)
+    assert capacitors["drv:X"] == pytest.approx(4.0 * 270.0 / 420.0 * 1e-15, rel=1e-12, abs=0)
+    assert 420.0 * capacitors["ff_0:D"] == pytest.approx(3.54e-12, rel=1e-12, abs=0)
 
 
 def test_inductors_are_shorted_with_a_note(tmp_path):
@@ -116,7 +116,7 @@ def test_inductors_are_shorted_with_a_note(tmp_path):
         # coupling capacitors stay where they were, listed by the same net
         couplings = [element for element in written.elements(net, "CAP") if element.second is not None]
         assert len(couplings) == (10 if net == "line_a" else 0)
-        assert written.net(net).total_cap == pytest.approx(source.net(net).total_cap, rel=1e-12)
+        assert written.net(net).total_cap == pytest.approx(source.net(net).total_cap, rel=1e-12, abs=0)
         # series inductance is not in Elmore delay
         _, reference = elmore(source, net)
         _, delays = elmore(written, net)
@@ -148,7 +148,7 @@ def test_loop_and_parallel_resistors(tmp_path):
     # two resistors between the same nodes are one conductance, no loop
     spef = bad(tmp_path, "1 ff:D 2\n", "1 drv:X ff:D 30\n2 ff:D drv:X 60\n")
     reduced = spef_write.tree(spef, "bad")
-    assert reduced.resistors == [("drv:X", "ff:D", pytest.approx(20.0, rel=1e-12))]
+    assert reduced.resistors == [("drv:X", "ff:D", pytest.approx(20.0, rel=1e-12, abs=0))]
 
 
 def hand_tree(**changes):
@@ -182,8 +182,8 @@ def test_pi_model_of_one_resistor_by_hand():
     y1, y2, y3 = near + far, -resistance * far ** 2, resistance ** 2 * far ** 3
     graph = spef_write.Graph(Spef(CASES / "net_one_resistor.spef"), "data_in")
     (m1, m2, m3), _ = spef_write.admittance_moments(graph, "data_in")
-    assert (m1, m2, m3) == pytest.approx((y1, y2, y3), rel=1e-12)
-    assert spef_write.pi_model(y1, y2, y3) == pytest.approx((near, resistance, far), rel=1e-12)
+    assert (m1, m2, m3) == pytest.approx((y1, y2, y3), rel=1e-12, abs=0)
+    assert spef_write.pi_model(y1, y2, y3) == pytest.approx((near, resistance, far), rel=1e-12, abs=0)
 
 
 def test_r_net_values(tmp_path):
@@ -191,7 +191,7 @@ def test_r_net_values(tmp_path):
         source = Spef(CASES / f"{case}.spef")
         (net,) = source.nets
         reduced = spef_write.pi_elmore(source, net)
-        assert reduced.total == pytest.approx(capacitance(source, net), rel=1e-12)
+        assert reduced.total == pytest.approx(capacitance(source, net), rel=1e-12, abs=0)
         assert reduced.near > 0 and reduced.resistance > 0 and reduced.far > 0
         pins, reference = elmore(source, net)
         delays = dict(reduced.loads)
@@ -206,7 +206,52 @@ def test_r_net_values(tmp_path):
         "*RC ff_0:D 13 *Q 1 -0.0769230769231 *K 1 0.0769230769231",
         "*RC ff_1:D 13 *Q 1 -0.0769230769231 *K 1 0.0769230769231", "*END"]
     with pytest.raises(spef_write.WriteError, match="needs the driving cell"):
-        spef_write.write(tmp_path / "port.spef", CASES / "net_one_resistor.spef", form="rnet")
+        spef_write.pi_elmore(Spef(CASES / "net_one_resistor.spef"), "data_in")
+
+
+def test_r_net_file_writes_a_port_driven_net_as_a_tree(tmp_path):
+    # the *R_NET names the driving cell; a port has none
+    path = tmp_path / "port.spef"
+    notes = spef_write.write(path, CASES / "net_one_resistor.spef", form="rnet")
+    comment = "net data_in is a tree *D_NET: port data_in drives it, and an *R_NET needs the driving cell"
+    assert notes == [comment]
+    lines = path.read_text().splitlines()
+    assert lines[lines.index(f"// {comment}") + 1] == "*D_NET data_in 3.5"
+    # the same *D_NET as the tree form's
+    spef_write.write(tmp_path / "tree.spef", CASES / "net_one_resistor.spef")
+    tree = (tmp_path / "tree.spef").read_text()
+    assert path.read_text().split(f"// {comment}\n")[1] == tree[tree.index("*D_NET"):]
+
+
+def test_refused_nets_are_left_out(tmp_path):
+    path = tmp_path / "mesh.spef"
+    with pytest.raises(spef_write.WriteError, match="loop"):
+        spef_write.write(path, CASES / "net_mesh.spef")
+    refused = {}
+    assert spef_write.write(path, CASES / "net_mesh.spef", refused=refused) == []
+    assert list(refused) == ["mesh"] and "net mesh has a loop of resistors" in refused["mesh"]
+    assert "*D_NET" not in path.read_text()
+
+
+def test_zero_coupling_keeps_no_node(tmp_path):
+    # x's only coupling line is 'x y:3 0': y:3 is an inner node of y's chain and stays one
+    source = Spef(CASES / "net_zero_coupling.spef")
+    assert spef_write.coupled_nodes(source) == set()
+    reduced = spef_write.tree(source, "y")
+    assert [(first, second) for first, second, _ in reduced.resistors] == [("drv:X", "ff_1:D")]
+    assert reduced.couplings == []
+    path = tmp_path / "zero.spef"
+    spef_write.write(path, source)
+    written = Spef(path)
+    assert sum(1 for _ in written.elements("y", "RES")) == 1
+    assert not [element for element in written.elements("x", "CAP") if element.second is not None]
+    # a coupling above 0 F keeps its node
+    text = (CASES / "net_zero_coupling.spef").read_text().replace("x y:3 0\n", "x y:3 0.5\n")
+    (tmp_path / "half.spef").write_text(text)
+    half = Spef(tmp_path / "half.spef")
+    assert spef_write.coupled_nodes(half) == {"x", "y:3"}
+    assert [(first, second) for first, second, _ in spef_write.tree(half, "y").resistors] == [
+        ("drv:X", "y:3"), ("y:3", "ff_1:D")]
 
 
 # OpenSTA
@@ -241,24 +286,30 @@ def verilog(spef, top):
     return "\n".join(lines + ["endmodule", ""]), instances
 
 
-def opensta(tmp_path, source, spef_files, commands):
-    """OpenSTA's output for each SPEF file read onto the design of source; commands run after each."""
+def run_sta(tmp_path, text, spef_files, commands, top="top"):
+    """OpenSTA's output before the first SPEF file and after each, read onto the Verilog text with the
+    kit's typ Liberty; commands run after each file."""
     assert os.access(STA, os.X_OK), f"{STA} is missing"
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / LIBERTY
     assert library.exists(), library
-    spef = Spef(source)
-    text, instances = verilog(spef, "top")
     (tmp_path / "top.v").write_text(text)
-    script = [f"read_liberty {library}", f"read_verilog {tmp_path / 'top.v'}", "link_design top"]
+    script = [f"read_liberty {library}", f"read_verilog {tmp_path / 'top.v'}", f"link_design {top}"]
     for path in spef_files:
         script += [f'puts "=== {Path(path).name}"', f"read_spef {path}"] + commands
     (tmp_path / "script.tcl").write_text("\n".join(script) + "\n")
     run = subprocess.run([STA, "-no_init", "-no_splash", "-exit", str(tmp_path / "script.tcl")],
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True, timeout=120)
     output = run.stdout + run.stderr
     assert run.returncode == 0, output
     parts = re.split(r"^=== (\S+)\n", output, flags=re.M)
-    return parts[0], dict(zip(parts[1::2], parts[2::2])), instances
+    return parts[0], dict(zip(parts[1::2], parts[2::2]))
+
+
+def opensta(tmp_path, source, spef_files, commands):
+    """OpenSTA's output for each SPEF file read onto the design of source; commands run after each."""
+    text, instances = verilog(Spef(source), "top")
+    before, reports = run_sta(tmp_path, text, spef_files, commands)
+    return before, reports, instances
 
 
 def arc(instances):
@@ -277,9 +328,9 @@ def test_opensta_reads_tree_and_r_net(tmp_path, case):
     if case != "net_mesh":
         spef_write.write(tmp_path / "tree.spef", source)
         files.append(tmp_path / "tree.spef")
-    if case != "net_one_resistor":
-        spef_write.write(tmp_path / "rnet.spef", source, form="rnet")
-        files.append(tmp_path / "rnet.spef")
+    # net_one_resistor's port-driven net is written as a tree in the rnet form
+    spef_write.write(tmp_path / "rnet.spef", source, form="rnet")
+    files.append(tmp_path / "rnet.spef")
     spef = Spef(source)
     _, instances = verilog(spef, "top")
     drivers = [transfer.default_driver(spef.pins(net), net).replace(spef.delimiter, "/") for net in spef.nets]
@@ -341,8 +392,8 @@ def test_star_load_slew_in_opensta(tmp_path):
     slews = {name: load_slews(report, pins) for name, report in reports.items()}
     full = slews["net_star.spef"]
     for pin in pins:
-        assert slews["tree.spef"][pin] == pytest.approx(full[pin], rel=0.05), slews
-    # OpenSTA keeps an *R_NET for rising edges only and adds no pin capacitance to it
+        assert slews["tree.spef"][pin] == pytest.approx(full[pin], rel=0.05, abs=0), slews
+    # OpenSTA 3.1.0 keeps an *R_NET under the rising edge only: the falling edge sees the D pins alone
     assert slews["rnet.spef"]["ff_0/D"][1] < 0.5 * full["ff_0/D"][1], slews
     # the delta is no tree: OpenSTA drops a resistor of its loop
     assert all(abs(slews["delta.spef"][pin][0] / full[pin][0] - 1) > 0.05 for pin in pins), slews
@@ -360,7 +411,7 @@ def test_sections_keep_elmore(tmp_path, case):
         assert_tree(written, net, {})
         _, delays = elmore(written, net)
         assert np.max(np.abs(delays - reference)) <= RELATIVE * np.max(reference)
-        assert capacitance(written, net) == pytest.approx(capacitance(source, net), rel=1e-12)
+        assert capacitance(written, net) == pytest.approx(capacitance(source, net), rel=1e-12, abs=0)
     if case == "net_chain":
         assert sum(1 for _ in Spef(tmp_path / "8.spef").elements(net, "RES")) == 8
 
@@ -374,5 +425,5 @@ def test_chain_driver_delay_in_opensta(tmp_path):
                             ["report_dcalc -from drv/A -to drv/X -digits 5"])
     delay = {name: float(re.search(r"^Delay = (\S+)", report, re.M).group(1)) for name, report in reports.items()}
     full = delay["net_chain.spef"]
-    assert delay["tree8.spef"] == pytest.approx(full, rel=0.05), delay
+    assert delay["tree8.spef"] == pytest.approx(full, rel=0.05, abs=0), delay
     assert delay["tree1.spef"] > 1.5 * full, delay

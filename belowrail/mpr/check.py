@@ -48,27 +48,34 @@ class Row:
         return self.error > max(BOUND_PCT / 100 * abs(self.full), BOUND_ABS)
 
 
-def pin_capacitance(liberty_text, cell, pin):
-    """Mean of rise and fall capacitance (pF) of cell/pin in a Liberty text; raises when absent."""
+def pin_capacitance(liberty_text, cell, pin, rising=False):
+    """The capacitance of cell/pin in a Liberty text, F; raises when absent.
+
+    rising: the load of a rising edge at max as OpenSTA takes it, the upper rise_capacitance_range or
+    else rise_capacitance, before the pin's capacitance."""
     cell_match = re.search(rf"cell\s*\(\s*{re.escape(cell)}\s*\)\s*\{{(.*?)\n  \}}", liberty_text, re.S)
     if not cell_match:
         raise CheckError(f"cell {cell} is not in the Liberty given for pin loads")
     pin_match = re.search(rf"pin\s*\(\s*{re.escape(pin)}\s*\)\s*\{{(.*?)\n    \}}", cell_match[1], re.S)
-    value = pin_match and re.search(r"\bcapacitance\s*:\s*([0-9.eE+-]+)", pin_match[1])
+    value = None
+    if pin_match and rising:
+        value = (re.search(r"\brise_capacitance_range\s*\(\s*[0-9.eE+-]+\s*,\s*([0-9.eE+-]+)\s*\)", pin_match[1])
+                 or re.search(r"\brise_capacitance\s*:\s*([0-9.eE+-]+)", pin_match[1]))
+    value = value or pin_match and re.search(r"\bcapacitance\s*:\s*([0-9.eE+-]+)", pin_match[1])
     if not value:
         raise CheckError(f"pin {cell}/{pin} has no capacitance in the Liberty given for pin loads")
     return float(value[1]) * 1e-12
 
 
-def loads_of(spef, pins, liberty_text):
-    """{pin name: F} for every load pin (*I with direction I), from its *D cell."""
+def loads_of(spef, pins, liberty_text, rising=False):
+    """{pin name: F} for every load pin (*I with direction I), from its *D cell; rising as pin_capacitance."""
     found = {}
     for pin in pins:
         if pin.kind == "I" and pin.direction == "I":
             cell = pin.cell
             if cell is None:
                 raise CheckError(f"{spef.path}: load pin {pin.name} names no cell (*D)")
-            found[pin.name] = pin_capacitance(liberty_text, cell, pin.name.split(":")[-1])
+            found[pin.name] = pin_capacitance(liberty_text, cell, pin.name.split(":")[-1], rising)
     return found
 
 
@@ -110,13 +117,16 @@ def ramp_deck(title, networks, subckt, pins, driver, quiet, loads, window):
 TREE_SECTIONS = 8
 
 
-def kept_nodes(spef, nets):
-    """Branch nodes and chain cut points of each net's tree form, kept as terminals of the exact subcircuit."""
+def kept_nodes(spef, nets, coupled=None):
+    """Branch nodes and chain cut points of each net's tree form, kept as terminals of the exact subcircuit.
+
+    coupled: spef_write.coupled_nodes of the file, when the caller has read it once for many nets."""
     from belowrail.mpr import spef_write
     kept = []
     for net in nets:
         try:
-            tree = spef_write.tree(spef, net, sections=TREE_SECTIONS)
+            # the resistors alone are read, so no *CONN attributes
+            tree = spef_write.tree(spef, net, coupled=coupled, sections=TREE_SECTIONS, attributes={})
         except spef_write.WriteError:
             # a resistive loop has no tree form; the net is reduced to its pins alone
             continue
@@ -129,22 +139,15 @@ def kept_nodes(spef, nets):
     return kept
 
 
-def realised_subckt(spef, nets, name):
-    """The exact realisation with a port for every pin; a pin shorted to a terminal joins it by a 0 V source."""
+def realised_subckt(spef, nets, name, coupled=None, generator="python -m belowrail reduce"):
+    """The exact realisation with a port for every pin, in *CONN order; a pin shorted to a terminal joins
+    it by a 0 V source. coupled as in kept_nodes."""
     from belowrail.mpr import realise
     from belowrail.mpr.eliminate import reduce
-    reduced = reduce(spef, nets, keep=kept_nodes(spef, nets))
+    reduced = reduce(spef, nets, keep=kept_nodes(spef, nets, coupled))
     realisation = realise.realise(reduced)
-    core = realise.subcircuit(realisation, f"{name}_core", "python -m belowrail reduce --check")
     pins = [pin.name for pin in reduced.pins]
-    terminal_node = {terminal: f"t{number}" for number, terminal in enumerate(realisation.terminals)}
-    ports = [f"p{number}" for number in range(len(pins))]
-    lines = [core, f".subckt {name} {' '.join(ports)}",
-             f"xcore {' '.join(terminal_node[terminal] for terminal in realisation.terminals)} {name}_core"]
-    for port, pin in zip(ports, pins):
-        lines.append(f"vjoin_{port} {port} {terminal_node[reduced.shorted.get(pin, pin)]} 0")
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n", realisation
+    return realise.subcircuit(realisation, name, generator, pins), realisation
 
 
 @dataclass
@@ -291,8 +294,10 @@ def check_opensta(spef_path, nets, liberty_path, corner, reference, folder):
     reference: the check_driver rows of this net and corner; their `full` values are ngspice on the full
     net. OpenSTA's delay to a pin is the driver's cell arc plus the wire arc. The tree against the full
     SPEF, both in OpenSTA, is the reduction's own error and gates; OpenSTA against ngspice holds
-    OpenSTA's delay calculation and the driver's table as well, and is reported beside it. OpenSTA 3.1
-    keeps an *R_NET for rising edges only and adds no pin capacitance to it.
+    OpenSTA's delay calculation and the driver's table as well, and is reported beside it. OpenSTA 3.1.0
+    keeps an *R_NET under the rising edge at max only and takes its pi to hold the load pins'
+    capacitance, so the falling edge, and both edges where the pi's C1 + C2 is below the pins'
+    capacitance, see the pins alone with zero wire delay.
     """
     from belowrail.mpr import opensta, spef_write
     rows = []

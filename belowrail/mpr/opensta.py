@@ -3,7 +3,8 @@
 The net is placed in a structural Verilog top of its own: the driver instance of its *D cell fed from
 one input port that carries `set_input_transition`, each load instance of its *D cell with the SPEF
 pin on the net, and every other input pin on a port of its own name. Instance, pin and net names are
-the SPEF's, so read_spef annotates the net as written. Per SPEF form OpenSTA gives, in the figure lines
+the SPEF's, so read_spef annotates the net as written. Its coupling capacitors to other nets are
+written grounded, as OpenSTA reads them by default. Per SPEF form OpenSTA gives, in the figure lines
 of dcalc.tcl, the cell arc's delay, its table slew at Ceff (report_dcalc's 'Slew =') and the driver
 waveform slew that timing propagates, and each wire arc's delay and load slew. Values are in seconds.
 The first Liberty file is read whole, the others only for the cells that the earlier ones lack. A
@@ -254,12 +255,28 @@ def run(design, spef_path, libraries, transition, folder, name, sta="sta"):
 
 
 def single_net(spef, net, path):
-    """The header and one *D_NET of spef, so read_spef meets no net outside the design."""
+    """The header and one *D_NET of spef, so read_spef meets no net outside the design.
+
+    A coupling capacitor to another net is written grounded at this net's node, the value OpenSTA
+    gives it by default; the other net is not in the design, and naming it is Warning 1650."""
     record = spef.net(net)
     with open(spef.path, "rb") as handle:
         lines = handle.read().decode("utf-8", "replace").splitlines(keepends=True)
+    pins = {pin.name for pin in spef.pins(net)}
+    for element in spef.elements(net, "CAP"):
+        if element.second is not None and not spef.owner(element.second, net, pins):
+            index = lines[element.line - 1].split()[0]
+            lines[element.line - 1] = f"{index} {element.first} {element.value / spef.factor['C']:.12g}\n"
     header = lines[:min(item.line for item in spef.nets.values()) - 1]
     Path(path).write_text("".join(header + lines[record.line - 1:record.end_line]))
+
+
+def grounded(tree):
+    """The Tree with its coupling capacitors to other nets grounded at its own nodes, as in single_net."""
+    for node, _, value in tree.couplings:
+        tree.capacitors[node] = tree.capacitors.get(node, 0.0) + value
+    tree.couplings = []
+    return tree
 
 
 def dcalc(path, net, liberty, extra=(), transition=100e-12, forms=None, folder=None, driver=None, sections=1,
@@ -294,6 +311,9 @@ def dcalc(path, net, liberty, extra=(), transition=100e-12, forms=None, folder=N
                 written = path
             else:
                 single_net(spef, net, written)
+        elif form == "tree":
+            item = grounded(spef_write.tree(spef, net, driver, sections=sections))
+            spef_write.write(written, spef, nets=[item], form=form, sections=sections)
         else:
             spef_write.write(written, spef, nets=[net], form=form, drivers=drivers, sections=sections)
         results[form] = run(design, written, files, transition, folder, form, sta)

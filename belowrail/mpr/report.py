@@ -16,6 +16,7 @@ from .spef import Spef
 
 CASES = [("net_star", ()), ("net_h_tree", ()), ("net_chain", ()), ("net_star_unequal", ()), ("net_mesh", ()),
          ("net_one_resistor", ()), ("net_pin_on_driver", ()), ("net_stub", ()), ("net_ladder2", ()),
+         ("net_fanout4", ()), ("net_three_nets", ()),
          ("net_coupled_lines_rc_10", (("line_a", "line_b"),)), ("net_coupled_lines_10", (("line_a", "line_b"),))]
 
 
@@ -110,6 +111,8 @@ def main(argv=None):
         "the worst over the pins of the driven net, 50% delay from the driver's input and 20-80% slew; the "
         "bound is 5% or 2 ps. OpenSTA times nets driven by a cell: the tree SPEF against the full SPEF is "
         "the reduction's error, and the full and `*R_NET` forms are compared with ngspice on the full net. "
+        "The `*R_NET` column is the rising edge of the standard's wire-only pi: OpenSTA 3.1.0 drops a pi "
+        "whose C1 + C2 is below the load pins' capacitance, and keeps none for the falling edge. "
         "The ramp drive through 1 kohm is not in this table (see `signoff/pending`).",
         "",
         "| case | nets | pins | elements | frontier peak (nodes, branches) | MPR against AWE | Pade orders |"

@@ -1,43 +1,8 @@
 """SPEF writer of reduced nets (IEEE 1481): a tree *D_NET per net, or the standard's reduced *R_NET.
 
-Tree form. OpenSTA's delay calculators walk a *D_NET as a tree, so the written net is a tree of
-positive resistors and grounded positive capacitors. The net's kept nodes are its pins, its branch
-(Steiner) nodes with three or more resistive neighbours and its nodes with coupling capacitors. A
-chain of resistors R_1 .. R_m between kept nodes a (towards the driver) and b, with capacitance C_k
-at its inner nodes, is written after Moments Preserving Reduction of RLC interconnect (section
-Network Reduction) as one pi section: the series resistance
-
-    R = sum_k R_k,
-
-which keeps Y_0 exact, and the split
-
-    C_b = sum_k C_k R(a..k) / R,    C_a = sum_k C_k - C_b,
-
-with R(a..k) the resistance from a to inner node k. A pin beyond b sees C_k through R(root..a) +
-R(a..k) in its Elmore delay, C_a R(root..a) + C_b (R(root..a) + R) after the split, the same sum; a pin
-elsewhere shares only the path to a with the chain, and sees C_a + C_b = sum_k C_k there. A dangling
-stub (a subtree with no kept node) is lumped on the kept node it hangs from, which is on the path of
-every pin that shares any resistance with it. So each pin's Elmore delay and the total capacitance
-are exact; the higher moments are not. A long chain may be cut at equal resistance into several pi
-sections, each split the same way, which brings y2 and y3 closer. A pin joined to another node by a 0
-ohm resistor is written with a 0 ohm link to it, the only resistor that is not positive. A loop of
-resistors has no exact tree and is refused.
-
-Reduced form. `*R_NET` carries the O'Brien-Savarino pi model of the driving-point admittance
-y(s) = y1 s + y2 s^2 + y3 s^3 + ... A pi of C_near at the driver, R and C_far behind it has
-
-    y(s) = s C_near + s C_far / (1 + s R C_far),
-    y1 = C_near + C_far,    y2 = -R C_far^2,    y3 = R^2 C_far^3,
-
-so C_far = y2^2 / y3, R = -y3^2 / y2^3 and C_near = y1 - y2^2 / y3. `*C2_R1_C1 c2 r1 c1` lists the
-capacitance at the driver first: c2 = C_near, c1 = C_far, as OpenSTA reads it. Each load gets
-`*RC pin elmore` and a one-pole `*Q 1 -1/elmore *K 1 1/elmore`, pole and residue in reciprocal file
-time units. The moments come from the nodal equations, so a loop is no obstacle here. OpenSTA 3.1
-keeps an *R_NET for rising edges only and adds no pin capacitance to it.
-
-Inductors are shorted (their zero-frequency value): Elmore delay and y1, y2 do not depend on series
-inductance, OpenSTA reads no *INDUC, and the note returned says so. Values in files are in PS, FF, OHM
-and HENRY; SI inside.
+The tree form keeps each pin's Elmore delay and the net's total capacitance exact. The *R_NET form
+carries the pi model of the driving-point admittance and the Elmore delay of each load. Inductors are
+written as shorts, since OpenSTA reads no *INDUC. The design document Net reduction derives both forms.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -48,7 +13,7 @@ import scipy.sparse.linalg
 
 from . import transfer
 from .cluster import find_root
-from .spef import Spef, SpefError
+from .spef import Spef, SpefError, internal_node, uncommented
 
 # file units
 UNITS = (("T_UNIT", "PS"), ("C_UNIT", "FF"), ("R_UNIT", "OHM"), ("L_UNIT", "HENRY"))
@@ -109,7 +74,10 @@ class Graph:
     """One net's resistive graph; zero resistors and inductors join their nodes into one group.
 
     A group is named after its first pin in *CONN order, else after its first node with a coupling
-    capacitor (the name the other net's *CAP uses), else after its first node in the file."""
+    capacitor (the name the other net's *CAP uses), else after its first node in the file. A floating
+    part, nodes that no resistor or inductor joins to a pin, is left out when its capacitors end on
+    ground (no pin sees them, `unseen` F) and refused when a capacitor joins it to another node, as
+    cluster.py reads it."""
 
     def __init__(self, spef, net, coupled=frozenset()):
         self.spef = spef
@@ -138,16 +106,24 @@ class Graph:
             self.inductors += 1
         self.ground = {}
         self.couplings = []
+        # two-node *CAP inside the net
+        inside = []
+        # coupling node: line
+        lines = {}
         for element in spef.elements(net, "CAP"):
             self._see(element.first)
             if element.second is None:
                 self.ground[element.first] = self.ground.get(element.first, 0.0) + element.value
             elif spef.owner(element.second, net, pin_names):
-                raise WriteError(f"{spef.path}:{element.line}: *CAP between {element.first} and "
-                                 f"{element.second}, two nodes of net {net}: a tree *D_NET holds grounded "
-                                 "capacitors only")
+                inside.append(element)
             elif element.value > 0:
                 self.couplings.append((element.first, element.second, element.value))
+                lines.setdefault((element.first, element.second), element.line)
+        self.unseen = self._floating(pin_names, shorts, inside, lines, coupled)
+        for element in inside:
+            raise WriteError(f"{spef.path}:{element.line}: *CAP between {element.first} and "
+                             f"{element.second}, two nodes of net {net}: a tree *D_NET holds grounded "
+                             "capacitors only")
         self.coupled = {node for node in self.order if node in coupled}
         self.coupled.update(first for first, _, _ in self.couplings)
         self.rank = {name: (0 if name in pin_names else 1 if name in self.coupled else 2, place)
@@ -158,6 +134,52 @@ class Graph:
 
     def _see(self, name):
         self.order.setdefault(name, len(self.order))
+
+    def _floating(self, pin_names, shorts, inside, lines, coupled):
+        """Takes the floating parts out of the graph; returns their capacitance (F).
+
+        shorts and inside are lists this method filters in place."""
+        part = {}
+        for element in self.resistors + shorts:
+            one, other = find_root(part, element.first), find_root(part, element.second)
+            if one != other:
+                part[other] = one
+        driven = {find_root(part, name) for name in pin_names}
+        floating = {name for name in self.order if find_root(part, name) not in driven}
+        if not floating:
+            return 0.0
+        unseen = sum(self.ground.pop(name, 0.0) for name in floating)
+        for element in list(inside):
+            if element.first in floating or element.second in floating:
+                if element.value > 0 and find_root(part, element.first) != find_root(part, element.second):
+                    self._divider(element.line, element.first, element.second, floating)
+                unseen += element.value
+                inside.remove(element)
+        for (first, second), line in lines.items():
+            if first in floating:
+                self._divider(line, first, second, floating)
+        # listed by another net's *CAP only
+        for name in (name for name in floating if name in coupled):
+            for other in self.spef.nets:
+                listed = None if other == self.net else next(
+                    (element for element in self.spef.elements(other, "CAP")
+                     if element.value > 0 and name in (element.first, element.second)), None)
+                if listed is not None:
+                    self._divider(listed.line, name, listed.first if listed.second == name else listed.second,
+                                  floating)
+        for name in floating:
+            del self.order[name]
+        self.resistors = [element for element in self.resistors if element.first not in floating]
+        self.inductors -= sum(1 for element in shorts if element.kind == "INDUC" and element.first in floating)
+        shorts[:] = [element for element in shorts if element.first not in floating]
+        return unseen
+
+    def _divider(self, line, node, other, floating):
+        if node not in floating:
+            node, other = other, node
+        raise WriteError(f"{self.spef.path}:{line}: node {node} has no resistive or inductive path to a pin "
+                         f"of net {self.net}, and a capacitor joins it to {other}: a capacitive divider "
+                         "without a DC path")
 
     def find(self, name):
         return find_root(self.parent, name)
@@ -207,10 +229,14 @@ class Graph:
         return name
 
     def notes(self):
-        if not self.inductors:
-            return []
-        return [f"net {self.net}: {self.inductors} inductors written as shorts, the RC part only "
-                "(OpenSTA reads no *INDUC)"]
+        notes = []
+        if self.inductors:
+            notes.append(f"net {self.net}: {self.inductors} inductors written as shorts, the RC part only "
+                         "(OpenSTA reads no *INDUC)")
+        if self.unseen:
+            notes.append(f"net {self.net}: {number(self.unseen / CAPACITANCE)} fF on nodes without a resistive "
+                         "path to a pin left out, since no pin sees it")
+        return notes
 
     def reach(self, root):
         """Breadth-first order and parent of every group from root; refuses an unreached group."""
@@ -226,7 +252,9 @@ class Graph:
                     order.append(other)
         if len(order) < len(self.names):
             lost = next(self.names[node] for node in range(len(self.names)) if not seen[node])
-            raise WriteError(f"{self.spef.path}: node {lost} of net {self.net} has no resistive path to the "
+            # floating parts are gone: a pin
+            line = next((f":{pin.line}" for pin in self.pins if self.find(pin.name) == lost), "")
+            raise WriteError(f"{self.spef.path}{line}: pin {lost} of net {self.net} has no resistive path to the "
                              f"driver {self.names[root]}")
         return order, parent
 
@@ -235,11 +263,13 @@ class Graph:
 
 
 def coupled_nodes(spef, nets=None):
-    """Both nodes of every two-node *CAP of the nets (default all): the nodes a tree keeps."""
+    """Both nodes of every two-node *CAP above 0 F of the nets (default all): the nodes a tree keeps.
+
+    A 0 F entry couples nothing, and routed extractions hold many of them."""
     nodes = set()
     for net in spef.nets if nets is None else nets:
         for element in spef.elements(net, "CAP"):
-            if element.second is not None:
+            if element.second is not None and element.value > 0:
                 nodes.update((element.first, element.second))
     return nodes
 
@@ -248,10 +278,12 @@ def conn_attributes(spef, pins):
     """{pin: attribute text} from the *CONN lines: *D and *C as they are, *L in FF, *S in PS."""
     wanted = {pin.line: pin.name for pin in pins}
     found = {}
+    comment = False
     with open(spef.path, encoding="utf-8", errors="replace") as handle:
         for line, text in enumerate(handle, 1):
+            text, comment = uncommented(text, comment)
             if line in wanted:
-                found[wanted[line]] = _attributes(spef, text.split("//")[0].split()[3:])
+                found[wanted[line]] = _attributes(spef, text.split()[3:])
                 if len(found) == len(wanted):
                     break
     return found
@@ -282,11 +314,13 @@ def _attributes(spef, tokens):
     return " ".join(kept)
 
 
-def tree(spef, net, driver=None, coupled=None, sections=1):
+def tree(spef, net, driver=None, coupled=None, sections=1, attributes=None):
     """The exact-Elmore tree of one net: kept nodes, `sections` pi sections per chain, stubs lumped.
 
     One pi section keeps Y_0, Elmore delay and total capacitance but not y2, y3 of a long chain, which
-    OpenSTA's effective capacitance reads; more sections, cut at equal resistance, come closer."""
+    OpenSTA's effective capacitance reads; more sections, cut at equal resistance, come closer.
+    coupled and attributes: coupled_nodes and conn_attributes of the file, read once for many nets; a pin
+    missing from attributes is written without any."""
     graph = Graph(spef, net, coupled_nodes(spef) if coupled is None else coupled)
     driver = graph.driver(driver)
     root = graph.group(driver)
@@ -307,9 +341,10 @@ def tree(spef, net, driver=None, coupled=None, sections=1):
         for path, steps in _chains(order, parent, kept.copy(), graph):
             if len(path) < 3:
                 continue
-            distance = np.cumsum(steps)[:-1]
+            # to each inner node, and the whole chain
+            distance = np.cumsum(steps)
             for cut in range(1, sections):
-                inner = int(np.argmin(np.abs(distance - cut * distance[-1] / sections)))
+                inner = int(np.argmin(np.abs(distance[:-1] - cut * distance[-1] / sections)))
                 kept[path[1 + inner]] = True
     # leaves first
     capacitance = graph.capacitance.copy()
@@ -341,8 +376,10 @@ def tree(spef, net, driver=None, coupled=None, sections=1):
     capacitors = {graph.names[node]: written[node] for node in order if kept[node] and written[node] > 0}
     couplings = [(graph.names[graph.group(first)], second, value) for first, second, value in graph.couplings]
     shorts = [(pin.name, graph.find(pin.name)) for pin in graph.pins if graph.find(pin.name) != pin.name]
-    return Tree(net, graph.pins, capacitors, couplings, resistors, shorts, conn_attributes(spef, graph.pins),
-                graph.notes())
+    if attributes is None:
+        attributes = conn_attributes(spef, graph.pins)
+    return Tree(net, graph.pins, capacitors, couplings, resistors, shorts,
+                {pin.name: attributes.get(pin.name, "") for pin in graph.pins}, graph.notes())
 
 
 def _chains(order, parent, kept, graph):
@@ -384,28 +421,42 @@ def admittance_moments(graph, driver, orders=3):
 
 
 def pi_model(y1, y2, y3):
-    """(C_near, R, C_far) of y1, y2, y3; a load without resistance is all C_near."""
+    """(C_near, R, C_far) of the driving-point moments y1, y2, y3 (O'Brien and Savarino's pi model).
+
+    C_near + C_far / (1 + s R C_far) has y1 = C_near + C_far, y2 = -R C_far^2, y3 = R^2 C_far^3, so
+    C_far = y2^2 / y3, R = -y3^2 / y2^3 and C_near = y1 - C_far. A load without resistance is all C_near."""
     if y2 == 0.0 or y3 == 0.0:
         return y1, 0.0, 0.0
     far = y2 * y2 / y3
     return y1 - far, -y3 * y3 / y2 ** 3, far
 
 
-def pi_elmore(spef, net, driver=None):
-    """The *R_NET of one net: pi model at the driver, Elmore delay of every other pin."""
+def pi_elmore(spef, net, driver=None, pin_capacitance=None):
+    """The *R_NET of one net: pi model at the driver, Elmore delay of every other pin.
+
+    pin_capacitance: {pin: F} added at those pins of the net before the moments are taken; without it
+    the pi model and the Elmore delays are of the wire alone. OpenSTA 3.1.0 takes an *R_NET's pi model
+    to hold the load pins' capacitance, and drops one whose C1 + C2 is below it."""
     graph = Graph(spef, net)
     driver = graph.driver(driver)
     pin = next(pin for pin in graph.pins if pin.name == driver)
-    cell = conn_attributes(spef, [pin])[driver].split()
-    if pin.kind != "I" or "*D" not in cell:
+    if pin.kind != "I" or pin.cell is None:
         raise WriteError(f"{spef.path}: *R_NET of net {net} needs the driving cell, and driver {driver} has "
                          "no *D cell in *CONN")
+    total = float(graph.load.sum())
+    names = {other.name for other in graph.pins}
+    for name, value in (pin_capacitance or {}).items():
+        if name not in names:
+            raise WriteError(f"{spef.path}: pin capacitance given for {name}, which is no pin of net {net}")
+        if not (np.isfinite(value) and value >= 0.0):
+            raise WriteError(f"{spef.path}: pin capacitance of {name} on net {net} is {value!r} F, not a "
+                             "finite value of at least 0")
+        graph.load[graph.group(name)] += value
     (y1, y2, y3), moments = admittance_moments(graph, driver)
     near, resistance, far = pi_model(y1, y2, y3)
     loads = [(other.name, max(0.0, -moments[1][graph.group(other.name)])) for other in graph.pins
              if other.name != driver]
-    total = y1
-    return PiElmore(net, driver, cell[cell.index("*D") + 1], near, resistance, far, loads, total, graph.notes())
+    return PiElmore(net, driver, pin.cell, near, resistance, far, loads, total, graph.notes())
 
 
 def check(reduced, delimiter=":"):
@@ -415,8 +466,7 @@ def check(reduced, delimiter=":"):
     pins = {pin.name for pin in reduced.pins}
 
     def own(node):
-        head, mark, _ = node.rpartition(delimiter)
-        return node in pins or (bool(mark) and head == net)
+        return node in pins or internal_node(node, net, delimiter)
 
     parent = {}
 
@@ -475,6 +525,9 @@ def d_net_lines(reduced):
 
 
 def r_net_lines(reduced):
+    """*R_NET lines of a PiElmore. *C2_R1_C1 gives C_near (the driver's side) first, as OpenSTA reads it
+    and as its own reduction of a *D_NET orders it. OpenSTA 3.1.0 reads only the *RC Elmore delay of a
+    load, not its *Q and *K."""
     yield f"*R_NET {reduced.net} {number(reduced.total / CAPACITANCE)}"
     yield f"*DRIVER {reduced.driver}"
     yield f"*CELL {reduced.cell}"
@@ -494,8 +547,10 @@ def header_lines(spef):
     found = {}
     with open(spef.path, encoding="utf-8", errors="replace") as handle:
         current = None
+        comment = False
         for text in handle:
-            content = text.split("//")[0].strip()
+            content, comment = uncommented(text, comment)
+            content = content.strip()
             tokens = content.split()
             if not tokens:
                 continue
@@ -516,32 +571,81 @@ def header_lines(spef):
     return lines
 
 
-def write(path, source, nets=None, form="tree", drivers=None, sections=1):
-    """Writes a whole SPEF file of reduced nets; returns the notes (nets whose inductors were shorted).
+def tree_reason(spef, net, driver=None):
+    """Why net has no *R_NET and is written as a tree *D_NET: its driver is a port or names no cell;
+    None where an *R_NET can be tried."""
+    pins = {pin.name: pin for pin in spef.pins(net)}
+    try:
+        driver = driver or transfer.default_driver(list(pins.values()), net)
+    except ValueError:
+        return None
+    pin = pins.get(driver)
+    if pin is None:
+        return None
+    if pin.kind == "P":
+        return f"port {driver} drives it"
+    if pin.cell is None:
+        return f"its driver {driver} names no cell (*D)"
+    return None
+
+
+def write(path, source, nets=None, form="tree", drivers=None, sections=1, refused=None, pin_capacitance=None):
+    """Writes a whole SPEF file of reduced nets; returns the notes (nets whose inductors were shorted,
+    nets of an *R_NET file written as trees).
 
     source: the Spef (or its path) the nets come from, and the header's; nets: names of its nets
     (default all) or Tree and PiElmore objects; form: 'tree' (*D_NET) or 'rnet' (*R_NET); drivers:
     {net: driver pin} where a net's own driving pin is not the one; sections: pi sections per chain
-    of the tree form."""
+    of the tree form. In the rnet form a net driven by a port, or by a pin that names no cell, is
+    written as a tree *D_NET after a comment line that says why. refused: a dict that takes
+    {net: reason} of each net that cannot be written, which is left out; without it the first such
+    net raises. pin_capacitance: {net: {pin: F}} folded into the *R_NET pi models and Elmore delays,
+    as pi_elmore does; a comment line says so."""
     if form not in ("tree", "rnet"):
         raise ValueError(f"form {form!r} is neither 'tree' nor 'rnet'")
     spef = source if isinstance(source, Spef) else Spef(source)
     drivers = drivers or {}
     names = list(spef.nets) if nets is None else list(nets)
-    coupled = coupled_nodes(spef) if form == "tree" else None
+    # read once for the whole file
+    coupled = attributes = None
     lines = header_lines(spef)
     notes = []
     for item in names:
-        if isinstance(item, str):
-            driver = drivers.get(item)
-            item = tree(spef, item, driver, coupled, sections) if form == "tree" else pi_elmore(spef, item, driver)
-        if isinstance(item, Tree):
-            check(item, spef.delimiter)
-            text = d_net_lines(item)
-        else:
-            text = r_net_lines(item)
+        name = item if isinstance(item, str) else item.net
+        comment = reason = None
+        try:
+            if isinstance(item, str):
+                driver = drivers.get(item)
+                reason = tree_reason(spef, item, driver) if form == "rnet" else None
+                if form == "tree" or reason:
+                    if coupled is None:
+                        coupled = coupled_nodes(spef)
+                        attributes = conn_attributes(spef, [pin for net in names if isinstance(net, str)
+                                                            for pin in spef.pins(net)])
+                    item = tree(spef, item, driver, coupled, sections, attributes)
+                else:
+                    folded = (pin_capacitance or {}).get(item)
+                    item = pi_elmore(spef, item, driver, folded)
+                    if folded:
+                        comment = f"net {name}: pi model and Elmore delays include the load pins' capacitance"
+                if reason:
+                    comment = f"net {name} is a tree *D_NET: {reason}, and an *R_NET needs the driving cell"
+            if isinstance(item, Tree):
+                check(item, spef.delimiter)
+                text = list(d_net_lines(item))
+            else:
+                text = list(r_net_lines(item))
+        except SpefError as error:
+            if refused is None:
+                raise
+            refused[name] = str(error)
+            continue
         notes += item.notes
         lines.append("")
+        if comment:
+            if reason:
+                notes.append(comment)
+            lines.append(f"// {comment}")
         lines.extend(text)
     Path(path).write_text("\n".join(lines) + "\n")
     return notes

@@ -322,6 +322,28 @@ def write_stub(path):
     write_nets(path, "stub", [net])
 
 
+def write_fanout4(path):
+    # 50 + 50 + 20 ohm from the driver to every load, 4 fF of wire
+    net = Net("fanout4")
+    net.driver("drv:X", "sg13g2_buf_1")
+    loads = ["u1:A", "u2:A", "u3:A", "u4:A"]
+    for pin in loads:
+        net.load(pin, "sg13g2_buf_1")
+    stem, left, right = net.node(1), net.node(2), net.node(3)
+    net.cap("drv:X", 0.4)
+    net.cap(stem, 1.0)
+    net.cap(left, 0.8)
+    net.cap(right, 0.8)
+    for pin in loads:
+        net.cap(pin, 0.25)
+    net.res("drv:X", stem, 50.0)
+    net.res(stem, left, 50.0)
+    net.res(stem, right, 50.0)
+    for branch, pin in zip([left, left, right, right], loads):
+        net.res(branch, pin, 20.0)
+    write_nets(path, "fanout4", [net])
+
+
 LADDER = dict(r1=150.0, c1=4.0, r2=270.0, c2=7.0)
 
 
@@ -340,6 +362,80 @@ def ladder2_elmore():
     """R1 (C1 + C2) + R2 C2 in ps; ohm times fF is 1e-3 ps."""
     r1, c1, r2, c2 = LADDER["r1"], LADDER["c1"], LADDER["r2"], LADDER["c2"]
     return (r1 * (c1 + c2) + r2 * c2) * 1e-3
+
+
+# several nets of one design
+
+def write_three_nets(path):
+    # a port drives data_in into u1, u1 drives n1 into u2, u2 drives n2
+    data_in = Net("data_in")
+    data_in.port("data_in")
+    data_in.load("u1:A", "sg13g2_buf_1")
+    data_in.load("ff_0:D")
+    for node, value in [("data_in", 0.6), (data_in.node(1), 1.2), (data_in.node(2), 0.9), ("u1:A", 0.4),
+                        ("ff_0:D", 0.5)]:
+        data_in.cap(node, value)
+    # a 0 F entry, as extractors write them
+    data_in.cap(data_in.node(2), 0.0, "n1:3")
+    data_in.res("data_in", data_in.node(1), 80.0)
+    data_in.res(data_in.node(1), data_in.node(2), 60.0)
+    data_in.res(data_in.node(2), "u1:A", 40.0)
+    data_in.res(data_in.node(1), "ff_0:D", 110.0)
+
+    n1 = Net("n1")
+    n1.driver("u1:X", "sg13g2_buf_1")
+    n1.load("u2:A", "sg13g2_buf_2")
+    n1.load("ff_1:D")
+    n1.load("ff_2:D")
+    for node, value in [("u1:X", 0.7), (n1.node(1), 1.5), (n1.node(2), 1.1), (n1.node(3), 0.8), (n1.node(4), 1.3),
+                        ("u2:A", 0.5), ("ff_1:D", 0.6), ("ff_2:D", 0.4)]:
+        n1.cap(node, value)
+    n1.cap(n1.node(2), 1.2, "n2:1")
+    n1.res("u1:X", n1.node(1), 45.0)
+    n1.res(n1.node(1), n1.node(2), 70.0)
+    n1.res(n1.node(2), "u2:A", 35.0)
+    n1.res(n1.node(1), n1.node(3), 90.0)
+    n1.res(n1.node(3), "ff_1:D", 50.0)
+    n1.res(n1.node(3), n1.node(4), 65.0)
+    n1.res(n1.node(4), "ff_2:D", 30.0)
+
+    n2 = Net("n2")
+    n2.driver("u2:X", "sg13g2_buf_2")
+    n2.load("ff_3:D")
+    for node, value in [("u2:X", 0.9), (n2.node(1), 2.0), (n2.node(2), 1.6), ("ff_3:D", 0.7)]:
+        n2.cap(node, value)
+    n2.cap(n2.node(2), 0.3, data_in.node(1))
+    n2.res("u2:X", n2.node(1), 55.0)
+    n2.res(n2.node(1), n2.node(2), 120.0)
+    n2.res(n2.node(2), "ff_3:D", 75.0)
+    write_nets(path, "three_nets", [data_in, n1, n2], ports=[("data_in", "I")])
+
+
+ZERO_COUPLING_SECTIONS = 40
+
+
+def write_zero_coupling(path):
+    # x's only coupling line is 'x y:3 0', on an inner node of y's 40-section chain
+    x = Net("x")
+    x.port("x")
+    x.load("ff_0:D")
+    x.cap("x", 0.8)
+    x.cap(x.node(1), 1.5)
+    x.cap("ff_0:D", 0.6)
+    x.cap("x", 0.0, "y:3")
+    x.res("x", x.node(1), 100.0)
+    x.res(x.node(1), "ff_0:D", 150.0)
+
+    y = Net("y")
+    y.driver("drv:X")
+    y.load("ff_1:D")
+    start = "drv:X"
+    for section in range(1, ZERO_COUPLING_SECTIONS + 1):
+        end = "ff_1:D" if section == ZERO_COUPLING_SECTIONS else y.node(section)
+        y.res(start, end, 10.0)
+        y.cap(end, 0.25)
+        start = end
+    write_nets(path, "zero_coupling", [x, y], ports=[("x", "I")])
 
 
 # bad inputs: one fault each in an otherwise valid net
@@ -422,6 +518,9 @@ def write_all(folder=HERE):
     write_pin_on_driver(folder / "net_pin_on_driver.spef")
     write_stub(folder / "net_stub.spef")
     write_ladder2(folder / "net_ladder2.spef")
+    write_three_nets(folder / "net_three_nets.spef")
+    write_zero_coupling(folder / "net_zero_coupling.spef")
+    write_fanout4(folder / "net_fanout4.spef")
 
     write_bad_negative(folder / "bad_negative.spef")
     write_bad_floating(folder / "bad_floating.spef")

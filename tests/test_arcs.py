@@ -1,4 +1,5 @@
-from belowrail.char.arcs import LibertyError, constraint_arcs, delay_arcs, read_cell
+from belowrail.char.arcs import (LibertyError, cell_spans, constraint_arcs, cut_library, delay_arcs, load_index,
+                                 read_cell)
 from belowrail.char.corners import KIT_CORNERS, shipped_liberty
 import pytest
 
@@ -46,3 +47,59 @@ def test_pins_and_storage(dfrbp):
 def test_missing_cell_names_file():
     with pytest.raises(LibertyError, match=SHIPPED.name):
         read_cell(SHIPPED, "sg13g2_no_such_cell")
+
+
+# load index of each cell's own delay tables
+@pytest.mark.parametrize("cell, last", [("sg13g2_dfrbp_1", 0.3), ("sg13g2_buf_1", 0.3), ("sg13g2_buf_2", 0.6),
+                                        ("sg13g2_buf_8", 2.4), ("sg13g2_buf_16", 4.8)])
+def test_load_index_is_the_cells_own(cell, last):
+    index = load_index(SHIPPED, cell)
+    assert len(index) == 7 and index[0] == 0.001 and index[-1] == last
+
+
+def buffer_alone(tmp_path, edit):
+    """The kit file cut to its header and sg13g2_buf_8, its cell text changed by edit."""
+    text = SHIPPED.read_text()
+    cut = cut_library(text, cell_spans(text), "sg13g2_buf_8")
+    head, cell = cut.split("cell (sg13g2_buf_8)")
+    path = tmp_path / "buf_8.lib"
+    path.write_text(head + edit("cell (sg13g2_buf_8)" + cell))
+    return path
+
+
+def test_a_table_without_index_2_takes_its_templates(tmp_path):
+    own = '          index_2 ("0.001, 0.1872, 0.312, 0.5184, 0.864, 1.44, 2.4");\n'
+    path = buffer_alone(tmp_path, lambda cell: cell.replace(own, ""))
+    assert list(load_index(path, "sg13g2_buf_8")) == [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
+
+
+def test_delay_tables_with_different_loads_are_refused(tmp_path):
+    path = buffer_alone(tmp_path, lambda cell: cell.replace("0.864, 1.44, 2.4", "0.864, 1.44, 2.5", 1))
+    with pytest.raises(LibertyError, match=f"{path}: sg13g2_buf_8 delay tables differ in index_2: "
+                                           r"X combinational A cell_rise .*2\.5\], X combinational A rise_transition .*2\.4\]"):
+        load_index(path, "sg13g2_buf_8")
+
+
+def test_a_garbled_load_index_is_refused(tmp_path):
+    path = buffer_alone(tmp_path, lambda cell: cell.replace("0.864, 1.44, 2.4", "0.864, 1.44x, 2.4", 1))
+    with pytest.raises(LibertyError, match=f"{path}: sg13g2_buf_8 X combinational A cell_rise: index_2 is not a list"):
+        load_index(path, "sg13g2_buf_8")
+
+
+def test_a_load_index_out_of_order_is_refused(tmp_path):
+    path = buffer_alone(tmp_path, lambda cell: cell.replace("0.864, 1.44, 2.4", "0.864, 2.4, 1.44", 1))
+    with pytest.raises(LibertyError, match=f"{path}: sg13g2_buf_8 X combinational A cell_rise: index_2 is not "
+                                           "strictly increasing"):
+        load_index(path, "sg13g2_buf_8")
+
+
+def test_two_arcs_of_one_pin_are_compared_apart(tmp_path):
+    # Q has a rising_edge and a clear group with a cell_fall each; the first one's is changed
+    text = SHIPPED.read_text()
+    cut = cut_library(text, cell_spans(text), "sg13g2_dfrbp_1")
+    at = cut.index("cell_fall", cut.index("timing_type : rising_edge"))
+    path = tmp_path / "dfrbp_1.lib"
+    path.write_text(cut[:at] + cut[at:].replace("0.108, 0.18, 0.3", "0.108, 0.18, 0.35", 1))
+    with pytest.raises(LibertyError, match=r"differ in index_2: Q rising_edge CLK cell_rise .*0\.3\], "
+                                           r"Q rising_edge CLK cell_fall .*0\.35\]"):
+        load_index(path, "sg13g2_dfrbp_1")

@@ -7,7 +7,6 @@ import pytest
 from belowrail.char import delay
 from belowrail.char.corners import corner, Corner
 from belowrail.char.pool import Pool
-from belowrail.char.tables import Table
 
 CASES = Path(__file__).parent / "cases"
 
@@ -19,14 +18,26 @@ def test_pin_capacitance_of_a_plain_capacitor(tmp_path):
     values = Pool(1).map([("capacitor", deck, where)])[0]
     found = delay.capacitance_values(bench, values, where)
     # charge over swing of 5 fF, tight enough to catch a factor of 2 or a half swing
-    assert found["rise_capacitance"] == pytest.approx(5e-15, rel=0.005)
-    assert found["fall_capacitance"] == pytest.approx(5e-15, rel=0.005)
+    assert found["rise_capacitance"] == pytest.approx(5e-15, rel=0.005, abs=0)
+    assert found["fall_capacitance"] == pytest.approx(5e-15, rel=0.005, abs=0)
+
+
+def test_capacitance_step_resolves_the_ramp(tmp_path):
+    # a window 60 times the ramp: the window alone would allow about 7 steps over the ramp
+    bench = delay.Bench("capacitor_cell", corner("typ_1p20V_25C"), CASES / "capacitor_cell.spice",
+                        delay.Thresholds(), tmp_path, Pool(1))
+    transition = 0.6e-9
+    deck, _ = delay.capacitance(bench, "A", ["A", "VDD", "VSS"], transition, 60e-9, sides={}, preset=False)
+    step = float(next(line for line in deck.splitlines() if line.startswith(".tran")).split()[1])
+    ramp = delay.Thresholds().full_swing(transition)
+    assert step <= ramp / 100 * (1 + 1e-6)
+    assert step > ramp / 101
 
 
 def test_ramp_full_swing_from_the_slew_thresholds():
     # 20-80% in 0.6 ns is a 1 ns rail-to-rail ramp; derate 0.5 halves it
-    assert delay.Thresholds().full_swing(0.6e-9) == pytest.approx(1e-9)
-    assert delay.Thresholds(derate=0.5).full_swing(0.6e-9) == pytest.approx(0.5e-9)
+    assert delay.Thresholds().full_swing(0.6e-9) == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert delay.Thresholds(derate=0.5).full_swing(0.6e-9) == pytest.approx(0.5e-9, rel=1e-6, abs=0)
 
 
 def _by_side(**delays):
@@ -138,13 +149,103 @@ def test_load_curvature_refines_the_load_axis_only(monkeypatch):
 
 def test_unresolved_curvature_is_left_out_and_listed(monkeypatch):
     from belowrail.char import flow
-    # a step in load that no bilinear grid of 3 refinements resolves
+    # a step in load that no bilinear grid of 4 refinements resolves
     surface = lambda t, l: 1e-10 + 0.5 * t + (200e-12 if l > 37e-15 else 0.0)
     monkeypatch.setattr(delay, "run_history", lambda *arguments: {})
     monkeypatch.setattr(delay, "run_points", _fake_runs(surface))
     group = delay.characterise_group(_Bench(), delay.GROUPS["clock"], TRANSITIONS, LOADS)
-    assert group.passes == 3 and group.misses
+    assert group.passes == 4 and group.misses
     result = flow.CornerResult(corner("typ_1p20V_25C"), "sg13g2_dfrbp_1", 1.0, groups={"clock": group})
     model = flow.cell_model(result)
     assert model.timing == []
     assert any("Q rising_edge CLK" in item and "miss" in item for item in result.left_out)
+
+
+@pytest.mark.parametrize("first, second", [(0.035, 0.032), (0.032, 0.035)])
+def test_dropped_side_state_keeps_its_least_shortfall(first, second):
+    group = delay.GROUPS["reset"]
+
+    def point(short):
+        values = {"c0d0": 1.0 - short, "c0d1": 1.0, "c1d0": 1.0, "c1d1": 1.0}
+        return ({label: {"cell_fall_q": value, "fall_transition_q": value, "cell_rise_qn": value,
+                         "rise_transition_qn": value} for label, value in values.items()}, [])
+    kept, dropped = delay.kept_sides(group, [point(first), point(second)])
+    assert [side.label for side in kept] == ["c0d1", "c1d0", "c1d1"]
+    assert dropped == {"c0d0": pytest.approx(0.032)}
+
+
+def _cache_with_bumps(bumps):
+    """Clock-group cache on a bilinear surface, plus bumps {(i, j): relative error} at centre (i, j)."""
+    group = delay.GROUPS["clock"]
+    surface = lambda t, l: 1e-10 + 0.5 * t + 3e3 * l
+    centres_1, centres_2 = (TRANSITIONS[:-1] + TRANSITIONS[1:]) / 2, (LOADS[:-1] + LOADS[1:]) / 2
+    cache = {}
+    for t in TRANSITIONS:
+        for l in LOADS:
+            cache[(t, l)] = ({"": {name: surface(t, l) for name in group.measures()}}, [])
+    for i, t in enumerate(centres_1):
+        for j, l in enumerate(centres_2):
+            # simulated = predicted / (1 + bump), so the relative error is the bump
+            value = surface(t, l) / (1 + bumps.get((i, j), 0.0))
+            cache[(t, l)] = ({"": {name: value for name in group.measures()}}, [])
+    return group, cache, centres_1, centres_2
+
+
+@pytest.mark.parametrize("bumps, worst", [({(0, 1): 0.03, (2, 0): 0.05}, (2, 0)),
+                                          ({(0, 1): 0.05, (2, 0): 0.03}, (0, 1))])
+def test_worst_midpoint_is_the_largest_error_in_either_order(bumps, worst):
+    group, cache, centres_1, centres_2 = _cache_with_bumps(bumps)
+    grid = delay._tables(group, TRANSITIONS, LOADS, cache)
+    misses, found = delay._misses(group, grid, TRANSITIONS, LOADS, cache)
+    for (arc, table), (relative, absolute, t, l) in found.items():
+        assert relative == pytest.approx(0.05)
+        assert (t, l) == (centres_1[worst[0]], centres_2[worst[1]])
+    assert {miss[2:4] for miss in misses} == set(bumps)
+
+
+class _Corner:
+    name = "typ_1p20V_25C"
+    vdd = 1.2
+
+
+class _SwingBench:
+    corner = _Corner()
+
+
+def _swing(rise, fall):
+    return {"swing_rise": rise, "swing_fall": fall, "charge_rise": 6e-15, "charge_fall": -6e-15}
+
+
+@pytest.mark.parametrize("rise, fall", [(1.2 * 0.9901, 0.0), (1.2 * 1.0099, 0.0), (1.2, 1.2 * 0.0099),
+                                        (1.2, -1.2 * 0.0099)])
+def test_swing_just_inside_one_percent_passes(rise, fall):
+    found = delay.capacitance_values(_SwingBench(), _swing(rise, fall), "deck.sp")
+    assert found["rise_capacitance"] == pytest.approx(5e-15, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("rise, fall", [(1.2 * 0.9899, 0.0), (1.2 * 1.0101, 0.0), (1.2, 1.2 * 0.0101),
+                                        (1.2, -1.2 * 0.0101)])
+def test_swing_just_past_one_percent_fails(rise, fall):
+    with pytest.raises(delay.spice.SpiceError, match="deck.sp: pin did not swing rail to rail"):
+        delay.capacitance_values(_SwingBench(), _swing(rise, fall), "deck.sp")
+
+
+class _DeckBench:
+    header = "* models"
+    netlist = "cell.spice"
+    cell = "sg13g2_buf_1"
+    corner = _Corner()
+    thresholds = delay.Thresholds()
+    ports = ["A", "VDD", "VSS", "X"]
+
+
+def test_deck_stops_a_window_after_the_ramp_ends():
+    # a ramp much longer than the window: stopping a window after its start would cut the output edge
+    estimate = 0.2e-9
+    transition = 1.2e-9
+    group = delay.GROUPS["buffer"]
+    fields = delay._fields(_DeckBench(), group, group.sides[0], transition, 5e-15, (estimate, 0.05e-9))
+    t_start, t_end, tstop = (float(fields[name]) for name in ("t_start", "t_end", "tstop"))
+    assert t_end - t_start == pytest.approx(delay.Thresholds().full_swing(transition), rel=1e-5, abs=0)
+    assert tstop == pytest.approx(t_end + delay.WINDOW_AFTER * estimate, rel=1e-5, abs=0)
+    assert float(fields["t_final"]) > t_end

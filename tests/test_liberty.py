@@ -6,9 +6,9 @@ from liberty.parser import parse_liberty
 import numpy as np
 import pytest
 
-from belowrail.char.arcs import LibertyError, plain
+from belowrail.char.arcs import LibertyError, cell_spans, cut_library, plain, read_cell
 from belowrail.char.corners import Corner, shipped_liberty
-from belowrail.char.liberty import (CellModel, TimingModel, read_conventions, write_library,
+from belowrail.char.liberty import (CellModel, TimingModel, quoted, read_conventions, write_library,
                                     DELAY_TABLES)
 from belowrail.char.tables import Table
 
@@ -54,8 +54,8 @@ def written(tmp_path_factory):
 
 def test_conventions():
     conventions = read_conventions(SHIPPED)
-    assert conventions.units.factor["time"] == pytest.approx(1e-9)
-    assert conventions.units.factor["capacitance"] == pytest.approx(1e-12)
+    assert conventions.units.factor["time"] == pytest.approx(1e-9, rel=1e-6, abs=0)
+    assert conventions.units.factor["capacitance"] == pytest.approx(1e-12, rel=1e-6, abs=0)
     assert conventions.delay_threshold == 0.5
     assert conventions.slew_thresholds == (0.2, 0.8)
     assert conventions.slew_derate == 1
@@ -153,3 +153,168 @@ def test_yosys_reads(written):
     output = result.stdout + result.stderr
     assert result.returncode == 0, output
     assert "warning" not in output.lower() and "error" not in output.lower(), output
+
+
+# limits from each pin's own tables
+BUFFER = "sg13g2_buf_8"
+
+
+def _tables(names, transitions, loads, level):
+    values = level + np.add.outer(np.arange(len(transitions)), np.arange(len(loads))) * 1e-11
+    return {name: Table(transitions, loads, values) for name in names}
+
+
+def buffer_model(transitions, loads):
+    timing = [TimingModel("X", "A", "combinational", _tables(DELAY_TABLES, transitions, loads, 1e-10))]
+    return CellModel(BUFFER, {"A": dict(rise_capacitance=9e-15, fall_capacitance=9.4e-15)}, timing)
+
+
+def flop_model(clock, reset, q_loads, q_n_loads):
+    """dfrbp model with its own transition index per related pin and load index per output."""
+    model = synthetic_model()
+    for timing in model.timing:
+        transitions = clock if timing.related_pin == "CLK" else reset
+        loads = q_loads if timing.pin == "Q" else q_n_loads
+        timing.tables = _tables(timing.tables, transitions, loads, 2e-10)
+    return model
+
+
+def pin_limits(path, cell_name):
+    cell = parse_liberty(path.read_text()).get_group("cell", cell_name)
+    found = {}
+    for pin in cell.get_groups("pin"):
+        for name in ("max_transition", "max_capacitance", "min_capacitance"):
+            if pin[name] is not None:
+                found[plain(pin.args[0]), name] = pin[name]
+    return found
+
+
+NS, PF = 1e-9, 1e-12
+SHORT = np.array([0.01, 0.1, 1.2]) * NS
+LONG = np.array([0.01, 0.1, 0.8, 2.5]) * NS
+SMALL = np.array([0.001, 0.05, 0.4]) * PF
+LARGE = np.array([0.002, 0.3, 1.6]) * PF
+
+
+@pytest.mark.parametrize("flop_first", [True, False])
+def test_each_cell_gets_its_own_limits_and_the_default_is_the_least(tmp_path, flop_first):
+    flop = flop_model(LONG, LONG, SMALL, SMALL)
+    buffer = buffer_model(SHORT, LARGE)
+    path = tmp_path / "two.lib"
+    write_library(path, LOW, [flop, buffer] if flop_first else [buffer, flop], SHIPPED, GENERATOR)
+    flop_limits, buffer_limits = pin_limits(path, CELL), pin_limits(path, BUFFER)
+    assert buffer_limits == {("X", "max_capacitance"): 1.6, ("X", "min_capacitance"): 0.002,
+                             ("A", "max_transition"): 1.2}
+    assert flop_limits["Q", "max_capacitance"] == flop_limits["Q_N", "max_capacitance"] == 0.4
+    assert flop_limits["CLK", "max_transition"] == 2.5
+    library = parse_liberty(path.read_text())
+    assert library["default_max_capacitance"] == 0.4
+    assert library["default_max_transition"] == 1.2
+
+
+@pytest.mark.parametrize("q_loads, q_n_loads", [(SMALL, LARGE), (LARGE, SMALL)])
+def test_each_output_pin_gets_the_last_load_of_its_own_tables(tmp_path, q_loads, q_n_loads):
+    path = tmp_path / "outputs.lib"
+    write_library(path, LOW, [flop_model(LONG, LONG, q_loads, q_n_loads)], SHIPPED, GENERATOR)
+    limits = pin_limits(path, CELL)
+    for pin, loads in (("Q", q_loads), ("Q_N", q_n_loads)):
+        assert limits[pin, "max_capacitance"] == pytest.approx(loads[-1] / PF, rel=1e-6, abs=0)
+        assert limits[pin, "min_capacitance"] == pytest.approx(loads[0] / PF, rel=1e-6, abs=0)
+
+
+@pytest.mark.parametrize("clock, reset", [(SHORT, LONG), (LONG, SHORT)])
+def test_each_input_pin_gets_the_last_transition_of_its_own_tables(tmp_path, clock, reset):
+    path = tmp_path / "inputs.lib"
+    write_library(path, LOW, [flop_model(clock, reset, SMALL, SMALL)], SHIPPED, GENERATOR)
+    limits = pin_limits(path, CELL)
+    assert limits["CLK", "max_transition"] == pytest.approx(clock[-1] / NS, rel=1e-6, abs=0)
+    assert limits["RESET_B", "max_transition"] == pytest.approx(reset[-1] / NS, rel=1e-6, abs=0)
+    # D has no table written yet: the range every table of the cell covers
+    assert limits["D", "max_transition"] == 1.2
+
+
+@pytest.mark.parametrize("clock_loads, reset_loads", [(SMALL, LARGE), (LARGE, SMALL)])
+def test_a_pin_with_two_load_ranges_gets_the_one_all_its_tables_cover(tmp_path, clock_loads, reset_loads):
+    model = flop_model(LONG, LONG, SMALL, SMALL)
+    for timing in model.timing:
+        loads = clock_loads if timing.related_pin == "CLK" else reset_loads
+        timing.tables = _tables(timing.tables, LONG, loads, 2e-10)
+    path = tmp_path / "arcs.lib"
+    write_library(path, LOW, [model], SHIPPED, GENERATOR)
+    limits = pin_limits(path, CELL)
+    assert limits["Q", "max_capacitance"] == 0.4
+    assert limits["Q", "min_capacitance"] == 0.002
+
+
+def test_liberty_booleans_stay_bare():
+    assert quoted("true") == "true"
+    assert quoted("false") == "false"
+    assert quoted("IQ") == '"IQ"'
+
+
+# unreadable shipped Liberty: the header of the kit file with one fault each
+def shipped_header():
+    text = SHIPPED.read_text()
+    return cut_library(text, cell_spans(text))
+
+
+def line_of(text, needle):
+    return next(number for number, line in enumerate(text.splitlines(), 1) if needle in line)
+
+
+def test_missing_liberty_file_is_named(tmp_path):
+    path = tmp_path / "absent.lib"
+    with pytest.raises(LibertyError, match=f"{path} does not exist"):
+        read_conventions(path)
+
+
+@pytest.mark.parametrize("name", ["slew_derate_from_library", "input_threshold_pct_rise"])
+def test_header_without_a_needed_attribute_is_refused(tmp_path, name):
+    text = shipped_header()
+    lines = [line for line in text.splitlines(keepends=True) if not line.strip().startswith(name + " ")]
+    assert len(lines) == len(text.splitlines()) - 1
+    path = tmp_path / f"no_{name}.lib"
+    path.write_text("".join(lines))
+    with pytest.raises(LibertyError, match=f"{path}: library header has no numeric {name}"):
+        read_conventions(path)
+
+
+@pytest.mark.parametrize("needle, garbled", [('time_unit : "1ns";', 'time_unit "1ns";'),
+                                             ("in_place_swap_mode :", "in_place_swap_mode @@ :")])
+def test_garbled_header_names_file_and_line(tmp_path, needle, garbled):
+    text = shipped_header()
+    assert text.count(needle) == 1
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(needle, garbled))
+    with pytest.raises(LibertyError, match=f"{path}: line {line_of(text, needle)}: liberty-parser fails"):
+        read_conventions(path)
+
+
+def test_garbled_cell_names_the_line_of_the_whole_file(tmp_path):
+    # the parser sees the header and one cell; the line must still be the file's
+    lines = SHIPPED.read_text().splitlines(keepends=True)
+    start = line_of("".join(lines), "cell (sg13g2_buf_8)")
+    number = next(number for number in range(start, len(lines)) if 'direction : "output"' in lines[number - 1])
+    lines[number - 1] = lines[number - 1].replace(" : ", " ")
+    path = tmp_path / "garbled_cell.lib"
+    path.write_text("".join(lines))
+    with pytest.raises(LibertyError, match=f"{path}: line {number}: liberty-parser fails"):
+        read_cell(path, "sg13g2_buf_8")
+
+
+def test_unclosed_library_group_names_its_line(tmp_path):
+    text = shipped_header()
+    path = tmp_path / "truncated.lib"
+    path.write_text(text[:text.rindex("}")])
+    with pytest.raises(LibertyError, match=rf"{path}: line {line_of(text, 'library (')}: '{{' is never closed"):
+        read_conventions(path)
+
+
+def test_a_byte_that_is_not_text_names_file_and_line(tmp_path):
+    text = shipped_header()
+    needle = "in_place_swap_mode : match_footprint;"
+    data = text.encode().replace(needle.encode(), b"in_place_swap_mode : \xff\xfe;")
+    path = tmp_path / "bytes.lib"
+    path.write_bytes(data)
+    with pytest.raises(LibertyError, match=f"{path}: line {line_of(text, needle)}: byte 0xff is not UTF-8 text"):
+        read_conventions(path)

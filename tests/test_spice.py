@@ -15,7 +15,7 @@ final_qr            =  1.200000e+00
 
 def test_parse_reads_every_measure():
     values = spice.parse(GOOD, ["cell_rise_q", "final_qr"], "deck.sp")
-    assert values == {"cell_rise_q": pytest.approx(1.601e-10), "final_qr": pytest.approx(1.2)}
+    assert values == {"cell_rise_q": pytest.approx(1.601e-10, rel=1e-6, abs=0), "final_qr": pytest.approx(1.2)}
 
 
 def test_missing_value_fails_with_the_deck():
@@ -66,4 +66,11 @@ def test_ngspice_run_end_to_end(tmp_path):
            ".meas tran tb when v(b)=0.5 rise=1\n.end\n"
     values = spice.run(deck, tmp_path)
     # a 1 ns ramp and hold into RC = 1 ns: v(b) = 1 - exp(-t/tau) (e - 1) after the ramp, 0.5 V at ln(2 (e - 1)) ns
-    assert values["tb"] == pytest.approx(math.log(2 * (math.e - 1)) * 1e-9, rel=2e-3)
+    assert values["tb"] == pytest.approx(math.log(2 * (math.e - 1)) * 1e-9, rel=2e-3, abs=0)
+
+
+@pytest.mark.parametrize("printed", ["nan", "-nan", "inf", "-inf", "1e999", "-1.0e+400"])
+def test_non_finite_measure_fails_with_the_deck_and_line(printed):
+    text = GOOD.replace("1.601000e-10", printed)
+    with pytest.raises(spice.SpiceError, match=r"run/deck\.sp: line 4: cell_rise_q is not finite"):
+        spice.parse(text, ["cell_rise_q", "final_qr"], "run/deck.sp")

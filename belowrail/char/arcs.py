@@ -7,7 +7,8 @@ from functools import lru_cache
 from pathlib import Path
 import re
 
-from liberty.parser import parse_liberty
+import numpy as np
+from liberty.parser import ExceptionWithLineNum, parse_liberty
 from liberty.types import EscapedString
 
 DELAY_TYPES = {
@@ -118,44 +119,72 @@ def _file_key(path):
     return str(path), status.st_mtime_ns, status.st_size
 
 
+def _line(text, offset):
+    return text.count("\n", 0, offset) + 1
+
+
 def cell_spans(text):
     """(name, start, end) of every library-level cell group, by brace matching."""
-    spans, depth, cell_start, cell_name = [], 0, None, None
+    spans, opened, cell_start, cell_name = [], [], None, None
     for lexeme in LEXEME.finditer(text):
         brace = lexeme.group()
         if brace == "{":
-            if depth == 1:
+            if len(opened) == 1:
                 head = CELL_HEAD.search(text, max(0, lexeme.start() - 400), lexeme.start())
                 if head:
                     cell_start, cell_name = head.start(), head.group(1)
-            depth += 1
+            opened.append(lexeme.start())
         elif brace == "}":
-            depth -= 1
-            if depth < 0:
-                raise LibertyError(f"unbalanced '}}' at offset {lexeme.start()}")
-            if depth == 1 and cell_start is not None:
+            if not opened:
+                raise LibertyError(f"line {_line(text, lexeme.start())}: unbalanced '}}'")
+            opened.pop()
+            if len(opened) == 1 and cell_start is not None:
                 spans.append((cell_name, cell_start, lexeme.end()))
                 cell_start = None
-    if depth != 0:
-        raise LibertyError("unbalanced '{' at end of text")
+    if opened:
+        raise LibertyError(f"line {_line(text, opened[-1])}: '{{' is never closed")
     return spans
 
 
 def cut_library(text, spans, keep_cell=None):
     """Library text with every cell group removed except keep_cell."""
-    pieces, start = [], 0
+    return "".join(text[start:end] for start, end, _ in _kept_pieces(text, spans, keep_cell))
+
+
+def _kept_pieces(text, spans, keep_cell):
+    """(start, end, offset in the cut text) of each piece of text that cut_library keeps."""
+    pieces, start, length = [], 0, 0
     for name, cell_start, cell_end in spans:
-        pieces.append(text[start:cell_start])
-        if name == keep_cell:
-            pieces.append(text[cell_start:cell_end])
+        end = cell_end if name == keep_cell else cell_start
+        pieces.append((start, end, length))
+        length += end - start
         start = cell_end
-    pieces.append(text[start:])
-    return "".join(pieces)
+    pieces.append((start, len(text), length))
+    return pieces
+
+
+def _file_line(text, spans, keep_cell, cut_line):
+    """Line of the whole text that holds line cut_line of the cut text, both counted from 1."""
+    cut = cut_library(text, spans, keep_cell)
+    offset = 0
+    for _ in range(cut_line - 1):
+        found = cut.find("\n", offset)
+        if found < 0:
+            break
+        offset = found + 1
+    for start, end, at in _kept_pieces(text, spans, keep_cell):
+        if at <= offset < at + (end - start) or end == len(text):
+            return _line(text, start + offset - at)
 
 
 @lru_cache(maxsize=8)
 def _scan(file_key):
-    text = Path(file_key[0]).read_text()
+    data = Path(file_key[0]).read_bytes()
+    try:
+        text = data.decode()
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise LibertyError(f"{file_key[0]}: line {line}: byte {data[error.start]:#04x} is not UTF-8 text") from None
     try:
         return text, tuple(cell_spans(text))
     except LibertyError as error:
@@ -171,6 +200,10 @@ def _parse_cut(file_key, cell_name):
         raise LibertyError(f"cell {cell_name} is not in {path}")
     try:
         return parse_liberty(cut_library(text, spans, cell_name))
+    except ExceptionWithLineNum as error:
+        # the parser counts lines from 0 in the cut text
+        line = _file_line(text, spans, cell_name, error.line_num + 1)
+        raise LibertyError(f"{path}: line {line}: liberty-parser fails: {error.e!r}") from error
     except Exception as error:
         raise LibertyError(f"{path}: liberty-parser fails: {error}") from error
 
@@ -215,6 +248,66 @@ def _arc(pin_name, timing, path, cell_name):
         sdf_edges=attributes.get("sdf_edges"),
         sdf_cond=attributes.get("sdf_cond"),
     )
+
+
+DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def _index(group, name, where):
+    """One index vector of a table or template group, or None where the group has none."""
+    value = group.get(name)
+    if value is None:
+        return None
+    part = value[0] if isinstance(value, list) and len(value) == 1 else value
+    text = plain(part) if plain(part) is not None else str(part)
+    try:
+        index = [float(number) for number in text.strip('"').split(",")]
+    except ValueError:
+        raise LibertyError(f"{where}: {name} is not a list of numbers: {text}") from None
+    if any(later <= earlier for earlier, later in zip(index, index[1:])):
+        raise LibertyError(f"{where}: {name} is not strictly increasing: {text}")
+    return index
+
+
+def load_index(path, cell_name):
+    """Output load index (index_2) of a cell's delay tables, in the file's units.
+
+    A table without its own index_2 takes its template's, as the Liberty reference says. Every delay
+    table of the cell must give the same index, since one deck loads all its outputs alike.
+    """
+    path = Path(path)
+    library = read_library_group(path, cell_name)
+    templates = {plain(group.args[0]) or str(group.args[0]): group
+                 for group in library.get_groups("lu_table_template") if group.args}
+    cells = library.get_groups("cell", cell_name)
+    if len(cells) != 1:
+        raise LibertyError(f"cell {cell_name} is not in {path}")
+    found = {}
+    for pin in cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            arc = _arc(plain(pin.args[0]), timing, path, cell_name)
+            for table in timing.groups:
+                if table.group_name not in DELAY_TABLES:
+                    continue
+                label = f"{arc} {table.group_name}"
+                index = _index(table, "index_2", f"{path}: {cell_name} {label}")
+                if index is None:
+                    template = (plain(table.args[0]) or str(table.args[0])) if table.args else None
+                    if template not in templates:
+                        raise LibertyError(f"{path}: {cell_name} {label} has no index_2 and no template")
+                    index = _index(templates[template], "index_2", f"{path}: template {template}")
+                    if index is None:
+                        raise LibertyError(f"{path}: {cell_name} {label}: neither the table nor "
+                                           f"template {template} has index_2")
+                found[label] = tuple(index)
+    if not found:
+        raise LibertyError(f"{path}: {cell_name} has no delay table")
+    (first, index), *rest = found.items()
+    for label, other in rest:
+        if other != index:
+            raise LibertyError(f"{path}: {cell_name} delay tables differ in index_2: {first} {list(index)}, "
+                               f"{label} {list(other)}")
+    return np.array(index)
 
 
 def read_cell(path, cell_name):

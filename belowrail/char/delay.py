@@ -30,6 +30,9 @@ WINDOW_AFTER = 2.5
 STEPS_PER_ESTIMATE = 50
 STEPS_PER_WINDOW = 250
 STEPS_PER_EDGE = 6
+# the pin's charge is integrated over its own ramp: at tt_0p60V_m40C a step of a seventh of the ramp
+# read sg13g2_dfrbp_1 CLK 1.9% low, a hundredth is within 0.02% of a two-hundredth
+STEPS_PER_RAMP = 100
 
 
 @dataclass(frozen=True)
@@ -496,7 +499,7 @@ def capacitance(bench, pin, ports, transition, window, sides=None, preset=True):
     t_rise = max(0.1 * window, 10e-12)
     t_fall = t_rise + ramp + window
     tstop = t_fall + ramp + window
-    tstep = min(window / STEPS_PER_ESTIMATE, tstop / STEPS_PER_WINDOW)
+    tstep = min(window / STEPS_PER_ESTIMATE, tstop / STEPS_PER_WINDOW, ramp / STEPS_PER_RAMP)
     ic = ""
     if preset and bench.flop:
         ic = bench.flop.preset("xdut", q, master, "out_q", "out_q_n")

@@ -7,7 +7,8 @@ import subprocess
 
 import numpy as np
 
-from . import delay, spice
+from . import delay
+from .arcs import load_index
 from .cells import netlist_ports
 from .corners import KIT_CORNERS, corner as corner_by_name, shipped_liberty
 from .liberty import CellModel, TimingModel, read_conventions, write_library
@@ -97,7 +98,9 @@ def characterise(cell, corner_name, netlist, folder, pool, factor=None):
     folder = Path(folder) / corner_name / cell
     if factor is None:
         factor = transition_factor(cell, netlist, target, Path(folder).parent.parent, pool)
-    kit_transitions, kit_loads = template_indices(shipped)
+    # transitions from the template, loads from the cell's own tables: a larger drive has a wider range
+    kit_transitions, _ = template_indices(shipped)
+    kit_loads = load_index(shipped, cell)
     transitions = units.to_si("time", kit_transitions * factor)
     loads = units.to_si("capacitance", kit_loads)
     bench = delay.Bench(cell, target, netlist, thresholds_of(conventions), folder, pool)

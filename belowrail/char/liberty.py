@@ -271,20 +271,53 @@ def _grids(plan, pin=None):
             yield from grids.values()
 
 
-def _last_transition(grids):
+def _transition_ends(plan, pin=None):
+    """Last transition index of each table indexed by pin's transition (every table where pin is None).
+
+    A delay table indexes its related pin's transition in index_1; a constraint table the constrained
+    pin's in index_1 and the related pin's in index_2.
+    """
     ends = []
-    for grid in grids:
-        ends.append(grid.index_1[-1])
-        if grid.family == "constraint":
-            ends.append(grid.index_2[-1])
-    return max(ends) if ends else None
+    for (arc_pin, related, _, _), grids in plan.timing.items():
+        for grid in grids.values():
+            if grid.family == "delay" and pin in (None, related):
+                ends.append(grid.index_1[-1])
+            if grid.family == "constraint" and pin in (None, arc_pin):
+                ends.append(grid.index_1[-1])
+            if grid.family == "constraint" and pin in (None, related):
+                ends.append(grid.index_2[-1])
+    return ends
+
+
+def _pin_limits(plan):
+    """{pin: {attribute: value}}: max_transition of inputs, max_ and min_capacitance of outputs.
+
+    Each limit is the range that every one of the pin's tables covers, so a legal value is never
+    extrapolated. An input with no table of its own (a data pin whose constraints are not written)
+    takes the range of the whole cell.
+    """
+    limits = {}
+    cell_ends = _transition_ends(plan)
+    for pin, attributes in plan.info.pins.items():
+        direction = attributes.get("direction")
+        found = {}
+        if direction in ("input", "inout"):
+            ends = _transition_ends(plan, pin) or cell_ends
+            if ends:
+                found["max_transition"] = min(ends)
+        loads = [grid.index_2 for grid in _grids(plan, pin) if grid.family == "delay"]
+        if direction in ("output", "inout") and loads:
+            found["max_capacitance"] = min(index[-1] for index in loads)
+            found["min_capacitance"] = max(index[0] for index in loads)
+        limits[pin] = found
+    return limits
 
 
 def _cell_lines(plan, units):
     info, model = plan.info, plan.model
     lines = [f"  cell ({info.name}) {{", f"    area : {number_text(info.area)};"]
     lines += [f"    {name} : {quoted(value)};" for name, value in info.attributes.items()]
-    cell_transition = _last_transition(_grids(plan))
+    limits = _pin_limits(plan)
     for pin, attributes in info.pins.items():
         lines.append(f"    pin ({pin}) {{")
         lines += [f"      {name} : {quoted(value)};" for name, value in attributes.items()]
@@ -296,13 +329,8 @@ def _cell_lines(plan, units):
             lines += [f"      capacitance : {number_text((rise + fall) / 2)};",
                       f"      rise_capacitance : {number_text(rise)};",
                       f"      fall_capacitance : {number_text(fall)};"]
-            if cell_transition is not None:
-                lines.append(f"      max_transition : {number_text(cell_transition)};")
-        # driver side, from the characterised loads
-        loads = [grid.index_2 for grid in _grids(plan, pin) if grid.family == "delay"]
-        if direction in ("output", "inout") and loads:
-            lines += [f"      max_capacitance : {number_text(max(index[-1] for index in loads))};",
-                      f"      min_capacitance : {number_text(min(index[0] for index in loads))};"]
+        # limits, from the characterised indices
+        lines += [f"      {name} : {number_text(value)};" for name, value in limits[pin].items()]
         for arc in info.arcs:
             if arc.pin != pin or arc.key not in plan.timing:
                 continue
@@ -323,12 +351,14 @@ def _cell_lines(plan, units):
     return lines + ["  }"]
 
 
-def _header_lines(corner, conventions, grids, generator):
+def _header_lines(corner, conventions, plans, generator):
     if "*/" in generator:
         raise LibertyError(f"generator {generator!r} would end the header comment")
-    transition = _last_transition(grids)
-    loads = [grid.index_2[-1] for grid in grids if grid.family == "delay"]
-    if transition is None or not loads:
+    grids = [grid for plan in plans for grid in _grids(plan)]
+    limits = [values for plan in plans for values in _pin_limits(plan).values()]
+    transitions = [values["max_transition"] for values in limits if "max_transition" in values]
+    loads = [values["max_capacitance"] for values in limits if "max_capacitance" in values]
+    if not transitions or not loads:
         raise LibertyError(f"{corner.library}: no delay table to write")
     c = conventions
     lines = [
@@ -348,10 +378,10 @@ def _header_lines(corner, conventions, grids, generator):
     lines += [f"  slew_derate_from_library : {number_text(c.slew_derate_from_library)};",
               f"  in_place_swap_mode : {c.in_place_swap_mode};"]
     lines += [f"  {name} : {number_text(value)};" for name, value in c.defaults.items()]
-    # corner-owned
+    # corner-owned; a default limit is the least of the pins' own, so it never allows more than a cell does
     lines += [
-        f"  default_max_transition : {number_text(transition)};",
-        f"  default_max_capacitance : {number_text(max(loads))};",
+        f"  default_max_transition : {number_text(min(transitions))};",
+        f"  default_max_capacitance : {number_text(min(loads))};",
         "  nom_process : 1;",
         f"  nom_voltage : {number_text(corner.vdd)};",
         f"  nom_temperature : {number_text(corner.temp)};",
@@ -385,8 +415,7 @@ def write_library(path, corner, cells, shipped, generator):
         raise LibertyError(f"{corner.library}: a cell is given twice in {names}")
     omitted = []
     plans = [_plan_cell(cell, shipped, units, omitted) for cell in cells]
-    grids = [grid for plan in plans for grid in _grids(plan)]
-    lines = _header_lines(corner, conventions, grids, generator)
+    lines = _header_lines(corner, conventions, plans, generator)
     for plan in plans:
         lines += _cell_lines(plan, units)
     lines.append("}")

@@ -17,6 +17,8 @@ DECKS = Path(__file__).parent / "decks"
 MODEL_SECTIONS = (("MOSlv", "mos_{process}"), ("MOShv", "mos_{process}"), ("RES", "res_typ"),
                   ("CAP", "cap_typ"), ("HBT", "hbt_typ"), ("DIO", "dio_{diode}"))
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+# how ngspice prints a measure that came out NaN or infinite
+NON_FINITE = r"[-+]?(?:nan|inf(?:inity)?)"
 _MEAS_CARD = re.compile(r"^\s*\.meas(?:ure)?\s+tran\s+(\w+)", re.I | re.M)
 _RESULT = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 _ERROR = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|unable to open|"
@@ -88,7 +90,7 @@ def parse(text, names, where):
         name, value = match[1].lower(), match[2]
         if value.lower() == "failed":
             found[name] = None
-        elif re.fullmatch(NUMBER, value):
+        elif re.fullmatch(NUMBER, value) or re.fullmatch(NON_FINITE, value, re.I):
             found[name] = float(value)
             if not math.isfinite(found[name]):
                 raise SpiceError(f"{where}: line {number}: {name} is not finite: {line.strip()}")

@@ -9,7 +9,9 @@ import numpy as np
 # refinement bound between grid points: 2% or 1 ps, whichever is larger
 MIDPOINT_PCT = 2.0
 MIDPOINT_ABS = 1e-12
-MAX_PASSES = 3
+# sg13g2_buf_2 at tt_0p60V_m40C needed a fourth pass over its 0.6 pF load range (rise_transition
+# missed by 2.38% after three); every other group of the CI sample ends within three
+MAX_PASSES = 4
 
 
 @dataclass

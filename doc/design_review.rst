@@ -1,51 +1,375 @@
 Design review
 =============
 
-The plan's first review (findings R1 to R12) is tracked with its tests in ``reports/review.md``.
-This table keeps the cases of the second review of the plan, each with what was run for it here.
+This table keeps every failing case found by a review of the plan or of a landing, with its severity,
+the fix (or the reason there is none) and the test or run that covers it. A case whose part is not
+built yet is open and has a row in ``signoff/pending``.
+
+The rows come from three sources. R1 to R12 are the first review of the plan, S1 to S5 its second
+review (threshold corners, timing checks, CI sample and release libraries), and I6-1 to I6-4 the cases
+of issue 6. I8-1 to I8-12 are the defects that issue 8 found by running the first landing as a user
+would: a routed block's OpenRCX SPEF, an audit of the written Liberty and a mutation run over the
+product code.
+
+Plan review
+-----------
 
 .. list-table::
    :header-rows: 1
+   :widths: 6 34 8 30 22
 
    * - case
      - failing case
      - severity
      - fix or reason
      - covered by
-   * - 1
-     - sg13g2_slgcp_1 enabled with CLK low: GATE falls just before CLK rises, GCLK starts a runt
-       pulse and falls back, the final state reads 0, and the setup search (and the 1 ps sweep,
-       which uses the same criterion) accepts the offset. The latch's closing edge launches no
-       output edge either.
+   * - R1
+     - OpenSTA mis-times a reduced mesh SPEF. A three-pin net as a 1 kohm star and as its exact
+       3 kohm delta gave a load input slew of 38 ps and 180 ps in ``report_dcalc``, because OpenSTA
+       walks a tree and drops a loop-closing resistor.
      - high
-     - Not built yet. Rule for the constraint search and its independent sweep: where no output
-       edge is expected, the output's peak excursion over the whole window must stay below a
-       stated share of the supply; the latch uses D-to-Q push-out.
-     - ``signoff/pending`` row ``belowrail:unbuilt:runt-pulse``
-   * - 2
-     - A 1x1 LVF sigma table gives one sigma for every slew and load (22 ns at 5 fF against
-       95 ns at 300 fF at 0.43 V, -40 C), and run A vs run B is compared only at the measured
-       point.
+     - SPEF is written as a tree (branch nodes kept, chains as positive pi sections, Elmore delay
+       exact). The writer refuses loops, non-positive elements and two-node ``*CAP`` inside a net.
+       OpenSTA on the tree is checked against OpenSTA on the full SPEF.
+     - ``tests/test_mpr_spef_write.py`` (Elmore and total capacitance exact, refusals, OpenSTA reads
+       every file, net_star load slew equal on tree and full SPEF, the delta 17 to 45% off);
+       ``make reduce-check``; ``tests/test_mpr_check.py::test_driver_cell_and_opensta_on_the_star``
+   * - R2
+     - The RC realisation cannot realise the paper's lines. One line of 200 ohm, 15 fF and 50 pH
+       gives ``-Y_2`` an eigenvalue of -5.0e-28.
      - high
-     - Not built yet. Rule: at least 3x3 sigma tables at every corner, CI rebuilding one point,
-       interpolated sigma compared with direct Monte Carlo at unseen points (last interval
-       included) within 15%, indices added where it misses.
-     - ``signoff/pending`` row ``belowrail:unbuilt:sigma-check``
-   * - 3
-     - The cell/net split books OpenSTA's wire-delay error as cell error: with exact cell tables
-       and a net OpenSTA mis-times (the plan's delta, 180 ps load slew against 38 ps), all the
-       error shows under cell.
+     - The Hankel block is tested per cluster. Where it is indefinite, series R-L branches carry the
+       inductance in the ngspice subcircuit. SPEF carries the RC part only.
+     - ``tests/test_mpr_realise.py`` (the paper's line realised passively, moments equal to MPR's
+       within 1e-9)
+   * - R3
+     - The 10 ps setup and hold bound cannot be met with relative tolerances at low supply (setup
+       65 to 360 ns at 0.43 V, -40 C).
+     - high
+     - Bisection to 1 ps absolute, a constraint budget in ps, a noise floor per corner, and an
+       independent check with the same pass criterion. A corner that still misses has its constraint
+       arcs left out and listed.
+     - open: ``belowrail:unbuilt:dfrbp_1-setup-hold``, ``belowrail:unbuilt:constraint-check``
+   * - R4
+     - Sigma of run A against run B fails a clean build at the low corner. Near threshold the delay
+       is close to lognormal (kurtosis 4.6 to 6.3), and n = 500 per run gives a 40 to 76% chance of a
+       false miss over the gated sigmas.
+     - high
+     - n from run A's measured kurtosis for a family-wise 1% over the gated sigmas, n capped, a miss
+       listed and never re-seeded. CI gates one LVF point.
+     - open: ``belowrail:unbuilt:mc``, ``belowrail:unbuilt:sigma-check``
+   * - R5
+     - The CI sample came to 6 to 9 hours on 2 cores and the release to about 1,100 CPU-hours.
+     - high
+     - Windows and steps from the corner's measured delay, state preset by ``.ic``, K copies per
+       deck, one LVF point in CI, a predicted bracket, release batches of at most 20 core-hours,
+       ``reports/ci-budget.md`` kept current with 2-core runs.
+     - ``reports/ci-budget.md``; the Monte Carlo and constraint parts are open (their rows in
+       ``signoff/pending``)
+   * - R6
+     - A DUT that does not switch near threshold voids a whole sample, or a dropped copy cuts the
+       tail that LVF is for.
+     - high
+     - Per-DUT ``.meas`` and final-state checks. A DUT that fails is a listed functional failure with
+       its point and seed, never a value. An ngspice error or missing output fails the run.
+     - ``tests/test_delay.py::test_a_dut_below_function_is_a_listed_failure_not_a_value``; the Monte
+       Carlo half is open (``belowrail:unbuilt:mc``)
+   * - R7
+     - Corner-owned header attributes (``nom_voltage``, ``default_operating_conditions``,
+       ``max_transition``) would be copied from the 1.2 V header into a 0.5 V library.
+     - high
+     - A fixed list of corner-owned attributes is written from the corner and its grid.
+       ``set_operating_conditions`` in the path scripts and the replay's supply check come with the
+       timed paths.
+     - ``tests/test_liberty.py`` (no ``sg13g2_stdcell_`` name, the corner's voltage, temperature and
+       operating conditions); the path half is open (``belowrail:unbuilt:sta-paths``)
+   * - R8
+     - Padé on a single-pole transfer. A one-resistor net gives a singular Hankel matrix.
+     - high
+     - The order drops to one pole (or none) when ``m0 m2 - m1^2`` is within 1e-9 of ``m1^2``. A
+       low-pass transfer with unstable or complex poles falls back and is logged as a fit failure.
+     - ``tests/test_mpr_pade.py`` (one-resistor net, pin on the driver's node, near-single-pole net,
+       two-section ladder against its closed form, fallback and crosstalk cases)
+   * - R9
+     - The sta stage can neither link nor annotate. The flow's netlist holds cells that the written
+       library lacks, and a fresh Yosys netlist has other names than the SPEF.
+     - high
+     - One committed netlist and SPEF pair, with the sequential cells instantiated and placed and
+       routed unchanged, and a separate small design (count8) for the mapping check.
+     - open: ``belowrail:unbuilt:designs``, ``belowrail:unbuilt:yosys-map``
+   * - R10
+     - SPEF puts ``*CAP`` before ``*RES``, so counting completion over all elements eliminates no node
+       before a net's last line, and coupling caps make a routed design one cluster.
      - medium
-     - Not built yet. Rule: measure each stage in the full-network replay (cell input to driver
-       output, driver output to load pin), compare with OpenSTA's cell and net arcs apart, and
-       report reduction error as a third term.
-     - ``signoff/pending`` row ``belowrail:unbuilt:sta-paths``
-   * - 4
-     - Reading the coupled lines' two ``*D_NET`` one after the other makes the frontier grow as
-       N squared (every node of line B joined to every other).
+     - Completion counts resistive and inductive incidences only. Ground caps are one scalar per node
+       until elimination. Coupling caps are grounded unless the nets are named as a coupled group.
+     - ``tests/test_mpr_awe.py::test_frontier_peak_independent_of_sections`` (peaks (3, 4) and
+       (5, 11) for N = 10 to 10^4); ``tests/test_mpr_spef.py::test_coupling_grounded_outside_a_group``
+   * - R11
+     - At the victim end of the coupled lines ``m0 = 0``, so the Elmore delay ``-m1/m0`` is undefined
+       and a relative comparison fails on round-off.
+     - medium
+     - There, m1 is compared to 1e-9 of the largest ``|m1|``.
+     - ``tests/test_mpr_awe.py::test_victim_far_end_has_zero_m0``,
+       ``::test_victim_scale_is_the_largest_m1_in_either_order``, ``::test_differences_just_past_the_limit``
+   * - R12
+     - ``write_path_spice`` cannot read the cell netlists. With the kit's SPICE and with signoff's
+       extracted netlists OpenSTA stops with Error 1605, because it takes the last word of each X line
+       as a subcircuit name.
      - high
-     - Fixed. A coupled group is read in step, one cursor per net and per section (``*RES``
-       and ``*INDUC`` apart, since SPEF lists a net's whole ``*RES`` before its ``*INDUC``).
-       Read one after the other, the RLC lines peaked at 13 live nodes and 78 branches at
-       N = 10 and 103 and 5,253 at N = 100; read in step, 5 and 11 at every N.
-     - ``tests/test_mpr_awe.py`` (frontier peak equal for N = 10, 100, 1000 and 10^4)
+     - The project writes a subcircuit file in the form OpenSTA reads, device wrappers in
+       ``-model_file``, with a test.
+     - open: ``belowrail:unbuilt:sta-paths``
+
+Second plan review
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - S1
+     - A second threshold method (maximum g_m at 50 mV) differs from constant current by 79 to
+       184 mV, while nmos and pmos differ by 2 mV, so no tolerance catches a swapped device or a
+       factor of 2 in current.
+     - medium
+     - An operating-point run at the extracted V_GS must give 100 nA x W/L within 1%. A swap is
+       caught by the current's sign and the terminal order.
+     - open: ``belowrail:unbuilt:vth``
+   * - S2
+     - The noise floor varied reltol and time origin but not the maximum step, which moved CLK->Q by
+       6.6 ps between 1 ns and 0.05 ns at 0.44 V, -40 C.
+     - high
+     - The floor also halves the maximum step. An absolute step is chosen by a convergence run per
+       threshold corner, and the cost per transient is reported.
+     - open: ``belowrail:unbuilt:corners-low``, ``belowrail:unbuilt:constraint-check``
+   * - S3
+     - A 3 ps refinement rule with at most 3 passes cannot converge on 7 to 18 ns constraint
+       intervals at tt_0p60V_m40C, so every low-supply timing check would be left out.
+     - high
+     - Constraint tables are refined against an explicit 10 ps budget (interpolation miss plus twice
+       the search resolution plus twice the noise floor) up to a stated point count.
+     - open: ``belowrail:unbuilt:constraint-check``
+   * - S4
+     - The CI budget does not close: about 1,800 transients per corner for the checks' first pass
+       come to about 50 minutes before refinement, Monte Carlo or paths.
+     - high
+     - The CI sample is budgeted in transients before it is built. The independent check is two runs
+       (10 ps safe passes, 10 ps unsafe fails) with a sweep only on a miss.
+     - ``reports/ci-budget.md``; open with the constraints (``belowrail:unbuilt:constraint-check``)
+   * - S5
+     - The transition index scale is the maximum over the cells that one run builds, so one cell
+       built alone at a corner gets other indices, and the CI sample and a release library at one
+       corner disagree.
+     - medium
+     - The scale becomes a property of the corner over a fixed cell set named in the corner file.
+     - open: ``belowrail:unbuilt:corners-low``
+
+Issue 6
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - I6-1
+     - sg13g2_slgcp_1 enabled with CLK low: GATE falls just before CLK rises, GCLK starts a runt pulse
+       and falls back, the final state reads 0, and the setup search (and the 1 ps sweep, which uses
+       the same criterion) accepts the offset. The latch's closing edge launches no output edge
+       either.
+     - high
+     - Not built yet. Where no output edge is expected, the output's peak excursion over the whole
+       window must stay below a stated share of the supply. The latch uses D-to-Q push-out.
+     - open: ``belowrail:unbuilt:runt-pulse``
+   * - I6-2
+     - A 1x1 LVF sigma table gives one sigma for every slew and load (22 ns at 5 fF against 95 ns at
+       300 fF at 0.43 V, -40 C), and run A against run B is compared only at the measured point.
+     - high
+     - Not built yet. Sigma tables of at least 3x3 at every corner, CI rebuilding one point, and
+       interpolated sigma compared with direct Monte Carlo at unseen points (last interval included)
+       within 15%.
+     - open: ``belowrail:unbuilt:sigma-check``
+   * - I6-3
+     - The cell and net split books OpenSTA's wire-delay error as cell error. With exact cell tables
+       and a net that OpenSTA mis-times, all the error shows under cell.
+     - medium
+     - Not built yet. Each stage is measured in the full-network replay (cell input to driver output,
+       driver output to load pin) and compared with OpenSTA's cell and net arcs apart. The reduction
+       error is a third term.
+     - open: ``belowrail:unbuilt:sta-paths``
+   * - I6-4
+     - Reading the coupled lines' two ``*D_NET`` one after the other makes the frontier grow as N
+       squared.
+     - high
+     - Fixed. A coupled group is read in step, one cursor per net and section. Read one after the
+       other, the RLC lines peaked at 13 live nodes and 78 branches at N = 10 and at 103 and 5,253 at
+       N = 100. Read in step, they peak at 5 and 11 at every N.
+     - ``tests/test_mpr_awe.py`` (frontier peak equal for N = 10, 100, 1,000 and 10^4)
+
+Issue 8
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - I8-1
+     - ``python -m belowrail reduce`` could not write its result, and an ``*R_NET`` file failed as a
+       whole on a net driven by a port ("needs the driving cell"). One bad net stopped the command.
+     - high
+     - ``-o``, ``--form tree|rnet``, ``--sections`` and ``--subckt``. In an ``*R_NET`` file a net that
+       a port drives is a tree ``*D_NET`` after a comment line, and the summary counts it. The file is
+       read with ``keep_going``, so a bad net is named (``refused:``) and left out, the rest is
+       written, and the command exits non-zero. OpenSTA 3.1.0 reads both forms of net_three_nets and
+       of the routed excerpt without a warning.
+     - ``tests/test_mpr_reduce_command.py``, ``tests/test_mpr_routed.py``
+   * - I8-2
+     - A 0 F coupling entry kept its node in the tree form and in the check's realisation (4,722 of
+       7,016 coupling entries of a routed block were 0 F).
+     - medium
+     - ``coupled_nodes`` skips 0 F entries. Case net_zero_coupling (``x y:3 0``) and the routed net
+       clk, whose three internal nodes have 0 F couplings only.
+     - ``tests/test_mpr_spef_write.py::test_zero_coupling_keeps_no_node``,
+       ``tests/test_mpr_check.py::test_zero_coupling_keeps_no_terminal``,
+       ``tests/test_mpr_routed.py::test_zero_coupling_keeps_no_node``
+   * - I8-3
+     - The pins-only exact realisation of a nine-pin routed net had 189 elements against the net's 41.
+     - medium
+     - ``--subckt`` writes the net itself where the realisation has no fewer elements, and counts such
+       nets (net_h_tree 31 against 31 and net_mesh 24 against 12 are written as the net, net_stub is
+       realised in 10 against 11).
+     - ``tests/test_mpr_reduce_command.py::test_subckt_is_the_smaller_of_realisation_and_net``,
+       ``tests/test_mpr_routed.py::test_subcircuits_are_no_larger_than_their_nets``
+   * - I8-4
+     - A net and an instance of one name: net u1 claimed pin u1:A of another net, the reducer reported
+       a floating island and the tree writer "two nodes of net u1".
+     - high
+     - A node belongs to a net when it is one of its ``*CONN`` pins or ``net:digits``, as OpenSTA
+       reads names, in ``Spef.owner``, ``Cluster.net_of`` and the writer's check. OpenSTA itself drops
+       u1:1 when an instance u1 exists, which stands in ``signoff/pending``.
+     - ``tests/test_mpr_reader_cases.py`` (reader_net_named_as_instance, reduced alone and coupled
+       against AWE, tree writer, OpenSTA as a strict xfail)
+   * - I8-5
+     - ``Spef(path)`` on a missing file raised a bare FileNotFoundError.
+     - low
+     - A SpefError that names the path, printed by the command in one line.
+     - ``tests/test_mpr_spef.py::test_missing_file_is_a_spef_error``,
+       ``::test_reduce_command_names_a_missing_file``
+   * - I8-6a
+     - ``/* ... */`` comments were refused ("unknown header line '/* u1y *32069 _032068_ */'").
+     - medium
+     - Block comments on one line and over several, in the header and in a net, read as OpenSTA's
+       scanner reads them. The writer's header and ``*CONN`` attributes use the same reading.
+     - ``tests/test_mpr_reader_cases.py`` (reader_block_comments)
+   * - I8-6b
+     - One bad net stopped the whole file.
+     - medium
+     - ``Spef(path, keep_going=True)`` records each bad net with its file and line in ``refused`` and
+       reads on after its ``*END``. Header errors still raise, and the default is strict.
+     - ``tests/test_mpr_spef.py::test_keep_going_*``
+   * - I8-6c
+     - A node with capacitors and no resistor, which OpenSTA accepts, was refused.
+     - medium
+     - A floating part whose capacitors all go to ground is left out and its capacitance reported as
+       seen by no pin. One coupled to another node, and a pin without a resistive path, are refused
+       with name and line. MPR, AWE, the ngspice network and the tree writer share the rule (design
+       document Net reduction).
+     - ``tests/test_mpr_reader_cases.py`` (reader_floating_parts),
+       ``tests/test_mpr_awe.py::test_floating_parts_left_out_by_both``, bad_floating (refused at line 36)
+   * - I8-7
+     - With the full SPEF OpenSTA gave 121.3 ps on a buffer driving four buffers, and with our
+       ``*R_NET`` 109.9 ps and zero wire delay.
+     - medium
+     - The ``*C2_R1_C1`` order matches OpenSTA's reader (c2 on the driver pin); the SPEF standard's text
+       was not at hand. OpenSTA 3.1.0 takes a pi to hold the load pins' capacitance, drops a smaller one,
+       and keeps an ``*R_NET`` under the rising edge at max only. ``--pin-caps LIBERTY`` folds the pins'
+       rising capacitance into the pi, which then agrees with the full SPEF on the rising edge within
+       0.1%. The rest stands in ``signoff/pending``.
+     - ``tests/test_mpr_opensta.py`` (net_fanout4, both edges, 0.999 and 1.001 of the pins'
+       capacitance), ``tests/test_mpr_reduce_command.py::test_pin_caps_fold_the_loads_into_the_r_net``
+   * - I8-8
+     - The buffers' load index stopped at the template's 0.3 pF, where the shipped sg13g2_buf_2, _8 and
+       _16 allow 0.6, 2.4 and 4.8 pF.
+     - high
+     - Each cell's load index is read from its own shipped delay tables. Each output pin's
+       ``max_capacitance`` is the last load that all its tables reach, each input pin's
+       ``max_transition`` comes from its own tables, and the library defaults are the least of the
+       pins' values. sg13g2_buf_2 at tt_0p60V_m40C missed 2% by 2.38% after three refinement passes,
+       so the grid now gains points up to four times.
+     - ``tests/test_arcs.py``, ``tests/test_char_flow.py``, ``tests/test_liberty.py`` (limits in both
+       orders); ``make lib``; ``signoff run signoff/ci.toml``
+   * - I8-9
+     - Test gaps: no test of a missing or garbled Liberty or of a header without a needed attribute, of
+       a non-finite ``.meas`` value, or of a name-mapped ``*PORTS`` entry; picks of a worst or least
+       without unequal values in both orders; the 5% / 2 ps bound untested below the full value;
+       ``test_r_net_fall_slew`` asserted nothing. Besides, pytest's default absolute tolerance of 1e-12
+       made every ``pytest.approx`` on a value in F or s pass whatever its value.
+     - medium
+     - Tests added for each case. A Liberty parser error and an unmatched brace name the line of the
+       whole file, and ``nan`` or ``inf`` is reported as not finite. Every ``pytest.approx`` on such a
+       value now has ``abs=0``, and every test still passes.
+     - ``tests/test_liberty.py``, ``tests/test_spice.py``, ``tests/test_delay.py``,
+       ``tests/test_mpr_spef.py::test_port_through_the_name_map``,
+       ``tests/test_mpr_reduce_command.py::test_worst_difference_pick``,
+       ``tests/test_mpr_check.py::test_bound_is_5_percent_or_2_ps``, ``tests/test_mpr_opensta.py``
+   * - I8-10
+     - Mutants that no test killed: ``tstop`` from the ramp's start, ``quoted()`` quoting ``false``,
+       the ``*PORTS`` name left unresolved through the name map.
+     - medium
+     - A test that kills each.
+     - ``tests/test_delay.py::test_deck_stops_a_window_after_the_ramp_ends``,
+       ``tests/test_liberty.py::test_liberty_booleans_stay_bare``,
+       ``tests/test_mpr_spef.py::test_port_through_the_name_map``
+   * - I8-11
+     - The review findings stood in two tables in two places.
+     - low
+     - One table, this document.
+     - this document
+   * - I8-12
+     - ``spef_write.py`` opened with forty lines of derivation.
+     - low
+     - Short module headers in spef_write.py and realise.py. The derivations and examples are in the
+       design document Net reduction (``doc/reduction.rst``).
+     - ``doc/reduction.rst``
+   * - I8-a
+     - Found while mending I8-2: chain cut points were measured against the resistance to the last
+       inner node, not the whole chain (y:19 and y:24 of a 40-resistor chain, not y:20 and y:25).
+     - low
+     - Cuts at equal shares of the whole chain's resistance.
+     - ``tests/test_mpr_check.py::test_zero_coupling_keeps_no_terminal``
+   * - I8-b
+     - Found while mending I8-1: the OpenSTA check of a net coupled to another net of a multi-net file
+       failed with Warning 1650 ("net n2 not found").
+     - medium
+     - The one-net SPEF files given to OpenSTA carry those couplings grounded, as OpenSTA grounds them
+       by default (measured).
+     - ``tests/test_mpr_reduce_command.py::test_opensta_check_of_a_net_coupled_to_another``,
+       ``::test_opensta_grounds_couplings_by_default``
+   * - I8-c
+     - Found while mending I8-8: pin capacitance moved with the time step. The capacitance deck took
+       about seven steps over the input ramp at tt_0p60V_m40C, and sg13g2_dfrbp_1 CLK read 1.9% low
+       against a step 20 times finer.
+     - medium
+     - The step is capped at a hundredth of the ramp, measured within 0.02% of a two-hundredth.
+     - ``tests/test_delay.py::test_capacitance_step_resolves_the_ramp``
+   * - I8-d
+     - Found while mending I8-1: an ``*R_NET`` file of a whole design took nets times file-length time
+       (336 s for 500 nets and 58,591 lines), since each net's driving cell was read again from the file.
+     - low
+     - The cell comes from the reader's ``*CONN`` record. The same file takes 10 s, reduction included.
+     - a run of ``reduce -o --form rnet`` on that file

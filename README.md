@@ -4,7 +4,7 @@ below-rail times IHP sg13g2 flip-flops, a latch and a clock gate well below nomi
 threshold of the kit's lv devices. It has two engines. The characteriser runs our own ngspice decks on
 the kit's extracted cell layouts and writes Liberty with the kit's conventions. The reduction engine
 reduces extracted RC(L) nets by Moments Preserving Reduction and checks its moments against an
-AWE-style reference; its passive SPEF and ngspice realisations come next. The plan is in the
+AWE-style reference, and writes the reduced nets as passive SPEF and as ngspice subcircuits. The plan is in the
 project's architecture notes, and what is not built yet stands in `signoff/pending`.
 
 ## Set-up and use
@@ -50,15 +50,23 @@ taken from one history run per arc group and corner in which each state is reach
 and data edges. Presetting only the storage nodes leaves the nodes between two off transistors at their
 DC values, and at 0.6 V, -40 C that made CLK->Q_N 5% fast against a clocked-in state. A DUT that ends in
 the wrong state is a functional failure of that point, and the arc is left out of the library and listed.
-Load indices are the kit's. Transition indices are the kit's times one library-wide factor, the largest
-output transition at the last load at this corner over the same at typ_1p20V_25C. After the grid, every
+Load indices are each cell's own, read from the delay tables of the shipped cell, so a stronger buffer is
+characterised up to its larger load (sg13g2_buf_1 and sg13g2_dfrbp_1 to 0.3 pF, sg13g2_buf_16 to 4.8 pF).
+Transition indices are the kit template's times one library-wide factor, the largest output transition at
+the template's last load at this corner over the same at typ_1p20V_25C. After the grid, every
 midpoint is simulated, and where bilinear interpolation misses by more than 2% or 1 ps the interval is
-split (up to three times). The time step is capped at a sixth of the fastest expected output
-transition, because ngspice's own step control lets a 20 ps edge pass in one or two steps. Asynchronous arcs are measured in every side state of CLK and D, and the slowest
+split (up to four times). The time step is capped at a sixth of the fastest expected output
+transition, because ngspice's own step control lets a 20 ps edge pass in one or two steps. In the
+pin-capacitance deck it is capped at a hundredth of the input ramp, over which the charge is integrated. Asynchronous arcs are measured in every side state of CLK and D, and the slowest
 wins, as signoff judges them.
 
 The corner's own attributes (library name, `nom_*`, operating conditions, `max_transition`,
-`max_capacitance`) are written from the corner and its grid, never copied from the kit's header.
+`max_capacitance`) are written from the corner and its grid, never copied from the kit's header. Each
+output pin's `max_capacitance` is the last load that all of its tables reach, and each input pin's
+`max_transition` the last transition that all the tables indexed by its own transition reach. An input
+with no table of its own (D, while setup and hold are not written) takes the range of its whole cell.
+The library's `default_max_capacitance` and `default_max_transition` are the least of the pins' values,
+so a default never allows more than a written cell does.
 
 ## Reducing a net
 
@@ -74,8 +82,8 @@ against AWE (`reports/bench-mpr.md`).
 The reduced net is written in three forms. `belowrail/mpr/realise.py` gives the exact ngspice
 subcircuit, passive by its positive semidefinite G, C and L, with series R-L branches where series
 inductance makes the capacitive part indefinite. `belowrail/mpr/spef_write.py` writes a tree `*D_NET`
-for OpenSTA (branch nodes kept, each chain one pi section with Elmore delay and total capacitance
-exact) and the standard's `*R_NET`. `--check driver` simulates the full and the realised network in ngspice,
+for OpenSTA (branch nodes kept, each chain a few pi sections with Elmore delay and total capacitance
+exact) and the standard's `*R_NET`. The design document Net reduction derives the three forms. `--check driver` simulates the full and the realised network in ngspice,
 both driven by the net's own extracted driver cell at each corner (sg13g2_buf_1 where a port drives)
 and loaded by the pin capacitances of our library there, and holds 50% delay and 20-80% slew at
 every pin to 5% or 2 ps. For a net that a cell drives it also times the full, tree and `*R_NET` SPEF
@@ -89,14 +97,31 @@ segment is exact to four moments. With the pins alone kept, four moments missed 
 net_chain (5 kohm, 2 pF) by 10% behind 1 kohm and by 6% behind sg13g2_buf_16.
 `python -m belowrail.mpr.report` writes `reports/reduction.md`, a row per test net and corner.
 
+`-o OUT.spef` writes the reduced SPEF of every net of the file. The default `--form tree` writes tree
+`*D_NET` with eight pi sections a chain (`--sections N` to change), and `--form rnet` writes `*R_NET`.
+An `*R_NET` names its driving cell, so in that form a net driven by a port is written as a tree
+`*D_NET` after a comment line saying why, and the summary counts such nets. OpenSTA 3.1.0 keeps an
+`*R_NET` for the rising edge at max only, and it drops one whose pi holds less capacitance than the
+load pins. `--pin-caps LIBERTY` folds the load pins' rising capacitance into each pi and Elmore delay,
+as OpenSTA's own reduction does (the design document Net reduction gives the case). `--subckt OUT.sp` writes
+one ngspice subcircuit per net or `--couple` group, with a port per pin in `*CONN` order. Each is the
+exact realisation, or the net itself where the realisation has no fewer elements, and the summary
+counts those. OpenSTA reads both SPEF forms of `tests/cases/net_three_nets.spef` (a net driven by a
+port and two driven by cells) without a warning. A net with an error in the file is left out, and the
+others are reduced and written. The command prints `refused: NET: FILE:LINE: message` for each such
+net, a `failed:` line for a net that a form cannot hold (a loop of resistors has no tree), and exits
+non-zero.
+
 ## Layout
 
 | path | contents |
 |---|---|
 | `belowrail/char/` | decks, ngspice runner, pool, tables, arc inventory, Liberty writer, flow |
-| `belowrail/mpr/` | truncated series, streaming SPEF reader, elimination, AWE reference, transfer moments |
+| `belowrail/mpr/` | truncated series, streaming SPEF reader, elimination, AWE reference, transfer moments, realisation, SPEF writer, the reduction's checks |
+| `belowrail/sta/` | `dcalc.tcl`, OpenSTA's delay and slew of one net |
 | `belowrail/units.py` | the one place where file units meet SI |
 | `signoff/` | `belowrail.limits.toml` (locked copy), `ci.toml`, `pending` |
 | `lib/<corner>/` | committed Liberty, equal to what `make` builds (signoff's rebuilt check) |
-| `reports/` | characterisation reports, the review table, the CI budget |
-| `tests/` | pytest; `cases/` holds inputs we write, `fixtures/` files from elsewhere |
+| `reports/` | characterisation and reduction reports, the MPR benchmark, the CI budget |
+| `doc/` | `design_review.rst` (every review case, its fix and its test), `reduction.rst` (the reduced forms and their derivation) |
+| `tests/` | pytest; `cases/` holds inputs we write, `fixtures/` files from elsewhere (`fixtures/routed/`: a routed OpenRCX excerpt with its origin) |

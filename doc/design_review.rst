@@ -373,3 +373,13 @@ Issue 8
      - low
      - The cell comes from the reader's ``*CONN`` record. The same file takes 10 s, reduction included.
      - a run of ``reduce -o --form rnet`` on that file
+   * - I8-e
+     - Found by a probe of the reduction check after the buffers' grids changed: behind sg13g2_buf_16 at
+       typ_1p20V_25C the realised net_chain misses at the driver node with a 96.6 ps input (delay
+       5.31%, slew 8.12%), while the check's own input, the third transition index of the driver's
+       table, moved from 174 ps (0.00%) to 135.3 ps (3.93%) when refinement added a point. Sixteen
+       segments instead of eight give 4.75% and 7.63%, and a time step ten times finer changes
+       nothing, so neither the segment count nor the step is the cause.
+     - high
+     - Open. The cause is not found yet. The check's input should not move with refinement either.
+     - ``tests/test_mpr_check.py::test_long_chain_driver_node_at_a_faster_input`` (strict xfail)

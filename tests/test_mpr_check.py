@@ -105,3 +105,16 @@ def test_rising_pin_load_as_opensta_takes_it(attributes, rising):
     text = pin_text(attributes)
     assert check.pin_capacitance(text, "c", "A") == pytest.approx(2e-15, rel=1e-12, abs=0)
     assert check.pin_capacitance(text, "c", "A", rising=True) == pytest.approx(rising, rel=1e-12, abs=0)
+
+
+@pytest.mark.xfail(strict=True, reason="found by a probe: behind sg13g2_buf_16 at typ_1p20V_25C with a 96.6 ps input "
+                   "the realised net_chain misses at the driver node (delay 5.31%, slew 8.12%), while the check's own "
+                   "135.3 ps input gives 3.93% and 174 ps 0.00%; 16 segments instead of 8 give 4.75% and 7.63%")
+def test_long_chain_driver_node_at_a_faster_input(tmp_path, monkeypatch):
+    from belowrail.char.corners import corner
+    netlists = ROOT / "build/extracted"
+    assert (netlists / "sg13g2_buf_16.spice").is_file(), "the driver's netlist is missing: `make test` extracts it"
+    monkeypatch.setattr(check, "driver_transition", lambda text, cell: 96.6e-12)
+    spef = Spef(CASES / "net_chain.spef")
+    rows = check.check_driver(spef, clusters(spef, []), LIBERTY, tmp_path, corner("typ_1p20V_25C"), netlists)
+    assert rows and not [row for row in rows if row.missed]

@@ -280,3 +280,12 @@ def test_pin_caps_without_the_load_cell_refuses_the_net(tmp_path, capsys):
     assert re.search(r"failed: fanout4 not written to .*out.spef: .*no_buffers.lib: cell sg13g2_buf_1 is not in",
                      printed), printed
     assert "*R_NET fanout4" not in out.read_text()
+
+
+def test_capacitance_no_pin_sees_is_printed(capsys):
+    # reader_floating_parts: 0.8 fF on *1:3 and 0.8 fF on the resistive part *1:4-*1:5 reach no pin
+    code, printed = run(capsys, CASES / "reader_floating_parts.spef", "--awe")
+    assert code == 0, printed
+    assert ", 1.6 fF of sense on parts that no pin sees" in printed, printed
+    code, printed = run(capsys, CASES / "net_star.spef", "--awe")
+    assert "no pin sees" not in printed

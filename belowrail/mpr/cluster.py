@@ -34,20 +34,6 @@ def find_root(parent, name):
     return root
 
 
-def _root(part, number):
-    """Root of number in a union-find array, halving the path on the way."""
-    while part[number] != number:
-        part[number] = part[part[number]]
-        number = part[number]
-    return number
-
-
-def _join(part, one, other):
-    one, other = _root(part, one), _root(part, other)
-    if one != other:
-        part[max(one, other)] = min(one, other)
-
-
 class Cluster:
     """Node 0 is ground, nodes 1..T the terminals: the *CONN pins of all nets, in file order, but for
     pins shorted to an earlier one, then the kept nodes. With merge=False a zero resistor stays an
@@ -131,18 +117,20 @@ class Cluster:
         """Resistive and inductive incidences of each node (the pre-pass); numbers every such node
         but those of floating parts, which it takes out of the numbering."""
         counts = [0] * len(self.names)
-        part = list(range(len(self.names)))
+        # part of each node, joined by resistors and inductors
+        part = {}
         for net in self.nets:
             for section in ("RES", "INDUC"):
                 for element in self.spef.elements(net, section):
                     first, second = self.node(element.first), self.node(element.second)
                     counts.extend([0] * (len(self.names) - len(counts)))
-                    part.extend(range(len(part), len(self.names)))
                     # shorted elements
                     if first != second:
                         counts[first] += 1
                         counts[second] += 1
-                        _join(part, first, second)
+                        one, other = find_root(part, first), find_root(part, second)
+                        if one != other:
+                            part[max(one, other)] = min(one, other)
         return self._parts(part, counts)
 
     def _parts(self, part, counts):
@@ -152,7 +140,7 @@ class Cluster:
         for number in range(1, self.terminals + 1):
             name = self.names[number]
             net = self.net_of(name)
-            root = _root(part, number)
+            root = find_root(part, number)
             if net not in first:
                 first[net] = (root, name)
             elif root != first[net][0]:
@@ -163,7 +151,7 @@ class Cluster:
         driven = {root for root, _ in first.values()}
         names, kept = [None], [0]
         for number in range(1, len(self.names)):
-            root = _root(part, number)
+            root = find_root(part, number)
             if root in driven:
                 names.append(self.names[number])
                 kept.append(counts[number])

@@ -1,12 +1,19 @@
-# below-rail job control. `make` runs the CI sample; `make test` runs the unit tests.
+# below-rail job control. `make` runs the CI sample; `make test` runs the unit tests;
+# `make release` builds release libraries into lib/<corner>/.
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 CELLS ?= sg13g2_dfrbp_1,sg13g2_buf_1,sg13g2_buf_2,sg13g2_buf_8,sg13g2_buf_16
 CORNERS ?= typ_1p20V_25C,tt_0p60V_m40C
-NETLISTS = $(foreach cell,$(subst $(comma), ,$(CELLS)),build/extracted/$(cell).spice)
+# a release batch: the cells and corners it builds, whole libraries, one file per corner
+RELEASE_CELLS ?= sg13g2_dfrbp_1
+RELEASE_CORNERS ?= tt_0p44V_m40C,tt_0p30V_125C
 comma := ,
+# the cells that set each corner's transition index scale, named in the generated corner file
+FACTOR_CELLS := $(shell $(PYTHON) -c "import tomllib; print(','.join(tomllib.load(open('belowrail/char/corners.toml', 'rb'))['factor_cells']))")
+NETLISTS = $(foreach cell,$(sort $(subst $(comma), ,$(CELLS) $(FACTOR_CELLS))),build/extracted/$(cell).spice)
+RELEASE_NETLISTS = $(foreach cell,$(sort $(subst $(comma), ,$(RELEASE_CELLS) $(FACTOR_CELLS))),build/extracted/$(cell).spice)
 
-.PHONY: all ci-sample extract lib reduce-check test signoff publish clean install
+.PHONY: all ci-sample extract lib reduce-check test signoff publish clean install release signoff-release
 
 all: ci-sample
 
@@ -23,16 +30,17 @@ ci-sample: lib reduce-check
 # driven through 1 kohm and by its own driver cell at each CI corner, loaded by the fresh libraries'
 # pin capacitances, and OpenSTA's tree SPEF against its full SPEF
 REDUCE_NETS = star h_tree chain star_unequal mesh one_resistor pin_on_driver stub ladder2 fanout4 three_nets
-REDUCE_CHECK = --awe --check both --libraries build/lib --corners $(CORNERS)
+REDUCE_CHECK = --awe --check both --libraries build/lib/ci --corners $(CORNERS)
 
 build/extracted/%.spice:
 	signoff extract signoff/ci.toml $*
 
 extract: $(NETLISTS)
 
+# the CI sample: a library file of its own per corner, compared with lib/ci/ by signoff's [[rebuilt]]
 lib: install extract
 	$(PYTHON) -m belowrail char --cells $(CELLS) --corners $(CORNERS) --jobs $(JOBS) \
-		--out build/lib --report build/reports
+		--out build/lib/ci --report build/reports
 
 reduce-check: install extract
 	for net in $(REDUCE_NETS); do \
@@ -44,13 +52,23 @@ reduce-check: install extract
 test: install extract
 	$(PYTHON) -m pytest -q
 
+# A release batch writes its libraries straight into lib/<corner>/ and its reports into reports/, to be
+# committed and judged as committed by signoff/release.toml. A corner's library is rebuilt whole, so a
+# batch names every cell of its corners. Example: make release RELEASE_CORNERS=tt_0p44V_m40C
+release: install $(RELEASE_NETLISTS)
+	$(PYTHON) -m belowrail char --cells $(RELEASE_CELLS) --corners $(RELEASE_CORNERS) --jobs $(JOBS) \
+		--out lib --build build/release --report reports --release
+
 signoff:
 	signoff run signoff/ci.toml
 
-# copy the freshly built CI libraries and their reports over the committed ones
+signoff-release:
+	signoff run signoff/release.toml
+
+# copy the freshly built CI sample and its reports over the committed ones
 publish:
 	for corner in $(subst $(comma), ,$(CORNERS)); do \
-		mkdir -p lib/$$corner && cp build/lib/$$corner/*.lib lib/$$corner/ && \
+		mkdir -p lib/ci/$$corner && cp build/lib/ci/$$corner/*.lib lib/ci/$$corner/ && \
 		cp build/reports/char-$$corner.md reports/; done
 
 clean:

@@ -1,4 +1,4 @@
-"""python -m belowrail: char and reduce (vth, mc, sta and report follow)."""
+"""python -m belowrail: char, vth and reduce (mc, sta and report follow)."""
 import argparse
 import sys
 from pathlib import Path
@@ -6,11 +6,21 @@ from pathlib import Path
 
 def _char(arguments):
     from belowrail.char import flow, report
-    from belowrail.char.corners import CI_CORNERS
+    from belowrail.char.corners import CI_CORNERS, factor_cells
     cells = arguments.cells.split(",")
     corners = arguments.corners.split(",") if arguments.corners else CI_CORNERS
-    netlists = {cell: Path(arguments.netlists, f"{cell}.spice").resolve() for cell in cells}
+    # the corner's transition index scale is taken over the corner file's cells, whichever are built
+    netlists = {cell: Path(arguments.netlists, f"{cell}.spice").resolve()
+                for cell in dict.fromkeys(cells + list(factor_cells()))}
+    absent = [str(path) for path in netlists.values() if not path.is_file()]
+    if absent:
+        print(f"belowrail char: netlist missing: {', '.join(absent)} (make extract writes them)", file=sys.stderr)
+        return 2
     generator = f"python -m belowrail char --cells {','.join(cells)} --corners {','.join(corners)}"
+    if arguments.release:
+        # a release library is judged as committed, so it names the commit that built it; the CI
+        # sample does not, since it is compared whole with its committed copy
+        generator += f"` at commit `{flow.commit()}"
     written, pool = flow.run(cells, corners, netlists, arguments.out, Path(arguments.build).resolve(),
                              arguments.jobs, generator)
     for path, results in written:
@@ -39,9 +49,20 @@ def main(argv=None):
     char.add_argument("--build", default="build/char")
     char.add_argument("--report", default="")
     char.add_argument("--jobs", type=int, default=None)
+    char.add_argument("--release", action="store_true", help="name the commit in the library's first lines")
+    vth = commands.add_parser("vth", help="threshold of the lv devices, the low-supply corner list and the "
+                                          "supply scaling of sg13g2_dfrbp_1")
+    vth.add_argument("--build", default="build/char")
+    vth.add_argument("--corner-file", default=str(Path(__file__).parent / "char" / "corners.toml"))
+    vth.add_argument("--report", default="reports/vth.md")
+    vth.add_argument("--jobs", type=int, default=None)
     arguments = parser.parse_args(argv)
     if arguments.command == "char":
         return _char(arguments)
+    if arguments.command == "vth":
+        from belowrail.char import vth as vth_command
+        vth_command.main(arguments)
+        return 0
     return 2
 
 

@@ -21,7 +21,7 @@ FINAL_SHARE = 0.9
 # window search for the pilot: first guess and growth, by count
 PILOT_FIRST_WINDOW = 5e-9
 PILOT_GROWTH = 8.0
-PILOT_TRIES = 4
+PILOT_TRIES = 5
 # time after the input edge, in units of the estimated delay plus transition
 WINDOW_AFTER = 2.5
 # Time step caps. ngspice's own step control lets a 20 ps output edge pass in one or two steps, and
@@ -30,6 +30,14 @@ WINDOW_AFTER = 2.5
 STEPS_PER_ESTIMATE = 50
 STEPS_PER_WINDOW = 250
 STEPS_PER_EDGE = 6
+# Near threshold a sixth of the edge is tens of ns, and the measured crossings move with the absolute
+# step (sg13g2_dfrbp_1 CLK->Q at 0.44 V, -40 C, 5 fF: 6.6 ps between a 1 ns and a 0.05 ns step). At a
+# corner where the edge rule allows a step longer than the least candidate, one point is run at each
+# candidate cap, and the longest cap whose every measure is within a tenth of the refinement bound of
+# the shortest one's is the corner's cap for the delay decks.
+STEP_CANDIDATES = (1e-9, 0.2e-9, 0.05e-9)
+STEP_AGREE_PCT = 0.2
+STEP_AGREE_ABS = 0.1e-12
 # the pin's charge is integrated over its own ramp: at tt_0p60V_m40C a step of a seventh of the ramp
 # read sg13g2_dfrbp_1 CLK 1.9% low, a hundredth is within 0.02% of a two-hundredth
 STEPS_PER_RAMP = 100
@@ -141,6 +149,9 @@ class Bench:
     thresholds: Thresholds
     folder: Path
     pool: object
+    # absolute cap on the delay decks' step, chosen by choose_step; None where the edge rule is finer
+    max_step: float = None
+    step_study: dict = None
 
     def __post_init__(self):
         self.flop = CELLS.get(self.cell)
@@ -161,7 +172,8 @@ def _fields(bench, group, side, transition, load, estimate):
     t_start = max(0.2 * estimate, 10e-12)
     t_end = t_start + ramp
     tstop = t_end + WINDOW_AFTER * estimate
-    tstep = min(estimate / STEPS_PER_ESTIMATE, tstop / STEPS_PER_WINDOW, edge / STEPS_PER_EDGE)
+    tstep = min(estimate / STEPS_PER_ESTIMATE, tstop / STEPS_PER_WINDOW, edge / STEPS_PER_EDGE,
+                bench.max_step or math.inf)
     limits = bench.thresholds
     fields = dict(header=bench.header.rstrip(), netlist=bench.netlist, cell=bench.cell, corner=bench.corner.name,
                   transition_ns=f"{transition * 1e9:.5g}", load_ff=f"{load * 1e15:.5g}", load=f"{load:.6e}",
@@ -373,12 +385,71 @@ class GroupResult:
     dropped_sides: dict = field(default_factory=dict)
 
 
+def edge_rule_step(bench, group, sides, point, estimate):
+    """The step that the window and edge rules give at a point, with no absolute cap."""
+    fields = _fields(bench, group, sides[0], *point, estimate(*point))
+    return min(float(fields["tstep"]), estimate(*point)[1] / STEPS_PER_EDGE)
+
+
+def agree(value, reference, pct=STEP_AGREE_PCT, absolute=STEP_AGREE_ABS):
+    """True where value is within pct or absolute (the larger) of reference."""
+    return abs(value - reference) <= max(pct / 100 * abs(reference), absolute)
+
+
+def choose_step(bench, group, sides, point, estimate):
+    """Set bench.max_step from a convergence run at one point; the study goes to bench.step_study.
+
+    Where the edge rule already gives a step no longer than the least candidate, no run is made and no
+    cap is set. Otherwise the point is run once per candidate cap; the longest cap whose every measure
+    of every side state agrees with the shortest cap's is chosen. A candidate whose DUTs fail is an error.
+    """
+    free = edge_rule_step(bench, group, sides, point, estimate)
+    study = {"group": group.name, "transition": point[0], "load": point[1], "edge_rule_step": free, "runs": []}
+    bench.step_study = study
+    if free <= min(STEP_CANDIDATES):
+        bench.max_step = None
+        return None
+    results = []
+    for cap in sorted(STEP_CANDIDATES, reverse=True):
+        bench.max_step = cap
+        before = (bench.pool.runs, bench.pool.core_seconds)
+        (by_side, failures), = run_points(bench, group, sides, [point], estimate, f"step{cap * 1e12:.0f}ps")
+        if failures:
+            raise spice.SpiceError(f"{bench.cell} {group.name} at {bench.corner.name}: step study at cap "
+                                   f"{cap * 1e9:g} ns: {failures[0]}")
+        seconds = (bench.pool.core_seconds - before[1]) / max(bench.pool.runs - before[0], 1)
+        results.append((cap, by_side, seconds))
+    reference = results[-1][1]
+    for cap, by_side, seconds in results:
+        worst = max(abs(values[name] - reference[label][name]) for label, values in by_side.items()
+                    for name in group.measures())
+        agreed = all(agree(values[name], reference[label][name]) for label, values in by_side.items()
+                     for name in group.measures())
+        study["runs"].append({"cap": cap, "seconds": seconds, "worst_difference": worst, "agrees": agreed})
+    bench.max_step = chosen = pick_step(study["runs"])
+    study["chosen"] = chosen
+    return chosen
+
+
+def pick_step(runs):
+    """The longest cap such that it and every shorter cap agree with the shortest; runs hold cap and agrees."""
+    ordered = sorted(runs, key=lambda run: run["cap"])
+    chosen = ordered[0]["cap"]
+    for run in ordered[1:]:
+        if not run["agrees"]:
+            break
+        chosen = run["cap"]
+    return chosen
+
+
 def characterise_group(bench, group, transitions, loads):
     """Grid, every midpoint and refinement of one group, at most MAX_PASSES times."""
     estimate, sides, dropped = pilot(bench, group, transitions, loads)
     if any(side.presets for side in group.sides):
         settle = max(estimate(t, l)[0] for t in (transitions[0], transitions[-1]) for l in (loads[0], loads[-1]))
         bench.history[group.name] = run_history(bench, group, transitions[0], settle)
+    if bench.step_study is None:
+        choose_step(bench, group, sides, (transitions[0], loads[0]), estimate)
     cache = {}
 
     def measure(points, tag):

@@ -10,7 +10,7 @@ import numpy as np
 from . import delay
 from .arcs import load_index
 from .cells import netlist_ports
-from .corners import KIT_CORNERS, corner as corner_by_name, shipped_liberty
+from .corners import KIT_CORNERS, corner as corner_by_name, factor_cells, shipped_liberty
 from .liberty import CellModel, TimingModel, read_conventions, write_library
 from .pool import Pool
 from .tables import midpoints
@@ -64,10 +64,13 @@ class CornerResult:
     capacitance: dict = field(default_factory=dict)
     omitted: list = field(default_factory=list)
     left_out: list = field(default_factory=list)
+    step_study: dict = None
+    # ngspice runs, DUT-transients and core-seconds of this cell at this corner, and the Liberty values written
+    cost: dict = field(default_factory=dict)
 
 
 def transition_factor(cell, netlist, target, folder, pool):
-    """Library-wide transition index scale: the largest output transition at the last load, here over typical.
+    """The largest output transition of one cell at the template's last load, at target over typical.
 
     Kit corners keep the kit's own indices, so their tables can be compared with the kit's.
     """
@@ -87,17 +90,29 @@ def transition_factor(cell, netlist, target, folder, pool):
         by_side, _ = results[0]
         values = next(iter(by_side.values()))
         largest[name] = max(value for measure, value in values.items() if "transition" in measure)
-    return float(f"{largest[target.name] / largest[REFERENCE_CORNER]:.3g}")
+    return largest[target.name] / largest[REFERENCE_CORNER]
 
 
-def characterise(cell, corner_name, netlist, folder, pool, factor=None):
+def corner_factor(target, netlists, folder, pool, cells=None):
+    """The corner's transition index scale: the largest ratio over the fixed cells of the corner file.
+
+    It is a property of the corner, the same whichever cells a run builds, rounded to three digits.
+    """
+    cells = factor_cells() if cells is None else cells
+    missing = [cell for cell in cells if cell not in netlists]
+    if missing:
+        raise CharacterisationError(f"{target.name}: no netlist of {', '.join(missing)}, which set the corner's "
+                                    "transition index scale")
+    ratios = {cell: transition_factor(cell, netlists[cell], target, Path(folder), pool) for cell in cells}
+    return float(f"{max(ratios.values()):.3g}"), ratios
+
+
+def characterise(cell, corner_name, netlist, folder, pool, factor):
     target = corner_by_name(corner_name)
     shipped = shipped_liberty(target)
     conventions = read_conventions(shipped)
     units = conventions.units
     folder = Path(folder) / corner_name / cell
-    if factor is None:
-        factor = transition_factor(cell, netlist, target, Path(folder).parent.parent, pool)
     # transitions from the template, loads from the cell's own tables: a larger drive has a wider range
     kit_transitions, _ = template_indices(shipped)
     kit_loads = load_index(shipped, cell)
@@ -107,6 +122,7 @@ def characterise(cell, corner_name, netlist, folder, pool, factor=None):
     result = CornerResult(target, cell, factor)
     for name in delay.CELL_GROUPS[cell]:
         result.groups[name] = delay.characterise_group(bench, delay.GROUPS[name], transitions, loads)
+    result.step_study = bench.step_study
 
     first = next(iter(result.groups.values()))
     delays = next(iter(first.tables.values()))["cell_rise"]
@@ -181,7 +197,18 @@ def summary(result):
     return {"cell": result.cell, "corner": result.corner.name, "transition_factor": result.factor,
             "capacitance_pf": {pin: {kind: round(value * 1e12, 8) for kind, value in values.items()}
                                for pin, values in result.capacitance.items()},
-            "groups": groups, "omitted": result.omitted, "left_out": result.left_out}
+            "groups": groups, "omitted": result.omitted, "left_out": result.left_out,
+            "step_study": result.step_study, "cost": result.cost}
+
+
+def values_written(model):
+    """Numbers a CellModel puts in the Liberty file: table entries and pin capacitances."""
+    tables = sum(table.values.size for timing in model.timing for table in timing.tables.values())
+    return tables + sum(len(values) for values in model.capacitance.values())
+
+
+def _counters(pool):
+    return {"runs": pool.runs, "dut_transients": pool.dut_transients, "core_seconds": pool.core_seconds}
 
 
 def run(cells, corner_names, netlists, out, build, jobs=None, generator=""):
@@ -190,10 +217,16 @@ def run(cells, corner_names, netlists, out, build, jobs=None, generator=""):
     for corner_name in corner_names:
         target = corner_by_name(corner_name)
         models, summaries = [], []
-        factor = max(transition_factor(cell, netlists[cell], target, Path(build), pool) for cell in cells)
+        before = _counters(pool)
+        factor, _ = corner_factor(target, netlists, build, pool)
+        factor_cost = {key: value - before[key] for key, value in _counters(pool).items()}
         for cell in cells:
+            before = _counters(pool)
             result = characterise(cell, corner_name, netlists[cell], build, pool, factor)
             models.append(cell_model(result))
+            result.cost = {key: value - before[key] for key, value in _counters(pool).items()}
+            result.cost["values"] = values_written(models[-1])
+            result.cost["factor"] = factor_cost
             summaries.append(result)
         path = Path(out) / corner_name / f"{target.library}.lib"
         path.parent.mkdir(parents=True, exist_ok=True)
@@ -212,5 +245,6 @@ def run(cells, corner_names, netlists, out, build, jobs=None, generator=""):
             record = Path(build) / corner_name / f"{result.cell}.json"
             record.write_text(json.dumps(summary(result), indent=1) + "\n")
         written.append((path, summaries))
-    print(f"ngspice runs: {pool.runs}, core-seconds: {pool.core_seconds:.0f}", flush=True)
+    print(f"ngspice runs: {pool.runs}, DUT-transients: {pool.dut_transients}, core-seconds: {pool.core_seconds:.0f}",
+          flush=True)
     return written, pool

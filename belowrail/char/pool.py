@@ -4,6 +4,7 @@ The executor follows the concurrent.futures interface, so a dask.distributed Cli
 """
 from concurrent.futures import ThreadPoolExecutor, as_completed
 import os
+import re
 import sys
 import time
 
@@ -14,6 +15,14 @@ def workers():
     return int(os.environ.get("BELOWRAIL_JOBS") or os.cpu_count() or 1)
 
 
+_INSTANCE = re.compile(r"^\s*x\S*\s", re.I | re.M)
+
+
+def dut_count(deck):
+    """Subcircuit instances in a deck: the cost unit is one DUT-transient, linear in the copies."""
+    return len(_INSTANCE.findall(deck))
+
+
 def _timed(deck, folder):
     start = time.monotonic()
     values = spice.run(deck, folder)
@@ -21,13 +30,14 @@ def _timed(deck, folder):
 
 
 class Pool:
-    """Runs (label, deck, folder) jobs and keeps the count and core-seconds of what it ran."""
+    """Runs (label, deck, folder) jobs and keeps the count, DUT-transients and core-seconds of what it ran."""
 
     def __init__(self, jobs=None, stream=sys.stdout):
         self.jobs = jobs or workers()
         self.stream = stream
         self.runs = 0
         self.core_seconds = 0.0
+        self.dut_transients = 0
 
     def map(self, runs, title=""):
         runs = list(runs)
@@ -41,6 +51,7 @@ class Pool:
                     results[number], seconds = future.result()
                     self.runs += 1
                     self.core_seconds += seconds
+                    self.dut_transients += dut_count(runs[number][1])
                     print(f"[{done}/{len(runs)}] {title} {runs[number][0]} {seconds:.1f} s",
                           file=self.stream, flush=True)
             except BaseException:

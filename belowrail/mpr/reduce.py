@@ -67,7 +67,7 @@ def parser():
                                 "a ramp through 1 kohm, by each net's driver cell at each --corners, or both")
     arguments.add_argument("--corners", default="typ_1p20V_25C,tt_0p60V_m40C",
                            help="corners of the driver check (and the first one's library loads the ramp check)")
-    arguments.add_argument("--libraries", default="lib",
+    arguments.add_argument("--libraries", default="lib/ci",
                            help="folder of <corner>/sg13g2_belowrail_<corner>.lib, whose input pin capacitances "
                                 "load the nets")
     arguments.add_argument("--netlists", default="build/extracted", help="folder of the driver's extracted netlist")

@@ -12,7 +12,7 @@ project's architecture notes, and what is not built yet stands in `signoff/pendi
 On a fresh machine two commands do all the set-up and the main job:
 
 ```
-make        # the CI sample: extract, characterise and write build/lib/<corner>/*.lib
+make        # the CI sample: extract, characterise and write build/lib/ci/<corner>/*.lib
 make test   # the unit tests
 ```
 
@@ -20,8 +20,23 @@ Both install the package and its Python dependencies first (`pip install -e '.[t
 runs `make test`, `make ci-sample` and `signoff run signoff/ci.toml`, and prints `signoff/pending`. The CI sample is
 sg13g2_dfrbp_1 and the buffers that drive the test nets (sg13g2_buf_1, _2, _8, _16) at
 typ_1p20V_25C and tt_0p60V_m40C, then the reduction checks on every test net. `make JOBS=2` limits the ngspice runs in parallel,
-one thread each. `make publish` copies the fresh libraries and their reports over the committed ones
-in `lib/` and `reports/`.
+one thread each. `make publish` copies the fresh CI sample and its reports over the committed ones
+in `lib/ci/` and `reports/`.
+
+Release libraries are built outside the CI sample, in batches, by one command whose cells and corners
+are variables, for example
+
+```
+make release RELEASE_CELLS=sg13g2_dfrbp_1 RELEASE_CORNERS=tt_0p44V_m40C,tt_0p30V_125C
+signoff run signoff/release.toml
+```
+
+A batch writes `lib/<corner>/sg13g2_belowrail_<corner>.lib` and `reports/char-<corner>.md`, which are
+committed, and `signoff/release.toml` judges them as committed. A corner's library is rebuilt whole, so a
+batch names every cell of its corners. signoff judges every cell of a configuration at every corner of
+it, so corners that hold other cells take a configuration of their own. `reports/release.md` holds each
+batch's expected and measured cost and its last sign-off; `reports/ci-budget.md` says which runs stand
+outside CI.
 
 ## Tools the project needs
 
@@ -52,11 +67,17 @@ DC values, and at 0.6 V, -40 C that made CLK->Q_N 5% fast against a clocked-in s
 the wrong state is a functional failure of that point, and the arc is left out of the library and listed.
 Load indices are each cell's own, read from the delay tables of the shipped cell, so a stronger buffer is
 characterised up to its larger load (sg13g2_buf_1 and sg13g2_dfrbp_1 to 0.3 pF, sg13g2_buf_16 to 4.8 pF).
-Transition indices are the kit template's times one library-wide factor, the largest output transition at
-the template's last load at this corner over the same at typ_1p20V_25C. After the grid, every
+Transition indices are the kit template's times one factor of the corner: the largest output transition at
+the template's last load at this corner over the same at typ_1p20V_25C, taken over the cells that the
+corner file names (the CI sample's cells), whichever cells a run builds. After the grid, every
 midpoint is simulated, and where bilinear interpolation misses by more than 2% or 1 ps the interval is
 split (up to four times). The time step is capped at a sixth of the fastest expected output
-transition, because ngspice's own step control lets a 20 ps edge pass in one or two steps. In the
+transition, because ngspice's own step control lets a 20 ps edge pass in one or two steps. Near threshold
+that rule allows steps of a nanosecond, and the crossings then move: at tt_0p30V_125C a 0.77 ns step put
+a rise transition of sg13g2_dfrbp_1 1.8% off a 0.05 ns one. So where the rule allows more than 0.05 ns, one
+point is run with the step capped at 1, 0.2 and 0.05 ns, and the longest cap whose every measure is within
+0.2% or 0.1 ps of the 0.05 ns run caps every delay deck of that cell at that corner. The report gives the
+study and the cost per transient. In the
 pin-capacitance deck it is capped at a hundredth of the input ramp, over which the charge is integrated. Asynchronous arcs are measured in every side state of CLK and D, and the slowest
 wins, as signoff judges them.
 
@@ -67,6 +88,17 @@ output pin's `max_capacitance` is the last load that all of its tables reach, an
 with no table of its own (D, while setup and hold are not written) takes the range of its whole cell.
 The library's `default_max_capacitance` and `default_max_transition` are the least of the pins' values,
 so a default never allows more than a written cell does.
+
+## Threshold and corners
+
+`python -m belowrail vth` sweeps V_GS of sg13_lv_nmos and sg13_lv_pmos (W = 1 um, L = 0.13 um, mos_tt) at
+-40, 25 and 125 C, at |V_DS| = 1.2 V and 50 mV, and takes V_th where |I_D| = 100 nA x W/L. An
+operating-point run at each extracted V_GS must give that current within 1%, with the device's own
+sign. The thresholds at 1.2 V set the corners. Per temperature (-40 C, 125 C) the supplies run from 0.90 V
+down to the larger threshold of the two devices, rounded up to 10 mV, in equal steps of at most 0.15 V,
+with 0.60 V on the list. The command writes `belowrail/char/corners.toml` (generated; corners.py reads it,
+and no other file sets a supply) and `reports/vth.md`. The report also holds sg13g2_dfrbp_1's CLK->Q at one
+input transition and load at every corner, and it plots that to `build/vth/`.
 
 ## Reducing a net
 
@@ -120,8 +152,9 @@ non-zero.
 | `belowrail/mpr/` | truncated series, streaming SPEF reader, elimination, AWE reference, transfer moments, realisation, SPEF writer, the reduction's checks |
 | `belowrail/sta/` | `dcalc.tcl`, OpenSTA's delay and slew of one net |
 | `belowrail/units.py` | the one place where file units meet SI |
-| `signoff/` | `belowrail.limits.toml` (locked copy), `ci.toml`, `pending` |
-| `lib/<corner>/` | committed Liberty, equal to what `make` builds (signoff's rebuilt check) |
+| `signoff/` | `belowrail.limits.toml` (locked copy), `ci.toml` (the CI sample), `release.toml` (the release libraries), `pending` |
+| `lib/ci/<corner>/` | the CI sample's Liberty, equal to what `make` builds (signoff's rebuilt check) |
+| `lib/<corner>/` | release Liberty, built by `make release` and judged as committed |
 | `reports/` | characterisation and reduction reports, the MPR benchmark, the CI budget |
 | `doc/` | `design_review.rst` (every review case, its fix and its test), `reduction.rst` (the reduced forms and their derivation) |
 | `tests/` | pytest; `cases/` holds inputs we write, `fixtures/` files from elsewhere (`fixtures/routed/`: a routed OpenRCX excerpt with its origin) |

@@ -122,6 +122,9 @@ class _Bench:
 
     def __init__(self):
         self.history = {}
+        # a study already made: these tests fake run_points, so no step study is run
+        self.step_study = {}
+        self.max_step = None
 
 
 TRANSITIONS = np.array([0.02, 0.1, 0.2, 0.5]) * 1e-9
@@ -237,6 +240,20 @@ class _DeckBench:
     corner = _Corner()
     thresholds = delay.Thresholds()
     ports = ["A", "VDD", "VSS", "X"]
+    max_step = None
+
+
+@pytest.mark.parametrize("cap, binds", [(None, False), (1e-9, False), (0.2e-9, False), (0.05e-9, True),
+                                        (0.01e-9, True)])
+def test_step_cap_applies_only_where_shorter_than_the_edge_rule(cap, binds):
+    # a 100 ns delay and a 0.4 ns edge give an edge-rule step of 66.7 ps; a cap binds only below it
+    bench = _DeckBench()
+    bench.max_step = cap
+    group = delay.GROUPS["buffer"]
+    fields = delay._fields(bench, group, group.sides[0], 50e-9, 5e-15, (100e-9, 0.4e-9))
+    free = min(100e-9 / delay.STEPS_PER_ESTIMATE, 0.4e-9 / delay.STEPS_PER_EDGE,
+               float(fields["tstop"]) / delay.STEPS_PER_WINDOW)
+    assert float(fields["tstep"]) == pytest.approx(cap if binds else free, rel=1e-5, abs=0)
 
 
 def test_deck_stops_a_window_after_the_ramp_ends():

@@ -92,6 +92,8 @@ def derive(thresholds, vds, temps=CORNER_TEMPS):
         if missing:
             raise CornerError(f"no threshold of {', '.join(missing)} at {temp:g} C and |V_DS| = {vds:g} V")
         bottom = _centivolts_up(max(found.values()))
+        if bottom <= 0:
+            raise CornerError(f"threshold {max(found.values()):g} V at {temp:g} C gives no supply above 0 V")
         top, middle = round(SUPPLY_TOP * 100), round(SUPPLY_CI * 100)
         if not bottom < middle:
             raise CornerError(f"threshold supply {bottom / 100:.2f} V at {temp:g} C is not below {SUPPLY_CI:.2f} V")
@@ -143,6 +145,9 @@ def read_corner_file(path=GENERATED):
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
     unknown = set(data) - {"corner_vds", "factor_cells", "threshold", "corner"}
+    for label, keys in (("threshold", {"device", "temp", "vds", "vth"}), ("corner", {"name", "process", "vdd", "temp"})):
+        for row in data.get(label, []):
+            unknown |= {f"{label}.{key}" for key in set(row) - keys}
     if unknown:
         raise CornerError(f"{path}: unknown key {sorted(unknown)[0]!r}")
     try:
@@ -153,8 +158,11 @@ def read_corner_file(path=GENERATED):
         vds, cells = float(data["corner_vds"]), tuple(data["factor_cells"])
     except KeyError as missing:
         raise CornerError(f"{path}: key {missing} missing") from None
+    except (TypeError, ValueError) as error:
+        raise CornerError(f"{path}: a value is not a number: {error}") from None
     for item in corners:
-        if item.name != corner_name(item.process, item.vdd, item.temp):
+        # the name states the supply to 10 mV, so the supply must lie on that step
+        if item.name != corner_name(item.process, item.vdd, item.temp) or round(item.vdd, 2) != item.vdd:
             raise CornerError(f"{path}: corner {item.name!r} does not match its process, supply and temperature")
     return thresholds, corners, vds, cells
 

@@ -43,6 +43,11 @@ STEP_AGREE_ABS = 0.1e-12
 STEPS_PER_RAMP = 100
 
 
+class FunctionalFailure(spice.SpiceError):
+    """A DUT that did not switch or ended in the wrong state where no table point can list it (pilot,
+    step study, history run): the cell fails at that corner, which is a finding, not a broken run."""
+
+
 @dataclass(frozen=True)
 class Thresholds:
     input_rise: float = 0.5
@@ -246,7 +251,7 @@ def run_history(bench, group, transition, settle):
             raise spice.SpiceError(f"{folder}: a history node was not measured")
         stored = levels["Q"] / vdd
         if abs(stored - state[0]) > 1 - FINAL_SHARE:
-            raise spice.SpiceError(f"{folder}: state {state} ended with Q at {levels['Q']:.3g} V")
+            raise FunctionalFailure(f"{folder}: state {state} ended with Q at {levels['Q']:.3g} V")
         result[state] = levels
     return result
 
@@ -335,7 +340,7 @@ def grown(bench, group, sides, points, tag):
             return results, window
         window *= PILOT_GROWTH
     failures = [str(failure) for _, found in results for failure in found]
-    raise spice.SpiceError(f"{bench.cell} {group.name} at {bench.corner.name}: a DUT did not switch within "
+    raise FunctionalFailure(f"{bench.cell} {group.name} at {bench.corner.name}: a DUT did not switch within "
                            f"{PILOT_TRIES} windows up to {window / PILOT_GROWTH * 1e9:.3g} ns: {failures[0]}")
 
 
@@ -415,7 +420,7 @@ def choose_step(bench, group, sides, point, estimate):
         before = (bench.pool.runs, bench.pool.core_seconds)
         (by_side, failures), = run_points(bench, group, sides, [point], estimate, f"step{cap * 1e12:.0f}ps")
         if failures:
-            raise spice.SpiceError(f"{bench.cell} {group.name} at {bench.corner.name}: step study at cap "
+            raise FunctionalFailure(f"{bench.cell} {group.name} at {bench.corner.name}: step study at cap "
                                    f"{cap * 1e9:g} ns: {failures[0]}")
         seconds = (bench.pool.core_seconds - before[1]) / max(bench.pool.runs - before[0], 1)
         results.append((cap, by_side, seconds))

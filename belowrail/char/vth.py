@@ -97,7 +97,11 @@ def crossing(gate, current, target, sign, where="sweep"):
         raise ThresholdError(f"{where}: the drain current has the wrong sign at V_GS = {gate[wrong[0]]:g} V; "
                              "the device or its terminals are not the ones named")
     if signed[0] >= target:
-        raise ThresholdError(f"{where}: the current at the first point already exceeds {target:.4g} A")
+        # an off device passes far less than the criterion at V_GS = 0; a model with the other device's
+        # biasing conducts through its forward-biased drain junction (about 17 mA at 25 C)
+        raise ThresholdError(f"{where}: the current at the first point already exceeds {target:.4g} A "
+                             f"({current[0]:.4g} A at V_GS = {gate[0]:g} V): the device or its terminals are not the "
+                             "ones named")
     for k in range(1, len(gate)):
         if signed[k] >= target:
             low, high = signed[k - 1], signed[k]

@@ -9,7 +9,7 @@ The rows come from three sources. R1 to R12 are the first review of the plan, S1
 review (threshold corners, timing checks, CI sample and release libraries), and I6-1 to I6-4 the cases
 of issue 6. I8-1 to I8-12 are the defects that issue 8 found by running the first landing as a user
 would: a routed block's OpenRCX SPEF, an audit of the written Liberty and a mutation run over the
-product code.
+product code. I9-1 onwards were found while building issue 9 (threshold, corners, release).
 
 Plan review
 -----------
@@ -139,22 +139,28 @@ Second plan review
        factor of 2 in current.
      - medium
      - An operating-point run at the extracted V_GS must give 100 nA x W/L within 1%. A swap is
-       caught by the current's sign and the terminal order.
-     - open: ``belowrail:unbuilt:vth``
+       caught by the current's sign and the terminal order (see I9-2 for the form it takes).
+     - ``tests/test_vth.py`` (operating point at two committed thresholds, made-up currents just
+       past and just under 1%, swapped models and a swapped drain); ``reports/vth.md``
    * - S2
      - The noise floor varied reltol and time origin but not the maximum step, which moved CLK->Q by
        6.6 ps between 1 ns and 0.05 ns at 0.44 V, -40 C.
      - high
      - The floor also halves the maximum step. An absolute step is chosen by a convergence run per
        threshold corner, and the cost per transient is reported.
-     - open: ``belowrail:unbuilt:corners-low``, ``belowrail:unbuilt:constraint-check``
+     - The step study: ``delay.choose_step``, ``tests/test_corners.py`` (agreement bounds, the cap
+       chosen in both orders), ``tests/test_delay.py::test_step_cap_applies_only_where_shorter_than_the_edge_rule``,
+       the study tables in ``reports/char-tt_0p44V_m40C.md`` and ``reports/char-tt_0p30V_125C.md``.
+       The noise floor stays open with ``belowrail:unbuilt:constraint-check``.
    * - S3
      - A 3 ps refinement rule with at most 3 passes cannot converge on 7 to 18 ns constraint
        intervals at tt_0p60V_m40C, so every low-supply timing check would be left out.
      - high
      - Constraint tables are refined against an explicit 10 ps budget (interpolation miss plus twice
        the search resolution plus twice the noise floor) up to a stated point count.
-     - open: ``belowrail:unbuilt:constraint-check``
+     - open: ``belowrail:unbuilt:constraint-check``. The pilot that the timing-check issue asks for
+       is in ``reports/constraint-pilot.md``: on the shipped 4x4 axes scaled by 14.1, setup misses
+       by up to 365.9 ps at a centre
    * - S4
      - The CI budget does not close: about 1,800 transients per corner for the checks' first pass
        come to about 50 minutes before refinement, Monte Carlo or paths.
@@ -167,8 +173,10 @@ Second plan review
        built alone at a corner gets other indices, and the CI sample and a release library at one
        corner disagree.
      - medium
-     - The scale becomes a property of the corner over a fixed cell set named in the corner file.
-     - open: ``belowrail:unbuilt:corners-low``
+     - The scale becomes a property of the corner over a fixed cell set named in the corner file
+       (``factor_cells``: the CI sample's five cells), whichever cells a run builds.
+     - ``flow.corner_factor``; ``tests/test_corners.py`` (a factor cell without a netlist is named);
+       release batch 1 built sg13g2_dfrbp_1 alone with the scale taken over all five cells
 
 Issue 6
 -------
@@ -383,3 +391,74 @@ Issue 8
      - high
      - Open. The cause is not found yet. The check's input should not move with refinement either.
      - ``tests/test_mpr_check.py::test_long_chain_driver_node_at_a_faster_input`` (strict xfail)
+
+Issue 9
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - I9-1
+     - Near threshold the edge rule (a sixth of the fastest edge) gives steps of 0.75 ns, and a
+       measure moves with them: at tt_0p30V_125C sg13g2_dfrbp_1's rise_transition of Q read 3.467 ns
+       at a 0.77 ns step against 3.404 ns at 0.05 ns (1.8%), and at tt_0p52V_m40C a 0.19 ns step was
+       0.30% off. So the edge rule alone is not converged below about 0.6 V.
+     - high
+     - Where the rule allows more than 0.05 ns, one point is run at caps of 1, 0.2 and 0.05 ns and the
+       longest cap that agrees with 0.05 ns within 0.2% or 0.1 ps (a tenth of the refinement bound)
+       caps every delay deck of the cell at that corner.
+     - ``tests/test_corners.py`` (``agree``, ``pick_step``), ``tests/test_delay.py``; the study
+       tables in the release reports and the step column of ``reports/vth.md``
+   * - I9-2
+     - A swapped device does not show a current of the wrong sign: the nmos model with the pmos
+       biasing (and the converse) conducts about 17 mA through its forward-biased drain junction
+       from V_GS = 0, with the sign that the biasing expects. The refusal said only that the first
+       point exceeded the criterion.
+     - low
+     - The refusal at the first point now says that the device or its terminals are not the ones
+       named; a drain and source exchanged still gives the wrong sign, refused as such.
+     - ``tests/test_vth.py::test_swapped_device_refusal_names_the_device``,
+       ``::test_drain_bias_of_the_wrong_sign_refused_as_wrong_sign``
+   * - I9-3
+     - The corner file's name check rounds the supply to 10 mV, so a corner named tt_0p60V_m40C at
+       0.601 V would be simulated at a supply its name does not state; a value that is not a number
+       escaped as a bare ValueError without the file's name.
+     - medium
+     - The supply must lie on the 10 mV step of its name; conversion errors name the file; unknown keys
+       inside a row are refused too.
+     - ``tests/test_corners.py::test_corner_supply_off_its_name_by_a_millivolt_refused``,
+       ``::test_corner_file_value_not_a_number_names_the_file``
+   * - I9-4
+     - The plan gives the drain-induced barrier lowering as 30 to 48 mV between abs(V_DS) = 1.2 V
+       and 50 mV. Our sweeps give 63 to 91 mV (``reports/vth.md``). The thresholds at 1.2 V (0.430
+       and 0.432 V at -40 C, 0.291 V at 125 C) agree with the plan's 0.43 and 0.29 V.
+     - low
+     - Not a fault of the corners, which use the 1.2 V figures; the plan's DIBL figure is not
+       reproduced here and the report gives ours. How the plan's figure was made is not known.
+     - ``reports/vth.md``
+
+   * - I9-5
+     - Found by the step study's first CI run: at tt_0p60V_m40C too the edge rule is not converged.
+       sg13g2_dfrbp_1's first point got 55.6 ps from the rule, and a measure moved by 1.1 ps at a
+       50 ps cap (over 0.2%). With the cap, 86 lines of the CI library at that corner changed, the
+       largest by 1.86% (a transition, 216.9 to 212.9 ps), where the rule had allowed longer steps.
+     - medium
+     - The study runs wherever the rule allows more than the least candidate, not at threshold
+       corners alone; the CI library was rebuilt with the cap (clean clone of ``ea04fa0``) and
+       published.
+     - ``reports/char-tt_0p60V_m40C.md`` (the study table); signoff's rebuilt check of ``lib/ci``
+   * - I9-6
+     - Weakness found by reasoning: where the study picks its shortest candidate (0.05 ns, as at
+       tt_0p60V_m40C), nothing shows that this step is itself converged, since it is the reference.
+     - medium
+     - Where no longer cap agrees with the shortest run, the step is halved and run again, at most
+       three times; a study with no agreeing pair fails the run.
+     - ``tests/test_delay.py::test_step_study_halves_until_a_longer_cap_agrees``,
+       ``::test_step_study_that_never_agrees_fails``; the study table of
+       ``reports/char-tt_0p60V_m40C.md``

@@ -266,3 +266,46 @@ def test_deck_stops_a_window_after_the_ramp_ends():
     assert t_end - t_start == pytest.approx(delay.Thresholds().full_swing(transition), rel=1e-5, abs=0)
     assert tstop == pytest.approx(t_end + delay.WINDOW_AFTER * estimate, rel=1e-5, abs=0)
     assert float(fields["t_final"]) > t_end
+
+
+class _StudyBench:
+    cell = "sg13g2_dfrbp_1"
+    corner = corner("tt_0p60V_m40C")
+
+    def __init__(self):
+        self.max_step = None
+        self.step_study = None
+        self.pool = type("P", (), {"runs": 0, "core_seconds": 0.0})()
+
+
+@pytest.mark.parametrize("slope, chosen, runs", [(5e-3, 0.2e-9, 3), (0.05, 0.05e-9, 4)])
+def test_step_study_halves_until_a_longer_cap_agrees(monkeypatch, slope, chosen, runs):
+    # every measure is 1 ns plus slope x step, so caps agree where slope x their difference is within 2 ps
+    group = delay.GROUPS["clock"]
+    made = []
+
+    def run_points(bench, group, sides, points, estimate, tag):
+        made.append(bench.max_step)
+        return [({"": {name: 1e-9 + slope * bench.max_step for name in group.measures()}}, [])]
+
+    monkeypatch.setattr(delay, "run_points", run_points)
+    monkeypatch.setattr(delay, "edge_rule_step", lambda *arguments: 1e-9)
+    bench = _StudyBench()
+    assert delay.choose_step(bench, group, group.sides, (1e-9, 1e-15), None) == pytest.approx(chosen, rel=1e-9, abs=0)
+    assert bench.max_step == pytest.approx(chosen, rel=1e-9, abs=0)
+    assert len(made) == runs
+
+
+def test_step_study_that_never_agrees_fails(monkeypatch):
+    group = delay.GROUPS["clock"]
+    made = []
+
+    def run_points(bench, group, sides, points, estimate, tag):
+        made.append(bench.max_step)
+        return [({"": {name: 1e-9 + 1.0 * bench.max_step for name in group.measures()}}, [])]
+
+    monkeypatch.setattr(delay, "run_points", run_points)
+    monkeypatch.setattr(delay, "edge_rule_step", lambda *arguments: 1e-9)
+    with pytest.raises(delay.spice.SpiceError, match="no two caps that agree down to 6.25 ps"):
+        delay.choose_step(_StudyBench(), group, group.sides, (1e-9, 1e-15), None)
+    assert len(made) == len(delay.STEP_CANDIDATES) + delay.STEP_HALVINGS

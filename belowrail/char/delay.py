@@ -38,6 +38,8 @@ STEPS_PER_EDGE = 6
 STEP_CANDIDATES = (1e-9, 0.2e-9, 0.05e-9)
 STEP_AGREE_PCT = 0.2
 STEP_AGREE_ABS = 0.1e-12
+# the shortest run shows nothing of itself: where it would be chosen, a step half as long is run, this often
+STEP_HALVINGS = 3
 # the pin's charge is integrated over its own ramp: at tt_0p60V_m40C a step of a seventh of the ramp
 # read sg13g2_dfrbp_1 CLK 1.9% low, a hundredth is within 0.02% of a two-hundredth
 STEPS_PER_RAMP = 100
@@ -405,8 +407,11 @@ def choose_step(bench, group, sides, point, estimate):
     """Set bench.max_step from a convergence run at one point; the study goes to bench.step_study.
 
     Where the edge rule already gives a step no longer than the least candidate, no run is made and no
-    cap is set. Otherwise the point is run once per candidate cap; the longest cap whose every measure
-    of every side state agrees with the shortest cap's is chosen. A candidate whose DUTs fail is an error.
+    cap is set. Otherwise the point is run once per candidate cap, and the longest cap whose every
+    measure of every side state agrees with the shortest run's (and every cap between them too) is
+    chosen. The shortest run is the reference and shows nothing of itself, so where no longer cap
+    agrees with it the step is halved and run again, at most STEP_HALVINGS times; a study that ends
+    with no agreeing pair is an error. A candidate whose DUTs fail is a functional failure.
     """
     free = edge_rule_step(bench, group, sides, point, estimate)
     study = {"group": group.name, "transition": point[0], "load": point[1], "edge_rule_step": free, "runs": []}
@@ -415,29 +420,42 @@ def choose_step(bench, group, sides, point, estimate):
         bench.max_step = None
         return None
     results = []
-    for cap in sorted(STEP_CANDIDATES, reverse=True):
+
+    def run(cap):
         bench.max_step = cap
         before = (bench.pool.runs, bench.pool.core_seconds)
         (by_side, failures), = run_points(bench, group, sides, [point], estimate, f"step{cap * 1e12:.0f}ps")
         if failures:
             raise FunctionalFailure(f"{bench.cell} {group.name} at {bench.corner.name}: step study at cap "
-                                   f"{cap * 1e9:g} ns: {failures[0]}")
+                                    f"{cap * 1e9:g} ns: {failures[0]}")
         seconds = (bench.pool.core_seconds - before[1]) / max(bench.pool.runs - before[0], 1)
         results.append((cap, by_side, seconds))
-    reference = results[-1][1]
-    for cap, by_side, seconds in results:
-        worst = max(abs(values[name] - reference[label][name]) for label, values in by_side.items()
-                    for name in group.measures())
-        agreed = all(agree(values[name], reference[label][name]) for label, values in by_side.items()
-                     for name in group.measures())
-        study["runs"].append({"cap": cap, "seconds": seconds, "worst_difference": worst, "agrees": agreed})
-    bench.max_step = chosen = pick_step(study["runs"])
-    study["chosen"] = chosen
-    return chosen
+
+    for cap in sorted(STEP_CANDIDATES, reverse=True):
+        run(cap)
+    for halving in range(STEP_HALVINGS + 1):
+        reference = results[-1][1]
+        study["runs"] = []
+        for cap, by_side, seconds in results:
+            worst = max(abs(values[name] - reference[label][name]) for label, values in by_side.items()
+                        for name in group.measures())
+            agreed = all(agree(values[name], reference[label][name]) for label, values in by_side.items()
+                         for name in group.measures())
+            study["runs"].append({"cap": cap, "seconds": seconds, "worst_difference": worst, "agrees": agreed})
+        chosen = pick_step(study["runs"])
+        if chosen > results[-1][0]:
+            bench.max_step = study["chosen"] = chosen
+            return chosen
+        if halving < STEP_HALVINGS:
+            run(results[-1][0] / 2)
+    raise spice.SpiceError(f"{bench.cell} {group.name} at {bench.corner.name}: the step study found no two "
+                           f"caps that agree down to {results[-1][0] * 1e12:.3g} ps at {_point_label(*point)}")
 
 
 def pick_step(runs):
-    """The longest cap such that it and every shorter cap agree with the shortest; runs hold cap and agrees."""
+    """The longest cap such that it and every shorter cap agree with the shortest; runs hold cap and agrees.
+
+    The shortest itself is returned where the next longer one does not agree."""
     ordered = sorted(runs, key=lambda run: run["cap"])
     chosen = ordered[0]["cap"]
     for run in ordered[1:]:

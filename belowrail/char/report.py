@@ -53,7 +53,7 @@ def _step_lines(study):
                 "no longer than the least candidate cap, so no study was run and no cap is set."]
     lines = [f"Time step: the edge rule gives {study['edge_rule_step'] * 1e12:.4g} ps at {point} ({study['group']}). "
              "Each candidate cap was run at that point; a cap agrees where every measure is within 0.2% or 0.1 ps "
-             f"of the shortest cap's. Chosen cap: {study['chosen'] * 1e9:g} ns for every delay deck of this cell.", "",
+             f"of the shortest run's, and where no longer cap agreed the step was halved and run again. Chosen cap: {study['chosen'] * 1e9:g} ns for every delay deck of this cell.", "",
              "| cap (ns) | worst difference from the shortest (ps) | agrees | core-seconds per transient |",
              "|---|---|---|---|"]
     for run in study["runs"]:

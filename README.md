@@ -17,7 +17,8 @@ make test   # the unit tests
 ```
 
 Both install the package and its Python dependencies first (`pip install -e '.[test]'`). `.ci/run`
-runs `make test`, `make ci-sample` and `signoff run signoff/ci.toml`, and prints `signoff/pending`. The CI sample is
+runs `make test`, `make ci-sample`, `signoff run signoff/ci.toml` and `signoff run signoff/release.toml`
+(the committed release libraries, as committed), and prints `signoff/pending`. The CI sample is
 sg13g2_dfrbp_1 and the buffers that drive the test nets (sg13g2_buf_1, _2, _8, _16) at
 typ_1p20V_25C and tt_0p60V_m40C, then the reduction checks on every test net. `make JOBS=2` limits the ngspice runs in parallel,
 one thread each. `make publish` copies the fresh CI sample and its reports over the committed ones
@@ -77,7 +78,11 @@ that rule allows steps of a nanosecond, and the crossings then move: at tt_0p30V
 a rise transition of sg13g2_dfrbp_1 1.8% off a 0.05 ns one. So where the rule allows more than 0.05 ns, one
 point is run with the step capped at 1, 0.2 and 0.05 ns, and the longest cap whose every measure is within
 0.2% or 0.1 ps of the 0.05 ns run caps every delay deck of that cell at that corner. The report gives the
-study and the cost per transient. In the
+study and the cost per transient. The study also runs at tt_0p60V_m40C, where sg13g2_dfrbp_1's first point
+gets 55.6 ps from the rule and a measure moved by 1.1 ps at 50 ps, so its decks there are capped at
+0.05 ns; the CI library's values moved by up to 1.9% (a transition, 216.9 to 212.9 ps) when the cap came
+in. The shortest run is the reference and shows nothing of itself, so where no longer cap agrees with it
+the step is halved and run again (at most three times, then the run fails). In the
 pin-capacitance deck it is capped at a hundredth of the input ramp, over which the charge is integrated. Asynchronous arcs are measured in every side state of CLK and D, and the slowest
 wins, as signoff judges them.
 

@@ -444,21 +444,25 @@ Issue 9
      - ``reports/vth.md``
 
    * - I9-5
-     - Found by the step study's first CI run: at tt_0p60V_m40C too the edge rule is not converged.
-       sg13g2_dfrbp_1's first point got 55.6 ps from the rule, and a measure moved by 1.1 ps at a
-       50 ps cap (over 0.2%). With the cap, 86 lines of the CI library at that corner changed, the
-       largest by 1.86% (a transition, 216.9 to 212.9 ps), where the rule had allowed longer steps.
+     - Found by the step study's first CI runs: at tt_0p60V_m40C the edge rule is not converged to the
+       study's 0.2%. At sg13g2_dfrbp_1's fastest point (0.262 ns, 1 fF) rise_transition of Q reads
+       211.70 ps at the rule's 55.6 ps step, 212.79 at 50 ps, 210.90 at 25 ps, 210.45 at 12.5 ps and
+       210.41 at 6.25 ps. A 50 ps cap (clean clone of ``ea04fa0``) moved 86 lines of the CI library,
+       at most 1.86%; with the halving the study chose 12.5 ps, about three times the cost of that
+       corner's decks, which the CI budget does not hold.
      - medium
-     - The study runs wherever the rule allows more than the least candidate, not at threshold
-       corners alone; the CI library was rebuilt with the cap (clean clone of ``ea04fa0``) and
-       published.
-     - ``reports/char-tt_0p60V_m40C.md`` (the study table); signoff's rebuilt check of ``lib/ci``
+     - Open. The study runs at the threshold corners only, as issue 9 asks, and tt_0p60V_m40C keeps
+       the edge rule and its library as before. The step error there is under 1% of a transition
+       (about 1.3 ps), inside the 2% or 1 ps refinement bound and signoff's 5% or 2 ps, which its arcs
+       check passes. The pilot's coarse edge estimate sets that rule's step (the pilot runs at a
+       fiftieth of its window), so a fix starts there.
+     - ``tests/test_char_flow.py::test_step_study_runs_at_the_threshold_corners_only``; the
+       measurements above are from the study decks of the two runs named
    * - I9-6
-     - Weakness found by reasoning: where the study picks its shortest candidate (0.05 ns, as at
-       tt_0p60V_m40C), nothing shows that this step is itself converged, since it is the reference.
+     - Weakness found by reasoning: where the study picks its shortest candidate, nothing shows that
+       this step is itself converged, since it is the reference.
      - medium
      - Where no longer cap agrees with the shortest run, the step is halved and run again, at most
        three times; a study with no agreeing pair fails the run.
      - ``tests/test_delay.py::test_step_study_halves_until_a_longer_cap_agrees``,
-       ``::test_step_study_that_never_agrees_fails``; the study table of
-       ``reports/char-tt_0p60V_m40C.md``
+       ``::test_step_study_that_never_agrees_fails``

@@ -93,3 +93,23 @@ def test_report_gives_the_step_study_and_the_cost_per_value():
     cost = {"runs": 10, "dut_transients": 30, "core_seconds": 12.0, "values": 20,
             "factor": {"runs": 2, "dut_transients": 4, "core_seconds": 1.0}}
     assert "| 10 | 30 | 12 | 20 | 1.50 |" in "\n".join(report._cost_lines(cost))
+
+
+@pytest.mark.parametrize("corner_name, studied", [("tt_0p60V_m40C", False), ("tt_0p44V_m40C", True),
+                                                  ("tt_0p30V_125C", True), ("typ_1p20V_25C", False)])
+def test_step_study_runs_at_the_threshold_corners_only(monkeypatch, tmp_path, corner_name, studied):
+    seen = {}
+
+    def characterise_group(bench, group, transitions, loads):
+        seen["study"] = bench.step_study
+        values = np.ones((len(transitions), len(loads))) * 1e-10
+        tables = {arc: {name: Table(transitions, loads, values) for name in names}
+                  for arc, names in group.arcs.items()}
+        return delay.GroupResult(group.name, transitions, loads, tables)
+
+    monkeypatch.setattr(delay, "characterise_group", characterise_group)
+    # the stand-in pool swings 1.2 V; the pin capacitance is not what this test is about
+    monkeypatch.setattr(delay, "capacitance_values", lambda *arguments: {"rise_capacitance": 1e-15,
+                                                                         "fall_capacitance": 1e-15})
+    flow.characterise("sg13g2_buf_1", corner_name, _netlist("sg13g2_buf_1"), tmp_path, _Pool(), factor=1.0)
+    assert (seen["study"] is None) == studied

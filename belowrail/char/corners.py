@@ -183,6 +183,15 @@ def factor_cells():
     return _LOW[3]
 
 
+def threshold_corners():
+    """The threshold supply of each temperature: the lowest corner of each temperature's list."""
+    lowest = {}
+    for item in low_supply():
+        if item.temp not in lowest or item.vdd < lowest[item.temp].vdd:
+            lowest[item.temp] = item
+    return [lowest[temp] for temp in sorted(lowest)]
+
+
 # the CI sample's corners: the typical kit corner and the low-supply corner at SUPPLY_CI and -40 C
 CI_CORNERS = ["typ_1p20V_25C", corner_name(LOW_PROCESS, SUPPLY_CI, -40)]
 

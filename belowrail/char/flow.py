@@ -10,7 +10,7 @@ import numpy as np
 from . import delay
 from .arcs import load_index
 from .cells import netlist_ports
-from .corners import KIT_CORNERS, corner as corner_by_name, factor_cells, shipped_liberty
+from .corners import KIT_CORNERS, corner as corner_by_name, factor_cells, shipped_liberty, threshold_corners
 from .liberty import CellModel, TimingModel, read_conventions, write_library
 from .pool import Pool
 from .tables import midpoints
@@ -119,6 +119,13 @@ def characterise(cell, corner_name, netlist, folder, pool, factor):
     transitions = units.to_si("time", kit_transitions * factor)
     loads = units.to_si("capacitance", kit_loads)
     bench = delay.Bench(cell, target, netlist, thresholds_of(conventions), folder, pool)
+    if target.name not in [item.name for item in threshold_corners()]:
+        # The step study is run where the issue that brought it asks, at the threshold corners. At
+        # tt_0p60V_m40C it would cap the delay decks at 12.5 ps (a transition 1% off at the edge rule's
+        # 55.6 ps), about three times the CI sample's cost there; that corner keeps the edge rule,
+        # and the miss stands open in the design review (I9-5).
+        bench.step_study = {"skipped": "the step study runs at the threshold corners only; this corner keeps the "
+                                       "edge rule (design review I9-5)"}
     result = CornerResult(target, cell, factor)
     for name in delay.CELL_GROUPS[cell]:
         result.groups[name] = delay.characterise_group(bench, delay.GROUPS[name], transitions, loads)

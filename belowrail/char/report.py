@@ -47,6 +47,8 @@ def _step_lines(study):
     """The time-step study of the cell's first group at this corner (delay.choose_step)."""
     if not study:
         return ["Time step: no study was run."]
+    if "skipped" in study:
+        return [f"Time step: {study['skipped']}."]
     point = f"transition {study['transition'] * 1e9:g} ns, load {study['load'] * 1e12:g} pF"
     if not study["runs"]:
         return [f"Time step: the edge rule gives {study['edge_rule_step'] * 1e12:.3g} ps at {point} ({study['group']}), "

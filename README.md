@@ -73,17 +73,18 @@ the template's last load at this corner over the same at typ_1p20V_25C, taken ov
 corner file names (the CI sample's cells), whichever cells a run builds. After the grid, every
 midpoint is simulated, and where bilinear interpolation misses by more than 2% or 1 ps the interval is
 split (up to four times). The time step is capped at a sixth of the fastest expected output
-transition, because ngspice's own step control lets a 20 ps edge pass in one or two steps. Near threshold
-that rule allows steps of a nanosecond, and the crossings then move: at tt_0p30V_125C a 0.77 ns step put
-a rise transition of sg13g2_dfrbp_1 1.8% off a 0.05 ns one. So where the rule allows more than 0.05 ns, one
-point is run with the step capped at 1, 0.2 and 0.05 ns, and the longest cap whose every measure is within
-0.2% or 0.1 ps of the 0.05 ns run caps every delay deck of that cell at that corner. The report gives the
-study and the cost per transient. The study also runs at tt_0p60V_m40C, where sg13g2_dfrbp_1's first point
-gets 55.6 ps from the rule and a measure moved by 1.1 ps at 50 ps, so its decks there are capped at
-0.05 ns; the CI library's values moved by up to 1.9% (a transition, 216.9 to 212.9 ps) when the cap came
-in. The shortest run is the reference and shows nothing of itself, so where no longer cap agrees with it
-the step is halved and run again (at most three times, then the run fails). In the
-pin-capacitance deck it is capped at a hundredth of the input ramp, over which the charge is integrated. Asynchronous arcs are measured in every side state of CLK and D, and the slowest
+transition, because ngspice's own step control lets a 20 ps edge pass in one or two steps. In the
+pin-capacitance deck it is capped at a hundredth of the input ramp, over which the charge is integrated.
+Near threshold the edge rule allows steps of a nanosecond, and the crossings then move: at tt_0p30V_125C a
+0.77 ns step put a rise transition of sg13g2_dfrbp_1 1.8% off a 0.05 ns one. So at the threshold corners
+one point is run with the step capped at 1, 0.2 and 0.05 ns, and the longest cap whose every measure is
+within 0.2% or 0.1 ps of the shortest run caps every delay deck of that cell there. The shortest run is the
+reference and shows nothing of itself, so where no longer cap agrees with it the step is halved and run
+again (at most three times, then the run fails). The report gives the study and the cost per transient.
+Other corners keep the edge rule. At tt_0p60V_m40C that leaves a measured step error: sg13g2_dfrbp_1's
+fastest rise transition of Q reads 211.7 ps at the rule's 55.6 ps step against 210.4 ps at 6.25 ps
+(0.6%), and the study would cap the decks at 12.5 ps, about three times the CI sample's cost there. That
+stands open in the design review (I9-5). Asynchronous arcs are measured in every side state of CLK and D, and the slowest
 wins, as signoff judges them.
 
 The corner's own attributes (library name, `nom_*`, operating conditions, `max_transition`,

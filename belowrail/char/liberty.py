@@ -2,6 +2,13 @@
 
 NLDM tables as the Liberty reference defines them: index_1 input (or constrained pin) transition,
 index_2 output load (or related pin transition). Every number in a cell is ours except area.
+
+Timing checks (setup_rising, hold_rising, recovery_rising, removal_rising, min_pulse_width) are
+written as the shipped cell writes them: in the constrained pin's group, with its related_pin,
+sdf_edges, when and sdf_cond, the tables it lists and the template its tables name (CONSTRAINT_4x4,
+mpw_CONSTRAINT_4x4 in the kit), declared with the shipped template's variables. The template's
+variables fix the table's dimension: a min_pulse_width table of the kit is 1-D in
+constrained_pin_transition (Table1D), rise_constraint its high pulse and fall_constraint its low.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -10,7 +17,7 @@ import re
 
 import numpy as np
 
-from belowrail.char.arcs import CellInfo, LibertyError, plain, read_cell, read_library_group
+from belowrail.char.arcs import CellInfo, LibertyError, _arc, plain, read_cell, read_library_group
 from belowrail.char.tables import Table
 from belowrail.units import LibertyUnits
 
@@ -112,7 +119,20 @@ def read_conventions(path):
 
 
 @dataclass
+class Table1D:
+    """A table of one variable, in SI: values[i] at index_1[i] (a min_pulse_width table of the kit)."""
+    index_1: np.ndarray
+    values: np.ndarray
+
+    def __post_init__(self):
+        self.index_1 = np.asarray(self.index_1, float)
+        self.values = np.asarray(self.values, float)
+
+
+@dataclass
 class TimingModel:
+    """One timing group of a cell: delay tables (Table) or, for a timing check, constraint tables on
+    the shipped group's template (Table, or Table1D where that template has one variable)."""
     pin: str
     related_pin: str
     timing_type: str
@@ -155,47 +175,93 @@ def table_family(name):
     raise LibertyError(f"table {name} is not a delay or constraint table")
 
 
-TEMPLATE_VARIABLES = {
-    "delay": ("input_net_transition", "total_output_net_capacitance"),
-    "constraint": ("constrained_pin_transition", "related_pin_transition"),
+DELAY_VARIABLES = ("input_net_transition", "total_output_net_capacitance")
+# quantity of each template variable that a table may be indexed by
+VARIABLE_KIND = {
+    "input_net_transition": "time",
+    "constrained_pin_transition": "time",
+    "related_pin_transition": "time",
+    "total_output_net_capacitance": "capacitance",
+    "related_out_total_output_net_capacitance": "capacitance",
 }
-# index_2 quantity
-INDEX_2_KIND = {"delay": "capacitance", "constraint": "time"}
+# whose transition a variable is: the timing group's own pin or its related pin
+TRANSITION_OF = {"input_net_transition": "related", "constrained_pin_transition": "pin",
+                 "related_pin_transition": "related"}
+LOAD_VARIABLE = "total_output_net_capacitance"
 
 
 @dataclass
 class _Grid:
-    """File-unit indices and values of one table, checked."""
+    """File-unit indices and values of one table, checked; one index per template variable."""
     family: str
-    index_1: np.ndarray
-    index_2: np.ndarray
+    template: str
+    variables: tuple[str, ...]
+    indices: tuple[np.ndarray, ...]
     values: np.ndarray
 
-    @property
-    def template(self):
-        return f"{self.family}_template_{len(self.index_1)}x{len(self.index_2)}"
+    def ends(self, variable):
+        """Last index point of each axis indexed by variable."""
+        return [index[-1] for name, index in zip(self.variables, self.indices) if name == variable]
+
+    def starts(self, variable):
+        return [index[0] for name, index in zip(self.variables, self.indices) if name == variable]
 
 
-def _grid(table, name, where, units):
+def _grid(table, name, where, units, template=None, variables=None):
+    """A checked grid; delay tables take a template named by shape, others the shipped template given."""
     family = table_family(name)
-    index_1 = np.asarray(table.index_1, float)
-    index_2 = np.asarray(table.index_2, float)
     values = np.asarray(table.values, float)
-    if index_1.ndim != 1 or index_2.ndim != 1 or len(index_1) < 1 or len(index_2) < 1:
-        raise LibertyError(f"{where} {name}: indices must be non-empty vectors")
-    if values.shape != (len(index_1), len(index_2)):
+    index_2 = getattr(table, "index_2", None)
+    indices = [np.asarray(table.index_1, float)] + ([] if index_2 is None else [np.asarray(index_2, float)])
+    if template is None:
+        variables = DELAY_VARIABLES
+    unknown = [variable for variable in variables if variable not in VARIABLE_KIND]
+    if unknown:
+        raise LibertyError(f"{where} {name}: template {template} variable {unknown[0]} is not a transition or load")
+    if len(indices) != len(variables) or values.ndim != len(variables):
+        raise LibertyError(f"{where} {name}: a {values.ndim}-D table with {len(indices)} index(es) does not fit "
+                           f"{f'template {template}' if template else 'a delay template'} of "
+                           f"{len(variables)} variable(s) ({', '.join(variables)})")
+    for index in indices:
+        if index.ndim != 1 or len(index) < 1:
+            raise LibertyError(f"{where} {name}: indices must be non-empty vectors")
+    shape = tuple(len(index) for index in indices)
+    if values.shape != shape:
         raise LibertyError(f"{where} {name}: values {values.shape} do not fit indices "
-                           f"{len(index_1)}x{len(index_2)}")
-    for label, array in (("index_1", index_1), ("index_2", index_2), ("values", values)):
+                           f"{'x'.join(map(str, shape))}")
+    labels = ("index_1", "index_2")[:len(indices)]
+    for label, array in (*zip(labels, indices), ("values", values)):
         if not np.all(np.isfinite(array)):
             raise LibertyError(f"{where} {name}: {label} holds NaN or infinite entries")
-    for label, index in (("index_1", index_1), ("index_2", index_2)):
+    for label, index in zip(labels, indices):
         if np.any(np.diff(index) <= 0):
             raise LibertyError(f"{where} {name}: {label} is not strictly increasing")
-    return _Grid(family,
-                 units.from_si("time", index_1),
-                 units.from_si(INDEX_2_KIND[family], index_2),
+    if template is None:
+        template = f"{family}_template_{'x'.join(map(str, shape))}"
+    return _Grid(family, template, tuple(variables),
+                 tuple(units.from_si(VARIABLE_KIND[variable], index) for variable, index in zip(variables, indices)),
                  units.from_si("time", values))
+
+
+def shipped_templates(path, cell_name):
+    """{arc key: {table: template}} of a shipped cell, and {template: variables} of its library."""
+    path = Path(path)
+    library = read_library_group(path, cell_name)
+    variables = {}
+    for group in library.get_groups("lu_table_template"):
+        name = (plain(group.args[0]) or str(group.args[0])) if group.args else None
+        names = [group.get(f"variable_{n}") for n in (1, 2, 3)]
+        variables[name] = tuple(plain(value) or str(value) for value in names if value is not None)
+    cells = library.get_groups("cell", cell_name)
+    if len(cells) != 1:
+        raise LibertyError(f"cell {cell_name} is not in {path}")
+    tables = {}
+    for pin in cells[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            arc = _arc(plain(pin.args[0]), timing, path, cell_name)
+            tables[arc.key] = {child.group_name: (plain(child.args[0]) or str(child.args[0])) if child.args else None
+                               for child in timing.groups if child.group_name in arc.tables}
+    return tables, variables
 
 
 def _vector(values):
@@ -204,11 +270,11 @@ def _vector(values):
 
 def _table_lines(name, grid, indent):
     pad, inner = " " * indent, " " * (indent + 2)
-    rows = [inner + "  " + _vector(row) for row in grid.values]
+    # a 1-D table is one row, as the shipped file writes it
+    rows = [inner + "  " + _vector(row) for row in np.atleast_2d(grid.values)]
     rows = [row + ", \\" for row in rows[:-1]] + [rows[-1] + " \\"]
     return [f"{pad}{name} ({grid.template}) {{",
-            f"{inner}index_1 ({_vector(grid.index_1)});",
-            f"{inner}index_2 ({_vector(grid.index_2)});",
+            *[f"{inner}index_{n} ({_vector(index)});" for n, index in enumerate(grid.indices, 1)],
             f"{inner}values ( \\", *rows, f"{inner});",
             f"{pad}}}"]
 
@@ -230,10 +296,21 @@ class _CellPlan:
     timing: dict = field(default_factory=dict)   # arc key -> table name -> grid
 
 
+def _shipped_template(arc, name, templates, variables, shipped, where):
+    template = templates.get(arc.key, {}).get(name)
+    if template is None:
+        raise LibertyError(f"{where} {arc} {name}: the shipped table names no template in {shipped}")
+    if not variables.get(template):
+        raise LibertyError(f"{where} {arc} {name}: template {template} is not declared with its variables "
+                           f"in {shipped}")
+    return template, variables[template]
+
+
 def _plan_cell(model, shipped, units, omitted):
     info = read_cell(shipped, model.name)
     where = model.name
     shipped_arcs = {arc.key: arc for arc in info.arcs}
+    templates, variables = shipped_templates(shipped, model.name)
     plan = _CellPlan(info, model)
     for timing in model.timing:
         if timing.key not in shipped_arcs:
@@ -242,13 +319,18 @@ def _plan_cell(model, shipped, units, omitted):
         if timing.key in plan.timing:
             raise LibertyError(f"{where}: two models for {shipped_arcs[timing.key]}")
         arc = shipped_arcs[timing.key]
-        if arc.kind not in ("delay", "constraint"):
+        if arc.kind not in ("delay", "constraint", "pulse_width"):
             raise LibertyError(f"{where} {arc}: {arc.kind} tables are not written yet")
         if set(timing.tables) != set(arc.tables):
             raise LibertyError(f"{where} {arc}: model tables {sorted(timing.tables)} differ from "
                                f"the shipped {sorted(arc.tables)}")
-        plan.timing[timing.key] = {name: _grid(timing.tables[name], name, f"{where} {arc}", units)
-                                   for name in arc.tables}
+        grids = {}
+        for name in arc.tables:
+            # delay tables keep a template named by shape; a check keeps the shipped cell's template
+            template = () if arc.kind == "delay" else _shipped_template(arc, name, templates, variables,
+                                                                          shipped, where)
+            grids[name] = _grid(timing.tables[name], name, f"{where} {arc}", units, *template)
+        plan.timing[timing.key] = grids
     omitted += [f"{model.name} {arc}" for arc in info.arcs if arc.key not in plan.timing]
     # measured input capacitance
     inputs = [pin for pin, attributes in info.pins.items()
@@ -274,18 +356,16 @@ def _grids(plan, pin=None):
 def _transition_ends(plan, pin=None):
     """Last transition index of each table indexed by pin's transition (every table where pin is None).
 
-    A delay table indexes its related pin's transition in index_1; a constraint table the constrained
-    pin's in index_1 and the related pin's in index_2.
+    The template's variables say whose transition an axis is: input_net_transition and
+    related_pin_transition the related pin's, constrained_pin_transition the group's own pin's.
     """
     ends = []
     for (arc_pin, related, _, _), grids in plan.timing.items():
+        owner = {"pin": arc_pin, "related": related}
         for grid in grids.values():
-            if grid.family == "delay" and pin in (None, related):
-                ends.append(grid.index_1[-1])
-            if grid.family == "constraint" and pin in (None, arc_pin):
-                ends.append(grid.index_1[-1])
-            if grid.family == "constraint" and pin in (None, related):
-                ends.append(grid.index_2[-1])
+            for variable, whose in TRANSITION_OF.items():
+                if pin in (None, owner[whose]):
+                    ends += grid.ends(variable)
     return ends
 
 
@@ -305,10 +385,12 @@ def _pin_limits(plan):
             ends = _transition_ends(plan, pin) or cell_ends
             if ends:
                 found["max_transition"] = min(ends)
-        loads = [grid.index_2 for grid in _grids(plan, pin) if grid.family == "delay"]
-        if direction in ("output", "inout") and loads:
-            found["max_capacitance"] = min(index[-1] for index in loads)
-            found["min_capacitance"] = max(index[0] for index in loads)
+        grids = list(_grids(plan, pin))
+        ends = [end for grid in grids for end in grid.ends(LOAD_VARIABLE)]
+        starts = [start for grid in grids for start in grid.starts(LOAD_VARIABLE)]
+        if direction in ("output", "inout") and ends:
+            found["max_capacitance"] = min(ends)
+            found["min_capacitance"] = max(starts)
         limits[pin] = found
     return limits
 
@@ -392,13 +474,15 @@ def _header_lines(corner, conventions, plans, generator):
         "  }",
         f"  default_operating_conditions : {corner.name};",
     ]
-    # one template per shape
-    shapes = sorted({(grid.template, grid.family) for grid in grids})
-    for template, family in shapes:
-        variable_1, variable_2 = TEMPLATE_VARIABLES[family]
+    # each template once; the tables carry their own indices, so a template states only its variables
+    templates = {}
+    for grid in grids:
+        if templates.setdefault(grid.template, grid.variables) != grid.variables:
+            raise LibertyError(f"{corner.library}: template {grid.template} is given variables "
+                               f"{templates[grid.template]} and {grid.variables}")
+    for template, variables in sorted(templates.items()):
         lines += [f"  lu_table_template ({template}) {{",
-                  f"    variable_1 : {variable_1};",
-                  f"    variable_2 : {variable_2};",
+                  *[f"    variable_{n} : {variable};" for n, variable in enumerate(variables, 1)],
                   "  }"]
     return lines
 

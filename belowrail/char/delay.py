@@ -18,7 +18,8 @@ from .tables import Table, midpoints, midpoint_miss, refine, MAX_PASSES
 
 # final-state check: an output must end beyond this share of the swing
 FINAL_SHARE = 0.9
-# window search for the pilot: first guess and growth, by count
+# window search for the pilot: first guess and growth, by count; the threshold corners' pilots ended
+# on their third window (320 ns), and a fifth (20 us) leaves room below them
 PILOT_FIRST_WINDOW = 5e-9
 PILOT_GROWTH = 8.0
 PILOT_TRIES = 5

@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from belowrail.char.corners import CI_CORNERS
+
 from . import awe, pade, transfer
 from .eliminate import reduce
 from .spef import Spef, SpefError
@@ -65,7 +67,7 @@ def parser():
     arguments.add_argument("--check", choices=("ramp", "driver", "both"), default=None,
                            help="ngspice: the exact realisation against the full network, 5%% or 2 ps, driven by "
                                 "a ramp through 1 kohm, by each net's driver cell at each --corners, or both")
-    arguments.add_argument("--corners", default="typ_1p20V_25C,tt_0p60V_m40C",
+    arguments.add_argument("--corners", default=",".join(CI_CORNERS),
                            help="corners of the driver check (and the first one's library loads the ramp check)")
     arguments.add_argument("--libraries", default="lib/ci",
                            help="folder of <corner>/sg13g2_belowrail_<corner>.lib, whose input pin capacitances "

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from belowrail.char.corners import corner
+from belowrail.char.corners import CI_CORNERS, corner
 from belowrail.char.flow import commit
 
 from . import awe, check, pade, transfer
@@ -85,7 +85,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m belowrail.mpr.report")
     parser.add_argument("--out", default="reports/reduction.md")
     parser.add_argument("--cases", default="tests/cases")
-    parser.add_argument("--corners", default="typ_1p20V_25C,tt_0p60V_m40C")
+    parser.add_argument("--corners", default=",".join(CI_CORNERS))
     parser.add_argument("--libraries", default="lib/ci")
     parser.add_argument("--netlists", default="build/extracted")
     parser.add_argument("--build", default="build/reduction-report")

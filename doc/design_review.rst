@@ -466,3 +466,13 @@ Issue 9
        three times; a study with no agreeing pair fails the run.
      - ``tests/test_delay.py::test_step_study_halves_until_a_longer_cap_agrees``,
        ``::test_step_study_that_never_agrees_fails``
+   * - I9-7
+     - Found in the release sign-off: at tt_0p44V_m40C sg13g2_dfrbp_1's CLK->Q fall at a grid point
+       (58.46 ns input, 12.2 fF) is 137.08 ns in our table and 133.69 ns in signoff's own simulation
+       (+2.53%). At a grid point both simulate the same netlist, models, corner and ramp, so the
+       difference lies in the state before the edge or in the step. The other corners' grid points
+       agree within 1.6%.
+     - low
+     - Open. Within the 5% bound; the cause was not looked for. The history run that seeds every
+       node (0.6 V: 5% on CLK->Q_N against a bare preset) is the first suspect.
+     - ``signoff run signoff/release.toml`` (``reports/release.md``)

@@ -380,3 +380,210 @@ def test_the_scale_is_the_committed_reports_for_the_cell(tmp_path):
     assert constraint.committed_scale(path, "sg13g2_buf_1") == 9.5
     with pytest.raises(ValueError, match="no section"):
         constraint.committed_scale(path, "sg13g2_dfrbp_2")
+
+
+# prediction within a table (issue 10, item 3): linear along an axis from two neighbours, one neighbour
+# unscaled, the mean where both axes give as much, the bilinear value at a centre
+
+def _plane(i, j):
+    """A constraint linear in both transitions, as the pilot's setup nearly is."""
+    return 4e-9 + 0.6 * AXIS[i] - 0.4 * AXIS[j]
+
+
+def test_a_point_with_no_known_neighbour_has_no_prediction():
+    assert constraint.predict_grid({}, 0, 0, AXIS, AXIS) is None
+    # a known point that is no neighbour (a diagonal, or two away past a gap) does not count
+    assert constraint.predict_grid({(1, 1): 1e-9, (0, 2): 2e-9, (2, 0): 3e-9}, 0, 0, AXIS, AXIS) is None
+    assert constraint.predict_centre({}, 1, 1) is None
+
+
+@pytest.mark.parametrize("neighbour", [(0, 1), (2, 1), (1, 0), (1, 2)])
+def test_one_known_neighbour_on_either_side_of_either_axis_gives_its_value_unscaled(neighbour):
+    assert constraint.predict_grid({neighbour: -2.6848e-9}, 1, 1, AXIS, AXIS) == -2.6848e-9
+
+
+@pytest.mark.parametrize("side", [-1, 1], ids=["before", "after"])
+@pytest.mark.parametrize("axis", ["D", "CLK"])
+def test_two_known_neighbours_on_one_side_extrapolate_linearly_in_the_transition(side, axis):
+    # from (0, 1) onwards or (3, 2) backwards, on the unevenly spaced axis
+    index = 2 if side == -1 else 1
+    places = [index + side, index + 2 * side]
+    cells = [(k, 1) if axis == "D" else (1, k) for k in places]
+    target = (index, 1) if axis == "D" else (1, index)
+    known = {cell: _plane(*cell) for cell in cells}
+    assert constraint.predict_grid(known, *target, AXIS, AXIS) == pytest.approx(_plane(*target), rel=1e-12)
+
+
+def test_neighbours_either_side_interpolate():
+    known = {(1, 0): _plane(1, 0), (1, 2): _plane(1, 2)}
+    assert constraint.predict_grid(known, 1, 1, AXIS, AXIS) == pytest.approx(_plane(1, 1), rel=1e-12)
+
+
+@pytest.mark.parametrize("two_along", ["D", "CLK"])
+def test_the_axis_with_two_neighbours_beats_the_axis_with_one_in_either_order(two_along):
+    # the axis with one neighbour carries a value far off, which must not be used
+    if two_along == "D":
+        known = {(0, 2): _plane(0, 2), (1, 2): _plane(1, 2), (2, 3): 99e-9}
+    else:
+        known = {(2, 0): _plane(2, 0), (2, 1): _plane(2, 1), (1, 2): 99e-9}
+    assert constraint.predict_grid(known, 2, 2, AXIS, AXIS) == pytest.approx(_plane(2, 2), rel=1e-12)
+
+
+def test_both_axes_with_as_many_neighbours_give_their_mean_whichever_is_which():
+    two = {(0, 2): 1e-9, (1, 2): 2e-9, (2, 0): 5e-9, (2, 1): 6e-9}
+    along_d = 2e-9 + 1e-9 * (AXIS[2] - AXIS[1]) / (AXIS[1] - AXIS[0])
+    along_c = 6e-9 + 1e-9 * (AXIS[2] - AXIS[1]) / (AXIS[1] - AXIS[0])
+    assert constraint.predict_grid(two, 2, 2, AXIS, AXIS) == pytest.approx((along_d + along_c) / 2, rel=1e-12)
+    # the same table transposed: the axes swap roles and the prediction stays
+    transposed = {(b, a): value for (a, b), value in two.items()}
+    assert constraint.predict_grid(transposed, 2, 2, AXIS, AXIS) == pytest.approx((along_d + along_c) / 2,
+                                                                                   rel=1e-12)
+    one = {(0, 1): 1e-9, (1, 0): 3e-9}
+    assert constraint.predict_grid(one, 1, 1, AXIS, AXIS) == pytest.approx(2e-9, rel=1e-12)
+    assert constraint.predict_grid({(1, 0): 3e-9, (0, 1): 1e-9}, 1, 1, AXIS, AXIS) == pytest.approx(2e-9, rel=1e-12)
+
+
+def test_neighbours_either_side_come_before_two_on_one_side_and_a_gap_stops_a_line():
+    # (0, 0) and (2, 0) either side of (1, 0) interpolate, whether or not (3, 0) is known too
+    known = {(0, 0): 1e-9, (2, 0): 5e-9}
+    assert constraint.predict_grid(known, 1, 0, AXIS, AXIS) == pytest.approx(
+        1e-9 + 4e-9 * (AXIS[1] - AXIS[0]) / (AXIS[2] - AXIS[0]), rel=1e-12)
+    assert constraint.predict_grid({(3, 0): 9e-9, (2, 0): 5e-9, (0, 0): 1e-9}, 1, 0, AXIS, AXIS) == \
+        pytest.approx(1e-9 + 4e-9 * (AXIS[1] - AXIS[0]) / (AXIS[2] - AXIS[0]), rel=1e-12)
+    # (2, 1) unknown: (3, 1) beyond it does not pair with (1, 1)
+    assert constraint.predict_grid({(3, 1): 9e-9, (1, 1): 5e-9}, 0, 1, AXIS, AXIS) == 5e-9
+
+
+def test_a_plane_is_predicted_exactly_wherever_an_axis_has_two_neighbours_in_serpentine_order():
+    known, exact = {}, 0
+    for i, j in constraint.serpentine(4, 4):
+        found = constraint.predict_grid(known, i, j, AXIS, AXIS)
+        if (i, j) == (0, 0):
+            assert found is None
+        elif found == pytest.approx(_plane(i, j), rel=1e-12):
+            exact += 1
+        known[(i, j)] = _plane(i, j)
+    # (0, 1) and (1, 3) have one neighbour; (1, 2) has one on each axis; every other point has two on an axis
+    assert exact == 16 - 4
+
+
+def test_a_centre_takes_the_bilinear_value_of_its_corners():
+    surface = lambda t, c: 3e-9 + 0.2 * t - 0.1 * c + 1e7 * t * c
+    known = {(i, j): surface(AXIS[i], AXIS[j]) for i in range(4) for j in range(4)}
+    for i in range(3):
+        for j in range(3):
+            grid = np.array([[known[(i + a, j + b)] for b in (0, 1)] for a in (0, 1)])
+            centre = constraint.bilinear(AXIS[i:i + 2], AXIS[j:j + 2], grid, (AXIS[i] + AXIS[i + 1]) / 2,
+                                         (AXIS[j] + AXIS[j + 1]) / 2)
+            assert constraint.predict_centre(known, i, j) == pytest.approx(float(centre), rel=1e-12)
+    del known[(1, 1)]
+    assert constraint.predict_centre(known, 0, 0) == pytest.approx(
+        np.mean([known[(0, 0)], known[(0, 1)], known[(1, 0)]]), rel=1e-12)
+
+
+# noise-floor variants (item 4): deck fields only, the product's path never sees them
+
+SHIFTED = constraint.Variant("shift_0p37", shift_share=0.37)
+HALVED = constraint.Variant("step_half", step_factor=0.5)
+
+
+def _deck(variant, duts=None):
+    from dataclasses import replace
+    duts = duts or [Dut("rise_d2c2_0_0", RISE, 4e-9), Dut("rise_d2c2_0_1", RISE, -2e-9)]
+    return constraint.render(replace(setting(), variant=variant), duts, Point("d2c2", *TRANSITIONS), 1e-9, 20e-9,
+                             35e-12)
+
+
+def _source_times(deck):
+    return {line.split()[0]: _pwl(deck, line.split()[0])[0] for line in deck.splitlines()
+            if re.match(r"v\w+ \w+ 0 pwl\(", line)}
+
+
+def test_the_shift_moves_every_source_time_and_the_window_by_the_same_amount():
+    base, base_window = _deck(constraint.BASELINE)
+    moved, moved_window = _deck(SHIFTED)
+    shift = 0.37 * delay.Thresholds().full_swing(TRANSITIONS[1])
+    before, after = _source_times(base), _source_times(moved)
+    assert set(before) == set(after) == {"vclk", "vd_rise_d2c2_0_0", "vd_rise_d2c2_0_1"}
+    for source in before:
+        # a pwl starts at time 0 in both; every later corner moves by the shift
+        assert before[source][0] == after[source][0] == 0
+        assert after[source][1:] - before[source][1:] == pytest.approx(np.full(len(before[source]) - 1, shift),
+                                                                       rel=0, abs=1e-21)
+    assert moved_window.tstop - base_window.tstop == pytest.approx(shift, rel=0, abs=1e-21)
+    assert moved_window.t_final - base_window.t_final == pytest.approx(shift, rel=0, abs=1e-21)
+    assert moved_window.tstep == base_window.tstep
+    assert f"at={moved_window.t_final:.12e}" in moved
+    assert f"time origin shifted by {shift:.12e} s" in moved
+    assert "time origin shifted by 0.000000000000e+00 s" in base
+
+
+def test_the_halved_step_is_half_and_nothing_else_moves():
+    base, base_window = _deck(constraint.BASELINE)
+    halved, halved_window = _deck(HALVED)
+    assert halved_window.tstep == base_window.tstep / 2
+    assert f".tran {halved_window.tstep:.12e} {halved_window.tstop:.12e}" in halved
+    assert halved_window.tstop == base_window.tstop
+    for source, times in _source_times(base).items():
+        assert np.array_equal(_source_times(halved)[source], times)
+
+
+@pytest.mark.parametrize("reltol", ["1e-4", "1e-5"])
+def test_the_options_line_is_in_the_variant_deck_only(reltol):
+    deck, _ = _deck(constraint.Variant("tight", f".option reltol={reltol}"))
+    assert f"\n.option reltol={reltol}\n" in deck
+    base, _ = _deck(constraint.BASELINE)
+    assert ".option reltol" not in base and ".options" not in base
+
+
+def test_the_products_setting_is_the_baseline():
+    bench = type("Bench", (), dict(cell="sg13g2_dfrbp_1", corner=type("C", (), dict(name="tt", vdd=0.6))(),
+                                   header="* h", netlist="/n.spice", ports=PORTS, thresholds=delay.Thresholds()))()
+    assert constraint.setting_of(bench, 1e-15).variant is constraint.BASELINE
+    assert constraint.BASELINE == constraint.Variant("baseline", "", 1.0, 0.0)
+    assert [variant.name for variant in constraint.VARIANTS] == ["baseline", "reltol_1e_4", "reltol_1e_5",
+                                                                 "step_half", "shift_0p37"]
+
+
+@pytest.mark.parametrize("fields", [dict(step_factor=1 + 1e-12), dict(step_factor=0.0), dict(step_factor=math.nan),
+                                    dict(step_factor=True), dict(shift_share=-1e-12), dict(shift_share=math.inf),
+                                    dict(options="reltol=1e-4"), dict(options=".option"),
+                                    dict(options=".option reltol=1e-4\n.tran 1 2")])
+def test_a_variant_past_its_limits_or_garbled_is_refused(fields):
+    with pytest.raises(ValueError):
+        constraint.Variant("bad", **fields)
+
+
+def test_variants_at_their_limits_are_taken():
+    constraint.Variant("edge", ".options reltol=1e-5 abstol=1e-15", step_factor=1.0, shift_share=0.0)
+    constraint.Variant("fine", step_factor=1e-3)
+
+
+def _noise_rows(rise, fall):
+    return [{"variant": name, "searches": [{"edge": "rise", "value": r}, {"edge": "fall", "value": f}]}
+            for name, r, f in zip(("baseline", "reltol_1e_4", "step_half"), rise, fall)]
+
+
+def test_the_noise_floor_is_the_spread_over_variants_in_either_order():
+    rise, fall = (7.8768e-9, 7.8768e-9 + 1.999e-12, 7.8770e-9), (3.8543e-9, 3.8543e-9 + 2.001e-12, 3.8543e-9)
+    for order in (slice(None), slice(None, None, -1)):
+        rows = _noise_rows(rise, fall)[order]
+        floors = constraint.noise_floors(rows)
+        assert floors["rise_constraint"]["spread"] == pytest.approx(1.999e-12, rel=1e-6)
+        assert floors["rise_constraint"]["holds"]
+        # just past the 2 ps bound: the corner's checks are left out
+        assert floors["fall_constraint"]["spread"] == pytest.approx(2.001e-12, rel=1e-6)
+        assert not floors["fall_constraint"]["holds"]
+
+
+def test_a_failed_variant_leaves_its_tables_floor_unmeasured():
+    floors = constraint.noise_floors(_noise_rows((1e-9, None, 1e-9), (1e-9, 1e-9, 1e-9)))
+    assert floors["rise_constraint"] == {"values": {"baseline": 1e-9, "reltol_1e_4": None, "step_half": 1e-9},
+                                         "spread": None, "holds": False}
+    assert floors["fall_constraint"]["spread"] == 0.0
+
+
+@pytest.mark.parametrize("label", ["d2c2x", "c2d2", "d12c1", "", "d05c05"])
+def test_a_garbled_noise_point_is_refused(label):
+    with pytest.raises(ValueError):
+        constraint.grid_index(label)

@@ -1,5 +1,6 @@
 """Setup of a flip-flop's D against its CLK: the deck, the long-offset reference, the evaluate() of
-search.find_constraint, and a pilot table at one corner (issue 10, item 5).
+search.find_constraint, a pilot table at one corner (issue 10, item 5) and the noise floor of one
+point (item 4).
 
 The offset is the Liberty setup_rising one,
 
@@ -38,11 +39,30 @@ delays are timed alike (the reference runs again where its own edges ask for a s
 STEP_SLACK finer than the corner's estimate gave). No absolute cap: where the edge rule's step is no longer than
 delay.STEP_CANDIDATES' least, delay.choose_step sets none.
 
+Prediction of a value (item 3). Scaling a neighbour's value by the measured clock-to-output ratio,
+v(p) = v(q) x tcq_long(p) / tcq_long(q), is kept for a corner predicted from another corner, where
+the whole table moves with the cell's delay. Within a table it points the wrong way on this arc: setup
+falls as the CLK transition grows while tcq_long rises, and the pilot of reports/constraint-pilot.md
+(tt_0p60V_m40C) widened 40 of 50 brackets with it, 12.8 DUT-transients per value against the goal
+of 8. Within a table the prediction is from the neighbours, unscaled (predict_grid, predict_centre):
+
+    two known neighbours along an axis    v = v_a + (v_b - v_a) (x - x_a) / (x_b - x_a), x the transition
+    one known neighbour                   v = v_a
+    both axes alike                       the mean of the two axes' values
+    centre of a grid cell                 the bilinear value, the mean of its four corners
+    no known neighbour                    GUESS_SHARE x tcq_long
+
+An axis with two neighbours is taken before one with one.
+
+Noise floor (item 4): one grid point searched again under VARIANTS, the .option line, the step factor
+and the shift of the time origin being fields of the deck (Variant); the product's decks are BASELINE.
+
 Midpoint miss of a table, at the centre of each grid cell: e = bilinear(centre) - searched(centre),
 bilinear of the four searched corners being their mean (tables.bilinear).
 """
 import argparse
-from dataclasses import dataclass
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass, replace
 import itertools
 import json
 import math
@@ -91,6 +111,10 @@ LEAD_SHARE = 0.2
 LEAD_FLOOR = 10e-12
 # the reference's first run and one again at its own edges' step
 REFERENCE_RUNS = 2
+# Noise floor's point: an inner point of the grid (all four neighbours in the table), and of the two
+# inner diagonal points the one with the slower D and CLK ramps, where a tolerance or a step moves a
+# threshold crossing furthest in time (the same voltage error over a slower slope)
+NOISE_POINT = "d2c2"
 # digits of a time in a deck: the search resolves 1 ps, and its offsets sit on times of up to 1e-6 s
 TIME_FORMAT = ".12e"
 
@@ -120,6 +144,38 @@ class Dut:
 
 
 @dataclass(frozen=True)
+class Variant:
+    """A noise-floor variant of every deck of a point (issue 10, item 4): an .option line, a factor on
+    the point's time step (the .tran step, which bounds ngspice's largest step), and a shift of the time
+    origin, shift_share x the point's CLK ramp added to every source time and to the window."""
+    name: str
+    options: str = ""
+    step_factor: float = 1.0
+    shift_share: float = 0.0
+
+    def __post_init__(self):
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", self.name):
+            raise ValueError(f"variant name {self.name!r} is not a lower-case folder name")
+        if self.options and not re.fullmatch(r"\.options?(\s+\w+=[-+.\w]+)+", self.options):
+            raise ValueError(f"variant {self.name}: {self.options!r} is not an .option line")
+        for what, value, least in (("step factor", self.step_factor, None), ("shift share", self.shift_share, 0.0)):
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise ValueError(f"variant {self.name}: {what} {value!r} is not a number")
+        if not 0 < self.step_factor <= 1 or self.shift_share < 0:
+            raise ValueError(f"variant {self.name}: step factor {self.step_factor!r} must be in (0, 1] and shift "
+                             f"share {self.shift_share!r} not negative")
+
+
+# the product's decks: ngspice's own tolerances (reltol 1e-3), the edge rule's step, no shift
+BASELINE = Variant("baseline")
+# Item 4's variants. 0.37 of the CLK ramp is no round share of any step or ramp, so that no edge of a
+# shifted deck falls on a time point it fell on before.
+SHIFT_SHARE = 0.37
+VARIANTS = (BASELINE, Variant("reltol_1e_4", ".option reltol=1e-4"), Variant("reltol_1e_5", ".option reltol=1e-5"),
+            Variant("step_half", step_factor=0.5), Variant("shift_0p37", shift_share=SHIFT_SHARE))
+
+
+@dataclass(frozen=True)
 class Setting:
     """What every constraint deck of one cell at one corner shares. preset(dut_name, edge) gives the
     DUT's .ic card; SI throughout."""
@@ -132,6 +188,8 @@ class Setting:
     thresholds: delay.Thresholds
     load: float
     preset: object = None
+    # only the noise floor's decks are of another variant (noise_floor_point); setting_of gives BASELINE
+    variant: Variant = BASELINE
 
 
 @dataclass(frozen=True)
@@ -238,7 +296,10 @@ def render(setting, duts, point, lead, after, tstep, slew=False):
     data_transition, clock_transition = point.data_transition, point.clock_transition
     data_ramp = setting.thresholds.full_swing(data_transition)
     clock_ramp = setting.thresholds.full_swing(clock_transition)
-    window = layout(setting.thresholds, duts, data_ramp, clock_ramp, lead, after, tstep)
+    variant = setting.variant
+    shift = variant.shift_share * clock_ramp
+    # every time of the deck is lead after time 0 or later, so a longer lead moves them all by shift
+    window = layout(setting.thresholds, duts, data_ramp, clock_ramp, lead + shift, after, tstep * variant.step_factor)
     blocks, measures, ic = [], [], []
     for dut in duts:
         blocks += _dut_lines(setting, dut, window, data_ramp)
@@ -251,7 +312,9 @@ def render(setting, duts, point, lead, after, tstep, slew=False):
                         netlist=setting.netlist, timing_type=TIMING_TYPE, table=tables,
                         data_transition_ns=f"{data_transition * 1e9:.6g}",
                         clock_transition_ns=f"{clock_transition * 1e9:.6g}", load_ff=f"{setting.load * 1e15:.6g}",
-                        input_rise=limits.input_rise,
+                        input_rise=limits.input_rise, variant=variant.name, time_shift=_time(shift),
+                        step_note=f"{variant.step_factor:g} x the edge rule's",
+                        options=variant.options or "* .option: ngspice's defaults",
                         t_clock_start=_time(window.t_clock - limits.input_rise * clock_ramp),
                         t_clock_end=_time(window.t_clock + (1 - limits.input_rise) * clock_ramp),
                         duts="\n".join(blocks), ic="\n".join(ic), measures="\n".join(measures),
@@ -334,9 +397,9 @@ class Pilot:
     """One cell at one corner: the estimate, the history, each point's reference and its two searches.
     cost[part] = (decks, DUT-transients, core-seconds as the pool counts them, CPU seconds of ngspice)."""
 
-    def __init__(self, bench, load, folder):
+    def __init__(self, bench, load, folder, variant=BASELINE):
         self.bench, self.folder = bench, Path(folder)
-        self.setting = setting_of(bench, load)
+        self.setting = replace(setting_of(bench, load), variant=variant)
         self.ends = None
         self.references = {}
         self.cost = {}
@@ -501,6 +564,60 @@ def _centre_label(i, j):
     return f"d{i}5c{j}5"
 
 
+def _on_axis(known, axis, index, at):
+    """(count, value) of one axis: the line through the two nearest known neighbours, both on one side
+    (extrapolated) or one either side (interpolated), else the one neighbour's value, else (0, None).
+    known maps an index on this axis to a value; at is the point's position on the axis."""
+    before = [k for k in (index - 1, index - 2) if 0 <= k < len(axis)]
+    after = [k for k in (index + 1, index + 2) if 0 <= k < len(axis)]
+    runs = []
+    for side in (before, after):
+        run = []
+        for k in side:
+            if k not in known:
+                break
+            run.append(k)
+        runs.append(run)
+    if runs[0][:1] and runs[1][:1]:
+        pair = (runs[0][0], runs[1][0])
+    else:
+        pair = tuple(max(runs, key=len))
+    if len(pair) == 2:
+        (a, b) = pair
+        x_a, x_b = float(axis[a]), float(axis[b])
+        return 2, known[a] + (known[b] - known[a]) * (at - x_a) / (x_b - x_a)
+    if len(pair) == 1:
+        return 1, known[pair[0]]
+    return 0, None
+
+
+def predict_grid(known, i, j, data_axis, clock_axis):
+    """Prediction of grid point (i, j) of one table from its neighbours in the table, or None where no
+    neighbour is known. known maps (i, j) to a searched value (s).
+
+    Along each axis (D transition: i; CLK transition: j) the two nearest known neighbours on the
+    point's line give the line through them at the point's transition (linear extrapolation, or
+    interpolation where they stand either side); one known neighbour gives its value unscaled. The
+    axis with two beats the axis with one; where both axes have as many, the prediction is the mean of
+    the two, so that neither axis is preferred. Linear in the transition, not the index: the axes are
+    not evenly spaced.
+    """
+    along_d = _on_axis({a: value for (a, b), value in known.items() if b == j}, data_axis, i, float(data_axis[i]))
+    along_c = _on_axis({b: value for (a, b), value in known.items() if a == i}, clock_axis, j,
+                       float(clock_axis[j]))
+    count = max(along_d[0], along_c[0])
+    if count == 0:
+        return None
+    return float(np.mean([value for found, value in (along_d, along_c) if found == count]))
+
+
+def predict_centre(known, i, j):
+    """The bilinear value at the centre of grid cell (i, j): the mean of its known corners (all four
+    where all were searched), or None where none is known."""
+    corners = [known[(i + a, j + b)] for a in (0, 1) for b in (0, 1) if (i + a, j + b) in known]
+    return float(np.mean(corners)) if corners else None
+
+
 def run_pilot(bench, data_axis, clock_axis, load, folder):
     """Search every grid point in serpentine order and every centre, both edges; the record of it all.
 
@@ -538,32 +655,76 @@ def run_pilot(bench, data_axis, clock_axis, load, folder):
             if found["value"] is not None:
                 values[edge.name][point.label] = (found["value"], delays[edge.name])
 
-    last = {}
+    known = {edge.name: {} for edge in EDGES}
     for i, j in serpentine(len(data_axis), len(clock_axis)):
-        def predict(edge, tcq, last=last):
-            if edge.name not in last:
-                return GUESS_SHARE * tcq
-            value, tcq_before = last[edge.name]
-            # search.py: the neighbour's value scaled by the measured clock-to-output ratio
-            return value * tcq / tcq_before
+        def predict(edge, tcq, i=i, j=j):
+            found = predict_grid(known[edge.name], i, j, data_axis, clock_axis)
+            return GUESS_SHARE * tcq if found is None else found
         visit(points[(i, j)], predict, (i, j) in corners)
         for edge in EDGES:
             if points[(i, j)].label in values[edge.name]:
-                last[edge.name] = values[edge.name][points[(i, j)].label]
+                known[edge.name][(i, j)] = values[edge.name][points[(i, j)].label][0]
     for (i, j), centre in centres.items():
-        around = [points[(i + a, j + b)].label for a in (0, 1) for b in (0, 1)]
-
-        def predict(edge, tcq, around=around):
-            known = [values[edge.name][label] for label in around if label in values[edge.name]]
-            if not known:
-                return GUESS_SHARE * tcq
-            # the bilinear value at a centre is the corners' mean; each scaled to the centre's delay
-            return float(np.mean([value * tcq / tcq_corner for value, tcq_corner in known]))
+        def predict(edge, tcq, i=i, j=j):
+            found = predict_centre(known[edge.name], i, j)
+            return GUESS_SHARE * tcq if found is None else found
         visit(centre, predict)
     record["cost"] = {key: {"runs": runs, "dut_transients": transients, "core_seconds": seconds, "cpu_seconds": cpu}
                       for key, (runs, transients, seconds, cpu) in pilot.cost.items()}
     record["misses"] = midpoint_misses(data_axis, clock_axis, values)
     return record
+
+
+def grid_index(label):
+    """(i, j) of a grid label d<i>c<j>; anything else is refused."""
+    found = re.fullmatch(r"d(\d)c(\d)", label)
+    if not found:
+        raise ValueError(f"{label!r} is not a grid point label d<i>c<j>")
+    return int(found[1]), int(found[2])
+
+
+def noise_variant(bench, data_axis, clock_axis, load, folder, label, variant):
+    """One variant of item 4 at one grid point: the estimate at the grid's two ends, the point's
+    reference and both searches, every setup deck of the variant (the history is delay.run_history's
+    own deck, the same in every variant); the record, with the cost of its parts."""
+    i, j = grid_index(label)
+    if not (i < len(data_axis) and j < len(clock_axis)):
+        raise ValueError(f"{label} is off the {len(data_axis)} x {len(clock_axis)} grid")
+    pilot = Pilot(bench, load, Path(folder) / variant.name, variant)
+    ends = [Point(_grid_label(0, 0), data_axis[0], clock_axis[0]),
+            Point(_grid_label(len(data_axis) - 1, len(clock_axis) - 1), data_axis[-1], clock_axis[-1])]
+    pilot.estimate_delay(ends)
+    pilot.run_history(data_axis[0])
+    point = Point(label, data_axis[i], clock_axis[j])
+    delays, fastest, step = pilot.reference(point)
+    # one guess for every variant, no neighbour: the baseline's value would be a better one, but the
+    # variants run side by side and a shared rule keeps their searches alike
+    searches = [pilot.search(point, edge, GUESS_SHARE * delays[edge.name]) for edge in EDGES]
+    return {"variant": variant.name, "options": variant.options, "step_factor": variant.step_factor,
+            "shift_share": variant.shift_share,
+            "shift": variant.shift_share * bench.thresholds.full_swing(point.clock_transition),
+            "point": label, "data_transition": point.data_transition, "clock_transition": point.clock_transition,
+            "tcq_long": delays, "fastest_edge": fastest, "tstep": step * variant.step_factor,
+            "searches": searches,
+            "cost": {key: {"runs": runs, "dut_transients": transients, "core_seconds": seconds, "cpu_seconds": cpu}
+                     for key, (runs, transients, seconds, cpu) in pilot.cost.items()}}
+
+
+def noise_floors(variants):
+    """{table: {"values": {variant: value}, "spread", "holds"}} of the variant records of one point;
+    a variant whose search failed leaves its table's floor unmeasured (spread None, holds False)."""
+    floors = {}
+    for edge in EDGES:
+        values = {}
+        for row in variants:
+            found = next(search_ for search_ in row["searches"] if search_["edge"] == edge.name)
+            values[row["variant"]] = found["value"]
+        if any(value is None for value in values.values()):
+            floors[edge.table] = {"values": values, "spread": None, "holds": False}
+            continue
+        floor = criterion.noise_floor(values.values())
+        floors[edge.table] = {"values": values, "spread": floor.spread, "holds": floor.holds}
+    return floors
 
 
 def midpoint_misses(data_axis, clock_axis, values):
@@ -667,7 +828,128 @@ def _shape_lines(searches, near=0.02):
                                        for edge, values in safest.items()) + ".", ""]
 
 
-def write_report(path, record, rewritten=None):
+def widened(row):
+    """Whether the search had to widen the bracket p0 +- h around its prediction p0."""
+    half = search.half_width(row["predicted"])
+    return not np.allclose(row["bracket"], [row["predicted"] - half, row["predicted"] + half], rtol=0, atol=1e-15)
+
+
+def transient_summary(searches):
+    """DUT-transients per value of the searches that gave one: mean, least, most, the means over grid
+    points and centres, the count widened and the count of values."""
+    done = [row for row in searches if row["value"] is not None]
+    if not done:
+        raise ValueError("no search gave a value")
+    counts = np.array([row["transients"] for row in done], float)
+    grid = np.array([re.fullmatch(r"d\dc\d", row["point"]) is not None for row in done])
+    return {"mean": counts.mean(), "least": int(counts.min()), "most": int(counts.max()),
+            "grid": counts[grid].mean() if grid.any() else math.nan,
+            "centres": counts[~grid].mean() if (~grid).any() else math.nan,
+            "widened": sum(widened(row) for row in done), "values": len(done)}
+
+
+def _floor_of(noise, corner):
+    """{table: measured spread} of a corner's noise record, None per table where not measured."""
+    for found in noise:
+        if found["run"]["corner"] == corner:
+            return {table: floor["spread"] for table, floor in found["floors"].items()}
+    return {}
+
+
+def _comparison_lines(record, before):
+    """DUT-transients per value of this pilot against an earlier one, and how far its values moved."""
+    new, old = transient_summary(record["searches"]), transient_summary(before["searches"])
+    run, earlier = record["run"], before["run"]
+    lines = ["## Prediction rule against the scaled rule", "",
+             "| prediction | run | commit | DUT-transients per value: mean | least | most | grid points | centres | "
+             "brackets widened |", "|---|---|---|---|---|---|---|---|---|"]
+    for name, row, where in (("neighbours in the table (this pilot)", new, run),
+                             ("neighbour x tcq_long ratio (earlier pilot)", old, earlier)):
+        lines.append(f"| {name} | `{where['command']}` | {where['commit']} | {row['mean']:.2f} | {row['least']} | "
+                     f"{row['most']} | {row['grid']:.2f} | {row['centres']:.2f} | {row['widened']} of "
+                     f"{row['values']} |")
+    before_values = {(row["edge"], row["point"]): row["value"] for row in before["searches"]}
+    moved, largest = [], {}
+    for row in record["searches"]:
+        earlier_value = before_values.get((row["edge"], row["point"]))
+        if row["value"] is None or earlier_value is None:
+            continue
+        change = row["value"] - earlier_value
+        table = next(edge.table for edge in EDGES if edge.name == row["edge"])
+        if abs(change) > abs(largest.get(table, (0.0, ""))[0]) or table not in largest:
+            largest[table] = (change, row["point"])
+        if abs(change) > search.RESOLUTION:
+            moved.append(f"{table} {row['point']} {change * 1e12:+.3f} ps")
+    lines += ["", "Goal of issue 10: at most 8 DUT-transients per value (about 15 for plain bisection). Values "
+                  "against the earlier pilot, this minus that: "
+              + "; ".join(f"{table} at most {abs(change) * 1e12:.3f} ps ({point})"
+                          for table, (change, point) in largest.items())
+              + (f"; moved by more than the {search.RESOLUTION * 1e12:g} ps resolution: " + "; ".join(moved)
+                 if moved else f"; none moved by more than the {search.RESOLUTION * 1e12:g} ps resolution") + ".",
+              ""]
+    return lines
+
+
+def _noise_lines(noise):
+    lines = ["## Noise floor (issue 10, item 4)", "",
+             "At one grid point per corner the whole procedure runs again under each variant: the estimate at the "
+             "grid's two ends, the point's long-offset reference and both searches, every setup deck of the variant "
+             "(the history is delay.run_history's own deck, the same in all). Prediction in every variant "
+             f"{GUESS_SHARE:g} x tcq_long, so the searches start alike. Baseline: ngspice's own tolerances (reltol "
+             "1e-3), the edge rule's step. The step is the `.tran` step, which bounds ngspice's largest step; a variant's step is its factor times the "
+             "edge rule's step as its own estimate and reference give it, so the halved step is half of its own "
+             "rule's, which may differ from the baseline's by the Q slew its decks measured. The "
+             f"shifted origin adds {SHIFT_SHARE:g} x the CLK ramp to every source time and to the window. Floor = "
+             f"spread (max - min) of the five values, criterion.noise_floor, bound {criterion.NOISE_BOUND * 1e12:g} "
+             "ps.", ""]
+    for found in noise:
+        run = found["run"]
+        first = found["variants"][0]
+        lines += [f"### {run['corner']}, point {found['point']} (D {first['data_transition'] * 1e9:.5g} ns, CLK "
+                  f"{first['clock_transition'] * 1e9:.5g} ns)", "",
+                  f"Generated by `{run['command']}` at commit {run['commit']}"
+                  + (f" (uncommitted then: {', '.join(run['uncommitted'])})" if run["uncommitted"] else "")
+                  + f"; axes the shipped `{TEMPLATE}` times {run['scale']:g} ({run['scale_report']}), Q loaded by "
+                  f"{run['load_pf'] * 1e3:g} fF. No mismatch models, so no seed.", "",
+                  "| variant | deck change | step (ps) | tcq_long D rise (ns) | tcq_long D fall (ns) | "
+                  "rise_constraint (ns) | fall_constraint (ns) | final brackets (ps wide) | DUT-transients | "
+                  "core-seconds | CPU seconds |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+        for row in found["variants"]:
+            change = row["options"] or (f"step x {row['step_factor']:g}" if row["step_factor"] != 1 else
+                                        f"origin +{row['shift'] * 1e9:.4g} ns" if row["shift_share"] else "none")
+            by_edge = {item["edge"]: item for item in row["searches"]}
+            widths = ", ".join("-" if by_edge[edge.name]["value"] is None else
+                               f"{(by_edge[edge.name]['final'][1] - by_edge[edge.name]['final'][0]) * 1e12:.2f}"
+                               for edge in EDGES)
+            spent = {key: sum(part[key] for part in row["cost"].values())
+                     for key in ("dut_transients", "core_seconds", "cpu_seconds")}
+            lines.append(f"| {row['variant']} | {change} | {row['tstep'] * 1e12:.3f} | "
+                         f"{_ns(row['tcq_long']['rise'])} | {_ns(row['tcq_long']['fall'])} | "
+                         + " | ".join("failed" if by_edge[edge.name]["value"] is None else
+                                      f"{by_edge[edge.name]['value'] * 1e9:.6f}" for edge in EDGES)
+                         + f" | {widths} | {spent['dut_transients']} | {spent['core_seconds']:.0f} | "
+                         f"{spent['cpu_seconds']:.0f} |")
+        lines.append("")
+        verdicts = []
+        for table, floor in found["floors"].items():
+            if floor["spread"] is None:
+                verdicts.append(f"{table}: not measured (a variant's search failed), so the corner's checks are "
+                                "left out")
+            else:
+                verdicts.append(f"{table} spread {floor['spread'] * 1e12:.3f} ps, "
+                                + ("under" if floor["holds"] else "not under")
+                                + f" {criterion.NOISE_BOUND * 1e12:g} ps")
+        keep = all(floor["holds"] for floor in found["floors"].values())
+        lines += ["Noise floor at " + run["corner"] + ": " + "; ".join(verdicts) + ". "
+                  + ("The corner's checks stay." if keep else
+                     "The corner's checks are left out, listed with this floor.")
+                  + " Each value is the passing end of a final bracket under 1 ps wide; the variants' searches "
+                  "start from one prediction and run along nearly the same offsets, so their ends differ by where "
+                  "the push-out's edge moved, not by where a 1 ps bracket happened to fall.", ""]
+    return lines
+
+
+def write_report(path, record, rewritten=None, noise=(), before=None):
     run = record["run"]
     data_ns, clock_ns = run["data_axis_ns"], run["clock_axis_ns"]
     cost = record["cost"]
@@ -676,6 +958,7 @@ def write_report(path, record, rewritten=None):
     searches = record["searches"]
     done = [row for row in searches if row["value"] is not None]
     estimate = ", ".join(f"{label} {values['tcq'] * 1e9:.4g} ns" for label, values in record["estimate"].items())
+    floors = _floor_of(noise, run["corner"])
     lines = [
         f"# Setup pilot: {run['cell']} D {TIMING_TYPE} CLK at {run['corner']}", "",
         f"Generated by `{run['command']}` at commit {run['commit']}"
@@ -683,7 +966,11 @@ def write_report(path, record, rewritten=None):
         + (f"; this text written again from its record by `{rewritten}`" if rewritten else "")
         + "; do not edit by hand. No mismatch models, so no seed. "
         f"Runs: {total['runs']} ngspice decks, {total['dut_transients']} DUT-transients, "
-        f"{total['core_seconds']:.0f} core-seconds, one ngspice process at a time.", "",
+        f"{total['core_seconds']:.0f} core-seconds, one ngspice process at a time."
+        + ("".join(f" Noise floor at {found['run']['corner']}: `{found['run']['command']}` at commit "
+                   f"{found['run']['commit']}." for found in noise))
+        + (f" Compared with the pilot `{before['run']['command']}` at commit {before['run']['commit']}."
+           if before else ""), "",
         f"Axes: the shipped `{TEMPLATE}` of {run['template_liberty']} (index_1 = {run['variable_1']}, D; "
         f"index_2 = {run['variable_2']}, CLK) times the corner's transition index scale {run['scale']:g} of "
         f"{run['scale_report']}. Q loaded by {run['load_pf'] * 1e3:g} fF, the cell's first load index (the shipped "
@@ -698,9 +985,12 @@ def write_report(path, record, rewritten=None):
         f"estimated at the grid's two ends ({estimate}) interpolated in CLK transition; at the grid's four corners a "
         f"second DUT at 2 L agreed within {REFERENCE_AGREE:.1%}. A search deck's window closes "
         f"{SEARCH_WINDOW:g} x tcq_long + {SETTLE_EDGES} Q slews after the clock. Search: search.find_constraint, resolution "
-        f"{search.RESOLUTION * 1e12:g} ps, the value is the passing end. Prediction: the first grid point "
-        f"{GUESS_SHARE:g} x tcq_long, each next grid point (serpentine order) its neighbour's value times the "
-        "tcq_long ratio, each centre the mean of its four corners so scaled. Time step: the delay decks' edge rule, "
+        f"{search.RESOLUTION * 1e12:g} ps, the value is the passing end. Prediction (grid points in serpentine "
+        f"order, then the centres): the first grid point {GUESS_SHARE:g} x tcq_long; each next grid point from its "
+        "neighbours in the table, linear in the transition through the two nearest known neighbours along an "
+        "axis, else one neighbour's value unscaled, the axis with two before the axis with one and the mean where "
+        "both axes have as many (predict_grid); each centre the bilinear value, the mean, of its four corners "
+        "unscaled (predict_centre). Time step: the delay decks' edge rule, "
         f"1/{delay.STEPS_PER_EDGE} of the fastest of D's and CLK's transitions and Q's slew in the point's "
         "reference, one step for every deck of a point; no absolute cap (the rule's step is below the least "
         "candidate cap of delay.choose_step everywhere). Core-seconds are the pool's count, each ngspice run's "
@@ -723,14 +1013,16 @@ def write_report(path, record, rewritten=None):
         if rows:
             worst = max(rows, key=lambda row: abs(row["miss"]))
             relative = max(rows, key=lambda row: abs(row["share"]))
-            # the noise floor is not measured yet: taken as nought, the budget is at its most lenient
-            holding = sum(criterion.budget(abs(row["miss"]), search.RESOLUTION, 0.0).holds for row in rows)
+            # an unmeasured noise floor is taken as nought, the budget at its most lenient, and said so
+            floor = floors.get(table)
+            holding = sum(criterion.budget(abs(row["miss"]), search.RESOLUTION, floor or 0.0).holds for row in rows)
             lines += ["", f"Worst midpoint miss of {table}: {worst['miss'] * 1e12:.1f} ps "
                           f"({worst['share'] * 100:.2f}%) at {worst['centre']}, the largest share "
                           f"{relative['share'] * 100:.2f}% ({relative['miss'] * 1e12:.1f} ps) at {relative['centre']}; "
                           f"centres compared: {len(rows)} of 9; "
-                          f"the error budget holds at {holding} of them with the noise floor, not measured, taken "
-                          "as nought.", ""]
+                          f"the error budget holds at {holding} of them with the noise floor "
+                          + (f"measured at {run['corner']} ({floor * 1e12:.3f} ps, below)." if floor is not None
+                             else "not measured, taken as nought."), ""]
         else:
             lines += ["", f"No centre of {table} could be compared.", ""]
     lines += ["## Long-offset references", "",
@@ -754,15 +1046,11 @@ def write_report(path, record, rewritten=None):
                      f"{_ns(row['value']) or 'failed'} | {row['calls'] if row['calls'] is not None else '-'} | "
                      f"{row['transients']} | {row['core_seconds']:.1f} | {'yes' if crossed else 'no'} | {rise_text} |")
     if done:
-        counts = np.array([row["transients"] for row in done])
-        grid = np.array([row["transients"] for row in done if re.fullmatch(r"d\dc\d", row["point"])])
-        widened = sum(1 for row in done if not np.allclose(
-            row["bracket"], [row["predicted"] - search.half_width(row["predicted"]),
-                             row["predicted"] + search.half_width(row["predicted"])], rtol=0, atol=1e-15))
-        lines += ["", f"DUT-transients per value: mean {counts.mean():.2f}, least {counts.min()}, most {counts.max()} "
-                      f"over {len(done)} values (grid points {grid.mean():.2f}, centres "
-                      f"{(counts.sum() - grid.sum()) / max(len(counts) - len(grid), 1):.2f}; the goal of issue 10 is 8). "
-                      f"The bracket around the prediction had to be widened for {widened} of {len(done)} values.", ""]
+        summary = transient_summary(searches)
+        lines += ["", f"DUT-transients per value: mean {summary['mean']:.2f}, least {summary['least']}, most "
+                      f"{summary['most']} over {summary['values']} values (grid points {summary['grid']:.2f}, centres "
+                      f"{summary['centres']:.2f}; the goal of issue 10 is 8). The bracket around the prediction had "
+                      f"to be widened for {summary['widened']} of {summary['values']} values.", ""]
         lines += _shape_lines(done)
     lines += ["| part | decks | DUT-transients | core-seconds | CPU seconds of ngspice |", "|---|---|---|---|---|"]
     for key, part in list(cost.items()) + [("total", total)]:
@@ -773,58 +1061,110 @@ def write_report(path, record, rewritten=None):
                                          or "none") + ".",
               "Searches that failed: " + ("; ".join(f"{row['point']} {row['edge']}: {row['error']}" for row in failed)
                                         or "none") + ".",
-              "Not run: hold_rising, the other side states (RESET_B low, Q_N loaded), noise variants (item 4), the "
-              "independent check (item 6), any refinement of the axes, other corners and loads.", ""]
+              "Not run: hold_rising, the other side states (RESET_B low, Q_N loaded), "
+              + ("" if noise else "noise variants (item 4), ")
+              + "the independent check (item 6), any refinement of the axes, the pilot at other corners and loads"
+              + (", the noise floor at other points and corners than those below" if noise else "") + ".", ""]
+    if before:
+        lines += _comparison_lines(record, before)
+    if noise:
+        lines += _noise_lines(noise)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
     return Path(path)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m belowrail.char.constraint")
-    parser.add_argument("--pilot", action="store_true", help="search the grid and its centres of one corner")
-    parser.add_argument("--cell", default="sg13g2_dfrbp_1")
-    parser.add_argument("--corner", default="tt_0p60V_m40C")
-    parser.add_argument("--netlists", default="build/extracted")
-    parser.add_argument("--build", default="build/char/constraint")
-    parser.add_argument("--report", default="reports/constraint-pilot.md")
-    parser.add_argument("--from-record", default="", help="write the report again from a pilot.json, no runs")
-    arguments = parser.parse_args(argv)
-    if arguments.from_record:
-        record = json.loads(Path(arguments.from_record).read_text())
-        rewritten = (f"python -m belowrail.char.constraint --from-record {arguments.from_record} "
-                     f"--report {arguments.report}` at commit `{commit()}")
-        print(f"wrote {write_report(arguments.report, record, rewritten)}")
-        return 0
-    if not arguments.pilot:
-        parser.error("nothing to do: --pilot or --from-record")
-    target = corner_by_name(arguments.corner)
+def _prepare(cell, corner_name, netlists):
+    """Axes (SI), load, thresholds and the run's description of one cell at one corner, from the shipped
+    Liberty's template and the corner's committed scale; the boundary where ns and pF become SI."""
+    target = corner_by_name(corner_name)
     conventions = read_conventions(shipped_liberty(target))
     units = conventions.units
     template_path = shipped_liberty(corner_by_name(TEMPLATE_CORNER))
     axes = template_axes(template_path)
     if set(axes) != {"constrained_pin_transition", "related_pin_transition"}:
         raise ValueError(f"{template_path}: {TEMPLATE} is indexed by {', '.join(axes)}")
-    report_path = Path("reports") / f"char-{arguments.corner}.md"
-    scale = committed_scale(report_path, arguments.cell)
+    report_path = Path("reports") / f"char-{corner_name}.md"
+    scale = committed_scale(report_path, cell)
     data_axis = units.to_si("time", axes["constrained_pin_transition"] * scale)
     clock_axis = units.to_si("time", axes["related_pin_transition"] * scale)
-    load = units.to_si("capacitance", load_index(template_path, arguments.cell)[LOAD_INDEX])
-    netlist = Path(arguments.netlists, f"{arguments.cell}.spice").resolve()
-    folder = Path(arguments.build).resolve() / arguments.corner / arguments.cell
-    # every evaluate() is one deck and waits for it, so the pool never has more than one to run
-    bench = delay.Bench(arguments.cell, target, netlist, thresholds_of(conventions), folder, Pool(1))
-    command = (f"python -m belowrail.char.constraint --pilot --cell {arguments.cell} --corner {arguments.corner}"
-               f" --report {arguments.report}")
+    load = units.to_si("capacitance", load_index(template_path, cell)[LOAD_INDEX])
+    thresholds = thresholds_of(conventions)
+    names = list(axes)
     own = [Path(__file__), spice.DECKS / "setup_hold.sp"]
-    names = list(template_axes(template_path))
-    run = {"command": command, "commit": commit(), "uncommitted": uncommitted(own), "cell": arguments.cell,
-           "corner": arguments.corner, "template_liberty": template_path.name, "variable_1": names[0],
-           "variable_2": names[1], "scale": scale, "scale_report": str(report_path),
-           "data_axis_ns": list(units.from_si("time", data_axis)), "clock_axis_ns": list(units.from_si("time", clock_axis)),
-           "load_pf": units.from_si("capacitance", load), "conventions": Path(conventions.path).name,
-           "thresholds": (f"delay {bench.thresholds.input_rise:.0%}, slew {bench.thresholds.slew_low:.0%}-"
-                          f"{bench.thresholds.slew_high:.0%}, derate {bench.thresholds.derate:g}")}
+    run = {"commit": commit(), "uncommitted": uncommitted(own), "cell": cell, "corner": corner_name,
+           "template_liberty": template_path.name, "variable_1": names[0], "variable_2": names[1], "scale": scale,
+           "scale_report": str(report_path), "data_axis_ns": list(units.from_si("time", data_axis)),
+           "clock_axis_ns": list(units.from_si("time", clock_axis)), "load_pf": units.from_si("capacitance", load),
+           "conventions": Path(conventions.path).name,
+           "thresholds": (f"delay {thresholds.input_rise:.0%}, slew {thresholds.slew_low:.0%}-"
+                          f"{thresholds.slew_high:.0%}, derate {thresholds.derate:g}")}
+    return target, thresholds, data_axis, clock_axis, load, Path(netlists, f"{cell}.spice").resolve(), run
+
+
+def _noise_job(job):
+    """One variant in a worker process of its own, so that its CPU seconds (getrusage of the children)
+    are its own."""
+    cell, corner_name, netlists, folder, label, variant = job
+    target, thresholds, data_axis, clock_axis, load, netlist, _ = _prepare(cell, corner_name, netlists)
+    bench = delay.Bench(cell, target, netlist, thresholds, Path(folder) / variant.name, Pool(1))
+    return noise_variant(bench, data_axis, clock_axis, load, folder, label, variant)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m belowrail.char.constraint")
+    parser.add_argument("--pilot", action="store_true", help="search the grid and its centres of one corner")
+    parser.add_argument("--noise", action="store_true", help="item 4's variants at one grid point of one corner")
+    parser.add_argument("--point", default=NOISE_POINT, help="grid point of --noise")
+    parser.add_argument("--jobs", type=int, default=1, help="variants of --noise run side by side")
+    parser.add_argument("--cell", default="sg13g2_dfrbp_1")
+    parser.add_argument("--corner", default="tt_0p60V_m40C")
+    parser.add_argument("--netlists", default="build/extracted")
+    parser.add_argument("--build", default="build/char/constraint")
+    parser.add_argument("--report", default="reports/constraint-pilot.md")
+    parser.add_argument("--from-record", default="", help="write the report again from a pilot.json, no runs")
+    parser.add_argument("--noise-record", action="append", default=[], help="a noise.json for --from-record")
+    parser.add_argument("--before", default="", help="an earlier pilot.json to compare with, for --from-record")
+    arguments = parser.parse_args(argv)
+    if arguments.from_record:
+        record = json.loads(Path(arguments.from_record).read_text())
+        noise = [json.loads(Path(path).read_text()) for path in arguments.noise_record]
+        before = json.loads(Path(arguments.before).read_text()) if arguments.before else None
+        rewritten = ("python -m belowrail.char.constraint --from-record " + arguments.from_record
+                     + "".join(f" --noise-record {path}" for path in arguments.noise_record)
+                     + (f" --before {arguments.before}" if arguments.before else "")
+                     + f" --report {arguments.report}` at commit `{commit()}")
+        print(f"wrote {write_report(arguments.report, record, rewritten, noise, before)}")
+        return 0
+    if arguments.pilot == arguments.noise:
+        parser.error("one of --pilot, --noise or --from-record")
+    if arguments.jobs < 1:
+        parser.error(f"--jobs {arguments.jobs} is not a count of processes")
+    target, thresholds, data_axis, clock_axis, load, netlist, run = _prepare(arguments.cell, arguments.corner,
+                                                                             arguments.netlists)
+    folder = Path(arguments.build).resolve() / arguments.corner / arguments.cell
+    if arguments.noise:
+        grid_index(arguments.point)
+        run["command"] = (f"python -m belowrail.char.constraint --noise --cell {arguments.cell} --corner "
+                          f"{arguments.corner} --point {arguments.point} --jobs {arguments.jobs}")
+        jobs = [(arguments.cell, arguments.corner, arguments.netlists, str(folder / "noise" / arguments.point),
+                 arguments.point, variant) for variant in VARIANTS]
+        with ProcessPoolExecutor(max_workers=arguments.jobs) as executor:
+            variants = list(executor.map(_noise_job, jobs))
+        record = {"run": run, "point": arguments.point, "variants": variants, "floors": noise_floors(variants)}
+        path = folder / "noise" / arguments.point / "noise.json"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(record, indent=1) + "\n")
+        print(f"wrote {path}")
+        for table, floor in record["floors"].items():
+            spread = "not measured" if floor["spread"] is None else f"{floor['spread'] * 1e12:.3f} ps"
+            print(f"{arguments.corner} {arguments.point} {table}: spread {spread}, "
+                  f"{'under' if floor['holds'] else 'not under'} {criterion.NOISE_BOUND * 1e12:g} ps")
+        return 0 if all(floor["spread"] is not None for floor in record["floors"].values()) else 1
+    # every evaluate() is one deck and waits for it, so the pool never has more than one to run
+    bench = delay.Bench(arguments.cell, target, netlist, thresholds, folder, Pool(1))
+    run["command"] = (f"python -m belowrail.char.constraint --pilot --cell {arguments.cell} --corner "
+                      f"{arguments.corner} --report {arguments.report}")
     record = run_pilot(bench, data_axis, clock_axis, load, folder)
     record["run"] = run
     folder.mkdir(parents=True, exist_ok=True)

@@ -37,7 +37,7 @@ points than the CI corner's shape suggested, and 11.8 core-seconds a deck where 
 functional failure, and no arc was left out. Every midpoint of the final grids is within the 2% or
 1 ps bound (worst 1.92%, Q_N preset rise_transition at tt_0p44V_m40C).
 
-Sign-off: `signoff run signoff/release.toml` on the committed libraries, in /work/main after they were
+Sign-off: `signoff run signoff/release.toml` on the committed libraries, in the project checkout after they were
 copied there (signoff 1.6c, cores 5 to 7, 22 s): `SIGNOFF PASS release: 4 passed; not applicable:
 reference, spec, rebuilt, goals, faults`. The kit ships no cell at either corner, so there is no
 reference median; signoff notes that the library leaves out setup and hold of D (the next issue). Its

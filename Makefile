@@ -1,19 +1,27 @@
 # below-rail job control. `make` runs the CI sample; `make test` runs the unit tests;
-# `make release` builds release libraries into lib/<corner>/.
+# `make release` builds release libraries into lib/<corner>/; `make check-constraints` runs the
+# independent check of the committed timing checks.
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
-CELLS ?= sg13g2_dfrbp_1,sg13g2_buf_1,sg13g2_buf_2,sg13g2_buf_8,sg13g2_buf_16
+# The CI sample: sg13g2_dfrbp_1's delay arcs at the CI corners. Its timing checks and the buffers are
+# built by `make release` into lib/<corner>/ and judged there (reports/ci-budget.md gives the rule).
+CELLS ?= sg13g2_dfrbp_1
 CORNERS ?= typ_1p20V_25C,tt_0p60V_m40C
 # a release batch: the cells and corners it builds, whole libraries, one file per corner
 RELEASE_CELLS ?= sg13g2_dfrbp_1
 RELEASE_CORNERS ?= tt_0p44V_m40C,tt_0p30V_125C
+# CHECKS=--checks measures the timing checks too (sg13g2_dfrbp_1)
+CHECKS ?=
+# corners whose committed library carries timing checks, checked in CI
+CHECK_CORNERS ?= typ_1p20V_25C
 comma := ,
 # the cells that set each corner's transition index scale, named in the generated corner file
 FACTOR_CELLS := $(shell $(PYTHON) -c "import tomllib; print(','.join(tomllib.load(open('belowrail/char/corners.toml', 'rb'))['factor_cells']))")
 NETLISTS = $(foreach cell,$(sort $(subst $(comma), ,$(CELLS) $(FACTOR_CELLS))),build/extracted/$(cell).spice)
 RELEASE_NETLISTS = $(foreach cell,$(sort $(subst $(comma), ,$(RELEASE_CELLS) $(FACTOR_CELLS))),build/extracted/$(cell).spice)
 
-.PHONY: all ci-sample extract lib reduce-check test signoff publish clean install release signoff-release
+.PHONY: all ci-sample extract lib reduce-check test signoff publish clean install release signoff-release \
+	check-constraints
 
 all: ci-sample
 
@@ -24,13 +32,14 @@ build/.installed: pyproject.toml
 
 install: build/.installed
 
-ci-sample: lib reduce-check
+ci-sample: lib reduce-check check-constraints
 
 # every test net: moments against AWE, then the exact realisation against the full net in ngspice,
-# driven through 1 kohm and by its own driver cell at each CI corner, loaded by the fresh libraries'
-# pin capacitances, and OpenSTA's tree SPEF against its full SPEF
+# driven through 1 kohm and by its own driver cell at each CI corner, loaded by the committed release
+# libraries' pin capacitances (lib/<corner>/, which hold the buffers), and OpenSTA's tree SPEF
+# against its full SPEF
 REDUCE_NETS = star h_tree chain star_unequal mesh one_resistor pin_on_driver stub ladder2 fanout4 three_nets
-REDUCE_CHECK = --awe --check both --libraries build/lib/ci --corners $(CORNERS)
+REDUCE_CHECK = --awe --check both --libraries lib --corners $(CORNERS)
 
 build/extracted/%.spice:
 	signoff extract signoff/ci.toml $*
@@ -49,6 +58,11 @@ reduce-check: install extract
 		$(PYTHON) -m belowrail reduce tests/cases/net_$$lines.spef --couple line_a,line_b $(REDUCE_CHECK) \
 			|| exit 1; done
 
+# the independent check of the committed timing checks: 10 ps either side at points off the grid
+check-constraints: install extract
+	$(PYTHON) -m belowrail char --check-constraints --cells sg13g2_dfrbp_1 --corners $(CHECK_CORNERS) \
+		--libraries lib --jobs $(JOBS) --report build/reports
+
 test: install extract
 	$(PYTHON) -m pytest -q
 
@@ -57,19 +71,20 @@ test: install extract
 # batch names every cell of its corners. Example: make release RELEASE_CORNERS=tt_0p44V_m40C
 release: install $(RELEASE_NETLISTS)
 	$(PYTHON) -m belowrail char --cells $(RELEASE_CELLS) --corners $(RELEASE_CORNERS) --jobs $(JOBS) \
-		--out lib --build build/release --report reports --release
+		--out lib --build build/release --report reports --release $(CHECKS)
 
 signoff:
 	signoff run signoff/ci.toml
 
 signoff-release:
 	signoff run signoff/release.toml
+	signoff run signoff/release-ci.toml
 
-# copy the freshly built CI sample and its reports over the committed ones
+# copy the freshly built CI sample and its reports over the committed ones (lib/ci/, reports/ci/)
 publish:
 	for corner in $(subst $(comma), ,$(CORNERS)); do \
 		mkdir -p lib/ci/$$corner && cp build/lib/ci/$$corner/*.lib lib/ci/$$corner/ && \
-		cp build/reports/char-$$corner.md reports/; done
+		mkdir -p reports/ci && cp build/reports/char-$$corner.md reports/ci/; done
 
 clean:
 	rm -rf build

@@ -9,6 +9,14 @@ def _char(arguments):
     from belowrail.char.corners import CI_CORNERS, factor_cells
     cells = arguments.cells.split(",")
     corners = arguments.corners.split(",") if arguments.corners else CI_CORNERS
+    if arguments.check_constraints:
+        from belowrail.char.checks import check_command
+        status, held = check_command(cells, corners, arguments.libraries, arguments.netlists,
+                                     Path(arguments.build, "check-constraints").resolve(),
+                                     arguments.report or "build/reports", arguments.jobs)
+        for name, holds in held.items():
+            print(f"{name}: 10 ps {'holds' if holds else 'does not hold'} at every checked point")
+        return status
     # the corner's transition index scale is taken over the corner file's cells, whichever are built
     netlists = {cell: Path(arguments.netlists, f"{cell}.spice").resolve()
                 for cell in dict.fromkeys(cells + list(factor_cells()))}
@@ -21,8 +29,10 @@ def _char(arguments):
         # a release library is judged as committed, so it names the commit that built it; the CI
         # sample does not, since it is compared whole with its committed copy
         generator += f"` at commit `{flow.commit()}"
+    if arguments.checks:
+        generator = generator.replace(f" --corners {','.join(corners)}", f" --corners {','.join(corners)} --checks")
     written, pool = flow.run(cells, corners, netlists, arguments.out, Path(arguments.build).resolve(),
-                             arguments.jobs, generator)
+                             arguments.jobs, generator, arguments.checks)
     for path, results in written:
         print(f"wrote {path}")
         if arguments.report:
@@ -50,6 +60,11 @@ def main(argv=None):
     char.add_argument("--report", default="")
     char.add_argument("--jobs", type=int, default=None)
     char.add_argument("--release", action="store_true", help="name the commit in the library's first lines")
+    char.add_argument("--check-constraints", action="store_true",
+                      help="the independent check of the written timing checks in --libraries/<corner>/")
+    char.add_argument("--libraries", default="lib")
+    char.add_argument("--checks", action="store_true",
+                      help="also measure the timing checks (setup, hold, recovery, removal, min_pulse_width)")
     vth = commands.add_parser("vth", help="threshold of the lv devices, the low-supply corner list and the "
                                           "supply scaling of sg13g2_dfrbp_1")
     vth.add_argument("--build", default="build/char")

@@ -165,7 +165,9 @@ def test_held_output_at_or_past_the_runt_share_fails():
 def test_a_runt_that_ends_at_the_right_value_fails():
     outcome = judge(held(0.001, 0.7, -0.01), 0, VDD, LONG, moves=False)
     assert outcome.captured is False
-    assert outcome.settled is False
+    # it ended right, so the search may steer by its excursion
+    assert outcome.settled is True
+    assert outcome.excursion == pytest.approx(0.7 / VDD)
     assert outcome.push_out is None
     assert "runt" in outcome.why and "ended" in outcome.why
     outcome = judge(held(1.199, 1.21, 0.4), 1, VDD, LONG, moves=False)
@@ -203,6 +205,17 @@ def test_a_held_output_that_flipped_fails():
 def test_missing_or_garbled_measures_of_a_held_output_fail(measures):
     with pytest.raises(spice.SpiceError):
         judge(measures, 0, VDD, LONG, moves=False)
+
+
+def test_a_final_value_just_outside_the_extremes_is_interpolation_and_past_the_slack_a_garbled_deck():
+    slack = criterion.EXTREMES_SLACK * VDD
+    # the removal DUT that showed it: final 30 uV under the simulated minimum
+    assert judge(held(-0.00857711, 0.000729224, -0.00854829), 0, VDD, LONG, moves=False).captured is True
+    assert judge(held(-slack * (1 - 1e-6), 0.001, 0.0), 0, VDD, LONG, moves=False).captured is True
+    assert judge(held(0.001 + slack * (1 - 1e-6), 0.001, 0.0), 0, VDD, LONG, moves=False).captured is True
+    for final in (-slack * (1 + 1e-6), 0.001 + slack * (1 + 1e-6)):
+        with pytest.raises(spice.SpiceError, match="outside"):
+            judge(held(final, 0.001, 0.0), 0, VDD, LONG, moves=False)
 
 
 def test_a_held_output_may_carry_a_failed_tcq():

@@ -8,7 +8,7 @@ from belowrail.mpr.spef import Spef
 
 ROOT = Path(__file__).parent.parent
 CASES = ROOT / "tests" / "cases"
-LIBERTY = (ROOT / "lib/ci/typ_1p20V_25C/sg13g2_belowrail_typ_1p20V_25C.lib").read_text()
+LIBERTY = (ROOT / "lib/typ_1p20V_25C/sg13g2_belowrail_typ_1p20V_25C.lib").read_text()
 
 
 def rows_of(case, tmp_path, couple=()):
@@ -64,7 +64,7 @@ def test_driver_cell_and_opensta_on_the_star(tmp_path):
     spef = Spef(CASES / "net_star.spef")
     netlists = ROOT / "build/extracted"
     assert (netlists / "sg13g2_buf_1.spice").is_file(), "the driver's netlist is missing: `make test` extracts it"
-    library = ROOT / "lib/ci/typ_1p20V_25C/sg13g2_belowrail_typ_1p20V_25C.lib"
+    library = ROOT / "lib/typ_1p20V_25C/sg13g2_belowrail_typ_1p20V_25C.lib"
     rows = check.check_driver(spef, clusters(spef, []), LIBERTY, tmp_path, corner("typ_1p20V_25C"), netlists)
     assert rows and not [row for row in rows if row.missed]
     timed = check.check_opensta(CASES / "net_star.spef", ["star"], library, corner("typ_1p20V_25C"), rows,
@@ -79,7 +79,7 @@ def test_driver_cell_and_opensta_on_the_star(tmp_path):
 
 def test_opensta_check_needs_a_driver_cell(tmp_path):
     from belowrail.char.corners import corner
-    library = ROOT / "lib/ci/typ_1p20V_25C/sg13g2_belowrail_typ_1p20V_25C.lib"
+    library = ROOT / "lib/typ_1p20V_25C/sg13g2_belowrail_typ_1p20V_25C.lib"
     with pytest.raises(check.CheckError, match="port data_in"):
         check.check_opensta(CASES / "net_one_resistor.spef", ["data_in"], library, corner("typ_1p20V_25C"), [],
                             tmp_path)

@@ -175,7 +175,7 @@ def test_opensta_check_of_a_net_coupled_to_another(tmp_path):
     # n1 couples 1.2 fF to n2:1, which the one-net design of n1 does not hold: both written forms
     # ground it at n1:2, where OpenSTA puts it by default, so OpenSTA reads them without Warning 1650
     from belowrail.mpr import opensta
-    library = Path(__file__).parent.parent / "lib/ci/typ_1p20V_25C/sg13g2_belowrail_typ_1p20V_25C.lib"
+    library = Path(__file__).parent.parent / "lib/typ_1p20V_25C/sg13g2_belowrail_typ_1p20V_25C.lib"
     results = opensta.dcalc(THREE_NETS, "n1", library, forms=("full", "tree"), folder=tmp_path, sections=8)
     full = (tmp_path / "full.spef").read_text()
     assert "n2:1" not in full and "\n9 n1:2 1.2\n" in full

@@ -1,6 +1,8 @@
 """Arc inventory of a shipped cell: the timing groups of its pins, read with liberty-parser.
 
 An arc is one Liberty timing group; without timing_type it is combinational, as the reference says.
+check_tables reads a cell's timing-check tables back in SI, as the Liberty reference defines them: a
+table's own index_n overrides its template's, and the template's variable_n names index_n.
 """
 from dataclasses import dataclass, field
 from functools import lru_cache
@@ -10,6 +12,9 @@ import re
 import numpy as np
 from liberty.parser import ExceptionWithLineNum, parse_liberty
 from liberty.types import EscapedString
+
+from belowrail.char.tables import Table, Table1D
+from belowrail.units import LibertyUnits, UnitError
 
 DELAY_TYPES = {
     "combinational", "combinational_rise", "combinational_fall",
@@ -27,6 +32,10 @@ TABLE_GROUPS = {
     "ocv_sigma_rise_transition", "ocv_sigma_fall_transition",
     "ocv_sigma_rise_constraint", "ocv_sigma_fall_constraint",
 }
+
+CONSTRAINED, RELATED = "constrained_pin_transition", "related_pin_transition"
+# variables a check table may be read on, as (index_1, index_2) of the table returned
+CHECK_VARIABLES = ((CONSTRAINED,), (CONSTRAINED, RELATED), (RELATED, CONSTRAINED))
 
 # braces outside comments and strings
 LEXEME = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|[{}]', re.S)
@@ -250,23 +259,83 @@ def _arc(pin_name, timing, path, cell_name):
     )
 
 
+def cell_group(library, path, cell_name):
+    cells = library.get_groups("cell", cell_name)
+    if len(cells) != 1:
+        raise LibertyError(f"cell {cell_name} is not in {path}")
+    return cells[0]
+
+
+def _pin_name(pin, path, cell_name):
+    name = plain(pin.args[0]) if pin.args else None
+    if name is None:
+        raise LibertyError(f"{path}: {cell_name} has a pin group without a name")
+    return name
+
+
+def timing_groups(cell, path, cell_name):
+    """(arc, timing group) of every timing group of the cell's pins, in file order."""
+    return [(_arc(_pin_name(pin, path, cell_name), timing, path, cell_name), timing)
+            for pin in cell.get_groups("pin") for timing in pin.get_groups("timing")]
+
+
+def template_name(table):
+    """The template a table group names, None where it names none."""
+    return (plain(table.args[0]) or str(table.args[0])) if table.args else None
+
+
+def declared_templates(library, kind="lu_table_template"):
+    """{name: group} of the library's templates of one kind."""
+    return {template_name(group): group for group in library.get_groups(kind) if group.args}
+
+
+def template_variables(template):
+    """(variable_1, variable_2, variable_3) of a template group, as far as it declares them."""
+    values = (template.get(f"variable_{n}") for n in (1, 2, 3))
+    return tuple(plain(value) or str(value) for value in values if value is not None)
+
+
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
+
+
+def _only(group, name, where):
+    """The one value of attribute name in group, None where it is missing."""
+    values = group.get_attributes(name)
+    if len(values) > 1:
+        raise LibertyError(f"{where}: {name} is given {len(values)} times")
+    return values[0] if values else None
+
+
+def _numbers(text, name, where):
+    try:
+        numbers = [float(number) for number in text.strip('"').split(",")]
+    except ValueError:
+        raise LibertyError(f"{where}: {name} is not a list of numbers: {text}") from None
+    if not all(np.isfinite(numbers)):
+        raise LibertyError(f"{where}: {name} holds NaN or infinite entries: {text}")
+    return numbers
 
 
 def _index(group, name, where):
     """One index vector of a table or template group, or None where the group has none."""
-    value = group.get(name)
+    value = _only(group, name, where)
     if value is None:
         return None
     part = value[0] if isinstance(value, list) and len(value) == 1 else value
     text = plain(part) if plain(part) is not None else str(part)
-    try:
-        index = [float(number) for number in text.strip('"').split(",")]
-    except ValueError:
-        raise LibertyError(f"{where}: {name} is not a list of numbers: {text}") from None
+    index = _numbers(text, name, where)
     if any(later <= earlier for earlier, later in zip(index, index[1:])):
         raise LibertyError(f"{where}: {name} is not strictly increasing: {text}")
     return index
+
+
+def _rows(group, where):
+    """Rows of a table's values attribute: one per quoted string, as numbers."""
+    value = _only(group, "values", where)
+    if value is None:
+        raise LibertyError(f"{where}: no values")
+    parts = value if isinstance(value, list) else [value]
+    return [_numbers(plain(part) if plain(part) is not None else str(part), "values", where) for part in parts]
 
 
 def load_index(path, cell_name):
@@ -277,29 +346,23 @@ def load_index(path, cell_name):
     """
     path = Path(path)
     library = read_library_group(path, cell_name)
-    templates = {plain(group.args[0]) or str(group.args[0]): group
-                 for group in library.get_groups("lu_table_template") if group.args}
-    cells = library.get_groups("cell", cell_name)
-    if len(cells) != 1:
-        raise LibertyError(f"cell {cell_name} is not in {path}")
+    declared = declared_templates(library)
     found = {}
-    for pin in cells[0].get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            arc = _arc(plain(pin.args[0]), timing, path, cell_name)
-            for table in timing.groups:
-                if table.group_name not in DELAY_TABLES:
-                    continue
-                label = f"{arc} {table.group_name}"
-                index = _index(table, "index_2", f"{path}: {cell_name} {label}")
+    for arc, timing in timing_groups(cell_group(library, path, cell_name), path, cell_name):
+        for table in timing.groups:
+            if table.group_name not in DELAY_TABLES:
+                continue
+            label = f"{arc} {table.group_name}"
+            index = _index(table, "index_2", f"{path}: {cell_name} {label}")
+            if index is None:
+                template = template_name(table)
+                if template not in declared:
+                    raise LibertyError(f"{path}: {cell_name} {label} has no index_2 and no template")
+                index = _index(declared[template], "index_2", f"{path}: template {template}")
                 if index is None:
-                    template = (plain(table.args[0]) or str(table.args[0])) if table.args else None
-                    if template not in templates:
-                        raise LibertyError(f"{path}: {cell_name} {label} has no index_2 and no template")
-                    index = _index(templates[template], "index_2", f"{path}: template {template}")
-                    if index is None:
-                        raise LibertyError(f"{path}: {cell_name} {label}: neither the table nor "
-                                           f"template {template} has index_2")
-                found[label] = tuple(index)
+                    raise LibertyError(f"{path}: {cell_name} {label}: neither the table nor "
+                                       f"template {template} has index_2")
+            found[label] = tuple(index)
     if not found:
         raise LibertyError(f"{path}: {cell_name} has no delay table")
     (first, index), *rest = found.items()
@@ -313,20 +376,12 @@ def load_index(path, cell_name):
 def read_cell(path, cell_name):
     path = Path(path)
     library = read_library_group(path, cell_name)
-    cells = library.get_groups("cell", cell_name)
-    if len(cells) != 1:
-        raise LibertyError(f"cell {cell_name} is not in {path}")
-    cell = cells[0]
+    cell = cell_group(library, path, cell_name)
     area = cell.get("area")
     if not isinstance(area, (int, float)):
         raise LibertyError(f"{path}: {cell_name} has no numeric area")
-    pins, arcs = {}, []
-    for pin in cell.get_groups("pin"):
-        pin_name = plain(pin.args[0]) if pin.args else None
-        if pin_name is None:
-            raise LibertyError(f"{path}: {cell_name} has a pin group without a name")
-        pins[pin_name] = _text_attributes(pin)
-        arcs.extend(_arc(pin_name, timing, path, cell_name) for timing in pin.get_groups("timing"))
+    pins = {_pin_name(pin, path, cell_name): _text_attributes(pin) for pin in cell.get_groups("pin")}
+    arcs = [arc for arc, _ in timing_groups(cell, path, cell_name)]
     storage = [group for group in cell.groups if group.group_name in STORAGE_GROUPS]
     if len(storage) > 1:
         raise LibertyError(f"{path}: {cell_name} has {len(storage)} storage groups; one is supported")
@@ -341,3 +396,85 @@ def read_cell(path, cell_name):
         test_cell=_group(test_cells[0]) if test_cells else None,
         source=path,
     )
+
+
+def _time_units(library, path):
+    value = _only(library, "time_unit", f"{path}: library header")
+    text = plain(value) if value is not None else None
+    if text is None:
+        raise LibertyError(f"{path}: library header has no time_unit")
+    try:
+        return LibertyUnits(time=text)
+    except UnitError as error:
+        raise LibertyError(f"{path}: time_unit: {error}") from None
+
+
+def _check_table(table, where, declared, units):
+    """One check table in SI: Table on (constrained, related) transition, or Table1D on the constrained."""
+    name = template_name(table)
+    # ocv_sigma_* tables name an ocv_table_template, the others an lu_table_template
+    kind = "ocv_table_template" if table.group_name.startswith("ocv_") else "lu_table_template"
+    template = declared[kind].get(name)
+    if template is None:
+        raise LibertyError(f"{where}: template {name} is not declared as an {kind}")
+    variables = template_variables(template)
+    if variables not in CHECK_VARIABLES:
+        raise LibertyError(f"{where}: template {name} has variables ({', '.join(variables)}); a check table "
+                           f"is read on {CONSTRAINED} and {RELATED}, or on {CONSTRAINED} alone")
+    indices = []
+    for n in range(1, len(variables) + 1):
+        label = f"index_{n}"
+        index = _index(table, label, where)
+        if index is None:
+            index = _index(template, label, f"{where}: template {name}")
+        if index is None:
+            raise LibertyError(f"{where}: neither the table nor template {name} has {label}")
+        indices.append(np.array(index))
+    for n in range(len(variables) + 1, 4):
+        if _only(table, f"index_{n}", where) is not None:
+            raise LibertyError(f"{where}: index_{n} does not fit template {name} of {len(variables)} variable(s)")
+    rows = _rows(table, where)
+    shape = tuple(len(index) for index in indices)
+    # a 1-D table is one row, as the Liberty reference writes it
+    fits = ([len(row) for row in rows] == [shape[0]] if len(shape) == 1
+            else [len(row) for row in rows] == [shape[1]] * shape[0])
+    if not fits:
+        raise LibertyError(f"{where}: values of {len(rows)} row(s) of {sorted({len(row) for row in rows})} "
+                           f"number(s) do not fit indices {'x'.join(map(str, shape))}")
+    indices = [units.to_si("time", index) for index in indices]
+    values = units.to_si("time", np.array(rows))
+    if len(shape) == 1:
+        return Table1D(indices[0], values[0])
+    if variables == (RELATED, CONSTRAINED):
+        return Table(indices[1], indices[0], values.T)
+    return Table(indices[0], indices[1], values)
+
+
+def check_tables(path, cell_name):
+    """{(pin, related_pin, timing_type, when, table name): table} of every timing check of a cell, in SI.
+
+    A check (setup_, hold_, recovery_, removal_, ..., min_pulse_width) table is a Table with index_1
+    the constrained pin's transition and index_2 the related pin's, whichever order its template
+    declares them in, or a Table1D on the constrained pin's transition; times are converted from the
+    library's time_unit. Where a table gives no index_n, its template's index_n stands in.
+    """
+    path = Path(path)
+    library = read_library_group(path, cell_name)
+    cell = cell_group(library, path, cell_name)
+    units = _time_units(library, path)
+    declared = {kind: declared_templates(library, kind) for kind in ("lu_table_template", "ocv_table_template")}
+    found = {}
+    for arc, timing in timing_groups(cell, path, cell_name):
+        if arc.kind not in ("constraint", "pulse_width"):
+            continue
+        where = f"{path}: {cell_name} {arc}"
+        if not arc.tables:
+            raise LibertyError(f"{where}: the timing check has no table")
+        for table in timing.groups:
+            if table.group_name not in arc.tables:
+                continue
+            key = (*arc.key, table.group_name)
+            if key in found:
+                raise LibertyError(f"{where}: {table.group_name} is given twice")
+            found[key] = _check_table(table, f"{where} {table.group_name}", declared, units)
+    return found

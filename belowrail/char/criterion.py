@@ -44,6 +44,10 @@ PUSH_OUT = 0.10
 # at that rail, so a held output that strays that far has made a move the final rule would have
 # called a state if it had been sampled then.
 RUNT_SHARE = 1 - FINAL_SHARE
+# ngspice's max and min see the simulated time points, its find ... at= interpolates between them, so
+# the final value of a held output may lie a little outside them (30 uV at typ_1p20V_25C: removal,
+# 18.6 ps edges); this share of the supply is the most that is taken as that, not as a garbled deck
+EXTREMES_SLACK = 1e-3
 # interpolation miss + 2 x resolution + 2 x noise floor must stay within this (issue 10, item 5)
 ERROR_BOUND = 10e-12
 RESOLUTION_FACTOR = 2
@@ -69,12 +73,15 @@ class CheckError(RuntimeError):
 class Outcome:
     """One DUT at one offset. captured: it passed the criterion. push_out: tcq / tcq_long - 1 where the
     output crossed. settled: it took (or held) the right value, late or not, so that a search can tell a
-    capture that came too late, which has a push-out to steer by, from one that never came."""
+    capture that came too late, or a held output that ended right after a runt, which have a push-out
+    or an excursion to steer by, from one that never came. excursion: a held output's largest distance
+    from its rail over the window, as a share of the supply."""
     dut: str
     captured: bool
     push_out: float = None
     why: str = ""
     settled: bool = None
+    excursion: float = None
 
     def __post_init__(self):
         if self.settled is None:
@@ -149,18 +156,47 @@ def judge(measures, expected_level, vdd, long_delay, moves=True):
                                                  f"{long_delay * 1e12:.4g} ps, limit {PUSH_OUT * 100:g}%", True)
         return Outcome(dut, True, push_out)
     peak, trough = _need(found, "peak", dut), _need(found, "trough", dut)
-    if not trough <= final <= peak:
+    slack = EXTREMES_SLACK * vdd
+    if not (trough <= peak and trough - slack <= final <= peak + slack):
         raise spice.SpiceError(f"{dut}: final {final:.6g} V outside min {trough:.6g} V .. max {peak:.6g} V")
+    peak, trough = max(peak, final), min(trough, final)
     excursion = max(abs(peak - rail), abs(trough - rail))
+    share = excursion / vdd
     if not reached:
-        return Outcome(dut, False, None, f"moved to {final:.4g} V, expected to hold {rail:.4g} V")
+        return Outcome(dut, False, None, f"moved to {final:.4g} V, expected to hold {rail:.4g} V", False, share)
     if excursion >= RUNT_SHARE * vdd:
         return Outcome(dut, False, None, f"runt of {excursion:.4g} V from {rail:.4g} V, limit "
-                                         f"{RUNT_SHARE * vdd:.4g} V, though it ended at {final:.4g} V")
+                                         f"{RUNT_SHARE * vdd:.4g} V, though it ended at {final:.4g} V", True, share)
     if tcq is not None:
         raise spice.SpiceError(f"tcq_{dut} crossed at {tcq:.6g} s while the output stayed within "
                                f"{excursion:.4g} V of {rail:.4g} V")
-    return Outcome(dut, True, None)
+    return Outcome(dut, True, None, "", True, share)
+
+
+def steer(outcome):
+    """(settled, push-out) of an Outcome for search.find_constraint, whose residual is push-out - PUSH_OUT.
+
+    A moving output gives its push-out. A held output gives PUSH_OUT x excursion / RUNT_SHARE, its
+    excursion scaled so that the two limits meet: it passes the search where it passes judge(), and
+    a runt that ended right still has a residual for the chord. One that flipped has none.
+    """
+    if not isinstance(outcome, Outcome):
+        raise TypeError(f"{outcome!r} is not an Outcome")
+    if not outcome.settled:
+        return False, None
+    if outcome.push_out is not None:
+        push_out = outcome.push_out
+    elif outcome.excursion is not None:
+        push_out = PUSH_OUT * outcome.excursion / RUNT_SHARE
+    else:
+        raise ValueError(f"{outcome.dut}: settled with neither a push-out nor an excursion")
+    if (push_out <= PUSH_OUT) != outcome.captured:
+        # judge() compares the delay or excursion itself; the ratio here may round across the limit
+        # at an exact tie, and then the verdict is judge()'s, the ratio moved onto its side of the limit
+        if not math.isclose(push_out, PUSH_OUT, rel_tol=1e-12, abs_tol=0.0):
+            raise ValueError(f"{outcome.dut}: the search's limit and the criterion disagree on {outcome!r}")
+        push_out = PUSH_OUT if outcome.captured else math.nextafter(PUSH_OUT, math.inf)
+    return True, push_out
 
 
 def _badness(outcome):

@@ -11,11 +11,13 @@ from . import delay
 from .arcs import load_index
 from .cells import netlist_ports
 from .corners import KIT_CORNERS, corner as corner_by_name, factor_cells, shipped_liberty, threshold_corners
-from .liberty import CellModel, TimingModel, read_conventions, write_library
+from .liberty import CellModel, Table1D, TimingModel, read_conventions, write_library
 from .pool import Pool
-from .tables import midpoints
+from .tables import Table, midpoints
 
 REFERENCE_CORNER = "typ_1p20V_25C"
+# cells whose timing checks checks.py measures (its cases wire CLK, D and RESET_B of a flip-flop)
+CHECK_CELLS = ("sg13g2_dfrbp_1",)
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 CAPACITANCE_INDEX = 2
 
@@ -65,6 +67,8 @@ class CornerResult:
     omitted: list = field(default_factory=list)
     left_out: list = field(default_factory=list)
     step_study: dict = None
+    # checks.CheckResult where the run measured the cell's timing checks
+    checks: object = None
     # ngspice runs, DUT-transients and core-seconds of this cell at this corner, and the Liberty values written
     cost: dict = field(default_factory=dict)
 
@@ -107,7 +111,7 @@ def corner_factor(target, netlists, folder, pool, cells=None):
     return float(f"{max(ratios.values()):.3g}"), ratios
 
 
-def characterise(cell, corner_name, netlist, folder, pool, factor):
+def characterise(cell, corner_name, netlist, folder, pool, factor, with_checks=False):
     target = corner_by_name(corner_name)
     shipped = shipped_liberty(target)
     conventions = read_conventions(shipped)
@@ -142,7 +146,46 @@ def characterise(cell, corner_name, netlist, folder, pool, factor):
     for (label, _, where), values in zip(runs, pool.map(runs, title=corner_name)):
         pin = label.split()[-1]
         result.capacitance[pin] = delay.capacitance_values(bench, values, where)
+    if with_checks and cell in CHECK_CELLS:
+        # the checks' axes are the shipped templates' times the same corner scale; Q carries the
+        # cell's first load index, the least it is ever timed at (the kit does not say what load its
+        # checks were measured with)
+        template = shipped_liberty(corner_by_name(REFERENCE_CORNER))
+        data_axis, clock_axis, pulse_axis = _timing_checks().corner_axes(shipped, template, factor, units)
+        result.checks = _timing_checks().characterise_checks(bench, data_axis, clock_axis, pulse_axis, loads[0],
+                                                          folder, jobs=pool.jobs)
     return result
+
+
+def _timing_checks():
+    # checks.py builds on constraint.py, which reads this module's helpers: imported when first used
+    from . import checks
+    return checks
+
+
+def check_models(result):
+    """TimingModels of the cell's timing checks; a group with a table left out is left out whole, since
+    the shipped group lists both its tables (the reason goes to result.left_out)."""
+    if result.checks is None:
+        return []
+    groups = {}
+    for kind in _timing_checks().KINDS.values():
+        groups.setdefault((kind.pin, kind.related_pin, kind.timing_type), []).append(kind)
+    models = []
+    for (pin, related, timing_type), kinds in groups.items():
+        missing = [(kind, result.checks.tables.get(kind.name)) for kind in kinds]
+        bad = [(kind, table) for kind, table in missing if table is None or table.left_out]
+        if bad:
+            for kind, table in bad:
+                reason = dict(result.checks.left_out).get(kind.name) or (table.left_out if table else "not measured")
+                result.left_out.append(f"{result.cell} {pin} {timing_type} {related} {kind.table}: {reason}")
+            continue
+        tables = {}
+        for kind, table in missing:
+            tables[kind.table] = Table1D(table.index_1, table.values[:, 0]) if kind.one_d else \
+                Table(table.index_1, table.index_2, table.values)
+        models.append(TimingModel(pin, related, timing_type, tables))
+    return models
 
 
 def cell_model(result):
@@ -166,7 +209,7 @@ def cell_model(result):
                                        f"({abs(predicted - simulated) * 1e12:.2f} ps)")
                 continue
             timing.append(TimingModel(pin, delay.GROUPS[group.group].related_pin, timing_type, dict(tables)))
-    return CellModel(result.cell, result.capacitance, timing)
+    return CellModel(result.cell, result.capacitance, timing + check_models(result))
 
 
 def group_arcs_of_output(group, output):
@@ -205,7 +248,29 @@ def summary(result):
             "capacitance_pf": {pin: {kind: round(value * 1e12, 8) for kind, value in values.items()}
                                for pin, values in result.capacitance.items()},
             "groups": groups, "omitted": result.omitted, "left_out": result.left_out,
-            "step_study": result.step_study, "cost": result.cost}
+            "step_study": result.step_study, "cost": result.cost, "checks": check_summary(result.checks)}
+
+
+def check_summary(found):
+    """Plain data of a checks.CheckResult: the floor, and per table its axes, values, centres and cost."""
+    if found is None:
+        return None
+    tables = {}
+    for name, table in found.tables.items():
+        kind = _timing_checks().KINDS[name]
+        values = [record for record in table.searches if record["value"] is not None]
+        tables[name] = {
+            "pin": kind.pin, "related_pin": kind.related_pin, "timing_type": kind.timing_type, "table": kind.table,
+            "index_1_ns": [round(float(v) * 1e9, 6) for v in table.index_1],
+            "index_2_ns": None if table.index_2 is None else [round(float(v) * 1e9, 6) for v in table.index_2],
+            "values_ns": None if table.values is None else np.round(table.values * 1e9, 6).tolist(),
+            "passes": table.passes, "worst_budget_ps": None if table.worst is None else round(table.worst * 1e12, 3),
+            "centres": [{key: (round(value * 1e9, 6) if isinstance(value, float) and key != "holds" else value)
+                         for key, value in row.items()} for row in (table.centres or [])],
+            "left_out": table.left_out, "searched": len(table.searches), "values_found": len(values),
+            "dut_transients": table.transients}
+    floor = dict(found.floor)
+    return {"floor": floor, "tables": tables, "left_out": found.left_out}
 
 
 def values_written(model):
@@ -218,7 +283,7 @@ def _counters(pool):
     return {"runs": pool.runs, "dut_transients": pool.dut_transients, "core_seconds": pool.core_seconds}
 
 
-def run(cells, corner_names, netlists, out, build, jobs=None, generator=""):
+def run(cells, corner_names, netlists, out, build, jobs=None, generator="", with_checks=False):
     pool = Pool(jobs)
     written = []
     for corner_name in corner_names:
@@ -229,7 +294,7 @@ def run(cells, corner_names, netlists, out, build, jobs=None, generator=""):
         factor_cost = {key: value - before[key] for key, value in _counters(pool).items()}
         for cell in cells:
             before = _counters(pool)
-            result = characterise(cell, corner_name, netlists[cell], build, pool, factor)
+            result = characterise(cell, corner_name, netlists[cell], build, pool, factor, with_checks)
             models.append(cell_model(result))
             result.cost = {key: value - before[key] for key, value in _counters(pool).items()}
             result.cost["values"] = values_written(models[-1])

@@ -17,8 +17,10 @@ import re
 
 import numpy as np
 
-from belowrail.char.arcs import CellInfo, LibertyError, _arc, plain, read_cell, read_library_group
-from belowrail.char.tables import Table
+from belowrail.char.arcs import (CellInfo, LibertyError, cell_group, declared_templates, plain, read_cell,
+                                 read_library_group, template_name, template_variables, timing_groups)
+# Table1D lives with Table so that arcs.py can read check tables; callers keep importing it from here
+from belowrail.char.tables import Table, Table1D  # noqa: F401
 from belowrail.units import LibertyUnits
 
 UNIT_ATTRIBUTES = ("time_unit", "capacitive_load_unit", "voltage_unit", "current_unit",
@@ -116,17 +118,6 @@ def read_conventions(path):
         in_place_swap_mode=text("in_place_swap_mode"),
         defaults={name: number(name) for name in DEFAULT_ATTRIBUTES},
     )
-
-
-@dataclass
-class Table1D:
-    """A table of one variable, in SI: values[i] at index_1[i] (a min_pulse_width table of the kit)."""
-    index_1: np.ndarray
-    values: np.ndarray
-
-    def __post_init__(self):
-        self.index_1 = np.asarray(self.index_1, float)
-        self.values = np.asarray(self.values, float)
 
 
 @dataclass
@@ -247,20 +238,10 @@ def shipped_templates(path, cell_name):
     """{arc key: {table: template}} of a shipped cell, and {template: variables} of its library."""
     path = Path(path)
     library = read_library_group(path, cell_name)
-    variables = {}
-    for group in library.get_groups("lu_table_template"):
-        name = (plain(group.args[0]) or str(group.args[0])) if group.args else None
-        names = [group.get(f"variable_{n}") for n in (1, 2, 3)]
-        variables[name] = tuple(plain(value) or str(value) for value in names if value is not None)
-    cells = library.get_groups("cell", cell_name)
-    if len(cells) != 1:
-        raise LibertyError(f"cell {cell_name} is not in {path}")
-    tables = {}
-    for pin in cells[0].get_groups("pin"):
-        for timing in pin.get_groups("timing"):
-            arc = _arc(plain(pin.args[0]), timing, path, cell_name)
-            tables[arc.key] = {child.group_name: (plain(child.args[0]) or str(child.args[0])) if child.args else None
-                               for child in timing.groups if child.group_name in arc.tables}
+    variables = {name: template_variables(group) for name, group in declared_templates(library).items()}
+    tables = {arc.key: {child.group_name: template_name(child) for child in timing.groups
+                        if child.group_name in arc.tables}
+              for arc, timing in timing_groups(cell_group(library, path, cell_name), path, cell_name)}
     return tables, variables
 
 

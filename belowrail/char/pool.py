@@ -1,11 +1,14 @@
 """Runs in parallel: one ngspice process per worker, each run in its own folder.
 
 The executor follows the concurrent.futures interface, so a dask.distributed Client can stand in.
+Several threads may call map at once (the timing checks search their tables side by side): a
+semaphore holds the ngspice processes to the pool's job count and a lock keeps its counters whole.
 """
 from concurrent.futures import ThreadPoolExecutor, as_completed
 import os
 import re
 import sys
+import threading
 import time
 
 from . import spice
@@ -23,10 +26,11 @@ def dut_count(deck):
     return len(_INSTANCE.findall(deck))
 
 
-def _timed(deck, folder):
-    start = time.monotonic()
-    values = spice.run(deck, folder)
-    return values, time.monotonic() - start
+def _timed(deck, folder, slots):
+    with slots:
+        start = time.monotonic()
+        values = spice.run(deck, folder)
+        return values, time.monotonic() - start
 
 
 class Pool:
@@ -38,20 +42,23 @@ class Pool:
         self.runs = 0
         self.core_seconds = 0.0
         self.dut_transients = 0
+        self._slots = threading.BoundedSemaphore(self.jobs)
+        self._lock = threading.Lock()
 
     def map(self, runs, title=""):
         runs = list(runs)
         results = [None] * len(runs)
         with ThreadPoolExecutor(max_workers=self.jobs) as executor:
-            futures = {executor.submit(_timed, deck, folder): number
+            futures = {executor.submit(_timed, deck, folder, self._slots): number
                        for number, (label, deck, folder) in enumerate(runs)}
             try:
                 for done, future in enumerate(as_completed(futures), 1):
                     number = futures[future]
                     results[number], seconds = future.result()
-                    self.runs += 1
-                    self.core_seconds += seconds
-                    self.dut_transients += dut_count(runs[number][1])
+                    with self._lock:
+                        self.runs += 1
+                        self.core_seconds += seconds
+                        self.dut_transients += dut_count(runs[number][1])
                     print(f"[{done}/{len(runs)}] {title} {runs[number][0]} {seconds:.1f} s",
                           file=self.stream, flush=True)
             except BaseException:

@@ -35,6 +35,7 @@ def write(folder, results, generator, pool):
         for pin, values in data["capacitance_pf"].items():
             lines.append(f"| {pin} | {values['rise_capacitance']:.6f} | {values['fall_capacitance']:.6f} |")
         lines += ["", *_step_lines(data["step_study"]), "", *_cost_lines(data["cost"])]
+        lines += _check_lines(data.get("checks"))
         failures = [item for group in data["groups"].values() for item in group["failures"]]
         lines += ["", "Functional failures: " + ("; ".join(failures) if failures else "none") + ".",
                   "Left out of the library: " + ("; ".join(data["left_out"]) if data["left_out"] else "nothing") + ".",
@@ -76,3 +77,33 @@ def _cost_lines(cost):
             "", f"The corner's transition index scale took {factor.get('runs', 0)} runs, "
             f"{factor.get('dut_transients', 0)} DUT-transients and {factor.get('core_seconds', 0):.0f} core-seconds "
             "once for the corner, not counted above."]
+
+
+def _check_lines(found):
+    """The timing checks of the cell here: the noise floor and, per table, its axes, refinement and cost."""
+    if not found:
+        return []
+    floor = found["floor"]
+    spreads = ", ".join(f"{table} {'not measured' if spread is None else f'{spread * 1e12:.3f} ps'}"
+                        for table, spread in floor["tables"].items())
+    lines = ["", "### Timing checks", "",
+             f"Noise floor (setup at {floor['point']}: reltol 1e-4 and 1e-5, maximum step halved, time origin shifted; "
+             f"bound 2 ps): {spreads}; the corner's floor "
+             + ("not measured" if floor["floor"] is None else f"{floor['floor'] * 1e12:.3f} ps")
+             + (", under the bound." if floor["holds"] else ", not under the bound: every check is left out.")]
+    if not found["tables"]:
+        return lines
+    lines += ["", "Each table is searched at every grid point and every centre; a centre holds where |bilinear - "
+                  "searched| + 2 x 1 ps + 2 x the floor is within 10 ps, and where one does not, its intervals are "
+                  "halved (checks.MAX_POINTS points per axis at most). Values in ns; the constrained pin's "
+                  "transition is index_1, the related pin's index_2.", "",
+              "| pin | timing_type | table | index_1 (ns) | index_2 (ns) | passes | worst budget (ps) | values searched | "
+              "DUT-transients | per value | left out |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for table in found["tables"].values():
+        per = table["dut_transients"] / table["searched"] if table["searched"] else float("nan")
+        index_2 = ", ".join(f"{v:g}" for v in table["index_2_ns"]) if table["index_2_ns"] else "-"
+        worst = "-" if table["worst_budget_ps"] is None else f"{table['worst_budget_ps']:.1f}"
+        lines.append(f"| {table['pin']} | {table['timing_type']} | {table['table']} | "
+                     f"{', '.join(f'{v:g}' for v in table['index_1_ns'])} | {index_2} | {table['passes']} | {worst} | "
+                     f"{table['searched']} | {table['dut_transients']} | {per:.2f} | {table['left_out'] or 'no'} |")
+    return lines

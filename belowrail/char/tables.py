@@ -1,7 +1,9 @@
 """NLDM grids: bilinear interpolation and the midpoint test that decides where an index gains a point.
 
-A table is indexed by input transition (index_1) and output load (index_2), in SI. Inside the
-grid, interpolation is bilinear, as OpenSTA's table model does for a 2-D table.
+A table is indexed by input transition (index_1) and output load (index_2), in SI; a timing check's
+by constrained pin transition (index_1) and related pin transition (index_2), or by the constrained
+pin's alone (Table1D). Inside the grid, interpolation is bilinear, as OpenSTA's table model does for
+a 2-D table.
 """
 from dataclasses import dataclass, field
 import numpy as np
@@ -33,6 +35,17 @@ class Table:
 
     def __call__(self, x1, x2):
         return bilinear(self.index_1, self.index_2, self.values, x1, x2)
+
+
+@dataclass
+class Table1D:
+    """A table of one variable, in SI: values[i] at index_1[i] (a min_pulse_width table of the kit)."""
+    index_1: np.ndarray
+    values: np.ndarray
+
+    def __post_init__(self):
+        self.index_1 = np.asarray(self.index_1, float)
+        self.values = np.asarray(self.values, float)
 
 
 def _bracket(index, x):

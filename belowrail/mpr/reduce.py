@@ -69,7 +69,7 @@ def parser():
                                 "a ramp through 1 kohm, by each net's driver cell at each --corners, or both")
     arguments.add_argument("--corners", default=",".join(CI_CORNERS),
                            help="corners of the driver check (and the first one's library loads the ramp check)")
-    arguments.add_argument("--libraries", default="lib/ci",
+    arguments.add_argument("--libraries", default="lib",
                            help="folder of <corner>/sg13g2_belowrail_<corner>.lib, whose input pin capacitances "
                                 "load the nets")
     arguments.add_argument("--netlists", default="build/extracted", help="folder of the driver's extracted netlist")

@@ -1,0 +1,1033 @@
+"""Timing checks of a flip-flop: setup, hold, recovery, removal and min_pulse_width tables (issue 10).
+
+Every table is a search of the least passing offset x at each point of its grid, larger x being
+safer, between the threshold crossings (input_threshold_pct_rise/fall) of two edges:
+
+    setup_rising        x = t(CLK rises) - t(D moves)         Q takes D's new value
+    hold_rising         x = t(D moves back) - t(CLK rises)    Q takes D's value before the move
+    recovery_rising     x = t(CLK rises) - t(RESET_B rises)   Q takes D (1) at the clock
+    removal_rising      x = t(RESET_B rises) - t(CLK rises)   Q stays cleared (0): a held output
+    min_pulse_width     x = width of a CLK high (rise_constraint) or low (fall_constraint) pulse, or
+                        of a RESET_B low pulse (fall_constraint); Q takes its new value
+
+rise_constraint and fall_constraint of setup and hold are D rising and falling. A pulse-width table
+has two cases, Q rising and Q falling, and its value is the larger: an offset passes only where every
+case passes (criterion.worst). Each DUT passes where criterion.judge passes it: Q ends at its value
+with CLK->Q (RESET_B->Q for the reset pulse) at most PUSH_OUT above the same case's delay at a long
+offset L, or, for a held output, within RUNT_SHARE of its rail over the whole window. Removal's
+window is scaled by recovery's long-offset delay at the same point.
+
+Before anything moves, a DUT's nodes come from delay.run_history of its state (q, master, CLK, D)
+with RESET_B high; a state with RESET_B low (recovery, removal) starts from a bare preset of the
+cleared storage nodes, the clear holding them, and settles over the deck's lead.
+
+Grid: the shipped template's axes (constrained, related pin transition) times the corner's
+transition scale. After each pass every centre of the grid (the last intervals included) is
+searched, and the error budget of each is
+
+    |bilinear(centre) - searched(centre)| + 2 x search.RESOLUTION + 2 x noise floor <= 10 ps.
+
+Where it fails, the cell's intervals are halved: an axis is split where the grid's own second
+difference puts at least a third of the estimated miss on it (both where an axis has no second
+difference), until every centre holds or an axis would pass MAX_POINTS; the table is then left out
+with its worst budget total. A new grid point is predicted by the table's bilinear value and
+searched within max(2 x the largest miss of the centres beside it, search.BRACKET_FLOOR); a centre is
+searched around its bilinear value within the same half-width.
+
+The noise floor (constraint.noise_variant at NOISE_POINT of setup) is measured before a corner's
+checks; at or above criterion.NOISE_BOUND the corner's checks are left out.
+
+The independent check (independent_check) reads a written library's tables, takes points off the
+grid in both axes (CHECK_FRACTIONS of a middle interval and of the last one), and runs the
+interpolated value moved criterion.CHECK_OFFSET to the safe side (must pass) and to the unsafe side
+(must fail); a miss is swept in 1 ps steps (criterion.independent_check).
+"""
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, replace
+import itertools
+import math
+from pathlib import Path
+import threading
+
+import numpy as np
+
+from . import criterion, delay, search, spice
+from .constraint import (BASELINE, ESTIMATE_MARGIN, GUESS_SHARE, LONG_DELAYS, NOISE_POINT, REFERENCE_AGREE,
+                         SEARCH_WINDOW, SETTLE_EDGES, STEP_SLACK, TIME_FORMAT, _number, lead_of, point_step,
+                         predict_grid, serpentine, threshold_share)
+from .tables import bilinear, midpoints
+
+# Points per axis at which refinement stops: the shipped template's 4 halved twice (4, 7, 13). The
+# setup pilot at tt_0p60V_m40C (reports/constraint-pilot.md) missed by up to 366 ps between the
+# shipped points; a miss falls with the square of the interval, so two halvings bring 366 ps to
+# about 23 ps there, and what still misses is left out and listed with its error.
+MAX_POINTS = 13
+# an axis takes a point where its term is at least this share of the cell's estimated miss
+AXIS_SHARE = 1 / 3
+# a searched point's bracket half-width is this many times the largest miss beside it
+MISS_WIDTH = 2.0
+# points of the independent check: this far through a middle interval and through the last one;
+# not the centres the refinement searched, so the fit never saw them
+CHECK_FRACTIONS = (0.37, 0.63)
+REFERENCE_RUNS = 2
+
+
+@dataclass(frozen=True)
+class Edge:
+    """One input edge of a DUT: pin, level after it, and its crossing: the anchor T, T - x or T + x."""
+    pin: str
+    to: int
+    at: str
+
+    def crossing(self, anchor, offset):
+        return anchor + {"anchor": 0.0, "before": -offset, "after": offset}[self.at]
+
+
+@dataclass(frozen=True)
+class Case:
+    """One DUT of a table. levels: (CLK, D, RESET_B) before any edge; state: (q, master) before any
+    edge, from the history where RESET_B is high; expected: Q's level at the end; moves: Q is timed
+    (else held); trigger: (pin, rising) of the edge that Q is timed from."""
+    name: str
+    levels: tuple
+    state: tuple
+    edges: tuple
+    expected: int
+    moves: bool
+    trigger: tuple
+
+    def level(self, pin):
+        return dict(zip(("CLK", "D", "RESET_B"), self.levels))[pin]
+
+
+@dataclass(frozen=True)
+class Kind:
+    """One table of one timing group: pin, related pin, timing_type, table name, its cases. reference:
+    the kind whose long-offset delay scales a held case's window (removal: recovery)."""
+    name: str
+    pin: str
+    related_pin: str
+    timing_type: str
+    table: str
+    cases: tuple
+    reference: str = None
+
+    @property
+    def one_d(self):
+        return self.timing_type == "min_pulse_width"
+
+    def transition_of(self, edge, constrained, related):
+        return constrained if edge.pin == self.pin else related
+
+
+def _clk_rise():
+    return Edge("CLK", 1, "anchor")
+
+
+def _kinds():
+    kinds = []
+    for table, old, new in (("rise_constraint", 0, 1), ("fall_constraint", 1, 0)):
+        kinds.append(Kind(f"setup_{table[:4]}", "D", "CLK", "setup_rising", table, (
+            Case("d", (0, old, 1), (old, old), (_clk_rise(), Edge("D", new, "before")), new, True, ("CLK", True)),)))
+    for table, old, new in (("rise_constraint", 0, 1), ("fall_constraint", 1, 0)):
+        # D moves from old to new after the clock; Q must take old, so it starts at new
+        kinds.append(Kind(f"hold_{table[:4]}", "D", "CLK", "hold_rising", table, (
+            Case("d", (0, old, 1), (new, old), (_clk_rise(), Edge("D", new, "after")), old, True, ("CLK", True)),)))
+    kinds.append(Kind("recovery_rise", "RESET_B", "CLK", "recovery_rising", "rise_constraint", (
+        Case("r", (0, 1, 0), None, (_clk_rise(), Edge("RESET_B", 1, "before")), 1, True, ("CLK", True)),)))
+    kinds.append(Kind("removal_rise", "RESET_B", "CLK", "removal_rising", "rise_constraint", (
+        Case("r", (0, 1, 0), None, (_clk_rise(), Edge("RESET_B", 1, "after")), 0, False, ("CLK", True)),),
+        reference="recovery_rise"))
+    # CLK high pulse: the master holds D already, Q the other value; the slave must take it
+    kinds.append(Kind("pulse_clk_high", "CLK", "CLK", "min_pulse_width", "rise_constraint", tuple(
+        Case(f"q{way}", (0, new, 1), (1 - new, new), (Edge("CLK", 1, "anchor"), Edge("CLK", 0, "after")), new,
+             True, ("CLK", True)) for way, new in (("r", 1), ("f", 0)))))
+    # CLK low pulse: the slave shows the old value; the master must take D before CLK rises again
+    kinds.append(Kind("pulse_clk_low", "CLK", "CLK", "min_pulse_width", "fall_constraint", tuple(
+        Case(f"q{way}", (1, new, 1), (1 - new, 1 - new), (Edge("CLK", 0, "anchor"), Edge("CLK", 1, "after")), new,
+             True, ("CLK", True)) for way, new in (("r", 1), ("f", 0)))))
+    kinds.append(Kind("pulse_reset_low", "RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", (
+        Case("q", (0, 1, 1), (1, 1), (Edge("RESET_B", 0, "anchor"), Edge("RESET_B", 1, "after")), 0, True,
+             ("RESET_B", False)),)))
+    return {kind.name: kind for kind in kinds}
+
+
+KINDS = _kinds()
+PINS = ("CLK", "D", "RESET_B")
+
+
+def history_group():
+    """One delay.Group whose presets list every history state of the checks, for delay.run_history."""
+    states = sorted({case.state + (case.level("CLK"), case.level("D")) for kind in KINDS.values()
+                     for case in kind.cases if case.state is not None})
+    presets = tuple((f"xs{n}", q, master, f"qs{n}", f"qns{n}", clock, data)
+                    for n, (q, master, clock, data) in enumerate(states))
+    return delay.Group("checks", "check", "CLK", {}, {}, (delay.Side("", {}, presets),))
+
+
+GROUP = history_group()
+
+
+@dataclass(frozen=True)
+class Point:
+    """A point of a table: constrained and related pin transitions (s); label names it in decks."""
+    label: str
+    constrained: float
+    related: float
+
+
+@dataclass(frozen=True)
+class Dut:
+    name: str
+    case: Case
+    offset: float
+
+
+def pwl(initial, ramps):
+    """PWL points (t, level) of one pin: the initial level, then each ramp (start, end, level after) in the
+    order given, each from the level the one before left. Where a ramp starts before the one before it
+    ended (a pulse narrower than its edges), the two meet where their lines cross and the pulse peaks
+    short of the rail, its threshold crossings still the ramps' own; where the lines cross at or before
+    the first ramp starts, there is no pulse and the pin keeps its level."""
+    if isinstance(initial, bool) or initial not in (0, 1):
+        raise ValueError(f"initial level {initial!r} is not 0 or 1")
+    points = [(0.0, float(initial))]
+    for ramp in ramps:
+        try:
+            start, end, level = ramp
+        except (TypeError, ValueError):
+            raise ValueError(f"ramp {ramp!r} is not (start, end, level)") from None
+        for value in (start, end):
+            if isinstance(value, bool) or not isinstance(value, (int, float)):
+                raise ValueError(f"ramp {ramp!r}: {value!r} is not a time")
+            if not math.isfinite(value):
+                raise ValueError(f"ramp {start!r} .. {end!r} is not a ramp after time 0")
+        if isinstance(level, bool) or level not in (0, 1):
+            raise ValueError(f"ramp {ramp!r}: level {level!r} is not 0 or 1")
+        if not end > start > 0:
+            raise ValueError(f"ramp {start!r} .. {end!r} is not a ramp after time 0")
+        last_t, last_v = points[-1]
+        if start >= last_t:
+            points += [(float(start), last_v), (float(end), float(level))]
+            continue
+        if len(points) < 3:
+            raise ValueError(f"ramp {ramp!r} starts before the level it leaves was reached")
+        # the ramp before ran from points[-2] to points[-1]; this one leaves that ramp's level
+        (t0, v0), (t1, v1) = points[-2], points[-1]
+        slope_a = (v1 - v0) / (t1 - t0)
+        slope_b = (level - v1) / (end - start)
+        if slope_a == slope_b:
+            raise ValueError("two ramps in the same direction overlap")
+        crossing = (v1 - v0 + slope_a * t0 - slope_b * start) / (slope_a - slope_b)
+        if crossing <= t0:
+            if level != v0:
+                raise ValueError(f"ramps cross before the first starts and do not return to {v0:g}")
+            points = points[:-2]
+            continue
+        points[-1] = (crossing, v0 + slope_a * (crossing - t0))
+        points.append((float(end), float(level)))
+    return points
+
+
+def dut_ramps(kind, case, point, offset, anchor, thresholds):
+    """{pin: (initial level, [(start, end, level after)])} of one DUT, its edges crossing their
+    thresholds at the anchor, anchor - offset or anchor + offset."""
+    found = {pin: (case.level(pin), []) for pin in PINS}
+    for edge in case.edges:
+        transition = kind.transition_of(edge, point.constrained, point.related)
+        ramp = thresholds.full_swing(transition)
+        start = edge.crossing(anchor, offset) - threshold_share(thresholds, bool(edge.to)) * ramp
+        found[edge.pin][1].append((start, start + ramp, edge.to))
+    return found
+
+
+def trigger_time(kind, case, point, offset, anchor, thresholds):
+    """Threshold crossing of the edge that Q is timed from."""
+    pin, rising = case.trigger
+    edge = next(edge for edge in case.edges if edge.pin == pin and bool(edge.to) == rising)
+    return edge.crossing(anchor, offset)
+
+
+@dataclass(frozen=True)
+class Setting:
+    """What every check deck of one cell at one corner shares (SI)."""
+    cell: str
+    corner: str
+    vdd: float
+    header: str
+    netlist: str
+    ports: tuple
+    thresholds: delay.Thresholds
+    load: float
+    preset: object
+    variant: object = BASELINE
+
+
+def setting_of(bench, load):
+    def preset(name, case):
+        q_node, qn_node = f"q_{name}", f"qn_{name}"
+        if case.state is None:
+            # RESET_B low clears both latches; the deck's lead lets the other nodes follow the clear
+            return bench.flop.preset(f"x{name}", 0, 0, q_node, qn_node)
+        q, master = case.state
+        return delay._preset(bench, GROUP, (f"x{name}", q, master, q_node, qn_node, case.level("CLK"),
+                                            case.level("D")))
+    return Setting(bench.cell, bench.corner.name, bench.corner.vdd, bench.header.rstrip(), str(bench.netlist),
+                   tuple(bench.ports), bench.thresholds, load, preset)
+
+
+def _time(value):
+    return format(value, TIME_FORMAT)
+
+
+def _level(value):
+    # a pulse's peak short of the rail sets its second crossing: 1 ps of width in a 59 ns ramp needs
+    # more than six digits
+    return f"{{{value:.12g}*vdd}}"
+
+
+def _wiring(setting, name):
+    nodes = {"CLK": f"clk_{name}", "D": f"d_{name}", "RESET_B": f"rb_{name}", "VDD": "vdd", "VSS": "vss",
+             "Q": f"q_{name}", "Q_N": f"qn_{name}"}
+    unknown = [port for port in setting.ports if port not in nodes]
+    if unknown:
+        raise spice.SpiceError(f"{setting.cell}: port(s) {', '.join(unknown)} have no node in the check deck")
+    return " ".join(nodes[port] for port in setting.ports)
+
+
+def render(setting, kind, duts, point, lead, after, tstep, slew=False):
+    """The check deck of a list of DUTs of one kind at one point: (deck, tstop, t_final).
+
+    The anchor is placed so that the earliest ramp of any DUT starts `lead` after time 0 (plus the
+    variant's shift); the window closes `after` past the latest ramp end or trigger of any DUT."""
+    names = [dut.name for dut in duts]
+    if not duts or len(set(names)) != len(names):
+        raise ValueError(f"DUT names empty or repeated: {names}")
+    for name, value in (("lead", lead), ("window", after), ("step", tstep)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} {value!r} is not a positive time")
+    limits = setting.thresholds
+    variant = setting.variant
+    shift = variant.shift_share * limits.full_swing(point.related)
+    tstep = tstep * variant.step_factor
+    earliest = min(start for dut in duts for _, ramps in dut_ramps(kind, dut.case, point, dut.offset, 0.0,
+                                                                      limits).values() for start, _, _ in ramps)
+    anchor = lead + shift - earliest
+    latest = max([end for dut in duts for _, ramps in dut_ramps(kind, dut.case, point, dut.offset, anchor,
+                                                                  limits).values() for _, end, _ in ramps]
+                 + [trigger_time(kind, dut.case, point, dut.offset, anchor, limits) for dut in duts])
+    tstop = latest + after
+    t_final = tstop - 2 * tstep
+    blocks, measures, ic = [], [], []
+    for dut in duts:
+        name, case = dut.name, dut.case
+        ramps = dut_ramps(kind, case, point, dut.offset, anchor, limits)
+        blocks.append(f"* {name}: {kind.timing_type} {kind.table} case {case.name}, offset "
+                      f"{dut.offset:{TIME_FORMAT}} s")
+        for pin, node in (("CLK", "clk"), ("D", "d"), ("RESET_B", "rb")):
+            initial, edges = ramps[pin]
+            points = pwl(initial, edges)
+            text = " ".join(f"{_time(t)} {_level(v)}" for t, v in points)
+            blocks.append(f"v{node}_{name} {node}_{name} 0 pwl({text})")
+        blocks += [f"x{name} {_wiring(setting, name)} {setting.cell}", f"cq_{name} q_{name} 0 {setting.load:.6e}"]
+        measures.append(f".meas tran final_{name} find v(q_{name}) at={_time(t_final)}")
+        rising = bool(case.expected)
+        way = "rise" if rising else "fall"
+        if case.moves:
+            pin, trigger_rises = case.trigger
+            node = {"CLK": "clk", "D": "d", "RESET_B": "rb"}[pin]
+            share = limits.input_rise if trigger_rises else limits.input_fall
+            level = limits.output_rise if rising else limits.output_fall
+            measures.append(f".meas tran tcq_{name} trig v({node}_{name}) val={{{share}*vdd}} "
+                            f"{'rise' if trigger_rises else 'fall'}=1 targ v(q_{name}) val={{{level}*vdd}} {way}=last")
+            if slew:
+                first, second = (limits.slew_low, limits.slew_high) if rising else (limits.slew_high, limits.slew_low)
+                measures.append(f".meas tran slew_{name} trig v(q_{name}) val={{{first}*vdd}} {way}=last "
+                                f"targ v(q_{name}) val={{{second}*vdd}} {way}=last")
+        else:
+            settled = _time((lead + shift) / 2)
+            # to the end of the run: the time points either side of t_final are then both inside, and
+            # final (interpolated between them) lies between the extremes
+            measures += [f".meas tran peak_{name} max v(q_{name}) from={settled} to={_time(tstop)}",
+                         f".meas tran trough_{name} min v(q_{name}) from={settled} to={_time(tstop)}"]
+        ic.append(setting.preset(name, case))
+    deck = spice.render("check", cell=setting.cell, corner=setting.corner, header=setting.header,
+                        netlist=setting.netlist, pin=kind.pin, related_pin=kind.related_pin,
+                        timing_type=kind.timing_type, table=kind.table,
+                        constrained_ns=f"{point.constrained * 1e9:.6g}", related_ns=f"{point.related * 1e9:.6g}",
+                        load_ff=f"{setting.load * 1e15:.6g}", variant=variant.name, time_shift=_time(shift),
+                        step_note=f"{variant.step_factor:g} x the edge rule's",
+                        options=variant.options or "* .option: ngspice's defaults",
+                        duts="\n".join(blocks), ic="\n".join(ic), measures="\n".join(measures),
+                        tstep=_time(tstep), tstop=_time(tstop))
+    return deck, tstop, t_final
+
+
+def judge_duts(values, duts, vdd, long_delays):
+    """criterion.Outcome of every DUT; long_delays[case name] is its tcq_long."""
+    return [criterion.judge(criterion.measures_of(values, dut.name), dut.case.expected, vdd,
+                            long_delays[dut.case.name], dut.case.moves) for dut in duts]
+
+
+def long_offset(thresholds, point, estimate):
+    """L = (constrained ramp + related ramp) / 2 + LONG_DELAYS x estimate."""
+    return (thresholds.full_swing(point.constrained) + thresholds.full_swing(point.related)) / 2 \
+        + LONG_DELAYS * estimate
+
+
+class Checker:
+    """One cell at one corner: the delay estimate, the history, each point's references and the searches,
+    for every kind. cost counts what its pool ran."""
+
+    def __init__(self, bench, load, folder, variant=BASELINE):
+        self.bench, self.folder = bench, Path(folder)
+        self.setting = replace(setting_of(bench, load), variant=variant)
+        self.estimates = {}
+        self.references = {}
+        # tables search side by side, and removal needs recovery's references: one run of each
+        self._locks = {}
+        self._guard = threading.Lock()
+
+    def _lock(self, key):
+        with self._guard:
+            return self._locks.setdefault(key, threading.Lock())
+
+    def _run(self, label, deck, folder):
+        return self.bench.pool.map([(f"{self.bench.cell} {label}", deck, folder)], title=self.bench.corner.name)[0]
+
+    def _moving_kind(self, kind):
+        return KINDS[kind.reference] if kind.reference else kind
+
+    def estimate(self, kind, ends):
+        """(least and largest) of the largest delay of the kind's cases at a long offset at the grid's two
+        ends, from a bare preset, the window growing by count until every DUT switches."""
+        kind = self._moving_kind(kind)
+        if kind.name in self.estimates:
+            return self.estimates[kind.name]
+        window = delay.PILOT_FIRST_WINDOW
+        failed = []
+        for attempt in range(delay.PILOT_TRIES):
+            found, failed = [], []
+            for point in ends:
+                long = long_offset(self.setting.thresholds, point, window)
+                duts = [Dut(f"{kind.name}_{case.name}_{point.label}_est", case, long) for case in kind.cases]
+                step = point_step(window, min(point.constrained, point.related, window))
+                deck, _, _ = render(self.setting, kind, duts, point, lead_of(window), delay.WINDOW_AFTER * window,
+                                    step, slew=True)
+                values = self._run(f"{kind.name} estimate {point.label}", deck,
+                                   self.folder / kind.name / "estimate" / f"{point.label}_w{attempt}")
+                try:
+                    delays = [self._reference_delay(values, dut, "estimate") for dut in duts]
+                except delay.FunctionalFailure as failure:
+                    failed.append(str(failure))
+                    continue
+                found.append((point, max(delays), min(_number(values, f"slew_{dut.name}") for dut in duts)))
+            if not failed:
+                self.estimates[kind.name] = found
+                return found
+            window *= delay.PILOT_GROWTH
+        raise delay.FunctionalFailure(f"{self.bench.cell} {kind.name} at {self.bench.corner.name}: a DUT did not "
+                                      f"switch within {delay.PILOT_TRIES} windows: {failed[0]}")
+
+    def delay_estimate(self, kind, point):
+        """ESTIMATE_MARGIN x the ends' delay, interpolated in the related pin's transition (the
+        constrained pin's for a pulse width, whose edges are both the pin's)."""
+        (first, tcq_first, _), (last, tcq_last, _) = self.estimates[self._moving_kind(kind).name]
+        axis = (lambda p: p.constrained) if kind.one_d else (lambda p: p.related)
+        if axis(first) == axis(last):
+            return ESTIMATE_MARGIN * max(tcq_first, tcq_last)
+        tcq = np.interp(axis(point), [axis(first), axis(last)], [tcq_first, tcq_last])
+        return ESTIMATE_MARGIN * float(max(tcq, min(tcq_first, tcq_last)))
+
+    def _reference_delay(self, values, dut, where):
+        vdd = self.setting.vdd
+        final = _number(values, f"final_{dut.name}")
+        expected = dut.case.expected
+        reached = final > delay.FINAL_SHARE * vdd if expected else final < (1 - delay.FINAL_SHARE) * vdd
+        if not reached:
+            raise delay.FunctionalFailure(f"{where}: {dut.name} ended at {final:.4g} V at the long offset, "
+                                          f"expected {expected * vdd:.4g} V")
+        tcq = _number(values, f"tcq_{dut.name}")
+        if tcq <= 0:
+            raise spice.SpiceError(f"{where}: tcq_{dut.name} {tcq:.6g} s is not positive")
+        return tcq
+
+    def reference(self, kind, point, check_long=False):
+        """({case: tcq_long}, fastest edge, step) of a point: one deck of the moving kind's cases at L
+        (and 2 L, which must agree within REFERENCE_AGREE, with check_long), run again once at a finer
+        step where its own edges ask for one. A held kind takes its reference kind's."""
+        moving = self._moving_kind(kind)
+        key = (moving.name, point.label)
+        with self._lock(key):
+            found = self.references.get(key) or self._new_reference(moving, point, check_long)
+            self.references[key] = found
+        if moving is kind:
+            return found
+        delays, fastest, step = found
+        # a held case has no delay of its own: its window follows the moving kind's slowest case
+        return {case.name: max(delays.values()) for case in kind.cases}, fastest, step
+
+    def _new_reference(self, moving, point, check_long):
+        estimate = self.delay_estimate(moving, point)
+        slew = min(slew for _, _, slew in self.estimates[moving.name])
+        long = long_offset(self.setting.thresholds, point, estimate)
+        offsets = (long, 2 * long) if check_long else (long,)
+        duts = [Dut(f"{moving.name}_{case.name}_{point.label}_l{n}", case, offset)
+                for case in moving.cases for n, offset in enumerate(offsets)]
+        step = min(point.constrained, point.related, slew) / delay.STEPS_PER_EDGE
+        for attempt in range(REFERENCE_RUNS):
+            deck, _, _ = render(self.setting, moving, duts, point, lead_of(estimate),
+                                delay.WINDOW_AFTER * estimate, step, slew=True)
+            where = self.folder / moving.name / point.label / f"reference{attempt}"
+            values = self._run(f"{moving.name} reference {point.label}", deck, where)
+            delays = {}
+            for case in moving.cases:
+                first, *rest = [dut for dut in duts if dut.case == case]
+                delays[case.name] = self._reference_delay(values, first, where)
+                for other in rest:
+                    longer = self._reference_delay(values, other, where)
+                    if abs(longer - delays[case.name]) > REFERENCE_AGREE * longer:
+                        raise spice.SpiceError(f"{where}: {case.name} tcq {delays[case.name]:.6g} s at L and "
+                                               f"{longer:.6g} s at 2 L differ by more than "
+                                               f"{REFERENCE_AGREE:.2%}: L is not a long offset")
+            slews = [_number(values, f"slew_{dut.name}") for dut in duts]
+            fastest = min([value * self.setting.thresholds.derate for value in slews]
+                          + [point.constrained, point.related])
+            if fastest <= 0:
+                raise spice.SpiceError(f"{where}: a slew of Q is not a positive time")
+            needed = point_step(min(delays.values()), fastest)
+            if needed * (1 + STEP_SLACK) >= step:
+                break
+            step = needed
+        else:
+            raise spice.SpiceError(f"{where}: after {REFERENCE_RUNS} runs the point's edges still ask for a "
+                                   f"step of {needed:.4g} s, finer than the {step:.4g} s run")
+        if max(delays.values()) > estimate:
+            raise spice.SpiceError(f"{where}: tcq_long {max(delays.values()):.4g} s is above the estimate "
+                                   f"{estimate:.4g} s that set L and the window")
+        return delays, fastest, step
+
+    def offsets_outcomes(self, kind, point, offsets, tag):
+        """criterion outcomes of every case at each offset, one deck for all: [[Outcome per case]]."""
+        delays, fastest, step = self.reference(kind, point)
+        after = SEARCH_WINDOW * max(delays.values()) + SETTLE_EDGES * fastest
+        duts = [Dut(f"{kind.name}_{case.name}_{point.label}_{tag}_{n}", case, offset)
+                for n, offset in enumerate(offsets) for case in kind.cases]
+        deck, _, _ = render(self.setting, kind, duts, point, lead_of(max(delays.values())), after, step)
+        values = self._run(f"{kind.table} {kind.timing_type} {point.label} {tag}", deck,
+                           self.folder / kind.name / point.label / tag)
+        found = judge_duts(values, duts, self.setting.vdd, delays)
+        width = len(kind.cases)
+        return [found[n * width:(n + 1) * width] for n in range(len(offsets))]
+
+    def search(self, kind, point, predicted, half_width=None):
+        """One table value: {value, trace, transients, ...}, value None with the error where the search
+        stopped."""
+        self.reference(kind, point)
+        calls = itertools.count()
+        log = []
+
+        def evaluate(offsets):
+            tag = f"s{next(calls):02d}"
+            rows = self.offsets_outcomes(kind, point, offsets, tag)
+            log.extend((offset, criterion.worst(row)) for offset, row in zip(offsets, rows))
+            return [criterion.steer(criterion.worst(row)) for row in rows]
+
+        name = f"{self.bench.cell} {kind.pin} {kind.timing_type} {kind.related_pin} {kind.table} {point.label}"
+        record = {"point": point.label, "kind": kind.name, "predicted": predicted}
+        try:
+            if half_width is None:
+                found = search.find_constraint(evaluate, predicted, name)
+            else:
+                found = search.find_constraint(evaluate, predicted, name, share=0.0,
+                                               floor=max(half_width, search.BRACKET_FLOOR))
+            record.update(value=found.value, calls=found.calls, transients=found.transients * len(kind.cases))
+        except search.SearchError as error:
+            record.update(value=None, error=str(error), calls=None, transients=len(log) * len(kind.cases))
+        record["trace"] = [[offset, outcome.captured, outcome.why] for offset, outcome in log]
+        return record
+
+
+def split_axes(values, index_1, index_2, i, j):
+    """(split axis 1, split axis 2) for grid cell (i, j) whose centre missed: each axis' share of the
+    bilinear miss, |second difference| x h^2 / 8 from the grid's own values beside the cell, taken
+    where three points along the axis exist; an axis takes a point where its share is at least
+    AXIS_SHARE; both where no share can be formed."""
+    def term(axis_values, axis, k, other):
+        # second derivative along the axis at the cell's two lines, from the nearest three points
+        if len(axis) < 3:
+            return None
+        first = min(max(k - 1, 0), len(axis) - 3)
+        x = axis[first:first + 3]
+        found = []
+        for line in other:
+            y = axis_values(line)[first:first + 3]
+            slope_a = (y[1] - y[0]) / (x[1] - x[0])
+            slope_b = (y[2] - y[1]) / (x[2] - x[1])
+            found.append(abs(2 * (slope_b - slope_a) / (x[2] - x[0])))
+        h = axis[k + 1] - axis[k]
+        return max(found) * h * h / 8
+    values = np.asarray(values, float)
+    one = term(lambda line: values[:, line], np.asarray(index_1, float), i, (j, j + 1))
+    two = term(lambda line: values[line, :], np.asarray(index_2, float), j, (i, i + 1))
+    if one is None or two is None or one + two == 0:
+        return True, True
+    total = one + two
+    return one >= AXIS_SHARE * total, two >= AXIS_SHARE * total
+
+
+def _refined(index, intervals):
+    index = list(np.asarray(index, float))
+    added = sorted({(index[k] + index[k + 1]) / 2 for k in intervals})
+    return np.array(sorted(index + added))
+
+
+@dataclass
+class TableResult:
+    kind: str
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values: np.ndarray
+    passes: int = 0
+    centres: list = None
+    worst: float = None
+    left_out: str = None
+    searches: list = None
+    transients: int = 0
+
+
+def _label(*transitions):
+    return "p" + "_".join(f"{t * 1e12:.6g}".replace(".", "p").replace("-", "m") for t in transitions)
+
+
+def characterise_table(checker, kind, index_1, index_2, floor, jobs=1):
+    """A table of one kind, refined against the budget; index_2 is None for a one-variable table.
+
+    Grid points of the first pass are searched in serpentine order, each predicted from its known
+    neighbours (constraint.predict_grid), the first at GUESS_SHARE x tcq_long. Every later point and
+    every centre is predicted by the table's bilinear value and searched in parallel."""
+    one_d = index_2 is None
+    index_1 = np.asarray(index_1, float)
+    index_2 = np.array([0.0]) if one_d else np.asarray(index_2, float)
+    known, records = {}, []
+
+    def point_of(t, c):
+        return Point(_label(t) if one_d else _label(t, c), t, t if one_d else c)
+
+    corners = {(index_1[a], index_2[b]) for a in (0, -1) for b in (0, -1)}
+
+    def run(t, c, predicted, half):
+        point = point_of(t, c)
+        # at the grid's four corners a second DUT at 2 L shows that L is long
+        checker.reference(kind, point, check_long=(t, c) in corners)
+        if predicted is None:
+            delays = checker.reference(kind, point)[0]
+            predicted = GUESS_SHARE * max(delays.values())
+        record = checker.search(kind, point, predicted, half)
+        record.update(constrained=float(t), related=None if one_d else float(c))
+        return record
+
+    def table_of(i1, i2):
+        return np.array([[known[(t, c)] for c in i2] for t in i1])
+
+    # first pass over the grid, in serpentine order so that each point has a searched neighbour
+    order = serpentine(len(index_1), len(index_2))
+    for i, j in order:
+        t, c = index_1[i], index_2[j]
+        grid = {(a, b): known[(index_1[a], index_2[b])] for a in range(len(index_1)) for b in range(len(index_2))
+                if (index_1[a], index_2[b]) in known}
+        predicted = predict_grid(grid, i, j, index_1, index_2)
+        record = run(t, c, predicted, None)
+        records.append(record)
+        if record["value"] is None:
+            return _failed(kind, index_1, index_2, records, f"search failed at {record['point']}: {record['error']}")
+        known[(t, c)] = record["value"]
+    passes = 0
+    misses = {}
+    while True:
+        values = table_of(index_1, index_2)
+        centres = [(a, b) for a in range(len(index_1) - 1) for b in range(max(len(index_2) - 1, 1))]
+        todo = []
+        for a, b in centres:
+            t = (index_1[a] + index_1[a + 1]) / 2
+            c = index_2[0] if one_d else (index_2[b] + index_2[b + 1]) / 2
+            if (t, c) in known:
+                continue
+            predicted = float(np.interp(t, index_1, values[:, 0])) if one_d else \
+                float(bilinear(index_1, index_2, values, t, c))
+            todo.append((t, c, predicted, _half_width(misses, t, c)))
+        records += _parallel(run, todo, jobs)
+        if any(record["value"] is None for record in records):
+            bad = next(record for record in records if record["value"] is None)
+            return _failed(kind, index_1, index_2, records, f"search failed at {bad['point']}: {bad['error']}")
+        for record in records:
+            key = (record["constrained"], record["related"] if not one_d else index_2[0])
+            known.setdefault(key, record["value"])
+        rows, split_1, split_2 = [], set(), set()
+        # the half-widths of the next points come from this pass's centres, the cells they lie in
+        misses_now = {}
+        for a, b in centres:
+            t = (index_1[a] + index_1[a + 1]) / 2
+            c = index_2[0] if one_d else (index_2[b] + index_2[b + 1]) / 2
+            predicted = float(np.interp(t, index_1, values[:, 0])) if one_d else \
+                float(bilinear(index_1, index_2, values, t, c))
+            miss = predicted - known[(t, c)]
+            misses_now[(t, c)] = (miss, index_1[a], index_1[a + 1], index_2[b] if not one_d else 0.0,
+                              index_2[b + 1] if not one_d else 0.0)
+            held = criterion.budget(abs(miss), search.RESOLUTION, floor)
+            rows.append({"constrained": float(t), "related": None if one_d else float(c), "searched": known[(t, c)],
+                         "interpolated": predicted, "miss": miss, "budget": held.total, "holds": held.holds})
+            if not held.holds:
+                if one_d:
+                    split_1.add(a)
+                else:
+                    one, two = split_axes(values, index_1, index_2, a, b)
+                    if one:
+                        split_1.add(a)
+                    if two:
+                        split_2.add(b)
+        misses = misses_now
+        worst = max(row["budget"] for row in rows) if rows else 0.0
+        if not split_1 and not split_2:
+            return TableResult(kind.name, index_1, None if one_d else index_2, values, passes, rows, worst, None,
+                               records, sum(record["transients"] for record in records))
+        grown_1 = len(index_1) + len(split_1)
+        grown_2 = len(index_2) + len(split_2)
+        if grown_1 > MAX_POINTS or (not one_d and grown_2 > MAX_POINTS):
+            worst_row = max(rows, key=lambda row: row["budget"])
+            where = f"{worst_row['constrained'] * 1e9:.5g} ns" + (
+                "" if one_d else f", {worst_row['related'] * 1e9:.5g} ns")
+            reason = (f"error budget {worst * 1e12:.1f} ps > {criterion.ERROR_BOUND * 1e12:g} ps at ({where}), "
+                      f"miss {worst_row['miss'] * 1e12:.1f} ps, with {len(index_1)}"
+                      + ("" if one_d else f" x {len(index_2)}") + f" points; another pass would pass "
+                      f"{MAX_POINTS} points per axis")
+            result = TableResult(kind.name, index_1, None if one_d else index_2, values, passes, rows, worst, reason,
+                                 records, sum(record["transients"] for record in records))
+            return result
+        new_1, new_2 = _refined(index_1, split_1), index_2 if one_d else _refined(index_2, split_2)
+        todo = []
+        values_now = values
+        for t in new_1:
+            for c in new_2:
+                if (t, c) in known:
+                    continue
+                predicted = float(np.interp(t, index_1, values_now[:, 0])) if one_d else \
+                    float(bilinear(index_1, index_2, values_now, t, c))
+                todo.append((t, c, predicted, _half_width(misses, t, c)))
+        records += _parallel(run, todo, jobs)
+        for record in records:
+            key = (record["constrained"], record["related"] if not one_d else index_2[0])
+            if record["value"] is None:
+                return _failed(kind, new_1, new_2, records, f"search failed at {record['point']}: {record['error']}")
+            known.setdefault(key, record["value"])
+        index_1, index_2 = new_1, new_2
+        passes += 1
+
+
+def _half_width(misses, t, c):
+    """MISS_WIDTH x the largest |miss| of the searched centres whose cell holds (t, c), or None (the
+    search's own share) where no such centre is known."""
+    near = [abs(miss) for miss, t0, t1, c0, c1 in misses.values() if t0 <= t <= t1 and c0 <= c <= c1]
+    return MISS_WIDTH * max(near) if near else None
+
+
+def _parallel(run, todo, jobs):
+    if not todo:
+        return []
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as executor:
+        return list(executor.map(lambda item: run(*item), todo))
+
+
+def _failed(kind, index_1, index_2, records, reason):
+    index_2 = None if kind.one_d else index_2
+    return TableResult(kind.name, np.asarray(index_1), index_2, None, 0, [], None, reason, records,
+                       sum(record["transients"] for record in records))
+
+
+# ---- one cell at one corner: noise floor, estimates, history, every table
+
+@dataclass
+class CheckResult:
+    """Every table of one cell at one corner, the noise floor and the cost."""
+    floor: dict
+    tables: dict
+    left_out: list
+    cost: dict = None
+
+
+def corner_axes(shipped, template_corner_liberty, factor, units):
+    """(constrained, related) axes of the 2-D checks and the axis of the pulse widths, SI: the shipped
+    templates' indices times the corner's transition scale."""
+    from .constraint import template_axes
+    axes = template_axes(template_corner_liberty)
+    if list(axes) != ["constrained_pin_transition", "related_pin_transition"]:
+        raise ValueError(f"{template_corner_liberty}: CONSTRAINT_4x4 is indexed by {', '.join(axes)}")
+    pulse = template_axes_1d(template_corner_liberty)
+    to_si = lambda values: np.asarray(units.to_si("time", np.asarray(values, float) * factor), float)
+    return to_si(axes["constrained_pin_transition"]), to_si(axes["related_pin_transition"]), to_si(pulse)
+
+
+def template_axes_1d(path, name="mpw_CONSTRAINT_4x4"):
+    """index_1 of a one-variable shipped template, whose variable must be constrained_pin_transition."""
+    import re
+    text = Path(path).read_text()
+    match = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", text, re.S)
+    if not match:
+        raise ValueError(f"{path}: no lu_table_template {name}")
+    variable = re.search(r"variable_1\s*:\s*(\w+)\s*;", match[1])
+    index = re.search(r'index_1\s*\(\s*"([^"]*)"\s*\)', match[1])
+    if not variable or variable[1] != "constrained_pin_transition" or not index or "variable_2" in match[1]:
+        raise ValueError(f"{path}: template {name} is not one variable, constrained_pin_transition, with its index")
+    return [float(value) for value in index[1].split(",")]
+
+
+def measure_floor(bench, data_axis, clock_axis, load, folder, jobs, point_label=NOISE_POINT):
+    """Item 4: the setup tables searched again at one grid point under constraint.VARIANTS (reltol 1e-4
+    and 1e-5, the step halved, the time origin shifted), with this module's decks and criterion.
+    {point, tables: {table: spread}, values, floor: the larger spread, holds: floor < NOISE_BOUND};
+    a variant whose search failed leaves the floor unmeasured (None), which does not hold."""
+    from .constraint import VARIANTS, grid_index
+    i, j = grid_index(point_label)
+    point = Point(point_label, float(data_axis[i]), float(clock_axis[j]))
+    ends = [Point(_label(data_axis[0], clock_axis[0]), data_axis[0], clock_axis[0]),
+            Point(_label(data_axis[-1], clock_axis[-1]), data_axis[-1], clock_axis[-1])]
+    kinds = [KINDS["setup_rise"], KINDS["setup_fall"]]
+    checkers = [Checker(bench, load, Path(folder) / "noise" / variant.name, variant) for variant in VARIANTS]
+
+    def prepare(checker):
+        for kind in kinds:
+            checker.estimate(kind, ends)
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as executor:
+        list(executor.map(prepare, checkers))
+    settle = LONG_DELAYS * max(checkers[0].delay_estimate(kind, end) for kind in kinds for end in ends)
+    bench.history[GROUP.name] = delay.run_history(bench, GROUP, min(data_axis[0], clock_axis[0]), settle)
+
+    def one(item):
+        checker, kind = item
+        delays = checker.reference(kind, point)[0]
+        return checker.search(kind, point, GUESS_SHARE * max(delays.values()))
+    items = [(checker, kind) for checker in checkers for kind in kinds]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as executor:
+        records = list(executor.map(one, items))
+    values = {kind.table: {} for kind in kinds}
+    for (checker, kind), record in zip(items, records):
+        values[kind.table][checker.setting.variant.name] = record["value"]
+    tables = {}
+    for table, found in values.items():
+        tables[table] = None if any(value is None for value in found.values()) else \
+            criterion.noise_floor(found.values()).spread
+    floor = None if any(spread is None for spread in tables.values()) else max(tables.values())
+    return {"point": point_label, "tables": tables, "values": values, "floor": floor,
+            "holds": floor is not None and floor < criterion.NOISE_BOUND,
+            "transients": sum(record["transients"] for record in records)}
+
+
+def characterise_checks(bench, data_axis, clock_axis, pulse_axis, load, folder, jobs=1, kinds=None, floor=None):
+    """Every table of the cell's checks at one corner. The noise floor is measured first (or given);
+    where it is not under criterion.NOISE_BOUND no table is searched and all are left out."""
+    kinds = [KINDS[name] for name in (kinds or KINDS)]
+    folder = Path(folder)
+    if floor is None:
+        floor = measure_floor(bench, data_axis, clock_axis, load, folder, jobs)
+    if not floor["holds"]:
+        measured = "not measured" if floor["floor"] is None else f"{floor['floor'] * 1e12:.3f} ps"
+        reason = f"noise floor {measured} at {floor['point']}, bound {criterion.NOISE_BOUND * 1e12:g} ps"
+        return CheckResult(floor, {}, [(kind.name, reason) for kind in kinds])
+    checker = Checker(bench, load, folder / "checks")
+    for kind in kinds:
+        if kind.one_d:
+            ends = [Point(_label(pulse_axis[0]), pulse_axis[0], pulse_axis[0]),
+                    Point(_label(pulse_axis[-1]), pulse_axis[-1], pulse_axis[-1])]
+        else:
+            ends = [Point(_label(data_axis[0], clock_axis[0]), data_axis[0], clock_axis[0]),
+                    Point(_label(data_axis[-1], clock_axis[-1]), data_axis[-1], clock_axis[-1])]
+        checker.estimate(kind, ends)
+    settle = LONG_DELAYS * max(checker.delay_estimate(kind, point) for kind in kinds
+                               for point, _, _ in checker.estimates[checker._moving_kind(kind).name])
+    bench.history[GROUP.name] = delay.run_history(bench, GROUP, min(data_axis[0], clock_axis[0], pulse_axis[0]),
+                                                  settle)
+    # the kinds with a reference of their own first, so that a held kind finds its reference's points
+    ordered = sorted(kinds, key=lambda kind: kind.reference is not None)
+
+    def table(kind):
+        if kind.one_d:
+            return characterise_table(checker, kind, pulse_axis, None, floor["floor"], jobs)
+        return characterise_table(checker, kind, data_axis, clock_axis, floor["floor"], jobs)
+
+    with ThreadPoolExecutor(max_workers=len(ordered)) as executor:
+        results = dict(zip([kind.name for kind in ordered], executor.map(table, ordered)))
+    left_out = [(name, result.left_out) for name, result in results.items() if result.left_out]
+    return CheckResult(floor, results, left_out)
+
+
+# ---- the independent check of a written library (item 6)
+
+def check_positions(index):
+    """Positions on one axis for the check: CHECK_FRACTIONS[0] through its middle interval and
+    CHECK_FRACTIONS[1] through its last; off every grid point and every centre."""
+    index = np.asarray(index, float)
+    if len(index) < 2:
+        raise ValueError(f"an axis of {len(index)} point(s) has no interval to check")
+    middle = (len(index) - 2) // 2
+    last = len(index) - 2
+    return [float(index[k] + fraction * (index[k + 1] - index[k]))
+            for k, fraction in ((middle, CHECK_FRACTIONS[0]), (last, CHECK_FRACTIONS[1]))]
+
+
+def interpolate(table, constrained, related):
+    """The written table's value at a point, as OpenSTA reads it: bilinear in (constrained, related)
+    transition, or linear along a one-variable table."""
+    if getattr(table, "index_2", None) is None:
+        return float(np.interp(constrained, table.index_1, table.values))
+    return float(bilinear(table.index_1, table.index_2, table.values, constrained, related))
+
+
+def check_library(bench, tables, load, folder, jobs=1, kinds=None):
+    """Item 6 on the tables of a written library ({(pin, related, timing_type, when, table): Table or
+    Table1D}, SI, as arcs.check_tables reads them): one row per kind and check point with the
+    interpolated value, holds, the sweep's error where it did not, and the runs."""
+    kinds = [KINDS[name] for name in (kinds or KINDS)]
+    found = {}
+    for kind in kinds:
+        key = (kind.pin, kind.related_pin, kind.timing_type, None, kind.table)
+        if key not in tables:
+            raise spice.SpiceError(f"{bench.cell}: no {kind.pin} {kind.timing_type} {kind.related_pin} "
+                                   f"{kind.table} table in the library to check")
+        found[kind.name] = tables[key]
+    checker = Checker(bench, load, Path(folder) / "check")
+    jobs_list = []
+    for kind in kinds:
+        table = found[kind.name]
+        one_d = getattr(table, "index_2", None) is None
+        first, last = table.index_1[0], table.index_1[-1]
+        if one_d:
+            ends = [Point(_label(first), first, first), Point(_label(last), last, last)]
+            points = [Point(_label(t), t, t) for t in check_positions(table.index_1)]
+        else:
+            ends = [Point(_label(first, table.index_2[0]), first, table.index_2[0]),
+                    Point(_label(last, table.index_2[-1]), last, table.index_2[-1])]
+            points = [Point(_label(t, c), t, c) for t, c in zip(check_positions(table.index_1),
+                                                                 check_positions(table.index_2))]
+        checker.estimate(kind, ends)
+        jobs_list += [(kind, point, interpolate(table, point.constrained, point.related)) for point in points]
+    settle = LONG_DELAYS * max(checker.delay_estimate(kind, point) for kind in kinds
+                               for point, _, _ in checker.estimates[checker._moving_kind(kind).name])
+    first_transition = min(float(index[0]) for table in found.values()
+                           for index in (table.index_1, getattr(table, "index_2", None)) if index is not None)
+    bench.history[GROUP.name] = delay.run_history(bench, GROUP, first_transition, settle)
+
+    def one(item):
+        kind, point, value = item
+        checker.reference(kind, point)
+        seen = {}
+        calls = itertools.count()
+        transients = [0]
+
+        def run(offsets):
+            rows = checker.offsets_outcomes(kind, point, offsets, f"c{next(calls):02d}")
+            transients[0] += len(offsets) * len(kind.cases)
+            for offset, row in zip(offsets, rows):
+                seen[offset] = criterion.worst(row)
+
+        safe, unsafe = value + criterion.CHECK_OFFSET, value - criterion.CHECK_OFFSET
+        run([safe, unsafe])
+
+        def passes_at(offset):
+            if offset not in seen:
+                run([offset])
+            return seen[offset].captured
+        row = {"kind": kind.name, "pin": kind.pin, "related_pin": kind.related_pin, "timing_type": kind.timing_type,
+               "table": kind.table, "constrained": point.constrained, "related": point.related,
+               "interpolated": value}
+        try:
+            check = criterion.independent_check(value, passes_at)
+            row.update(holds=check.holds, error=check.error, runs=check.runs, why=None)
+        except criterion.CheckError as error:
+            row.update(holds=False, error=None, runs=None, why=str(error))
+        row.update(safe=seen[safe].why or "passed", unsafe=seen[unsafe].why or "passed", transients=transients[0])
+        return row
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as executor:
+        return list(executor.map(one, jobs_list))
+
+
+def write_check_report(path, corner, rows, generator, cost):
+    """Markdown of one corner's independent check: one row per kind and point, then the verdict per arc type."""
+    lines = [f"# Independent check of the timing checks at {corner.name}", "",
+             f"Generated by `{generator}`; do not edit by hand. Corner: process {corner.process}, {corner.vdd:g} V, "
+             f"{corner.temp:g} C. Runs: {cost['runs']} ngspice decks, {cost['dut_transients']} DUT-transients, "
+             f"{cost['core_seconds']:.0f} core-seconds.", "",
+             f"At each point the written table's interpolated value moved {criterion.CHECK_OFFSET * 1e12:g} ps to the "
+             f"safe side must pass and {criterion.CHECK_OFFSET * 1e12:g} ps to the unsafe side must fail, by "
+             "criterion.judge (the search's criterion); where either does not, a sweep in "
+             f"{criterion.SWEEP_STEP * 1e12:g} ps steps finds the edge and the error is the least passing offset "
+             "minus the interpolated value. Points: "
+             f"{CHECK_FRACTIONS[0]:g} of the way through a middle interval and {CHECK_FRACTIONS[1]:g} through the "
+             "last interval of each axis, never a grid point or a centre that the refinement searched.", "",
+             "| cell | timing_type | pin | table | constrained (ns) | related (ns) | interpolated (ns) | +10 ps | "
+             "-10 ps | holds | error (ps) | runs |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for row in rows:
+        error = "" if row["error"] is None else f"{row['error'] * 1e12:.0f}"
+        lines.append(f"| {row.get('cell', '')} | {row['timing_type']} | {row['pin']} | {row['table']} | "
+                     f"{row['constrained'] * 1e9:.5g} | "
+                     f"{row['related'] * 1e9:.5g} | {row['interpolated'] * 1e9:.5f} | {row['safe']} | "
+                     f"{row['unsafe']} | {'yes' if row['holds'] else 'NO'} | {error or (row['why'] or '')} | "
+                     f"{row['runs'] if row['runs'] is not None else '-'} |")
+    lines += ["", "| arc type | points | held | worst error where it did not hold (ps) |", "|---|---|---|---|"]
+    for timing_type in dict.fromkeys(row["timing_type"] for row in rows):
+        mine = [row for row in rows if row["timing_type"] == timing_type]
+        misses = [abs(row["error"]) for row in mine if row["error"] is not None]
+        lost = sum(1 for row in mine if not row["holds"] and row["error"] is None)
+        worst = [f"{max(misses) * 1e12:.0f}"] if misses else []
+        # a point whose edge was not found is named beside the worst error, never hidden behind it
+        worst += [f"no edge found at {lost} point(s)"] if lost else []
+        lines.append(f"| {timing_type} | {len(mine)} | {sum(row['holds'] for row in mine)} | "
+                     f"{'; '.join(worst) or 'none missed'} |")
+    lines.append("")
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text("\n".join(lines))
+    return Path(path)
+
+
+def check_command(cells, corner_names, libraries, netlists, build, report_folder, jobs=None):
+    """python -m belowrail char --check-constraints: the independent check of every written check
+    table of the cells at the corners, from libraries/<corner>/*.lib, one report per corner; status 1
+    where a point does not hold, and {corner: every point of every cell held}."""
+    from .arcs import check_tables, load_index
+    from .corners import corner as corner_by_name, shipped_liberty
+    from .flow import commit, thresholds_of
+    from .liberty import read_conventions
+    from .pool import Pool
+    pool = Pool(jobs)
+    held = {}
+    status = 0
+    for name in corner_names:
+        target = corner_by_name(name)
+        files = sorted(Path(libraries, name).glob("*.lib"))
+        if len(files) != 1:
+            raise spice.SpiceError(f"{Path(libraries, name)}: {len(files)} Liberty files, expected one")
+        conventions = read_conventions(shipped_liberty(target))
+        before = (pool.runs, pool.dut_transients, pool.core_seconds)
+        rows = []
+        for cell in cells:
+            tables = check_tables(files[0], cell)
+            netlist = Path(netlists, f"{cell}.spice").resolve()
+            bench = delay.Bench(cell, target, netlist, thresholds_of(conventions), Path(build) / name / cell, pool)
+            load = conventions.units.to_si("capacitance", load_index(shipped_liberty(target), cell)[0])
+            rows += [dict(row, cell=cell) for row in check_library(bench, tables, load, Path(build) / name / cell,
+                                                                   pool.jobs)]
+        cost = dict(zip(("runs", "dut_transients", "core_seconds"),
+                        (after - first for after, first in zip((pool.runs, pool.dut_transients, pool.core_seconds),
+                                                               before))))
+        generator = (f"python -m belowrail char --check-constraints --cells {','.join(cells)} --corners {name} "
+                     f"--libraries {libraries}` at commit `{commit()}` on `{files[0].name}")
+        path = write_check_report(Path(report_folder) / f"constraint-check-{name}.md", target, rows, generator, cost)
+        print(f"wrote {path}")
+        for row in rows:
+            if not row["holds"]:
+                status = 1
+                error = row["why"] or f"edge {row['error'] * 1e12:+.0f} ps from the table"
+                print(f"MISS {name} {row['cell']} {row['pin']} {row['timing_type']} {row['table']} at "
+                      f"({row['constrained'] * 1e9:.5g}, {row['related'] * 1e9:.5g}) ns: {error}")
+        held[name] = all(row["holds"] for row in rows)
+    return status, held

@@ -1,0 +1,494 @@
+"""The independent check of a written library's timing checks (checks.check_library), the noise floor
+(checks.measure_floor), a corner whose floor does not hold (checks.characterise_checks), their reports
+(checks.write_check_report, flow.check_summary, report._check_lines) and the command
+(checks.check_command), without ngspice: checks.Checker is replaced by fakes.
+
+The written tables are made-up surfaces v = a + b t + c r + d t r (t the constrained pin's transition, r
+the related pin's; a + b t for a pulse width), which bilinear interpolation reproduces exactly, so the
+fake's edge is known off the grid without calling checks.interpolate: Q passes where the offset is at
+least that surface plus a shift per kind (and per case). The axes are made up, of unequal lengths, so
+that an axis taken for the other shows. Times SI, figures in the reports ns and ps.
+"""
+from types import SimpleNamespace
+import threading
+
+import numpy as np
+import pytest
+
+from belowrail.char import arcs, checks, constraint, corners, criterion, delay, flow, liberty, report, spice, tables
+from belowrail.char.checks import KINDS, CheckResult, TableResult
+
+NS = 1e-9
+PS = 1e-12
+CELL = "sg13g2_dfrbp_1"
+CORNER = corners.corner("tt_0p60V_m40C")
+TCQ = 3.1 * NS
+DATA = np.array([0.26226, 7.280676, 17.8083, 35.35434]) * NS
+CLOCK = np.array([0.3, 1.1, 2.6, 5.0, 9.0, 14.0]) * NS
+PULSE = np.array([0.2, 0.9, 3.1, 8.8, 21.0]) * NS
+INSIDE, PAST = 9.9 * PS, 10.5 * PS
+
+
+def _surface(n, one_d):
+    a, b, c, d = (0.2 + 0.05 * n) * NS, 0.04 + 0.01 * n, -0.03 + 0.005 * n, (1 + n) * 1e6
+    if one_d:
+        return lambda t, r: a + b * t
+    return lambda t, r: a + b * t + c * r + d * t * r
+
+
+SURFACES = {name: _surface(n, kind.one_d) for n, (name, kind) in enumerate(KINDS.items())}
+
+
+def _key(kind):
+    return kind.pin, kind.related_pin, kind.timing_type, None, kind.table
+
+
+def library(drop=None):
+    """{(pin, related, timing_type, when, table): Table or Table1D}, as arcs.check_tables reads them."""
+    found = {}
+    for name, kind in KINDS.items():
+        if name == drop:
+            continue
+        v = SURFACES[name]
+        found[_key(kind)] = tables.Table1D(PULSE, [v(t, t) for t in PULSE]) if kind.one_d else \
+            tables.Table(DATA, CLOCK, [[v(t, c) for c in CLOCK] for t in DATA])
+    return found
+
+
+def bench():
+    return SimpleNamespace(cell=CELL, corner=CORNER, history={})
+
+
+@pytest.fixture(autouse=True)
+def no_ngspice(monkeypatch):
+    def refuse(*args, **kwargs):
+        raise AssertionError("ngspice was asked to run")
+    monkeypatch.setattr(spice, "run", refuse)
+    monkeypatch.setattr(delay, "run_history", lambda bench, group, transition, settle: {})
+
+
+class FakeChecker:
+    """checks.Checker of a made-up cell: Q passes an offset at or past surface + shift of its kind and
+    case; shifts {kind name or (kind name, case name): s}."""
+    shifts = {}
+
+    def __init__(self, bench, load, folder, variant=constraint.BASELINE):
+        self.bench, self.load, self.folder = bench, load, folder
+        self.setting = SimpleNamespace(variant=variant)
+        self.estimates, self.calls = {}, []
+        self._lock = threading.Lock()
+        type(self).made.append(self)
+
+    def _moving_kind(self, kind):
+        return KINDS[kind.reference] if kind.reference else kind
+
+    def estimate(self, kind, ends):
+        with self._lock:
+            self.estimates.setdefault(self._moving_kind(kind).name, [(end, TCQ, 0.2 * NS) for end in ends])
+
+    def delay_estimate(self, kind, point):
+        return 1.5 * TCQ
+
+    def reference(self, kind, point, check_long=False):
+        return {case.name: TCQ for case in kind.cases}, 0.2 * NS, 0.03 * NS
+
+    def edge(self, kind, case, point):
+        shift = self.shifts.get((kind.name, case.name), self.shifts.get(kind.name, 0.0))
+        return SURFACES[kind.name](point.constrained, point.related) + shift
+
+    def offsets_outcomes(self, kind, point, offsets, tag):
+        with self._lock:
+            self.calls.append((kind.name, point, tuple(offsets)))
+        rows = []
+        for n, offset in enumerate(offsets):
+            row = []
+            for case in kind.cases:
+                ok = offset >= self.edge(kind, case, point)
+                why = "" if ok else f"tcq {1.3 * TCQ * 1e12:.4g} ps is 30% above {TCQ * 1e12:.4g} ps, limit 10%"
+                row.append(criterion.Outcome(f"{kind.name}_{case.name}_{point.label}_{tag}_{n}", ok,
+                                             0.02 if ok else 0.3, why, True))
+            rows.append(row)
+        return rows
+
+
+def fake(monkeypatch, base=FakeChecker, **attributes):
+    made = []
+    found = type("Fake", (base,), {"made": made, **attributes})
+    monkeypatch.setattr(checks, "Checker", found)
+    return made
+
+
+def check(monkeypatch, shifts, found=None, jobs=1):
+    made = fake(monkeypatch, shifts=shifts)
+    rows = checks.check_library(bench(), library() if found is None else found, 1e-15, "/nowhere", jobs)
+    return rows, made
+
+
+def _by_kind(rows):
+    found = {}
+    for row in rows:
+        found.setdefault(row["kind"], []).append(row)
+    return found
+
+
+# ---- check_library
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["safe first", "unsafe first"])
+def test_edges_within_10_ps_of_the_table_hold_everywhere_in_two_runs(monkeypatch, sign):
+    shifts = {name: sign * (-1) ** n * INSIDE for n, name in enumerate(KINDS)}
+    rows, made = check(monkeypatch, shifts, jobs=3)
+    assert len(made) == 1 and len(rows) == 2 * len(KINDS)
+    assert [row["kind"] for row in rows] == [name for name in KINDS for _ in range(2)]
+    for row in rows:
+        kind = KINDS[row["kind"]]
+        truth = SURFACES[kind.name](row["constrained"], row["related"])
+        assert row["interpolated"] == pytest.approx(truth, rel=0, abs=1e-18)
+        assert (row["holds"], row["error"], row["runs"], row["why"]) == (True, None, 2, None)
+        assert row["safe"] == "passed" and "above" in row["unsafe"]
+        assert row["transients"] == 2 * len(kind.cases)
+    # one deck per point, the interpolated value moved CHECK_OFFSET either way
+    assert len(made[0].calls) == len(rows)
+    for row, (name, point, offsets) in zip(rows, sorted(made[0].calls, key=lambda call: list(KINDS).index(call[0]))):
+        assert offsets == (pytest.approx(row["interpolated"] + criterion.CHECK_OFFSET, rel=0, abs=1e-18),
+                           pytest.approx(row["interpolated"] - criterion.CHECK_OFFSET, rel=0, abs=1e-18))
+
+
+@pytest.mark.parametrize("early, late", [("setup_rise", "setup_fall"), ("setup_fall", "setup_rise"),
+                                         ("recovery_rise", "pulse_reset_low"), ("pulse_reset_low", "recovery_rise")])
+def test_edges_10p5_ps_either_side_do_not_hold_and_give_the_swept_error(monkeypatch, early, late):
+    # the edge 10.5 ps to the safe side: +10 ps fails, the sweep's first pass is at +11 ps; 10.5 ps to the
+    # unsafe side: -10 ps passes, -11 ps fails, and the least passing offset is -10 ps
+    rows, _ = check(monkeypatch, {early: PAST, late: -PAST})
+    found = _by_kind(rows)
+    for row in found[early]:
+        assert (row["holds"], row["runs"], row["why"]) == (False, 3, None)
+        assert row["error"] == pytest.approx(11 * PS, rel=0, abs=1e-16)
+        assert "above" in row["safe"] and "above" in row["unsafe"]
+    for row in found[late]:
+        assert (row["holds"], row["runs"], row["why"]) == (False, 3, None)
+        assert row["error"] == pytest.approx(-10 * PS, rel=0, abs=1e-16)
+        assert row["safe"] == row["unsafe"] == "passed"
+    assert all(row["holds"] for name, mine in found.items() if name not in (early, late) for row in mine)
+
+
+@pytest.mark.parametrize("name", list(KINDS))
+def test_a_library_missing_one_table_fails_naming_it(monkeypatch, name):
+    kind = KINDS[name]
+    made = fake(monkeypatch)
+    with pytest.raises(spice.SpiceError, match=f"no {kind.pin} {kind.timing_type} {kind.related_pin} {kind.table} "
+                                                "table"):
+        checks.check_library(bench(), library(drop=name), 1e-15, "/nowhere")
+    assert made == []
+
+
+@pytest.mark.parametrize("name", ["hold_fall", "pulse_clk_low"])
+def test_a_table_of_one_point_fails(monkeypatch, name):
+    found = library()
+    kind = KINDS[name]
+    found[_key(kind)] = tables.Table1D(PULSE[:1], [0.4 * NS]) if kind.one_d else \
+        tables.Table(DATA, CLOCK[:1], np.full((len(DATA), 1), 0.4 * NS))
+    fake(monkeypatch)
+    with pytest.raises(ValueError, match="no interval"):
+        checks.check_library(bench(), found, 1e-15, "/nowhere")
+
+
+def _inside(axis, x):
+    k = int(np.searchsorted(axis, x)) - 1
+    assert 0 <= k < len(axis) - 1 and axis[k] < x < axis[k + 1], (axis, x)
+    share = (x - axis[k]) / (axis[k + 1] - axis[k])
+    # off the grid and off every centre the refinement searched
+    assert min(share, 1 - share) > 0.05 and abs(share - 0.5) > 0.05
+    return k
+
+
+def test_the_check_points_are_off_the_grid_in_both_axes_and_one_is_in_the_last_intervals(monkeypatch):
+    _, made = check(monkeypatch, {})
+    points = {}
+    for name, point, _ in made[0].calls:
+        points.setdefault(name, set()).add((point.constrained, point.related))
+    assert set(points) == set(KINDS)
+    for name, found in points.items():
+        assert len(found) == 2
+        if KINDS[name].one_d:
+            assert all(t == r for t, r in found)
+            intervals = sorted(_inside(PULSE, t) for t, _ in found)
+            assert intervals[-1] == len(PULSE) - 2 and intervals[0] < intervals[-1]
+            continue
+        intervals = sorted((_inside(DATA, t), _inside(CLOCK, r)) for t, r in found)
+        assert intervals[-1] == (len(DATA) - 2, len(CLOCK) - 2)
+        assert intervals[0][0] < len(DATA) - 2 and intervals[0][1] < len(CLOCK) - 2
+
+
+PULSES = [name for name, kind in KINDS.items() if len(kind.cases) == 2]
+
+
+@pytest.mark.parametrize("name", PULSES)
+@pytest.mark.parametrize("late, early", [("qr", "qf"), ("qf", "qr")])
+def test_a_pulse_width_fails_where_either_case_fails(monkeypatch, name, late, early):
+    rows, _ = check(monkeypatch, {(name, late): PAST, (name, early): -INSIDE})
+    for row in _by_kind(rows)[name]:
+        assert row["holds"] is False and row["error"] == pytest.approx(11 * PS, rel=0, abs=1e-16)
+
+
+@pytest.mark.parametrize("name", PULSES)
+@pytest.mark.parametrize("slow, fast", [("qr", "qf"), ("qf", "qr")])
+def test_a_pulse_width_is_its_larger_case(monkeypatch, name, slow, fast):
+    # the faster case alone passes at -10 ps; the slower does not, so the table holds
+    rows, _ = check(monkeypatch, {(name, slow): -INSIDE, (name, fast): -PAST})
+    assert all(row["holds"] and row["runs"] == 2 for row in _by_kind(rows)[name])
+
+
+# ---- measure_floor
+
+class FloorChecker(FakeChecker):
+    """Each variant's search of each setup table finds values[(variant, table)]."""
+    values = {}
+
+    def search(self, kind, point, predicted, half_width=None):
+        with self._lock:
+            self.calls.append((kind.name, point, predicted))
+        return {"point": point.label, "kind": kind.name, "transients": 6,
+                "value": self.values[(self.setting.variant.name, kind.table)]}
+
+
+SHARES = (0.3, 0.0, 1.0, 0.55, 0.8)
+VARIANTS = [variant.name for variant in constraint.VARIANTS]
+
+
+def floor_of(monkeypatch, spreads, bases=None, failed=None):
+    bases = bases or {table: 0.0 for table in spreads}
+    values = {(variant, table): bases[table] + spread * share
+              for table, spread in spreads.items() for variant, share in zip(VARIANTS, SHARES)}
+    if failed:
+        values[failed] = None
+    made = fake(monkeypatch, FloorChecker, values=values)
+    found = checks.measure_floor(bench(), DATA, CLOCK, 1e-15, "/nowhere", 2)
+    return found, made
+
+
+@pytest.mark.parametrize("rise, fall", [(1.3 * PS, 0.4 * PS), (0.4 * PS, 1.3 * PS)])
+def test_the_floor_is_the_larger_spread_of_the_two_setup_tables(monkeypatch, rise, fall):
+    found, made = floor_of(monkeypatch, {"rise_constraint": rise, "fall_constraint": fall},
+                           {"rise_constraint": 0.41 * NS, "fall_constraint": -0.12 * NS})
+    assert found["tables"] == {"rise_constraint": pytest.approx(rise, rel=1e-9),
+                               "fall_constraint": pytest.approx(fall, rel=1e-9)}
+    assert found["floor"] == pytest.approx(1.3 * PS, rel=1e-9) and found["holds"] is True
+    assert found["point"] == constraint.NOISE_POINT
+    # one checker per noise variant, each searching both tables once at d2c2
+    assert [checker.setting.variant.name for checker in made] == VARIANTS
+    for checker in made:
+        assert sorted(name for name, _, _ in checker.calls) == ["setup_fall", "setup_rise"]
+        assert {(point.constrained, point.related) for _, point, _ in checker.calls} == {(DATA[2], CLOCK[2])}
+
+
+@pytest.mark.parametrize("factor, holds", [(1 - 1e-9, True), (1.0, False), (1 + 1e-9, False)],
+                         ids=["just under", "at", "past"])
+@pytest.mark.parametrize("table", ["rise_constraint", "fall_constraint"])
+def test_the_floor_holds_only_under_the_bound(monkeypatch, factor, holds, table):
+    # values from 0: the spread is then exact in binary, and at the bound is the bound itself
+    other = "fall_constraint" if table == "rise_constraint" else "rise_constraint"
+    found, _ = floor_of(monkeypatch, {table: criterion.NOISE_BOUND * factor, other: 0.5 * criterion.NOISE_BOUND})
+    assert found["floor"] == criterion.NOISE_BOUND * factor
+    assert found["holds"] is holds
+
+
+@pytest.mark.parametrize("variant", [VARIANTS[0], VARIANTS[-1]])
+@pytest.mark.parametrize("table", ["rise_constraint", "fall_constraint"])
+def test_a_failed_variant_search_leaves_the_floor_unmeasured(monkeypatch, variant, table):
+    found, _ = floor_of(monkeypatch, {"rise_constraint": 0.4 * PS, "fall_constraint": 0.6 * PS},
+                        failed=(variant, table))
+    assert found["floor"] is None and found["holds"] is False
+    assert found["tables"][table] is None and found["values"][table][variant] is None
+    other = "fall_constraint" if table == "rise_constraint" else "rise_constraint"
+    assert found["tables"][other] is not None
+
+
+# ---- characterise_checks with a floor that does not hold
+
+def _refuse(*args, **kwargs):
+    raise AssertionError("a table was searched although the floor does not hold")
+
+
+@pytest.mark.parametrize("value, text", [(2.3 * PS, "2.300 ps"), (criterion.NOISE_BOUND, "2.000 ps"),
+                                         (None, "not measured")], ids=["past", "at", "unmeasured"])
+@pytest.mark.parametrize("kinds", [None, ["hold_rise", "pulse_clk_low"]], ids=["all", "two"])
+def test_a_floor_that_does_not_hold_leaves_every_table_out_unsearched(monkeypatch, value, text, kinds):
+    for name in ("Checker", "measure_floor", "characterise_table"):
+        monkeypatch.setattr(checks, name, _refuse)
+    monkeypatch.setattr(delay, "run_history", _refuse)
+    floor = {"point": "d2c2", "tables": {}, "values": {}, "floor": value, "holds": False}
+    result = checks.characterise_checks(bench(), DATA, CLOCK, PULSE, 1e-15, "/nowhere", kinds=kinds, floor=floor)
+    assert result.floor is floor and result.tables == {}
+    assert [name for name, _ in result.left_out] == (kinds or list(KINDS))
+    for _, reason in result.left_out:
+        assert reason == f"noise floor {text} at d2c2, bound 2 ps"
+
+
+# ---- write_check_report
+
+def _row(name, constrained, related, holds, error=None, why=None):
+    kind = KINDS[name]
+    return {"kind": name, "pin": kind.pin, "related_pin": kind.related_pin, "timing_type": kind.timing_type,
+            "table": kind.table, "constrained": constrained, "related": related, "interpolated": 0.512345 * NS,
+            "holds": holds, "error": error, "runs": None if why else (2 if holds else 3), "why": why,
+            "safe": "passed", "unsafe": "passed" if error is not None and error < 0 else "tcq too late",
+            "transients": 4}
+
+
+COST = {"runs": 31, "dut_transients": 52, "core_seconds": 140.2}
+
+
+def _cells(line):
+    return [cell.strip() for cell in line.strip().strip("|").split("|")]
+
+
+def _written(tmp_path, rows):
+    path = checks.write_check_report(tmp_path / "reports" / "check.md", CORNER, rows, "python -m belowrail char "
+                                     "--check-constraints", COST)
+    lines = path.read_text().splitlines()
+    # the first column names the cell
+    points = [_cells(line)[1:] for line in lines if line.startswith("| ") and len(_cells(line)) == 12][1:]
+    verdicts = {_cells(line)[0]: _cells(line) for line in lines if line.startswith("| ") and len(_cells(line)) == 4}
+    return path.read_text(), points, verdicts
+
+
+@pytest.mark.parametrize("first, second", [(11 * PS, -13 * PS), (-13 * PS, 11 * PS)])
+def test_the_report_names_every_row_says_no_and_the_worst_error_per_arc_type(tmp_path, first, second):
+    rows = [_row("setup_rise", 7.9 * NS, 1.6 * NS, False, first), _row("setup_fall", 30.4 * NS, 11.6 * NS, True),
+            _row("setup_fall", 11.7 * NS, 2.2 * NS, False, second), _row("hold_rise", 7.9 * NS, 1.6 * NS, True),
+            _row("recovery_rise", 7.9 * NS, 1.6 * NS, False, why="no edge within 50 ps up"),
+            _row("pulse_clk_high", 1.8 * NS, 1.8 * NS, True), _row("pulse_reset_low", 13.0 * NS, 13.0 * NS, True)]
+    text, points, verdicts = _written(tmp_path, rows)
+    assert CORNER.name in text and "--check-constraints" in text and "31 ngspice decks" in text
+    assert len(points) == len(rows)
+    for row, cells in zip(rows, points):
+        assert cells[:3] == [row["timing_type"], row["pin"], row["table"]]
+        assert float(cells[3]) == pytest.approx(row["constrained"] / NS, rel=1e-4)
+        assert float(cells[4]) == pytest.approx(row["related"] / NS, rel=1e-4)
+        assert cells[8] == ("yes" if row["holds"] else "NO")
+        if row["error"] is not None:
+            assert float(cells[9]) == round(row["error"] / PS)
+        elif row["why"]:
+            assert cells[9] == row["why"] and cells[10] == "-"
+    assert verdicts["setup_rising"][1:] == ["3", "1", "13"]
+    assert verdicts["hold_rising"][1:] == ["1", "1", "none missed"]
+    assert verdicts["recovery_rising"][1:] == ["1", "0", "no edge found at 1 point(s)"]
+    assert verdicts["min_pulse_width"][1:] == ["2", "2", "none missed"]
+
+
+# ---- flow.check_summary and report._check_lines
+
+def _floor(value, holds):
+    return {"point": "d2c2", "tables": {"rise_constraint": value, "fall_constraint": None if value is None else
+                                        0.5 * value}, "values": {}, "floor": value, "holds": holds}
+
+
+def _table(name, left_out=None):
+    kind = KINDS[name]
+    values = np.full((len(PULSE), 1) if kind.one_d else (len(DATA), len(CLOCK)), 0.4 * NS)
+    searches = [{"point": "p1", "value": 0.4 * NS}, {"point": "p2", "value": None if left_out else 0.5 * NS}]
+    return TableResult(name, PULSE if kind.one_d else DATA, None if kind.one_d else CLOCK, values, 1,
+                       [{"constrained": 1.1 * NS, "related": None, "searched": 0.4 * NS, "interpolated": 0.41 * NS,
+                         "miss": 1e-11, "budget": 1.5e-11 if left_out else 6e-12, "holds": not left_out}],
+                       1.5e-11 if left_out else 6e-12, left_out, searches, 24)
+
+
+def test_the_check_section_names_every_table_and_the_reason_one_was_left_out():
+    reason = "error budget 15.0 ps > 10 ps at (1.1 ns, 0.3 ns), miss 10.0 ps, with 13 x 6 points"
+    made = {"setup_rise": _table("setup_rise"), "hold_fall": _table("hold_fall", reason),
+            "pulse_clk_low": _table("pulse_clk_low")}
+    found = flow.check_summary(CheckResult(_floor(0.7 * PS, True), made, [("hold_fall", reason)]))
+    lines = report._check_lines(found)
+    text = "\n".join(lines)
+    assert "0.700 ps, under the bound." in text and "not under the bound" not in text
+    assert "rise_constraint 0.700 ps, fall_constraint 0.350 ps" in text
+    rows = {tuple(_cells(line)[:3]): _cells(line) for line in lines if line.startswith("| ") and
+            len(_cells(line)) == 11}
+    for name in made:
+        kind = KINDS[name]
+        cells = rows[(kind.pin, kind.timing_type, kind.table)]
+        assert cells[-1] == (reason if name == "hold_fall" else "no")
+        assert cells[4] == ("-" if kind.one_d else ", ".join(f"{v / NS:g}" for v in CLOCK))
+        assert cells[6] == ("15.0" if name == "hold_fall" else "6.0")
+
+
+@pytest.mark.parametrize("value, text", [(criterion.NOISE_BOUND, "2.000 ps"), (None, "not measured")])
+def test_a_floor_that_does_not_hold_says_so_and_lists_no_table(value, text):
+    reason = f"noise floor {text} at d2c2, bound 2 ps"
+    found = flow.check_summary(CheckResult(_floor(value, False), {}, [(name, reason) for name in KINDS]))
+    lines = report._check_lines(found)
+    floor_line = next(line for line in lines if line.startswith("Noise floor"))
+    assert floor_line.endswith(f"the corner's floor {text}, not under the bound: every check is left out.")
+    assert not any(line.startswith("| ") for line in lines)
+    assert found["left_out"] == [(name, reason) for name in KINDS]
+
+
+# ---- check_command
+
+def _command(monkeypatch, tmp_path, cells, holds, files=(f"{CORNER.library}.lib",)):
+    """check_command on made-up libraries: every reader faked, check_library giving one row per cell."""
+    libraries = tmp_path / "lib"
+    (libraries / CORNER.name).mkdir(parents=True)
+    for name in files:
+        (libraries / CORNER.name / name).write_text("library (made_up) { }\n")
+    conventions = SimpleNamespace(units=SimpleNamespace(to_si=lambda quantity, value: value * 1e-12))
+    monkeypatch.setattr(corners, "shipped_liberty", lambda target, kit=corners.KIT: tmp_path / "shipped.lib")
+    monkeypatch.setattr(liberty, "read_conventions", lambda path: conventions)
+    monkeypatch.setattr(flow, "thresholds_of", lambda found: delay.Thresholds())
+    monkeypatch.setattr(arcs, "check_tables", lambda path, cell: {"cell": cell})
+    monkeypatch.setattr(arcs, "load_index", lambda path, cell: [0.002, 0.01])
+    monkeypatch.setattr(delay, "Bench", lambda cell, *rest: SimpleNamespace(cell=cell, history={}))
+    monkeypatch.setattr(flow, "commit", lambda: "c0ffee1")
+
+    def rows(bench, found, load, folder, jobs):
+        assert found == {"cell": bench.cell}
+        error = None if holds[bench.cell] else 11 * PS
+        return [_row("setup_rise", 7.9 * NS, 1.6 * NS, holds[bench.cell], error)]
+    monkeypatch.setattr(checks, "check_library", rows)
+    status, held = checks.check_command(cells, [CORNER.name], libraries, tmp_path / "netlists", tmp_path / "build",
+                                        tmp_path / "reports", jobs=1)
+    return status, held, tmp_path / "reports" / f"constraint-check-{CORNER.name}.md"
+
+
+@pytest.mark.parametrize("files", [(), (f"{CORNER.library}.lib", "sg13g2_belowrail_old.lib")], ids=["none", "two"])
+def test_a_corner_without_exactly_one_library_fails(monkeypatch, tmp_path, files):
+    with pytest.raises(spice.SpiceError, match=f"{len(files)} Liberty files, expected one"):
+        _command(monkeypatch, tmp_path, [CELL], {CELL: True}, files)
+    assert not (tmp_path / "reports").exists()
+
+
+def test_a_corner_without_a_library_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(checks, "check_library", _refuse)
+    with pytest.raises(spice.SpiceError, match="0 Liberty files, expected one"):
+        checks.check_command([CELL], [CORNER.name], tmp_path / "lib", tmp_path / "netlists", tmp_path / "build",
+                             tmp_path / "reports", jobs=1)
+
+
+@pytest.mark.parametrize("holds", [True, False])
+def test_one_library_is_checked_and_reported(monkeypatch, tmp_path, holds):
+    status, held, path = _command(monkeypatch, tmp_path, [CELL], {CELL: holds})
+    assert (status, held) == (0 if holds else 1, {CORNER.name: holds})
+    assert ("| NO |" in path.read_text()) is not holds
+
+
+SECOND = "sg13g2_dfrbp_2"
+
+
+@pytest.mark.parametrize("order", [
+    pytest.param((SECOND, CELL), id="missing cell last"),
+    pytest.param((CELL, SECOND), id="missing cell first"),
+])
+def test_a_corner_holds_only_where_every_cell_holds(monkeypatch, tmp_path, order):
+    status, held, _ = _command(monkeypatch, tmp_path, list(order), {CELL: False, SECOND: True})
+    assert (status, held) == (1, {CORNER.name: False})
+
+
+def test_the_report_keeps_every_cell(monkeypatch, tmp_path):
+    _, _, path = _command(monkeypatch, tmp_path, [CELL, SECOND], {CELL: False, SECOND: True})
+    text = path.read_text()
+    assert CELL in text and SECOND in text
+
+
+def test_the_report_names_the_commit(monkeypatch, tmp_path):
+    _, _, path = _command(monkeypatch, tmp_path, [CELL], {CELL: True})
+    assert "c0ffee1" in path.read_text()

@@ -1,0 +1,1076 @@
+"""Timing checks of sg13g2_dfrbp_1 (belowrail/char/checks.py) without ngspice: the pin waveforms, the
+check deck of every kind, judging its DUTs, where the refinement splits and how wide it searches, the
+independent check's points and interpolation, the refinement loop on a fake checker over made-up
+surfaces, and the TimingModels flow writes from the tables.
+
+Times are SI seconds. Offsets follow the module docstring (larger is safer): setup and recovery put the
+constrained edge `offset` before CLK's crossing, hold and removal after it, a pulse width is the time
+from the first edge's crossing to the second's. Transitions are the tt_0p60V_m40C axes' ends (the
+kit's 0.0186 and 2.5074 ns times 14.1); the full swing of a ramp is transition x derate / (slew_high -
+slew_low). The made-up surfaces of the refinement tests are v = a + b t - k sqrt(c) and a + q (t - t0)^2
+in ns-scale numbers, chosen so that one refines and holds, one runs past MAX_POINTS, one is a plane.
+"""
+import math
+import re
+import threading
+
+import numpy as np
+import pytest
+
+from belowrail.char import checks, constraint, criterion, delay, flow, liberty, search, spice, tables
+from belowrail.char.checks import KINDS, MISS_WIDTH, Dut, Point, Setting, TableResult
+
+NS = 1e-9
+PS = 1e-12
+VDD = 0.6
+CELL = "sg13g2_dfrbp_1"
+CORNER = "tt_0p60V_m40C"
+PORTS = ("CLK", "D", "Q", "Q_N", "RESET_B", "VDD", "VSS")
+TRANSITIONS = (0.26226 * NS, 35.35434 * NS)
+AXIS = np.array([0.26226, 7.280676, 17.8083, 35.35434]) * NS
+SHIPPED = delay.Thresholds()
+SKEWED = delay.Thresholds(0.4, 0.6, 0.5, 0.5, 0.3, 0.7, 0.5)
+THRESHOLDS = pytest.mark.parametrize("thresholds", [SHIPPED, SKEWED], ids=["shipped", "skewed"])
+ONE_D = [name for name, kind in KINDS.items() if kind.one_d]
+NODES = {"CLK": "clk", "D": "d", "RESET_B": "rb"}
+
+
+def test_the_kinds_are_the_shipped_cells_checks():
+    assert sorted(KINDS) == sorted(["setup_rise", "setup_fall", "hold_rise", "hold_fall", "recovery_rise",
+                                    "removal_rise", "pulse_clk_high", "pulse_clk_low", "pulse_reset_low"])
+    assert ONE_D == ["pulse_clk_high", "pulse_clk_low", "pulse_reset_low"]
+
+
+# ---- pwl: one pin's waveform
+
+def _level_at(points, t):
+    times, levels = zip(*points)
+    return np.interp(t, times, levels)
+
+
+def test_a_plain_ramp_holds_its_level_until_it_starts():
+    assert checks.pwl(0, [(2e-9, 3.5e-9, 1)]) == [(0.0, 0.0), (2e-9, 0.0), (3.5e-9, 1.0)]
+    assert checks.pwl(1, [(2e-9, 3.5e-9, 0)]) == [(0.0, 1.0), (2e-9, 1.0), (3.5e-9, 0.0)]
+    assert checks.pwl(1, []) == [(0.0, 1.0)]
+
+
+def test_two_ramps_apart_make_a_pulse_to_the_rail():
+    points = checks.pwl(0, [(2e-9, 3e-9, 1), (7e-9, 9e-9, 0)])
+    assert points == [(0.0, 0.0), (2e-9, 0.0), (3e-9, 1.0), (7e-9, 1.0), (9e-9, 0.0)]
+
+
+def _pulse(initial, lead_ramp, trail_ramp, width, thresholds, anchor=40e-9):
+    """(ramps, leading line, trailing line) of a pulse whose first edge crosses its input threshold at
+    the anchor and whose second crosses `width` later, as dut_ramps places them."""
+    first, second = 1 - initial, initial
+    share = lambda rising: thresholds.input_rise if rising else 1 - thresholds.input_fall
+    lead_start = anchor - share(first) * lead_ramp
+    trail_start = anchor + width - share(second) * trail_ramp
+    lead = lambda t: initial + (first - initial) * (t - lead_start) / lead_ramp
+    trail = lambda t: first + (second - first) * (t - trail_start) / trail_ramp
+    ramps = [(lead_start, lead_start + lead_ramp, first), (trail_start, trail_start + trail_ramp, second)]
+    return ramps, lead, trail
+
+
+def _as_documented(initial, lead, trail, t):
+    """The pulse of pwl's docstring: the lesser of the two lines for a high pulse (the greater for a
+    low one), never past a rail; where they cross before the first ramp starts, no pulse at all."""
+    meet = np.minimum if initial == 0 else np.maximum
+    return np.clip(meet(lead(t), trail(t)), 0.0, 1.0)
+
+
+NARROW = [0.9, 0.37, 0.1]
+RAMPS = {"equal": (1.0, 1.0), "slower back": (1.0, 1.6), "faster back": (1.6, 1.0)}
+# a second ramp 1.6 times as slow as the first, 0.1 of the ramp after it, starts first (below)
+OVERLAPS = [(ramps, share) for ramps in RAMPS for share in NARROW if (ramps, share) != ("slower back", 0.1)]
+
+
+@pytest.mark.parametrize("initial", [0, 1], ids=["high pulse", "low pulse"])
+@pytest.mark.parametrize("ramps, share", OVERLAPS, ids=[f"{ramps}-{share}" for ramps, share in OVERLAPS])
+@THRESHOLDS
+def test_overlapping_ramps_meet_where_their_lines_cross(initial, ramps, share, thresholds):
+    ramps = RAMPS[ramps]
+    swing = thresholds.full_swing(TRANSITIONS[0])
+    lead_ramp, trail_ramp = ramps[0] * swing, ramps[1] * swing
+    width = share * min(lead_ramp, trail_ramp)
+    edges, lead, trail = _pulse(initial, lead_ramp, trail_ramp, width, thresholds)
+    points = checks.pwl(initial, edges)
+    assert len(points) == 4 and points[0] == (0.0, float(initial))
+    (_, start), (peak_time, peak), (end, back) = points[1], points[2], points[3]
+    assert (start, back) == (float(initial), float(initial))
+    assert lead(peak_time) == pytest.approx(trail(peak_time), rel=0, abs=1e-12)
+    assert peak == pytest.approx(lead(peak_time), rel=0, abs=1e-12)
+    # short of the rail it was heading for
+    assert 0 < peak < 1
+    times = np.linspace(0, end * 1.2, 4001)
+    assert np.allclose(_level_at(points, times), _as_documented(initial, lead, trail, times), rtol=0, atol=1e-12)
+    # with the peak beyond both thresholds, the crossings keep their distance: the width survives the overlap
+    times, levels = zip(*points)
+    rises = [t for t, up in _crossings(times, levels, thresholds.input_rise) if up]
+    falls = [t for t, up in _crossings(times, levels, thresholds.input_fall) if not up]
+    beyond = min(peak - thresholds.input_rise, peak - thresholds.input_fall) if initial == 0 else \
+        min(thresholds.input_rise - peak, thresholds.input_fall - peak)
+    if beyond > 0:
+        first, second = (rises[0], falls[0]) if initial == 0 else (falls[0], rises[0])
+        assert second - first == pytest.approx(width, rel=0, abs=1e-21)
+    else:
+        # a runt short of the second edge's threshold: that edge never crosses it
+        assert (falls if initial == 0 else rises) == []
+
+
+# widths as shares of the ramp: at -1 the lines cross on the rail where the first ramp starts; the last
+# is a pulse 0.1 of the ramp wide whose slower second ramp starts before the first
+NOT_A_PULSE = [("equal", 0.0), ("equal", -0.3), ("equal", -0.9999), ("equal", -1.0001), ("equal", -1.5),
+               ("slower back", 0.1)]
+
+
+def _second_first_cases():
+    cases = []
+    for initial, pulse in ((0, "high pulse"), (1, "low pulse")):
+        for ramps, share in NOT_A_PULSE:
+            cases.append(pytest.param(initial, ramps, share, id=f"{pulse}-{ramps}-{share}"))
+    return cases
+
+
+@pytest.mark.parametrize("initial, ramps, share", _second_first_cases())
+def test_a_pulse_whose_second_ramp_starts_first_is_the_lesser_of_its_lines(initial, ramps, share):
+    # edge order, as dut_ramps lists them; the lines cross at or before the first ramp's start for
+    # share <= -1 (no pulse) and make a runt short of the threshold between -1 and 0
+    swing = SHIPPED.full_swing(TRANSITIONS[1])
+    lead_ramp, trail_ramp = RAMPS[ramps][0] * swing, RAMPS[ramps][1] * swing
+    edges, lead, trail = _pulse(initial, lead_ramp, trail_ramp, share * swing, SHIPPED, anchor=5 * swing)
+    assert 0 < edges[1][0] <= edges[0][0]
+    points = checks.pwl(initial, edges)
+    assert points[-1][1] == float(initial)
+    times = np.linspace(0, max(edges[0][1], edges[1][1]) * 1.5, 4001)
+    assert np.allclose(_level_at(points, times), _as_documented(initial, lead, trail, times), rtol=0, atol=1e-12)
+
+
+@pytest.mark.parametrize("ramps", [
+    [(0.0, 1e-9, 1)], [(-1e-12, 1e-9, 1)], [(1e-9, 1e-9, 1)], [(2e-9, 1e-9, 1)], [(math.nan, 1e-9, 1)],
+    [(1e-9, math.inf, 1)], [(1e-9, math.nan, 1)], [(1e-9, 2e-9, 1), (0.0, 2e-9, 0)],
+], ids=["at 0", "before 0", "no duration", "ends before it starts", "nan start", "inf end", "nan end",
+        "second at 0"])
+def test_a_ramp_not_after_time_0_is_refused(ramps):
+    with pytest.raises(ValueError, match="not a ramp after time 0"):
+        checks.pwl(0, ramps)
+
+
+@pytest.mark.parametrize("ramps", [[(None, 1e-9, 1)], [("1e-9", "2e-9", 1)], [(1e-9, 2e-9)], [1e-9]],
+                         ids=["None", "text", "two fields", "a number"])
+def test_a_garbled_ramp_is_refused(ramps):
+    with pytest.raises((ValueError, TypeError)):
+        checks.pwl(0, ramps)
+
+
+@pytest.mark.parametrize("ramps", [[(1e-9, True, 1)], [(1e-9, 2e-9, math.nan)]], ids=["bool end", "nan level"])
+def test_a_ramp_with_a_boolean_time_or_a_nan_level_is_refused(ramps):
+    with pytest.raises((ValueError, TypeError)):
+        checks.pwl(0, ramps)
+
+
+# ---- the check deck of every kind
+
+def setting(thresholds=SHIPPED, ports=PORTS, variant=checks.BASELINE):
+    return Setting(CELL, CORNER, VDD, "* models here", "/extracted/sg13g2_dfrbp_1.spice", tuple(ports),
+                   thresholds, 1e-15, lambda name, case: f".ic v(q_{name})={{{1 - case.expected}*vdd}}", variant)
+
+
+def _pwl(deck, source):
+    """(times, levels in units of vdd) of a pwl source."""
+    line = next(line for line in deck.splitlines() if line.split()[:1] == [source])
+    body = re.search(r"pwl\((.*)\)", line)[1]
+    words = re.findall(r"\{[^}]*\}|\S+", body)
+    times = [float(word) for word in words[0::2]]
+    levels = [float(word.strip("{}").split("*")[0]) for word in words[1::2]]
+    assert all(word.endswith("*vdd}") for word in words[1::2])
+    return np.array(times), np.array(levels)
+
+
+def _crossings(times, levels, share):
+    """[(time, rising)] where a pwl crosses share (of vdd)."""
+    found = []
+    for t0, t1, v0, v1 in zip(times, times[1:], levels, levels[1:]):
+        if v0 < share <= v1 or v0 > share >= v1:
+            found.append((t0 + (share - v0) * (t1 - t0) / (v1 - v0), bool(v1 > v0)))
+    return found
+
+
+def _crossing(deck, pin, name, rising, thresholds):
+    share = thresholds.input_rise if rising else thresholds.input_fall
+    times, levels = _pwl(deck, f"v{NODES[pin]}_{name}")
+    found = [t for t, up in _crossings(times, levels, share) if up == rising]
+    assert len(found) == 1, (pin, name, found)
+    return found[0]
+
+
+def _ramp_of(deck, pin, name, rising, thresholds):
+    """(start, end) of the segment in which the pin crosses its threshold that way."""
+    times, levels = _pwl(deck, f"v{NODES[pin]}_{name}")
+    at = _crossing(deck, pin, name, rising, thresholds)
+    k = int(np.searchsorted(times, at)) - 1
+    return times[k], times[k + 1]
+
+
+def _duts(kind, offsets, label="p0", tag="s00"):
+    return [Dut(f"{kind.name}_{case.name}_{label}_{tag}_{n}", case, offset)
+            for n, offset in enumerate(offsets) for case in kind.cases]
+
+
+def _points(kind):
+    if kind.one_d:
+        return [Point("p0", t, t) for t in TRANSITIONS]
+    return [Point("p0", a, b) for a in TRANSITIONS for b in TRANSITIONS]
+
+
+def _offsets(kind, point, thresholds):
+    if kind.one_d:
+        # widths from edges that just touch to ones well apart; narrower ones overlap (below)
+        swing = thresholds.full_swing(point.constrained)
+        return (swing, 1.37 * swing, 4.0 * swing + 12.26e-9)
+    return (4.285e-9, -1.5e-9, 0.0, 12.26e-9)
+
+
+LEAD, AFTER, STEP = 1e-9, 20e-9, 35e-12
+
+
+@pytest.mark.parametrize("name", list(KINDS))
+@THRESHOLDS
+def test_each_edge_crosses_its_threshold_at_its_offset_from_the_anchor(name, thresholds):
+    kind = KINDS[name]
+    for point in _points(kind):
+        duts = _duts(kind, _offsets(kind, point, thresholds))
+        deck, tstop, t_final = checks.render(setting(thresholds), kind, duts, point, LEAD, AFTER, STEP)
+        anchors, starts, ends = [], [], []
+        for dut in duts:
+            for pin in checks.PINS:
+                times, levels = _pwl(deck, f"v{NODES[pin]}_{dut.name}")
+                assert times[0] == 0 and levels[0] == dut.case.level(pin)
+                mine = [edge for edge in dut.case.edges if edge.pin == pin]
+                assert levels[-1] == (mine[-1].to if mine else dut.case.level(pin))
+                if not mine:
+                    assert len(times) == 1
+                starts += list(times[1:2])
+            for edge in dut.case.edges:
+                at = _crossing(deck, edge.pin, dut.name, bool(edge.to), thresholds)
+                start, end = _ramp_of(deck, edge.pin, dut.name, bool(edge.to), thresholds)
+                ends.append(end)
+                # the constrained pin's edges ramp at the constrained transition, the related pin's at its own
+                transition = point.constrained if edge.pin == kind.pin else point.related
+                assert end - start == pytest.approx(thresholds.full_swing(transition), rel=1e-9)
+                assert (end - start) * (thresholds.slew_high - thresholds.slew_low) / thresholds.derate == \
+                    pytest.approx(transition, rel=1e-9)
+                # every case lists its anchor edge first
+                if edge.at == "anchor":
+                    anchors.append(at)
+                    continue
+                offset = at - anchors[-1] if edge.at == "after" else anchors[-1] - at
+                assert offset == pytest.approx(dut.offset, rel=0, abs=1e-15), (dut.name, edge)
+        # one anchor for every DUT of the deck
+        assert max(anchors) - min(anchors) < 1e-18
+        # the earliest ramp starts at the lead, not later
+        assert min(starts) == pytest.approx(LEAD, rel=1e-9)
+        assert tstop == pytest.approx(max(ends) + AFTER, rel=1e-12)
+        assert t_final == pytest.approx(tstop - 2 * STEP, rel=1e-12)
+        assert f".tran {STEP:.12e} {tstop:.12e}" in deck
+
+
+@pytest.mark.parametrize("name", list(KINDS))
+def test_offsets_a_picosecond_apart_give_crossings_a_picosecond_apart(name):
+    kind = KINDS[name]
+    point = _points(kind)[1]
+    base = (1.37 * SHIPPED.full_swing(point.constrained) if kind.one_d else 0.0) + 12.26284886551664e-9
+    duts = _duts(kind, (base, base + 1e-12))
+    deck, _, _ = checks.render(setting(), kind, duts, point, 4e-9, 40e-9, STEP)
+    for case in kind.cases:
+        first, second = [dut for dut in duts if dut.case == case]
+        for edge in case.edges:
+            moved = _crossing(deck, edge.pin, second.name, bool(edge.to), SHIPPED) - \
+                _crossing(deck, edge.pin, first.name, bool(edge.to), SHIPPED)
+            expected = {"anchor": 0.0, "before": -1e-12, "after": 1e-12}[edge.at]
+            assert moved == pytest.approx(expected, rel=1e-3, abs=1e-18)
+
+
+def _narrow_pulse_deck(name, transition, share):
+    kind = KINDS[name]
+    point = Point("p0", transition, transition)
+    width = share * SHIPPED.full_swing(transition)
+    duts = _duts(kind, (width, width + 1e-12))
+    deck, _, _ = checks.render(setting(), kind, duts, point, 4e-9, 40e-9, STEP)
+    return kind, duts, deck, width
+
+
+@pytest.mark.parametrize("name", ONE_D)
+@pytest.mark.parametrize("share", NARROW)
+def test_a_pulse_narrower_than_its_edges_peaks_short_of_the_rail_in_the_deck(name, share):
+    kind, duts, deck, width = _narrow_pulse_deck(name, TRANSITIONS[1], share)
+    pin = kind.pin
+    for dut in duts:
+        _, levels = _pwl(deck, f"v{NODES[pin]}_{dut.name}")
+        initial = dut.case.level(pin)
+        far = levels.min() if initial else levels.max()
+        assert len(levels) == 4 and 0 < far < 1 and abs(far - initial) > 0.5
+        first, second = dut.case.edges
+        at = _crossing(deck, pin, dut.name, bool(second.to), SHIPPED) - \
+            _crossing(deck, pin, dut.name, bool(first.to), SHIPPED)
+        # to a tenth of the search's resolution here; to the femtosecond below
+        assert at == pytest.approx(dut.offset, rel=0, abs=0.1 * search.RESOLUTION)
+
+
+def _narrow_cases():
+    cases = []
+    for name in ONE_D:
+        for share in NARROW:
+            cases.append(pytest.param(name, TRANSITIONS[0], share, id=f"{name}-{share}-short edges"))
+            cases.append(pytest.param(name, TRANSITIONS[1], share, id=f"{name}-{share}-long edges"))
+    return cases
+
+
+@pytest.mark.parametrize("name, transition, share", _narrow_cases())
+def test_narrow_pulse_widths_a_picosecond_apart_cross_a_picosecond_apart_at_the_exact_width(name, transition, share):
+    kind, duts, deck, width = _narrow_pulse_deck(name, transition, share)
+    pin = kind.pin
+    found = []
+    for dut in duts:
+        first, second = dut.case.edges
+        found.append(_crossing(deck, pin, dut.name, bool(second.to), SHIPPED) -
+                     _crossing(deck, pin, dut.name, bool(first.to), SHIPPED))
+        assert found[-1] == pytest.approx(dut.offset, rel=0, abs=1e-15)
+    for case_index in range(len(kind.cases)):
+        assert found[len(kind.cases) + case_index] - found[case_index] == pytest.approx(1e-12, rel=1e-3)
+
+
+def _meas(deck, name):
+    return next(line for line in deck.splitlines() if line.startswith(f".meas tran {name} "))
+
+
+@pytest.mark.parametrize("name", list(KINDS))
+@THRESHOLDS
+def test_moving_duts_are_timed_from_their_trigger_and_held_ones_watched_for_runts(name, thresholds):
+    kind = KINDS[name]
+    point = _points(kind)[1]
+    duts = _duts(kind, _offsets(kind, point, thresholds)[:2])
+    deck, tstop, t_final = checks.render(setting(thresholds), kind, duts, point, LEAD, AFTER, STEP)
+    names = spice.measure_names(deck)
+    wanted = ("final", "tcq") if kind.name != "removal_rise" else ("final", "peak", "trough")
+    assert names == [f"{measure}_{dut.name}" for dut in duts for measure in wanted]
+    for dut in duts:
+        case = dut.case
+        assert case.moves == (kind.name != "removal_rise")
+        assert _meas(deck, f"final_{dut.name}").endswith(f"find v(q_{dut.name}) at={t_final:.12e}")
+        if not case.moves:
+            for measure, function in (("peak", "max"), ("trough", "min")):
+                line = _meas(deck, f"{measure}_{dut.name}")
+                found = re.fullmatch(rf"\.meas tran {measure}_{dut.name} {function} v\(q_{dut.name}\) "
+                                     r"from=(\S+) to=(\S+)", line)
+                # watched from before anything moves to the end of the window
+                assert 0 < float(found[1]) < LEAD and float(found[2]) == pytest.approx(tstop, rel=1e-12)
+            continue
+        pin, rises = case.trigger
+        share = thresholds.input_rise if rises else thresholds.input_fall
+        way = "rise" if case.expected else "fall"
+        level = thresholds.output_rise if case.expected else thresholds.output_fall
+        line = _meas(deck, f"tcq_{dut.name}")
+        assert line == (f".meas tran tcq_{dut.name} trig v({NODES[pin]}_{dut.name}) val={{{share}*vdd}} "
+                        f"{'rise' if rises else 'fall'}=1 targ v(q_{dut.name}) val={{{level}*vdd}} {way}=last")
+        # the first crossing that way of the trigger pin is the trigger edge, at its place
+        edge = next(edge for edge in case.edges if edge.pin == pin and bool(edge.to) == rises)
+        anchor = _crossing(deck, case.edges[0].pin, dut.name, bool(case.edges[0].to), thresholds)
+        times, levels = _pwl(deck, f"v{NODES[pin]}_{dut.name}")
+        first = next(t for t, up in _crossings(times, levels, share) if up == rises)
+        assert first == pytest.approx(edge.crossing(anchor, dut.offset), rel=0, abs=1e-15)
+
+
+def test_the_trigger_of_each_kind_is_the_edge_q_answers():
+    triggers = {name: {case.trigger for case in kind.cases} for name, kind in KINDS.items()}
+    assert triggers == {**{name: {("CLK", True)} for name in KINDS}, "pulse_reset_low": {("RESET_B", False)}}
+    # a CLK low pulse is answered by its second edge, the rise; the others by their anchor
+    assert [edge.at for edge in KINDS["pulse_clk_low"].cases[0].edges if edge.pin == "CLK" and edge.to] == ["after"]
+
+
+@pytest.mark.parametrize("ports", [PORTS, PORTS[::-1], ("D", "CLK", "VSS", "Q_N", "VDD", "Q", "RESET_B")],
+                         ids=["netlist", "reversed", "shuffled"])
+def test_the_cell_is_wired_in_its_netlists_port_order(ports):
+    kind = KINDS["recovery_rise"]
+    duts = _duts(kind, (1e-9, 2e-9))
+    deck, _, _ = checks.render(setting(ports=ports), kind, duts, Point("p0", *TRANSITIONS), LEAD, AFTER, STEP)
+    for dut in duts:
+        line = next(line for line in deck.splitlines() if line.startswith(f"x{dut.name} "))
+        nodes = {"CLK": f"clk_{dut.name}", "D": f"d_{dut.name}", "RESET_B": f"rb_{dut.name}", "Q": f"q_{dut.name}",
+                 "Q_N": f"qn_{dut.name}", "VDD": "vdd", "VSS": "vss"}
+        assert line.split() == [f"x{dut.name}"] + [nodes[port] for port in ports] + [CELL]
+        assert f"cq_{dut.name} q_{dut.name} 0 1.000000e-15" in deck
+        assert f".ic v(q_{dut.name})={{0*vdd}}" in deck
+    assert deck.count("\n.ic ") == len(duts)
+
+
+def test_a_port_without_a_node_is_refused_by_name():
+    kind = KINDS["setup_rise"]
+    with pytest.raises(spice.SpiceError, match="SET_B"):
+        checks.render(setting(ports=PORTS + ("SET_B",)), kind, _duts(kind, (1e-9,)), Point("p0", *TRANSITIONS),
+                      LEAD, AFTER, STEP)
+
+
+def test_repeated_or_no_duts_are_refused():
+    kind = KINDS["pulse_clk_high"]
+    point = Point("p0", TRANSITIONS[0], TRANSITIONS[0])
+    duts = _duts(kind, (1e-9,))
+    with pytest.raises(ValueError, match="repeated"):
+        checks.render(setting(), kind, duts + duts[:1], point, LEAD, AFTER, STEP)
+    with pytest.raises(ValueError):
+        checks.render(setting(), kind, [], point, LEAD, AFTER, STEP)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-12, math.nan, math.inf, None, True, "1e-9"])
+@pytest.mark.parametrize("which", ["lead", "after", "tstep"])
+def test_a_deck_without_a_positive_lead_window_or_step_is_refused(bad, which):
+    kind = KINDS["hold_fall"]
+    times = dict(lead=LEAD, after=AFTER, tstep=STEP)
+    times[which] = bad
+    with pytest.raises(ValueError):
+        checks.render(setting(), kind, _duts(kind, (1e-9,)), Point("p0", *TRANSITIONS), **times)
+
+
+def test_the_noise_variants_shift_every_edge_and_scale_the_step():
+    kind = KINDS["setup_fall"]
+    point = Point("p0", *TRANSITIONS)
+    duts = _duts(kind, (4.285e-9, -1.5e-9))
+    base, base_stop, base_final = checks.render(setting(), kind, duts, point, LEAD, AFTER, STEP)
+    shifted = constraint.Variant("shift_0p37", shift_share=0.37)
+    moved, moved_stop, moved_final = checks.render(setting(variant=shifted), kind, duts, point, LEAD, AFTER, STEP)
+    shift = 0.37 * SHIPPED.full_swing(point.related)
+    for dut in duts:
+        for pin in ("CLK", "D"):
+            before, after = _pwl(base, f"v{NODES[pin]}_{dut.name}")[0], _pwl(moved, f"v{NODES[pin]}_{dut.name}")[0]
+            assert before[0] == after[0] == 0
+            assert after[1:] - before[1:] == pytest.approx(np.full(len(before) - 1, shift), rel=0, abs=1e-21)
+    assert (moved_stop - base_stop, moved_final - base_final) == (pytest.approx(shift, rel=1e-9),) * 2
+    halved = constraint.Variant("step_half", step_factor=0.5)
+    deck, stop, final = checks.render(setting(variant=halved), kind, duts, point, LEAD, AFTER, STEP)
+    assert stop == base_stop and final == pytest.approx(base_stop - STEP, rel=1e-12)
+    assert f".tran {STEP / 2:.12e} {stop:.12e}" in deck
+
+
+def test_the_least_positive_times_are_taken():
+    kind = KINDS["hold_fall"]
+    checks.render(setting(), kind, _duts(kind, (1e-9,)), Point("p0", *TRANSITIONS), 1e-18, 1e-18, 1e-18)
+
+
+# ---- judging the DUTs of a check deck
+
+LONG = {"qr": 2.9e-9, "qf": 3.4e-9, "r": 3.1e-9, "d": 2.7e-9, "q": 1.8e-9}
+LIMIT = 1 + criterion.PUSH_OUT
+
+
+def _values(duts, push=0.02, runt=0.01):
+    """Measures of a deck whose every DUT passes: the right final value, tcq (1 + push) x its long delay,
+    a held output within runt x vdd of its rail."""
+    values = {}
+    for dut in duts:
+        name, case = dut.name.lower(), dut.case
+        values[f"final_{name}"] = case.expected * VDD
+        if case.moves:
+            values[f"tcq_{name}"] = (1 + push) * LONG[case.name]
+        else:
+            rail = case.expected * VDD
+            values[f"peak_{name}"], values[f"trough_{name}"] = rail + runt * VDD, rail - 0.2 * runt * VDD
+    return values
+
+
+JUDGED = ["pulse_clk_high", "removal_rise", "setup_fall", "pulse_reset_low"]
+
+
+@pytest.mark.parametrize("name", JUDGED)
+def test_every_dut_is_judged_in_deck_order_against_its_own_long_delay(name):
+    kind = KINDS[name]
+    duts = _duts(kind, (3e-9, 5e-9))
+    for order in (duts, duts[::-1]):
+        outcomes = checks.judge_duts(_values(duts), order, VDD, LONG)
+        assert [outcome.dut for outcome in outcomes] == [dut.name.lower() for dut in order]
+        assert all(outcome.captured for outcome in outcomes)
+        for outcome, dut in zip(outcomes, order):
+            assert outcome.push_out == (pytest.approx(0.02, rel=1e-9) if dut.case.moves else None)
+
+
+def _break(measure, value="missing"):
+    def apply(values, name):
+        key = f"{measure}_{name}"
+        if value == "missing":
+            values.pop(key)
+        else:
+            values[key] = value
+    return apply
+
+
+BROKEN = {
+    "final missing": ("any", _break("final")),
+    "final failed": ("any", _break("final", None)),
+    "final nan": ("any", _break("final", math.nan)),
+    "final text": ("any", _break("final", "0.6")),
+    "tcq missing": ("moving", _break("tcq")),
+    "tcq text": ("moving", _break("tcq", "3.1e-09")),
+    "tcq negative": ("moving", _break("tcq", -1e-12)),
+    "tcq inf": ("moving", _break("tcq", math.inf)),
+    # ended right yet never crossed after its trigger: a wrong preset, not a pass
+    "tcq failed": ("moving", _break("tcq", None)),
+    "peak missing": ("held", _break("peak")),
+    "trough failed": ("held", _break("trough", None)),
+    "trough text": ("held", _break("trough", "0")),
+    # a held output that stayed yet crossed: the measure timed some other edge
+    "tcq on a held output": ("held", _break("tcq", 3e-9)),
+}
+
+
+@pytest.mark.parametrize("broken", BROKEN)
+@pytest.mark.parametrize("position", [0, -1], ids=["first dut", "last dut"])
+def test_a_missing_or_garbled_measure_of_any_dut_fails_the_deck(broken, position):
+    which, apply = BROKEN[broken]
+    names = {"any": JUDGED, "moving": ["pulse_clk_high", "setup_fall", "pulse_reset_low"], "held": ["removal_rise"]}
+    for name in names[which]:
+        kind = KINDS[name]
+        duts = _duts(kind, (3e-9, 5e-9))
+        for order in (duts, duts[::-1]):
+            values = _values(duts)
+            apply(values, order[position].name.lower())
+            with pytest.raises(spice.SpiceError):
+                checks.judge_duts(values, order, VDD, LONG)
+
+
+def test_a_runt_on_the_held_removal_output_that_ends_at_0_fails():
+    kind = KINDS["removal_rise"]
+    duts = _duts(kind, (3e-9, 5e-9))
+    for order in (duts, duts[::-1]):
+        values = _values(duts)
+        values[f"peak_{duts[1].name.lower()}"] = criterion.RUNT_SHARE * VDD * (1 + 1e-9)
+        outcomes = {outcome.dut: outcome for outcome in checks.judge_duts(values, order, VDD, LONG)}
+        runt = outcomes[duts[1].name.lower()]
+        assert values[f"final_{duts[1].name.lower()}"] == 0.0
+        assert (runt.captured, runt.settled) == (False, True) and "runt" in runt.why
+        assert outcomes[duts[0].name.lower()].captured
+        assert criterion.worst(outcomes.values()) is runt
+
+
+def _at_the_limit(name, factor):
+    """Outcomes of a deck with one DUT `factor` times its limit: the runt share for removal, the push-out
+    for the others."""
+    kind = KINDS[name]
+    duts = _duts(kind, (3e-9,))
+    values = _values(duts)
+    dut = duts[0]
+    if dut.case.moves:
+        values[f"tcq_{dut.name.lower()}"] = LIMIT * LONG[dut.case.name] * factor
+    else:
+        values[f"peak_{dut.name.lower()}"] = criterion.RUNT_SHARE * VDD * factor
+    return checks.judge_duts(values, duts, VDD, LONG)[0]
+
+
+@pytest.mark.parametrize("name", ["removal_rise", "pulse_clk_high", "hold_rise", "pulse_reset_low"])
+@pytest.mark.parametrize("factor", [1 - 1e-9, 1 + 1e-9], ids=["just under", "just past"])
+def test_steer_agrees_with_judge_either_side_of_the_limit(name, factor):
+    outcome = _at_the_limit(name, factor)
+    assert outcome.captured == (factor < 1)
+    settled, push_out = criterion.steer(outcome)
+    assert settled
+    assert (push_out <= criterion.PUSH_OUT) == outcome.captured
+    assert (search.residual((settled, push_out)) <= 0) == outcome.captured
+
+
+@pytest.mark.parametrize("name", ["removal_rise", "pulse_clk_high"])
+def test_steer_agrees_with_judge_on_the_limit(name):
+    outcome = _at_the_limit(name, 1.0)
+    settled, push_out = criterion.steer(outcome)
+    assert (push_out <= criterion.PUSH_OUT) == outcome.captured
+
+
+# ---- where a centre that missed splits its cell
+
+AXIS_2 = np.array([0.3, 1.1, 2.6, 5.0, 9.0]) * NS
+
+
+def _grid(surface, index_1=AXIS, index_2=AXIS_2):
+    return np.array([[surface(t, c) for c in index_2] for t in index_1])
+
+
+def _split(values, index_1, index_2, i, j, transpose):
+    if transpose:
+        return checks.split_axes(np.asarray(values).T, index_2, index_1, j, i)[::-1]
+    return checks.split_axes(values, index_1, index_2, i, j)
+
+
+ORDERS = pytest.mark.parametrize("transpose", [False, True], ids=["as is", "transposed"])
+CELLS = [(0, 0), (1, 2), (2, 3)]
+
+
+@ORDERS
+@pytest.mark.parametrize("cell", CELLS)
+def test_curvature_along_one_axis_splits_that_axis_only(transpose, cell):
+    along_1 = _grid(lambda t, c: 1e-9 + 1e6 * t * t - 0.2 * c)
+    along_2 = _grid(lambda t, c: 1e-9 + 0.1 * t - 2e-5 * math.sqrt(c))
+    assert _split(along_1, AXIS, AXIS_2, *cell, transpose) == (True, False)
+    assert _split(along_2, AXIS, AXIS_2, *cell, transpose) == (False, True)
+
+
+@ORDERS
+@pytest.mark.parametrize("cell", CELLS)
+def test_comparable_curvature_on_both_axes_splits_both(transpose, cell):
+    i, j = cell
+    h_1, h_2 = AXIS[i + 1] - AXIS[i], AXIS_2[j + 1] - AXIS_2[j]
+    # the same miss h^2 / 8 x |v''| (1 ps) along either axis of this cell
+    values = _grid(lambda t, c: 1e-9 + 4e-12 / (h_1 * h_1) * t * t + 4e-12 / (h_2 * h_2) * c * c)
+    assert _split(values, AXIS, AXIS_2, i, j, transpose) == (True, True)
+
+
+@ORDERS
+def test_an_axis_of_fewer_than_three_points_splits_both(transpose):
+    values = _grid(lambda t, c: 1e-9 + 1e6 * t * t, AXIS, AXIS_2[:2])
+    assert _split(values, AXIS, AXIS_2[:2], 1, 0, transpose) == (True, True)
+    values = _grid(lambda t, c: 1e-9 + 1e6 * t * t, AXIS[:2], AXIS_2[:2])
+    assert _split(values, AXIS[:2], AXIS_2[:2], 0, 0, transpose) == (True, True)
+
+
+@ORDERS
+def test_a_cell_without_curvature_splits_both(transpose):
+    values = np.full((len(AXIS), len(AXIS_2)), 1.5e-9)
+    assert _split(values, AXIS, AXIS_2, 1, 1, transpose) == (True, True)
+
+
+@ORDERS
+@pytest.mark.parametrize("factor, expected", [(1 + 1e-6, (True, True)), (1 - 1e-6, (False, True))],
+                         ids=["just past", "just under"])
+def test_the_axis_share_limit(transpose, factor, expected):
+    # uniform axes, v = A t^2 + B c^2: axis 1 has the share A / (A + B), a third where B = 2 A
+    axis = np.array([1.0, 2.0, 3.0, 4.0]) * NS
+    a = 1e7
+    share = checks.AXIS_SHARE * factor
+    b = a * (1 - share) / share
+    values = _grid(lambda t, c: 1e-9 + a * t * t + b * c * c, axis, axis)
+    assert _split(values, axis, axis, 1, 1, transpose) == expected
+
+
+# ---- the half-width of a refined search
+
+MISSES = {(2e-9, 6e-9): (-7e-12, 1e-9, 3e-9, 4e-9, 8e-9), (4e-9, 6e-9): (3e-12, 3e-9, 5e-9, 4e-9, 8e-9),
+          (2e-9, 10e-9): (1e-12, 1e-9, 3e-9, 8e-9, 12e-9)}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["in order", "reversed"])
+def test_the_half_width_is_miss_width_times_the_largest_miss_of_the_cells_holding_the_point(order):
+    misses = dict(list(MISSES.items())[::order])
+    assert checks._half_width(misses, 2e-9, 5e-9) == pytest.approx(MISS_WIDTH * 7e-12)
+    assert checks._half_width(misses, 4e-9, 5e-9) == pytest.approx(MISS_WIDTH * 3e-12)
+    # on the edge of two cells, the larger whichever is listed first
+    assert checks._half_width(misses, 3e-9, 5e-9) == pytest.approx(MISS_WIDTH * 7e-12)
+    assert checks._half_width(misses, 2e-9, 8e-9) == pytest.approx(MISS_WIDTH * 7e-12)
+    assert checks._half_width(misses, 3e-9, 8e-9) == pytest.approx(MISS_WIDTH * 7e-12)
+    assert checks._half_width(misses, 2.5e-9, 11e-9) == pytest.approx(MISS_WIDTH * 1e-12)
+
+
+def test_no_cell_holding_the_point_gives_none():
+    assert checks._half_width(MISSES, 6e-9, 5e-9) is None
+    assert checks._half_width(MISSES, 4e-9, 11e-9) is None
+    assert checks._half_width({}, 2e-9, 5e-9) is None
+    # a one-variable table's cells are lines at 0
+    assert checks._half_width({(2e-9, 0.0): (-4e-12, 1e-9, 3e-9, 0.0, 0.0)}, 1.5e-9, 0.0) == MISS_WIDTH * 4e-12
+
+
+# ---- the independent check's points and the written table's value there
+
+@pytest.mark.parametrize("n", [2, 3, 4, 5, 7, 13])
+def test_check_positions_are_off_the_grid_and_its_centres_in_a_middle_and_the_last_interval(n):
+    index = np.geomspace(0.26226, 35.35434, n) * NS
+    middle, last = checks.check_positions(index)
+    centres = (index[:-1] + index[1:]) / 2
+    for position in (middle, last):
+        assert np.min(np.abs(index - position)) > 0.1 * np.min(np.diff(index))
+        assert np.min(np.abs(centres - position)) > 0.1 * np.min(np.diff(index))
+    k = (n - 2) // 2
+    assert index[k] < middle < index[k + 1]
+    assert 0 < k < n - 2 or n <= 3
+    assert index[-2] < last < index[-1]
+    assert middle == pytest.approx(index[k] + checks.CHECK_FRACTIONS[0] * (index[k + 1] - index[k]), rel=1e-12)
+    assert last == pytest.approx(index[-2] + checks.CHECK_FRACTIONS[1] * (index[-1] - index[-2]), rel=1e-12)
+
+
+@pytest.mark.parametrize("index", [[], [1e-9]], ids=["none", "one"])
+def test_an_axis_of_fewer_than_two_points_is_refused(index):
+    with pytest.raises(ValueError, match="no interval"):
+        checks.check_positions(index)
+
+
+def _bilinear_by_hand(x1, x2, y1, y2, corners, t, c):
+    (v11, v12), (v21, v22) = corners
+    a, b = (t - x1) / (x2 - x1), (c - y1) / (y2 - y1)
+    return (1 - a) * (1 - b) * v11 + (1 - a) * b * v12 + a * (1 - b) * v21 + a * b * v22
+
+
+TABLE = tables.Table(AXIS, AXIS_2, np.array([[0.11, -0.05, 0.27, 0.40, 0.93],
+                                             [0.61, 0.29, 0.08, -0.13, 1.7],
+                                             [1.42, 0.77, 0.52, 0.31, 2.9],
+                                             [2.64, 1.96, 1.15, 0.86, 3.3]]) * NS)
+
+
+def test_the_written_table_is_interpolated_bilinearly_off_the_grid():
+    (t_mid, t_last), (c_mid, c_last) = checks.check_positions(AXIS), checks.check_positions(AXIS_2)
+    for t, c, (i, j) in ((t_mid, c_mid, (1, 1)), (t_last, c_last, (2, 3)), (t_mid, c_last, (1, 3)),
+                         (t_last, c_mid, (2, 1))):
+        corners = TABLE.values[i:i + 2, j:j + 2]
+        assert len({float(v) for v in corners.ravel()}) == 4
+        expected = _bilinear_by_hand(AXIS[i], AXIS[i + 1], AXIS_2[j], AXIS_2[j + 1], corners, t, c)
+        assert checks.interpolate(TABLE, t, c) == pytest.approx(expected, rel=1e-12)
+        # off the grid: none of its four neighbours' values
+        assert np.min(np.abs(corners - expected)) > 1e-12
+
+
+@pytest.mark.parametrize("table_type", [tables.Table1D, liberty.Table1D], ids=["tables", "liberty"])
+def test_a_one_variable_table_is_interpolated_linearly(table_type):
+    table = table_type(AXIS, np.array([0.31, 0.52, 0.50, 1.84]) * NS)
+    for t, k in zip(checks.check_positions(AXIS), (1, 2)):
+        share = (t - AXIS[k]) / (AXIS[k + 1] - AXIS[k])
+        expected = table.values[k] + share * (table.values[k + 1] - table.values[k])
+        # the related transition plays no part
+        assert checks.interpolate(table, t, 99 * NS) == pytest.approx(expected, rel=1e-12)
+
+
+# ---- characterise_table on a fake checker
+
+TCQ = 3.1e-9
+FLOOR = 1e-12
+
+
+class Checker:
+    """reference() and search() of checks.Checker on a made-up surface v(constrained, related): every search
+    finds the surface's value; fails(t, c) names the points whose search stops with an error."""
+
+    def __init__(self, surface, fails=lambda t, c: False):
+        self.surface, self.fails = surface, fails
+        self.calls, self.references = [], []
+        self._lock = threading.Lock()
+
+    def reference(self, kind, point, check_long=False):
+        with self._lock:
+            self.references.append((point.label, check_long))
+        return {case.name: TCQ * (1 + 0.1 * n) for n, case in enumerate(kind.cases)}, 0.2 * NS, 0.03 * NS
+
+    def search(self, kind, point, predicted, half_width):
+        key = (point.constrained, 0.0 if kind.one_d else point.related)
+        if kind.one_d:
+            assert point.related == point.constrained
+        with self._lock:
+            self.calls.append(dict(key=key, label=point.label, predicted=predicted, half_width=half_width))
+        if self.fails(*key):
+            return {"point": point.label, "value": None, "error": f"{point.label}: no bracket after 3 widenings",
+                    "transients": 8}
+        return {"point": point.label, "value": self.surface(point.constrained, point.related), "transients": 6}
+
+
+def sqrt_surface(k):
+    """Setup-like: a + b t - k sqrt(related), curved along the related transition only."""
+    return lambda t, c: 1.2e-9 + 0.05 * t - k * math.sqrt(c)
+
+
+UNIFORM = np.array([0.3, 10.3, 20.3, 30.3]) * NS
+# at 13 points the uniform axis' interval is 2.5 ns; a quadratic misses by q h^2 / 4 at a centre
+SLACK = criterion.ERROR_BOUND - criterion.RESOLUTION_FACTOR * search.RESOLUTION - criterion.NOISE_FACTOR * FLOOR
+Q_AT_13 = 4 * SLACK / (2.5 * NS) ** 2
+
+
+def quadratic_surface(factor):
+    return lambda t, c: 0.5e-9 + factor * Q_AT_13 * (t - UNIFORM[0]) ** 2
+
+
+def _one_d(surface):
+    return lambda t, c: surface(t, t)
+
+
+def _characterise(surface, name, index_1, index_2, fails=lambda t, c: False, jobs=1):
+    checker = Checker(surface, fails)
+    result = checks.characterise_table(checker, KINDS[name], index_1, index_2, FLOOR, jobs)
+    return checker, result
+
+
+def _assert_holds_everywhere(surface, result):
+    one_d = result.index_2 is None
+    index_2 = [0.0] if one_d else result.index_2
+    assert result.left_out is None
+    value = (lambda t, c: surface(t, t)) if one_d else surface
+    assert np.array_equal(result.values, np.array([[value(t, c) for c in index_2] for t in result.index_1]))
+    for a in range(len(result.index_1) - 1):
+        for b in range(max(len(index_2) - 1, 1)):
+            t = (result.index_1[a] + result.index_1[a + 1]) / 2
+            if one_d:
+                interpolated, c = (result.values[a, 0] + result.values[a + 1, 0]) / 2, 0.0
+            else:
+                c = (index_2[b] + index_2[b + 1]) / 2
+                interpolated = result.values[a:a + 2, b:b + 2].mean()
+            held = criterion.budget(abs(interpolated - value(t, c)), search.RESOLUTION, FLOOR)
+            assert held.holds, (t, c, held)
+    assert all(row["holds"] for row in result.centres)
+    assert result.worst == max(row["budget"] for row in result.centres) <= criterion.ERROR_BOUND
+
+
+def test_a_curved_surface_is_refined_until_every_centre_holds_the_budget():
+    surface = sqrt_surface(3e-6)
+    checker, result = _characterise(surface, "setup_rise", AXIS, AXIS)
+    assert result.passes >= 1
+    _assert_holds_everywhere(surface, result)
+    # curved along the related transition only: the constrained axis keeps its points
+    assert np.array_equal(result.index_1, AXIS)
+    assert len(result.index_2) > len(AXIS) and set(AXIS) <= set(result.index_2)
+    assert result.transients == 6 * len(checker.calls) == sum(record["transients"] for record in result.searches)
+    # every point searched once
+    assert len({call["key"] for call in checker.calls}) == len(checker.calls)
+
+
+def test_the_first_pass_starts_from_the_long_delay_and_checks_l_at_the_corners():
+    checker, _ = _characterise(sqrt_surface(3e-6), "setup_rise", AXIS, AXIS)
+    first = checker.calls[0]
+    assert first["predicted"] == pytest.approx(checks.GUESS_SHARE * TCQ) and first["half_width"] is None
+    assert all(call["predicted"] is not None for call in checker.calls)
+    corners = {checks._label(t, c) for t in AXIS[[0, -1]] for c in AXIS[[0, -1]]}
+    assert {label for label, long in checker.references if long} == corners
+    # a pulse width starts from its slower case, and its table has two ends
+    checker, _ = _characterise(_one_d(sqrt_surface(3e-6)), "pulse_clk_high", AXIS, None)
+    assert checker.calls[0]["predicted"] == pytest.approx(checks.GUESS_SHARE * TCQ * 1.1)
+    assert {label for label, long in checker.references if long} == {checks._label(AXIS[0]), checks._label(AXIS[-1])}
+
+
+def test_a_plane_needs_no_refinement():
+    plane = lambda t, c: -0.4e-9 + 0.08 * t - 0.03 * c + 2e6 * t * c
+    checker, result = _characterise(plane, "hold_fall", AXIS, AXIS_2)
+    assert result.passes == 0
+    _assert_holds_everywhere(plane, result)
+    assert np.array_equal(result.index_1, AXIS) and np.array_equal(result.index_2, AXIS_2)
+    assert len(checker.calls) == 4 * 5 + 3 * 4
+
+
+@pytest.mark.parametrize("name, index_2", [("recovery_rise", AXIS), ("pulse_reset_low", None)], ids=["2-D", "1-D"])
+def test_a_surface_that_misses_past_max_points_is_left_out_naming_the_budget(name, index_2):
+    surface = sqrt_surface(1e-5)
+    checker, result = _characterise(surface if index_2 is not None else _one_d(surface), name, AXIS, index_2)
+    refined = result.index_1 if index_2 is None else result.index_2
+    assert len(refined) == checks.MAX_POINTS
+    assert result.left_out.startswith(f"error budget {result.worst * 1e12:.1f} ps > 10 ps at (")
+    assert f"another pass would pass {checks.MAX_POINTS} points per axis" in result.left_out
+    assert result.worst > criterion.ERROR_BOUND
+    assert not all(row["holds"] for row in result.centres)
+
+
+@pytest.mark.parametrize("name, index_2", [("setup_fall", UNIFORM), ("pulse_clk_low", None)], ids=["2-D", "1-D"])
+@pytest.mark.parametrize("factor", [1 - 1e-6, 1 + 1e-6], ids=["holds at 13", "would pass 13"])
+def test_max_points_just_reached_and_just_passed(name, index_2, factor):
+    surface = quadratic_surface(factor)
+    checker, result = _characterise(surface if index_2 is not None else _one_d(surface), name, UNIFORM, index_2)
+    assert len(result.index_1) == checks.MAX_POINTS and result.passes == 2
+    if index_2 is not None:
+        assert np.array_equal(result.index_2, UNIFORM)
+    if factor < 1:
+        _assert_holds_everywhere(surface if index_2 is not None else _one_d(surface), result)
+    else:
+        assert "error budget" in result.left_out and "13 points" in result.left_out
+        assert all(not row["holds"] for row in result.centres)
+
+
+def test_a_one_variable_table_refines_along_its_one_axis():
+    surface = _one_d(sqrt_surface(3e-6))
+    checker, result = _characterise(surface, "pulse_clk_high", AXIS, None)
+    assert result.index_2 is None and result.passes >= 1
+    assert result.values.shape == (len(result.index_1), 1) and len(result.index_1) > len(AXIS)
+    _assert_holds_everywhere(surface, result)
+    assert all(row["related"] is None for row in result.centres)
+
+
+def test_jobs_do_not_change_the_table():
+    surface = sqrt_surface(3e-6)
+    _, alone = _characterise(surface, "setup_rise", AXIS, AXIS)
+    _, parallel = _characterise(surface, "setup_rise", AXIS, AXIS, jobs=4)
+    assert np.array_equal(alone.index_2, parallel.index_2) and np.array_equal(alone.values, parallel.values)
+    assert [record["point"] for record in alone.searches] == [record["point"] for record in parallel.searches]
+
+
+@pytest.mark.parametrize("where", ["grid point", "centre", "refined point"])
+@pytest.mark.parametrize("name, one_d", [("setup_rise", False), ("pulse_clk_low", True)], ids=["2-D", "1-D"])
+def test_a_failed_search_leaves_the_table_out_naming_its_point(where, name, one_d):
+    centre = (AXIS[1] + AXIS[2]) / 2
+    target = {"grid point": (AXIS[2], 0.0 if one_d else AXIS[1]), "centre": (centre, 0.0 if one_d else centre),
+              # the first refinement splits the first interval (and, in 2-D, along related only)
+              "refined point": ((AXIS[0] + AXIS[1]) / 2, 0.0) if one_d else (AXIS[2], (AXIS[0] + AXIS[1]) / 2)}[where]
+    if one_d and where == "refined point":
+        # a 1-D refinement's new points are centres already searched: the next centre fails instead
+        target = ((AXIS[0] + target[0]) / 2, 0.0)
+    surface = sqrt_surface(3e-6)
+    checker, result = _characterise(_one_d(surface) if one_d else surface, name, AXIS, None if one_d else AXIS,
+                                    fails=lambda t, c: (t, c) == target)
+    failed = [call for call in checker.calls if call["key"] == target]
+    assert len(failed) == 1
+    label = failed[0]["label"]
+    assert result.left_out == f"search failed at {label}: {label}: no bracket after 3 widenings"
+    assert result.values is None
+    assert any(record["value"] is None for record in result.searches)
+    if where == "grid point":
+        # the first pass stops at once
+        assert checker.calls[-1]["key"] == target
+
+
+def test_a_failed_one_variable_table_is_still_one_variable():
+    _, result = _characterise(_one_d(sqrt_surface(3e-6)), "pulse_reset_low", AXIS, None,
+                              fails=lambda t, c: t == AXIS[2])
+    assert result.left_out and result.index_2 is None
+
+
+def _documented(surface, index_1, index_2):
+    """{(t, c): (pass, half-width)} of every search after the first pass as the module docstring states
+    the refinement: a centre whose budget fails halves its cell (where split_axes says, in 2-D); each new
+    point and each new centre is searched within MISS_WIDTH x the largest miss of the centres of the
+    grid it was refined from whose cells hold it (None before any miss is known). pass: the grid whose
+    misses set the half-width, -1 for none."""
+    one_d = index_2 is None
+    g_1 = [float(t) for t in index_1]
+    g_2 = [0.0] if one_d else [float(c) for c in index_2]
+    value = (lambda t, c: surface(t, t)) if one_d else surface
+    known = {(t, c) for t in g_1 for c in g_2}
+    found, previous, passes = {}, [], -1
+
+    def half(t, c, cells):
+        near = [abs(miss) for miss, t0, t1, c0, c1, _ in cells if t0 <= t <= t1 and c0 <= c <= c1]
+        return MISS_WIDTH * max(near) if near else None
+
+    while True:
+        cells = []
+        for a in range(len(g_1) - 1):
+            for b in range(max(len(g_2) - 1, 1)):
+                c0, c1 = (0.0, 0.0) if one_d else (g_2[b], g_2[b + 1])
+                t, c = (g_1[a] + g_1[a + 1]) / 2, (c0 + c1) / 2
+                if (t, c) not in known:
+                    found[(t, c)] = (passes, half(t, c, previous))
+                    known.add((t, c))
+                corners = [value(g_1[a + i], (c0, c1)[j]) for i in (0, 1) for j in ((0,) if one_d else (0, 1))]
+                cells.append((float(np.mean(corners)) - value(t, c), g_1[a], g_1[a + 1], c0, c1, (a, b)))
+        passes += 1
+        failing = [cell for cell in cells if not criterion.budget(abs(cell[0]), search.RESOLUTION, FLOOR).holds]
+        if not failing:
+            return found
+        grid = np.array([[value(t, c) for c in g_2] for t in g_1])
+        split_1, split_2 = set(), set()
+        for *_, (a, b) in failing:
+            one, two = (True, False) if one_d else checks.split_axes(grid, g_1, g_2, a, b)
+            if one:
+                split_1.add(a)
+            if two:
+                split_2.add(b)
+        if len(g_1) + len(split_1) > checks.MAX_POINTS or len(g_2) + len(split_2) > checks.MAX_POINTS:
+            return found
+        g_1 = sorted(g_1 + [(g_1[k] + g_1[k + 1]) / 2 for k in split_1])
+        g_2 = sorted(g_2 + [(g_2[k] + g_2[k + 1]) / 2 for k in split_2])
+        for t in g_1:
+            for c in g_2:
+                if (t, c) not in known:
+                    found[(t, c)] = (passes, half(t, c, cells))
+                    known.add((t, c))
+        previous = cells
+
+
+REFINED = [("setup_rise", AXIS, "sqrt"), ("setup_fall", UNIFORM, "quadratic"), ("pulse_clk_high", None, "sqrt")]
+
+
+def _refined_searches(name, index_2, shape):
+    surface = sqrt_surface(3e-6) if shape == "sqrt" else quadratic_surface(1 - 1e-6)
+    index_1 = UNIFORM if shape == "quadratic" else AXIS
+    if index_2 is None:
+        surface = _one_d(surface)
+    checker, result = _characterise(surface, name, index_1, index_2)
+    documented = _documented(surface, index_1, index_2)
+    searched = {call["key"]: call for call in checker.calls}
+    first = len(index_1) * (1 if index_2 is None else len(index_2))
+    assert set(searched) == set(documented) | {call["key"] for call in checker.calls[:first]}
+    return result, searched, documented
+
+
+@pytest.mark.parametrize("name, index_2, shape", REFINED, ids=[f"{n}-{s}" for n, _, s in REFINED])
+def test_points_refined_from_the_first_pass_are_searched_within_miss_width_times_the_miss_beside_them(
+        name, index_2, shape):
+    result, searched, documented = _refined_searches(name, index_2, shape)
+    assert result.left_out is None and result.passes >= 1
+    checked = 0
+    for key, (made, half) in documented.items():
+        if made <= 0:
+            assert searched[key]["half_width"] == (None if half is None else pytest.approx(half, rel=1e-9)), key
+            checked += made == 0
+    assert checked > 0
+
+
+@pytest.mark.parametrize("name, index_2, shape", REFINED, ids=[f"{n}-{s}" for n, _, s in REFINED])
+def test_points_refined_in_every_pass_are_searched_within_miss_width_times_the_miss_beside_them(
+        name, index_2, shape):
+    result, searched, documented = _refined_searches(name, index_2, shape)
+    assert result.passes >= 2
+    for key, (made, half) in documented.items():
+        assert searched[key]["half_width"] == (None if half is None else pytest.approx(half, rel=1e-9)), key
+
+
+# ---- flow.check_models: a timing group is written whole or left out whole
+
+class _Result:
+    def __init__(self, tables_by_kind, left_out=()):
+        self.cell = CELL
+        self.left_out = []
+        self.checks = checks.CheckResult({"floor": 0.4 * PS, "holds": True}, tables_by_kind, list(left_out))
+
+
+def _table(name, offset=0.0, left_out=None):
+    kind = KINDS[name]
+    if kind.one_d:
+        values = (np.array([0.31, 0.52, 0.50, 1.84]) + offset)[:, None] * NS
+        return TableResult(name, AXIS, None, values, left_out=left_out)
+    values = TABLE.values + offset * NS
+    return TableResult(name, AXIS, AXIS_2, values, left_out=left_out)
+
+
+GROUPS = {("D", "CLK", "setup_rising"): ("setup_rise", "setup_fall"),
+          ("D", "CLK", "hold_rising"): ("hold_rise", "hold_fall"),
+          ("RESET_B", "CLK", "recovery_rising"): ("recovery_rise",),
+          ("RESET_B", "CLK", "removal_rising"): ("removal_rise",),
+          ("CLK", "CLK", "min_pulse_width"): ("pulse_clk_high", "pulse_clk_low"),
+          ("RESET_B", "RESET_B", "min_pulse_width"): ("pulse_reset_low",)}
+
+
+def test_groups_whose_tables_are_all_good_are_written_whole():
+    made = {name: _table(name, offset=0.01 * n) for n, name in enumerate(KINDS)}
+    result = _Result(made)
+    models = flow.check_models(result)
+    assert result.left_out == []
+    assert {model.key for model in models} == {(*key, None) for key in GROUPS}
+    for model in models:
+        names = GROUPS[(model.pin, model.related_pin, model.timing_type)]
+        assert sorted(model.tables) == sorted(KINDS[name].table for name in names)
+        for name in names:
+            table = model.tables[KINDS[name].table]
+            if KINDS[name].one_d:
+                assert type(table) is liberty.Table1D and table.values.shape == (4,)
+                assert np.array_equal(table.values, made[name].values[:, 0])
+            else:
+                assert type(table) is tables.Table
+                assert np.array_equal(table.index_2, AXIS_2) and np.array_equal(table.values, made[name].values)
+            assert np.array_equal(table.index_1, AXIS)
+
+
+@pytest.mark.parametrize("group", [key for key, names in GROUPS.items() if len(names) == 2])
+@pytest.mark.parametrize("bad", [0, 1], ids=["first bad", "second bad"])
+def test_a_group_with_one_table_left_out_is_left_out_whole_with_its_reason(group, bad):
+    names = GROUPS[group]
+    reason = "error budget 19.0 ps > 10 ps at (3.7715 ns, 0.70091 ns), miss 15.0 ps"
+    made = {name: _table(name) for name in KINDS}
+    made[names[bad]] = _table(names[bad], left_out=reason)
+    result = _Result(made, [(names[bad], reason)])
+    models = flow.check_models(result)
+    assert group not in {(model.pin, model.related_pin, model.timing_type) for model in models}
+    assert len(models) == len(GROUPS) - 1
+    pin, related, timing_type = group
+    assert result.left_out == [f"{CELL} {pin} {timing_type} {related} {KINDS[names[bad]].table}: {reason}"]
+
+
+def test_a_corner_whose_noise_floor_does_not_hold_writes_no_check():
+    reason = "noise floor 2.300 ps at d2c2, bound 2 ps"
+    result = _Result({}, [(name, reason) for name in KINDS])
+    assert flow.check_models(result) == []
+    assert len(result.left_out) == len(KINDS)
+    assert all(line.endswith(f": {reason}") for line in result.left_out)

@@ -20,6 +20,45 @@ The core-seconds are the sum of the ngspice run times that `python -m belowrail 
 libraries are byte-identical to those of `efd9955`: the corner-owned transition scale gives the same
 factor over the same five cells, and tt_0p60V_m40C keeps the edge rule (design review I9-5).
 
+## Budget of the timing checks (issue 10), set before their first full run
+
+Figures in DUT-transients, from the committed reports: the CI sample's libraries at `a562bcc`
+(`reports/ci/char-*.md`), the setup pilot (`reports/constraint-pilot.md`) and a smoke run of one search
+of each check kind at typ_1p20V_25C (117 DUT-transients, 145 core-seconds: 1.24 core-seconds each;
+the pilot's searches at tt_0p60V_m40C took 1.7).
+
+| part | DUT-transients | core-seconds |
+|---|---|---|
+| sg13g2_dfrbp_1 delay arcs, both CI corners (as today) | 4,066 | 2,067 |
+| the four buffers, both CI corners (as today) | 3,982 | 1,482 |
+| timing checks, first pass, per corner: 6 tables of 16 points and 9 centres, 3 pulse-width tables of 4 points and 3 centres (two cases each for CLK), about 10 per value | about 2,200 | 2,700 at typ_1p20V_25C, 3,700 at tt_0p60V_m40C |
+| their refinement: a halving of every interval adds 33 points and 36 centres to a 4 x 4 table | 2 to 5 times the first pass | |
+| the independent check, per corner: 9 tables, 2 points, a reference and two offsets each | about 100 | about 150 |
+
+CI has 60 minutes on 2 cores, 7,200 core-seconds, of which installation, the unit tests, the
+reduction checks and both sign-offs took about 700 s of wall time in the run above. Rebuilding the
+timing checks in CI would take at least 6,400 core-seconds for their first pass at the two corners,
+before any refinement, on top of today's 3,549 for the libraries. It does not fit, so the CI sample
+shrinks by this rule:
+
+- CI rebuilds sg13g2_dfrbp_1's delay arcs and pin capacitances at both CI corners, as today, and
+  compares them whole with `lib/ci/` (`[[rebuilt]]`).
+- The timing checks and the four buffers are built by `make release` into `lib/<corner>/` at the CI
+  corners, committed, and judged in every CI run by signoff (`signoff/release-ci.toml`) and by the
+  independent check (`python -m belowrail char --check-constraints`), which runs ngspice on every
+  table at points off its grid. The reduction checks take their driver buffers from that library.
+- A change to the check code that moves a written value is caught by the independent check only where
+  it moves the value by more than 10 ps; the release run that wrote the library is named in its first
+  line, and its report gives the cost.
+
+An exploratory run of the whole check characterisation at typ_1p20V_25C on coarser axes (the
+template's first, third and fourth points; not kept) refined every table to within the budget at 6 to
+10 points per axis and took 6,997 DUT-transients and 7,576 core-seconds (6.6 per value on setup),
+more than the whole of CI's characterisation today.
+
+The rule removes 3,982 DUT-transients (1,482 core-seconds) of buffers from CI and adds about 200 of
+the independent check (about 300 core-seconds).
+
 Runs that stand outside CI, with where their last report is:
 
 | run | cost | last report |

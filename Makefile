@@ -12,7 +12,8 @@ RELEASE_CELLS ?= sg13g2_dfrbp_1
 RELEASE_CORNERS ?= tt_0p44V_m40C,tt_0p30V_125C
 # CHECKS=--checks measures the timing checks too (sg13g2_dfrbp_1)
 CHECKS ?=
-# corners whose committed library carries timing checks, checked in CI
+# corners whose committed library carries timing checks, checked in CI; the library at tt_0p60V_m40C
+# holds none (each table left out, with its error in signoff/pending)
 CHECK_CORNERS ?= typ_1p20V_25C
 comma := ,
 # the cells that set each corner's transition index scale, named in the generated corner file

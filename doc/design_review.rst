@@ -151,23 +151,30 @@ Second plan review
      - The step study: ``delay.choose_step``, ``tests/test_corners.py`` (agreement bounds, the cap
        chosen in both orders), ``tests/test_delay.py::test_step_cap_applies_only_where_shorter_than_the_edge_rule``,
        the study tables in ``reports/char-tt_0p44V_m40C.md`` and ``reports/char-tt_0p30V_125C.md``.
-       The noise floor stays open with ``belowrail:unbuilt:constraint-check``.
+       The noise floor of the timing checks (issue 10) searches one setup point again with reltol
+       1e-4 and 1e-5, the step halved and the time origin shifted (``checks.measure_floor``): 0.032 ps
+       at typ_1p20V_25C and 0.507 ps at tt_0p60V_m40C (``reports/char-*.md``), under 2 ps.
    * - S3
      - A 3 ps refinement rule with at most 3 passes cannot converge on 7 to 18 ns constraint
        intervals at tt_0p60V_m40C, so every low-supply timing check would be left out.
      - high
      - Constraint tables are refined against an explicit 10 ps budget (interpolation miss plus twice
        the search resolution plus twice the noise floor) up to a stated point count.
-     - open: ``belowrail:unbuilt:constraint-check``. The pilot that the timing-check issue asks for
-       is in ``reports/constraint-pilot.md``: on the shipped 4x4 axes scaled by 14.1, setup misses
-       by up to 365.9 ps at a centre
+     - ``checks.characterise_table`` (13 points per axis at most), ``tests/test_checks.py`` (the
+       refinement on made-up surfaces: a plane, a surface that holds, one left out just past the
+       budget). Release batch 2: at typ_1p20V_25C all nine tables hold (worst 9.9 ps, 4 to 9 points
+       per axis); at tt_0p60V_m40C all nine are left out at 13 points with budgets of 46.5 to
+       292.1 ps (``signoff/pending``), as the pilot (``reports/constraint-pilot.md``, misses up to
+       365.9 ps on the shipped axes) let expect.
    * - S4
      - The CI budget does not close: about 1,800 transients per corner for the checks' first pass
        come to about 50 minutes before refinement, Monte Carlo or paths.
      - high
      - The CI sample is budgeted in transients before it is built. The independent check is two runs
        (10 ps safe passes, 10 ps unsafe fails) with a sweep only on a miss.
-     - ``reports/ci-budget.md``; open with the constraints (``belowrail:unbuilt:constraint-check``)
+     - ``reports/ci-budget.md``: CI rebuilds sg13g2_dfrbp_1's delay arcs; the timing checks and the
+       buffers come from release batch 2, judged in CI by ``signoff/release-ci.toml`` and by the
+       independent check (``make check-constraints``)
    * - S5
      - The transition index scale is the maximum over the cells that one run builds, so one cell
        built alone at a corner gets other indices, and the CI sample and a release library at one
@@ -196,9 +203,16 @@ Issue 6
        the same criterion) accepts the offset. The latch's closing edge launches no output edge
        either.
      - high
-     - Not built yet. Where no output edge is expected, the output's peak excursion over the whole
-       window must stay below a stated share of the supply. The latch uses D-to-Q push-out.
-     - open: ``belowrail:unbuilt:runt-pulse``
+     - The criterion is built and serves sg13g2_dfrbp_1's checks (issue 10): ``criterion.judge``
+       fails a held output whose peak excursion over the whole window (``peak_`` and ``trough_``
+       from the settled start to the end of the run) reaches a tenth of the supply, even where it
+       ends at the right value. The search and the independent check both call it; removal_rising,
+       where Q must stay cleared, is judged by it. The clock gate and the latch are not built yet;
+       the latch is to use D-to-Q push-out.
+     - ``tests/test_criterion.py::test_a_runt_that_ends_at_the_right_value_fails``,
+       ``::test_held_output_at_or_past_the_runt_share_fails``,
+       ``tests/test_checks.py::test_a_runt_on_the_held_removal_output_that_ends_at_0_fails``; open for the clock gate
+       and the latch: ``belowrail:unbuilt:runt-pulse``
    * - I6-2
      - A 1x1 LVF sigma table gives one sigma for every slew and load (22 ns at 5 fF against 95 ns at
        300 fF at 0.43 V, -40 C), and run A against run B is compared only at the measured point.
@@ -476,3 +490,65 @@ Issue 9
      - Open. Within the 5% bound; the cause was not looked for. The history run that seeds every
        node (0.6 V: 5% on CLK->Q_N against a bare preset) is the first suspect.
      - ``signoff run signoff/release.toml`` (``reports/release.md``)
+
+Issue 10
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - I10-1
+     - Found in a first run at typ_1p20V_25C: a held output's final value (``find ... at=``, which
+       interpolates between time points) lay outside its ``max``/``min`` over the window (which see
+       the time points only): 30 uV under the minimum at one removal point, 2.4 mV over the maximum
+       where Q was still rising at the window's end. The criterion took it for a garbled deck and
+       the run stopped.
+     - medium
+     - The extremes are measured to the end of the run, so both time points around the final
+       value are inside them, and a final value up to a thousandth of the supply outside them is
+       taken as interpolation; more is still a garbled deck.
+     - ``tests/test_criterion.py::test_a_final_value_just_outside_the_extremes_is_interpolation_and_past_the_slack_a_garbled_deck``,
+       ``tests/test_checks.py::test_moving_duts_are_timed_from_their_trigger_and_held_ones_watched_for_runts``
+   * - I10-2
+     - Found by the tests of ``checks.pwl``: the ramps of one pin were sorted by start, so a pulse
+       whose second edge starts no later than its first (a width at or below zero, which a widening
+       bracket reaches) ended at the far rail: CLK stuck high passed the high pulse-width check.
+     - high
+     - Ramps are taken in edge order; where the lines of a narrow pulse cross before the first ramp
+       starts, there is no pulse and the pin keeps its level.
+     - ``tests/test_checks.py::test_a_pulse_whose_second_ramp_starts_first_is_the_lesser_of_its_lines``
+   * - I10-3
+     - Found by the same tests: a narrow pulse's peak was written with six digits, which moves its
+       second threshold crossing by about 0.02 ps on a 59 ns ramp, so 1 ps of width became 0.974 to
+       0.985 ps.
+     - low
+     - Levels are written with twelve digits.
+     - ``tests/test_checks.py::test_narrow_pulse_widths_a_picosecond_apart_cross_a_picosecond_apart_at_the_exact_width``
+   * - I10-4
+     - Found by the tests of the refinement: the misses of every earlier pass were kept, so from the
+       second refinement on a point's bracket came from a coarser cell (63.9 ps where the cell beside
+       it missed 18.3 ps): brackets two to four times too wide, the same values at a higher cost.
+     - low
+     - Each pass's bracket half-widths come from that pass's centres only.
+     - ``tests/test_checks.py::test_points_refined_in_every_pass_are_searched_within_miss_width_times_the_miss_beside_them``
+   * - I10-5
+     - Found by the tests: on the exact push-out or runt limit, ``criterion.judge`` (which compares the
+       delay or excursion itself) and the ratio the search steers by could round to opposite sides,
+       and the search stopped with an error.
+     - low
+     - ``criterion.steer`` keeps judge's verdict and moves a ratio that rounds across the limit onto
+       its side; a disagreement larger than rounding is still an error.
+     - ``tests/test_checks.py::test_steer_agrees_with_judge_on_the_limit``
+   * - I10-6
+     - Found by the tests of the check command: with two cells at a corner, the corner's verdict and
+       its report were the last cell's alone.
+     - low
+     - One report per corner holds every cell's rows, and the corner holds only where every row does.
+     - ``tests/test_check_library.py::test_a_corner_holds_only_where_every_cell_holds``,
+       ``::test_the_report_keeps_every_cell``

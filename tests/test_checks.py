@@ -1074,3 +1074,26 @@ def test_a_corner_whose_noise_floor_does_not_hold_writes_no_check():
     assert flow.check_models(result) == []
     assert len(result.left_out) == len(KINDS)
     assert all(line.endswith(f": {reason}") for line in result.left_out)
+
+
+# ---- the bracket's floor
+
+def test_the_bracket_floor_is_the_searchs_until_a_fortieth_of_the_delay_passes_it():
+    under = search.BRACKET_FLOOR / checks.FLOOR_SHARE * (1 - 1e-9)
+    assert checks.bracket_floor({"d": under}) == search.BRACKET_FLOOR
+    past = search.BRACKET_FLOOR / checks.FLOOR_SHARE * (1 + 1e-9)
+    assert checks.bracket_floor({"d": past}) == pytest.approx(checks.FLOOR_SHARE * past, rel=1e-12)
+    # tt_0p60V_m40C: hold of D falling at (0.26 ns, 7.28 ns) had tcq_long of about 8 ns; three
+    # widenings by 4 of 25 ps reached 1.6 ns, of the scaled floor 12.8 ns
+    assert checks.bracket_floor({"d": 8e-9}) * search.BRACKET_GROWTH ** search.BRACKET_TRIES > 10e-9
+
+
+def test_the_bracket_floor_follows_the_slower_case_in_either_order():
+    assert checks.bracket_floor({"qr": 4e-9, "qf": 8e-9}) == checks.bracket_floor({"qf": 8e-9, "qr": 4e-9}) \
+        == pytest.approx(8e-9 * checks.FLOOR_SHARE)
+
+
+@pytest.mark.parametrize("delays", [{}, {"d": 0.0}, {"d": -1e-9}, {"d": math.nan}, {"d": None}, {"d": True}])
+def test_a_garbled_delay_gives_no_floor(delays):
+    with pytest.raises(ValueError):
+        checks.bracket_floor(delays)

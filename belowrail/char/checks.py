@@ -70,6 +70,12 @@ MISS_WIDTH = 2.0
 # not the centres the refinement searched, so the fit never saw them
 CHECK_FRACTIONS = (0.37, 0.63)
 REFERENCE_RUNS = 2
+# The search's bracket half-width is at least this share of the point's long-offset delay. search.py's
+# 25 ps floor suits typ_1p20V_25C, where the delays are 0.2 to 0.6 ns, but at tt_0p60V_m40C hold of D
+# falling went from 0.07 ns at (0.26 ns, 0.26 ns) to more than 1.67 ns at (0.26 ns, 7.28 ns), beyond
+# three widenings of 25 ps, and the table was left out for a bracket that never verified. A fortieth
+# keeps the floor at 25 ps wherever the delay is under 1 ns.
+FLOOR_SHARE = 1 / 40
 
 
 @dataclass(frozen=True)
@@ -376,8 +382,8 @@ def long_offset(thresholds, point, estimate):
 
 
 class Checker:
-    """One cell at one corner: the delay estimate, the history, each point's references and the searches,
-    for every kind. cost counts what its pool ran."""
+    """One cell at one corner and noise variant: each kind's delay estimate, each point's references and
+    the searches; the bench's pool counts the runs."""
 
     def __init__(self, bench, load, folder, variant=BASELINE):
         self.bench, self.folder = bench, Path(folder)
@@ -399,8 +405,9 @@ class Checker:
         return KINDS[kind.reference] if kind.reference else kind
 
     def estimate(self, kind, ends):
-        """(least and largest) of the largest delay of the kind's cases at a long offset at the grid's two
-        ends, from a bare preset, the window growing by count until every DUT switches."""
+        """[(point, largest delay of the kind's cases, least slew of Q)] at the grid's two ends, each DUT at
+        a long offset from the presets the bench holds then (bare ones before the history has run), the
+        window growing by count until every DUT switches."""
         kind = self._moving_kind(kind)
         if kind.name in self.estimates:
             return self.estimates[kind.name]
@@ -523,7 +530,8 @@ class Checker:
     def search(self, kind, point, predicted, half_width=None):
         """One table value: {value, trace, transients, ...}, value None with the error where the search
         stopped."""
-        self.reference(kind, point)
+        delays = self.reference(kind, point)[0]
+        floor = bracket_floor(delays)
         calls = itertools.count()
         log = []
 
@@ -537,15 +545,24 @@ class Checker:
         record = {"point": point.label, "kind": kind.name, "predicted": predicted}
         try:
             if half_width is None:
-                found = search.find_constraint(evaluate, predicted, name)
+                found = search.find_constraint(evaluate, predicted, name, floor=floor)
             else:
-                found = search.find_constraint(evaluate, predicted, name, share=0.0,
-                                               floor=max(half_width, search.BRACKET_FLOOR))
+                found = search.find_constraint(evaluate, predicted, name, share=0.0, floor=max(half_width, floor))
             record.update(value=found.value, calls=found.calls, transients=found.transients * len(kind.cases))
         except search.SearchError as error:
             record.update(value=None, error=str(error), calls=None, transients=len(log) * len(kind.cases))
         record["trace"] = [[offset, outcome.captured, outcome.why] for offset, outcome in log]
         return record
+
+
+def bracket_floor(delays):
+    """Least half-width of a point's bracket: max(search.BRACKET_FLOOR, FLOOR_SHARE x its slowest
+    long-offset delay)."""
+    values = list(delays.values())
+    if not values or any(isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value)
+                         or value <= 0 for value in values):
+        raise ValueError(f"long-offset delays {delays!r} are not positive times")
+    return max(search.BRACKET_FLOOR, FLOOR_SHARE * max(values))
 
 
 def split_axes(values, index_1, index_2, i, j):
@@ -653,9 +670,7 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1):
             c = index_2[0] if one_d else (index_2[b] + index_2[b + 1]) / 2
             if (t, c) in known:
                 continue
-            predicted = float(np.interp(t, index_1, values[:, 0])) if one_d else \
-                float(bilinear(index_1, index_2, values, t, c))
-            todo.append((t, c, predicted, _half_width(misses, t, c)))
+            todo.append((t, c, _table_value(values, index_1, index_2, t, c, one_d), _half_width(misses, t, c)))
         records += _parallel(run, todo, jobs)
         if any(record["value"] is None for record in records):
             bad = next(record for record in records if record["value"] is None)
@@ -669,8 +684,7 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1):
         for a, b in centres:
             t = (index_1[a] + index_1[a + 1]) / 2
             c = index_2[0] if one_d else (index_2[b] + index_2[b + 1]) / 2
-            predicted = float(np.interp(t, index_1, values[:, 0])) if one_d else \
-                float(bilinear(index_1, index_2, values, t, c))
+            predicted = _table_value(values, index_1, index_2, t, c, one_d)
             miss = predicted - known[(t, c)]
             misses_now[(t, c)] = (miss, index_1[a], index_1[a + 1], index_2[b] if not one_d else 0.0,
                               index_2[b + 1] if not one_d else 0.0)
@@ -706,14 +720,11 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1):
             return result
         new_1, new_2 = _refined(index_1, split_1), index_2 if one_d else _refined(index_2, split_2)
         todo = []
-        values_now = values
         for t in new_1:
             for c in new_2:
                 if (t, c) in known:
                     continue
-                predicted = float(np.interp(t, index_1, values_now[:, 0])) if one_d else \
-                    float(bilinear(index_1, index_2, values_now, t, c))
-                todo.append((t, c, predicted, _half_width(misses, t, c)))
+                todo.append((t, c, _table_value(values, index_1, index_2, t, c, one_d), _half_width(misses, t, c)))
         records += _parallel(run, todo, jobs)
         for record in records:
             key = (record["constrained"], record["related"] if not one_d else index_2[0])
@@ -722,6 +733,13 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1):
             known.setdefault(key, record["value"])
         index_1, index_2 = new_1, new_2
         passes += 1
+
+
+def _table_value(values, index_1, index_2, t, c, one_d):
+    """The table's own value at (t, c): linear along a one-variable table, else bilinear."""
+    if one_d:
+        return float(np.interp(t, index_1, values[:, 0]))
+    return float(bilinear(index_1, index_2, values, t, c))
 
 
 def _half_width(misses, t, c):

@@ -17,12 +17,15 @@ make test   # the unit tests
 ```
 
 Both install the package and its Python dependencies first (`pip install -e '.[test]'`). `.ci/run`
-runs `make test`, `make ci-sample`, `signoff run signoff/ci.toml` and `signoff run signoff/release.toml`
-(the committed release libraries, as committed), and prints `signoff/pending`. The CI sample is
-sg13g2_dfrbp_1 and the buffers that drive the test nets (sg13g2_buf_1, _2, _8, _16) at
-typ_1p20V_25C and tt_0p60V_m40C, then the reduction checks on every test net. `make JOBS=2` limits the ngspice runs in parallel,
-one thread each. `make publish` copies the fresh CI sample and its reports over the committed ones
-in `lib/ci/` and `reports/`.
+runs `make test`, `make ci-sample`, `signoff run signoff/ci.toml`, `signoff run signoff/release.toml` and
+`signoff run signoff/release-ci.toml` (the committed release libraries, as committed), and prints
+`signoff/pending`. The CI sample is sg13g2_dfrbp_1's delay arcs and pin capacitances at typ_1p20V_25C and
+tt_0p60V_m40C, rebuilt and compared whole with `lib/ci/`; then the reduction checks on every test net,
+whose driver buffers come from the release libraries at those corners; then the independent check of the
+committed timing checks (`make check-constraints`). The timing checks and the buffers are not rebuilt in
+CI, because their cost does not fit its hour on two cores (`reports/ci-budget.md` gives the budget and
+the rule). `make JOBS=2` limits the ngspice runs in parallel, one thread each. `make publish` copies the
+fresh CI sample and its reports over the committed ones in `lib/ci/` and `reports/ci/`.
 
 Release libraries are built outside the CI sample, in batches, by one command whose cells and corners
 are variables, for example
@@ -31,6 +34,9 @@ are variables, for example
 make release RELEASE_CELLS=sg13g2_dfrbp_1 RELEASE_CORNERS=tt_0p44V_m40C,tt_0p30V_125C
 signoff run signoff/release.toml
 ```
+
+`CHECKS=--checks` adds sg13g2_dfrbp_1's timing checks to a batch; the libraries at the CI corners were
+built that way with the four buffers and are judged by `signoff/release-ci.toml`.
 
 A batch writes `lib/<corner>/sg13g2_belowrail_<corner>.lib` and `reports/char-<corner>.md`, which are
 committed, and `signoff/release.toml` judges them as committed. A corner's library is rebuilt whole, so a
@@ -87,11 +93,32 @@ fastest rise transition of Q reads 211.7 ps at the rule's 55.6 ps step against 2
 stands open in the design review (I9-5). Asynchronous arcs are measured in every side state of CLK and D, and the slowest
 wins, as signoff judges them.
 
+## Timing checks
+
+`python -m belowrail char --checks` (`belowrail/char/checks.py`, deck `decks/check.sp`) measures every
+timing check that the shipped Liberty lists for sg13g2_dfrbp_1: D `setup_rising` and `hold_rising` CLK
+(D rising and falling), RESET_B `recovery_rising` and `removal_rising` CLK, and `min_pulse_width` of CLK
+(high and low) and of RESET_B (low), on the shipped templates' axes (constrained and related pin
+transition) times the corner's transition scale. Each value is the least offset at which the cell
+passes one criterion (`criterion.judge`): Q ends at its value and its delay from the clock (or from
+RESET_B) is at most 10% above the same DUT's delay at a long offset; where Q must not move (removal),
+its excursion over the whole window stays under a tenth of the supply, so a runt that settles back is a
+failure. A pulse width passes only where both Q edges pass. The search brackets a prediction from the
+table's neighbours, checks both ends, and runs regula falsi (Illinois) to 1 ps. Before a corner's checks,
+one setup point is searched again with reltol 1e-4 and 1e-5, the step halved and the time origin
+shifted; the spread must stay under 2 ps. After each pass every centre of the grid is searched, and
+where |bilinear - searched| + 2 x 1 ps + 2 x the floor exceeds 10 ps the cell's intervals are halved, up
+to 13 points per axis; a table that still misses is left out with its error. `python -m belowrail char
+--check-constraints --libraries lib` reads the written tables and runs, at points off the grid (one in
+the last interval of both axes), the interpolated value 10 ps to the safe side (must pass) and 10 ps to
+the unsafe side (must fail), and sweeps in 1 ps steps where either does not; it writes
+`build/reports/constraint-check-<corner>.md` and fails on a miss.
+
 The corner's own attributes (library name, `nom_*`, operating conditions, `max_transition`,
 `max_capacitance`) are written from the corner and its grid, never copied from the kit's header. Each
 output pin's `max_capacitance` is the last load that all of its tables reach, and each input pin's
 `max_transition` the last transition that all the tables indexed by its own transition reach. An input
-with no table of its own (D, while setup and hold are not written) takes the range of its whole cell.
+with no table of its own takes the range of its whole cell.
 The library's `default_max_capacitance` and `default_max_transition` are the least of the pins' values,
 so a default never allows more than a written cell does.
 
@@ -158,9 +185,9 @@ non-zero.
 | `belowrail/mpr/` | truncated series, streaming SPEF reader, elimination, AWE reference, transfer moments, realisation, SPEF writer, the reduction's checks |
 | `belowrail/sta/` | `dcalc.tcl`, OpenSTA's delay and slew of one net |
 | `belowrail/units.py` | the one place where file units meet SI |
-| `signoff/` | `belowrail.limits.toml` (locked copy), `ci.toml` (the CI sample), `release.toml` (the release libraries), `pending` |
+| `signoff/` | `belowrail.limits.toml` (locked copy), `ci.toml` (the CI sample), `release.toml` (the release libraries at the threshold corners), `release-ci.toml` (the release libraries at the CI corners), `pending` |
 | `lib/ci/<corner>/` | the CI sample's Liberty, equal to what `make` builds (signoff's rebuilt check) |
 | `lib/<corner>/` | release Liberty, built by `make release` and judged as committed |
-| `reports/` | characterisation and reduction reports, the MPR benchmark, the CI budget |
+| `reports/` | characterisation reports of the release libraries, `ci/` those of the CI sample, reduction reports, the MPR benchmark, the CI budget |
 | `doc/` | `design_review.rst` (every review case, its fix and its test), `reduction.rst` (the reduced forms and their derivation) |
 | `tests/` | pytest; `cases/` holds inputs we write, `fixtures/` files from elsewhere (`fixtures/routed/`: a routed OpenRCX excerpt with its origin) |

@@ -44,3 +44,26 @@ reference median; signoff notes that the library leaves out setup and hold of D 
 arcs check passed 54 of 54 items. The largest difference from its ngspice, taken against the slowest
 side state, was 2.65% (2,284 ps) at tt_0p44V_m40C, CLK->Q rise between grid points (19.35 ns input,
 31.2 fF), and 1.60% (2,657 ps) at tt_0p30V_125C, RESET_B->Q fall (85.64 ns, 108 fF). The bound is 5%.
+
+## Batch 2: the CI corners, typ_1p20V_25C and tt_0p60V_m40C, with sg13g2_dfrbp_1's timing checks and the buffers
+
+Expected, written before the batch in `reports/ci-budget.md` at `664cc61`: the checks' first pass at
+about 2,200 DUT-transients per corner, and their refinement 2 to 5 times that; the delay arcs as the CI
+sample's (4,066 DUT-transients for sg13g2_dfrbp_1 and 3,982 for the buffers, both corners).
+
+Measured. Two commands side by side, each in a clean worktree of `664cc61`:
+`make release RELEASE_CELLS=sg13g2_dfrbp_1,sg13g2_buf_1,sg13g2_buf_2,sg13g2_buf_8,sg13g2_buf_16
+RELEASE_CORNERS=typ_1p20V_25C CHECKS=--checks JOBS=3` on cores 5 to 7, and the same with
+`RELEASE_CORNERS=tt_0p60V_m40C JOBS=5` on cores 0 to 4. The figures are the commands' own counts
+(`reports/char-<corner>.md`); the checks' share is sg13g2_dfrbp_1's total less its delay arcs as the CI
+sample measures them.
+
+| corner | ngspice decks | DUT-transients | core-seconds | wall | of which sg13g2_dfrbp_1's checks |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 6,642 | 9,851 | 7,880 | 49 min | about 5,560 DUT-transients, 9 tables written |
+| tt_0p60V_m40C | 10,062 | 13,858 | 16,312 | 57 min | about 10,070 DUT-transients, 9 tables left out |
+
+At typ_1p20V_25C every table met the error budget (worst 9.9 ps) with 4 to 9 points per axis; at
+tt_0p60V_m40C every table reached 13 points on an axis with budgets of 46.5 to 292.1 ps, or, for
+hold of D falling, lost its search (signoff/pending lists each). The noise floor was 0.032 ps at
+typ_1p20V_25C and 0.507 ps at tt_0p60V_m40C. The delay arcs are the CI sample's, value for value.

@@ -145,10 +145,13 @@ def test_edges_within_10_ps_of_the_table_hold_everywhere_in_two_runs(monkeypatch
         assert row["interpolated"] == pytest.approx(truth, rel=0, abs=1e-18)
         assert (row["holds"], row["error"], row["runs"], row["why"]) == (True, None, 2, None)
         assert row["safe"] == "passed" and "above" in row["unsafe"]
-        assert row["transients"] == 2 * len(kind.cases)
-    # one deck per point, the interpolated value moved CHECK_OFFSET either way
-    assert len(made[0].calls) == len(rows)
-    for row, (name, point, offsets) in zip(rows, sorted(made[0].calls, key=lambda call: list(KINDS).index(call[0]))):
+        # then five bisections from 20 ps to within 1 ps, the edge on its passing side
+        assert row["transients"] == (2 + 5) * len(kind.cases)
+        assert shifts[kind.name] <= row["difference"] <= shifts[kind.name] + criterion.SWEEP_STEP
+    # one deck per point with the interpolated value moved CHECK_OFFSET either way, then one per bisection
+    first = [call for call in made[0].calls if len(call[2]) == 2]
+    assert len(first) == len(rows) and len(made[0].calls) == 6 * len(rows)
+    for row, (name, point, offsets) in zip(rows, sorted(first, key=lambda call: list(KINDS).index(call[0]))):
         assert offsets == (pytest.approx(row["interpolated"] + criterion.CHECK_OFFSET, rel=0, abs=1e-18),
                            pytest.approx(row["interpolated"] - criterion.CHECK_OFFSET, rel=0, abs=1e-18))
 
@@ -347,8 +350,8 @@ def _written(tmp_path, rows):
                                      "--check-constraints", COST)
     lines = path.read_text().splitlines()
     # the first column names the cell
-    points = [_cells(line)[1:] for line in lines if line.startswith("| ") and len(_cells(line)) == 12][1:]
-    verdicts = {_cells(line)[0]: _cells(line) for line in lines if line.startswith("| ") and len(_cells(line)) == 4}
+    points = [_cells(line)[1:] for line in lines if line.startswith("| ") and len(_cells(line)) == 13][1:]
+    verdicts = {_cells(line)[0]: _cells(line)[:4] for line in lines if line.startswith("| ") and len(_cells(line)) == 5}
     return path.read_text(), points, verdicts
 
 
@@ -492,3 +495,23 @@ def test_the_report_keeps_every_cell(monkeypatch, tmp_path):
 def test_the_report_names_the_commit(monkeypatch, tmp_path):
     _, _, path = _command(monkeypatch, tmp_path, [CELL], {CELL: True})
     assert "c0ffee1" in path.read_text()
+
+
+# ---- edge_between: the edge of a point that held, to 1 ps
+
+@pytest.mark.parametrize("edge", [-9.95e-12, -3.3e-12, 0.0, 4.5e-12, 9.95e-12])
+def test_the_edge_between_the_two_offsets_is_found_on_its_passing_side_within_1_ps(edge):
+    calls = []
+
+    def passes_at(offset):
+        calls.append(offset)
+        return offset >= edge
+    found = checks.edge_between(-criterion.CHECK_OFFSET, criterion.CHECK_OFFSET, passes_at)
+    assert edge <= found <= edge + criterion.SWEEP_STEP
+    assert len(calls) == 5
+
+
+@pytest.mark.parametrize("failing, passing", [(1e-11, -1e-11), (0.0, 0.0)])
+def test_an_edge_between_offsets_in_the_wrong_order_is_refused(failing, passing):
+    with pytest.raises(ValueError):
+        checks.edge_between(failing, passing, lambda offset: True)

@@ -900,10 +900,26 @@ def interpolate(table, constrained, related):
     return float(bilinear(table.index_1, table.index_2, table.values, constrained, related))
 
 
+def edge_between(failing, passing, passes_at, resolution=criterion.SWEEP_STEP):
+    """The least passing offset to within `resolution`, by bisection between an offset that failed and
+    one that passed (both already judged); its figure is on the passing side, as the sweep's is."""
+    if not failing < passing:
+        raise ValueError(f"failing offset {failing!r} is not below passing offset {passing!r}")
+    while passing - failing > resolution * (1 + 1e-9):
+        middle = (failing + passing) / 2
+        if passes_at(middle):
+            passing = middle
+        else:
+            failing = middle
+    return passing
+
+
 def check_library(bench, tables, load, folder, jobs=1, kinds=None):
     """Item 6 on the tables of a written library ({(pin, related, timing_type, when, table): Table or
     Table1D}, SI, as arcs.check_tables reads them): one row per kind and check point with the
-    interpolated value, holds, the sweep's error where it did not, and the runs."""
+    interpolated value, holds, the sweep's error where it did not, and the runs. Where it holds, the
+    edge between the two offsets is found to 1 ps by bisection (edge_between), so that the report
+    gives each point's difference from the table, not only its bound."""
     kinds = [KINDS[name] for name in (kinds or KINDS)]
     found = {}
     for kind in kinds:
@@ -960,8 +976,10 @@ def check_library(bench, tables, load, folder, jobs=1, kinds=None):
         try:
             check = criterion.independent_check(value, passes_at)
             row.update(holds=check.holds, error=check.error, runs=check.runs, why=None)
+            row["difference"] = check.error if check.error is not None else \
+                edge_between(value - criterion.CHECK_OFFSET, value + criterion.CHECK_OFFSET, passes_at) - value
         except criterion.CheckError as error:
-            row.update(holds=False, error=None, runs=None, why=str(error))
+            row.update(holds=False, error=None, runs=None, why=str(error), difference=None)
         row.update(safe=seen[safe].why or "passed", unsafe=seen[unsafe].why or "passed", transients=transients[0])
         return row
 
@@ -983,15 +1001,19 @@ def write_check_report(path, corner, rows, generator, cost):
              f"{CHECK_FRACTIONS[0]:g} of the way through a middle interval and {CHECK_FRACTIONS[1]:g} through the "
              "last interval of each axis, never a grid point or a centre that the refinement searched.", "",
              "| cell | timing_type | pin | table | constrained (ns) | related (ns) | interpolated (ns) | +10 ps | "
-             "-10 ps | holds | error (ps) | runs |", "|---|---|---|---|---|---|---|---|---|---|---|---|"]
+             "-10 ps | holds | error (ps) | runs | edge - table (ps) |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         error = "" if row["error"] is None else f"{row['error'] * 1e12:.0f}"
         lines.append(f"| {row.get('cell', '')} | {row['timing_type']} | {row['pin']} | {row['table']} | "
                      f"{row['constrained'] * 1e9:.5g} | "
                      f"{row['related'] * 1e9:.5g} | {row['interpolated'] * 1e9:.5f} | {row['safe']} | "
                      f"{row['unsafe']} | {'yes' if row['holds'] else 'NO'} | {error or (row['why'] or '')} | "
-                     f"{row['runs'] if row['runs'] is not None else '-'} |")
-    lines += ["", "| arc type | points | held | worst error where it did not hold (ps) |", "|---|---|---|---|"]
+                     f"{row['runs'] if row['runs'] is not None else '-'} | {_ps(row.get('difference'))} |")
+    lines += ["", "The edge is found to 1 ps on its passing side: by bisection between the two offsets where the "
+                  "check held, by the sweep where it did not.", "",
+              "| arc type | points | held | worst error where it did not hold (ps) | largest edge - table (ps) |",
+              "|---|---|---|---|---|"]
     for timing_type in dict.fromkeys(row["timing_type"] for row in rows):
         mine = [row for row in rows if row["timing_type"] == timing_type]
         misses = [abs(row["error"]) for row in mine if row["error"] is not None]
@@ -999,12 +1021,18 @@ def write_check_report(path, corner, rows, generator, cost):
         worst = [f"{max(misses) * 1e12:.0f}"] if misses else []
         # a point whose edge was not found is named beside the worst error, never hidden behind it
         worst += [f"no edge found at {lost} point(s)"] if lost else []
+        differences = [row["difference"] for row in mine if row.get("difference") is not None]
+        largest = _ps(max(differences, key=abs)) if differences else "-"
         lines.append(f"| {timing_type} | {len(mine)} | {sum(row['holds'] for row in mine)} | "
-                     f"{'; '.join(worst) or 'none missed'} |")
+                     f"{'; '.join(worst) or 'none missed'} | {largest} |")
     lines.append("")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines))
     return Path(path)
+
+
+def _ps(value):
+    return "-" if value is None else f"{value * 1e12:+.0f}"
 
 
 def check_command(cells, corner_names, libraries, netlists, build, report_folder, jobs=None):

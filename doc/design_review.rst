@@ -552,3 +552,19 @@ Issue 10
      - One report per corner holds every cell's rows, and the corner holds only where every row does.
      - ``tests/test_check_library.py::test_a_corner_holds_only_where_every_cell_holds``,
        ``::test_the_report_keeps_every_cell``
+   * - I10-7
+     - Found in release batch 2: at tt_0p60V_m40C hold of D falling rose from 0.07 ns at (D 0.26 ns,
+       CLK 0.26 ns) to more than 1.67 ns at (0.26 ns, 7.28 ns). The next point's bracket, predicted
+       from its neighbour with the search's 25 ps half-width floor, reached 1.67 ns after three
+       widenings and failed at both ends, so the table was left out for a search that never found
+       its bracket, not for a measured error.
+     - medium
+     - The half-width floor is a fortieth of the point's long-offset delay where that is above 25 ps
+       (``checks.bracket_floor``), so three widenings reach about 1.6 times the delay. At
+       typ_1p20V_25C every long-offset delay is under 1 ns (the largest of its 660 is 0.586 ns), so the floor
+       there stays 25 ps and the committed tables are what the new rule gives. tt_0p60V_m40C was
+       not built again; a probe of that one table with the new floor is in the closing note of
+       issue 10.
+     - ``tests/test_checks.py::test_the_bracket_floor_is_the_searchs_until_a_fortieth_of_the_delay_passes_it``,
+       ``::test_the_bracket_floor_follows_the_slower_case_in_either_order``;
+       ``belowrail:miss:tt_0p60V_m40C:dfrbp_1-hold-fall``

@@ -774,8 +774,12 @@ SLACK = criterion.ERROR_BOUND - criterion.RESOLUTION_FACTOR * search.RESOLUTION 
 Q_AT_13 = 4 * SLACK / (2.5 * NS) ** 2
 
 
-def quadratic_surface(factor):
-    return lambda t, c: 0.5e-9 + factor * Q_AT_13 * (t - UNIFORM[0]) ** 2
+# a one-variable table may take 49 points, intervals of 0.625 ns
+Q_AT_49 = 4 * SLACK / (30 * NS / 48) ** 2
+
+
+def quadratic_surface(factor, q=Q_AT_13):
+    return lambda t, c: 0.5e-9 + factor * q * (t - UNIFORM[0]) ** 2
 
 
 def _one_d(surface):
@@ -843,30 +847,37 @@ def test_a_plane_needs_no_refinement():
     assert len(checker.calls) == 4 * 5 + 3 * 4
 
 
-@pytest.mark.parametrize("name, index_2", [("recovery_rise", AXIS), ("pulse_reset_low", None)], ids=["2-D", "1-D"])
-def test_a_surface_that_misses_past_max_points_is_left_out_naming_the_budget(name, index_2):
-    surface = sqrt_surface(1e-5)
-    checker, result = _characterise(surface if index_2 is not None else _one_d(surface), name, AXIS, index_2)
+# a one-variable table splits only the intervals that miss, so a curvature in one place is met within
+# 49 points; what misses everywhere (twice the quadratic that just holds at 49) is left out
+@pytest.mark.parametrize("name, index_1, index_2", [("recovery_rise", AXIS, AXIS), ("pulse_reset_low", UNIFORM, None)],
+                         ids=["2-D", "1-D"])
+def test_a_surface_that_misses_past_max_points_is_left_out_naming_the_budget(name, index_1, index_2):
+    surface = sqrt_surface(1e-5) if index_2 is not None else _one_d(quadratic_surface(2.0, Q_AT_49))
+    checker, result = _characterise(surface, name, index_1, index_2)
     refined = result.index_1 if index_2 is None else result.index_2
-    assert len(refined) == checks.MAX_POINTS
+    most = checks.MAX_POINTS if index_2 is not None else checks.MAX_POINTS_1D
+    assert len(refined) <= most < 2 * len(refined) - 1
     assert result.left_out.startswith(f"error budget {result.worst * 1e12:.1f} ps > 10 ps at (")
-    assert f"another pass would pass {checks.MAX_POINTS} points per axis" in result.left_out
+    assert f"another pass would pass {most} points per axis" in result.left_out
     assert result.worst > criterion.ERROR_BOUND
     assert not all(row["holds"] for row in result.centres)
 
 
-@pytest.mark.parametrize("name, index_2", [("setup_fall", UNIFORM), ("pulse_clk_low", None)], ids=["2-D", "1-D"])
-@pytest.mark.parametrize("factor", [1 - 1e-6, 1 + 1e-6], ids=["holds at 13", "would pass 13"])
-def test_max_points_just_reached_and_just_passed(name, index_2, factor):
-    surface = quadratic_surface(factor)
+@pytest.mark.parametrize("name, index_2, q, most, passes", [("setup_fall", UNIFORM, Q_AT_13, 13, 2),
+                                                            ("pulse_clk_low", None, Q_AT_49, 49, 4)],
+                         ids=["2-D at 13", "1-D at 49"])
+@pytest.mark.parametrize("factor", [1 - 1e-6, 1 + 1e-6], ids=["holds at the most", "would pass the most"])
+def test_max_points_just_reached_and_just_passed(name, index_2, q, most, passes, factor):
+    assert most == (checks.MAX_POINTS if index_2 is not None else checks.MAX_POINTS_1D)
+    surface = quadratic_surface(factor, q)
     checker, result = _characterise(surface if index_2 is not None else _one_d(surface), name, UNIFORM, index_2)
-    assert len(result.index_1) == checks.MAX_POINTS and result.passes == 2
+    assert len(result.index_1) == most and result.passes == passes
     if index_2 is not None:
         assert np.array_equal(result.index_2, UNIFORM)
     if factor < 1:
         _assert_holds_everywhere(surface if index_2 is not None else _one_d(surface), result)
     else:
-        assert "error budget" in result.left_out and "13 points" in result.left_out
+        assert "error budget" in result.left_out and f"{most} points" in result.left_out
         assert all(not row["holds"] for row in result.centres)
 
 

@@ -29,7 +29,8 @@ searched, and the error budget of each is
 
 Where it fails, the cell's intervals are halved: an axis is split where the grid's own second
 difference puts at least a third of the estimated miss on it (both where an axis has no second
-difference), until every centre holds or an axis would pass MAX_POINTS; the table is then left out
+difference), until every centre holds or an axis would pass MAX_POINTS (MAX_POINTS_1D for a
+one-variable table); the table is then left out
 with its worst budget total. A new grid point is predicted by the table's bilinear value and
 searched within max(2 x the largest miss of the centres beside it, search.BRACKET_FLOOR); a centre is
 searched around its bilinear value within the same half-width.
@@ -62,6 +63,10 @@ from .tables import bilinear, midpoints
 # shipped points; a miss falls with the square of the interval, so two halvings bring 366 ps to
 # about 23 ps there, and what still misses is left out and listed with its error.
 MAX_POINTS = 13
+# A one-variable table (min_pulse_width) costs a search per point, not a row of them: it may take two
+# more halvings (4, 7, 13, 25, 49), as many searches as a 7 x 7 table. At tt_0p60V_m40C the CLK high
+# pulse width missed by 289 ps at 13 points and held the budget at 32 (probe at 37ff054, 9.4 ps).
+MAX_POINTS_1D = 49
 # an axis takes a point where its term is at least this share of the cell's estimated miss
 AXIS_SHARE = 1 / 3
 # a searched point's bracket half-width is this many times the largest miss beside it
@@ -707,14 +712,15 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1):
                                records, sum(record["transients"] for record in records))
         grown_1 = len(index_1) + len(split_1)
         grown_2 = len(index_2) + len(split_2)
-        if grown_1 > MAX_POINTS or (not one_d and grown_2 > MAX_POINTS):
+        most = MAX_POINTS_1D if one_d else MAX_POINTS
+        if grown_1 > most or (not one_d and grown_2 > most):
             worst_row = max(rows, key=lambda row: row["budget"])
             where = f"{worst_row['constrained'] * 1e9:.5g} ns" + (
                 "" if one_d else f", {worst_row['related'] * 1e9:.5g} ns")
             reason = (f"error budget {worst * 1e12:.1f} ps > {criterion.ERROR_BOUND * 1e12:g} ps at ({where}), "
                       f"miss {worst_row['miss'] * 1e12:.1f} ps, with {len(index_1)}"
                       + ("" if one_d else f" x {len(index_2)}") + f" points; another pass would pass "
-                      f"{MAX_POINTS} points per axis")
+                      f"{most} points per axis")
             result = TableResult(kind.name, index_1, None if one_d else index_2, values, passes, rows, worst, reason,
                                  records, sum(record["transients"] for record in records))
             return result

@@ -428,7 +428,7 @@ def test_a_floor_that_does_not_hold_says_so_and_lists_no_table(value, text):
 
 # ---- check_command
 
-def _command(monkeypatch, tmp_path, cells, holds, files=(f"{CORNER.library}.lib",)):
+def _command(monkeypatch, tmp_path, cells, holds, files=(f"{CORNER.library}.lib",), absent=()):
     """check_command on made-up libraries: every reader faked, check_library giving one row per cell."""
     libraries = tmp_path / "lib"
     (libraries / CORNER.name).mkdir(parents=True)
@@ -438,13 +438,15 @@ def _command(monkeypatch, tmp_path, cells, holds, files=(f"{CORNER.library}.lib"
     monkeypatch.setattr(corners, "shipped_liberty", lambda target, kit=corners.KIT: tmp_path / "shipped.lib")
     monkeypatch.setattr(liberty, "read_conventions", lambda path: conventions)
     monkeypatch.setattr(flow, "thresholds_of", lambda found: delay.Thresholds())
-    monkeypatch.setattr(arcs, "check_tables", lambda path, cell: {"cell": cell})
+    monkeypatch.setattr(arcs, "check_tables", lambda path, cell: {checks.table_key(kind): cell for kind in KINDS.values()
+                                                                  if kind.name not in absent})
     monkeypatch.setattr(arcs, "load_index", lambda path, cell: [0.002, 0.01])
     monkeypatch.setattr(delay, "Bench", lambda cell, *rest: SimpleNamespace(cell=cell, history={}))
     monkeypatch.setattr(flow, "commit", lambda: "c0ffee1")
 
-    def rows(bench, found, load, folder, jobs):
-        assert found == {"cell": bench.cell}
+    def rows(bench, found, load, folder, jobs, kinds):
+        assert set(found.values()) == {bench.cell}
+        assert kinds == [name for name in KINDS if name not in absent]
         error = None if holds[bench.cell] else 11 * PS
         return [_row("setup_rise", 7.9 * NS, 1.6 * NS, holds[bench.cell], error)]
     monkeypatch.setattr(checks, "check_library", rows)
@@ -515,3 +517,18 @@ def test_the_edge_between_the_two_offsets_is_found_on_its_passing_side_within_1_
 def test_an_edge_between_offsets_in_the_wrong_order_is_refused(failing, passing):
     with pytest.raises(ValueError):
         checks.edge_between(failing, passing, lambda offset: True)
+
+
+def test_a_table_left_out_is_named_in_the_report_and_the_rest_are_checked(monkeypatch, tmp_path):
+    absent = ("setup_rise", "pulse_clk_low")
+    status, held, path = _command(monkeypatch, tmp_path, [CELL], {CELL: True}, absent=absent)
+    assert (status, held) == (0, {CORNER.name: True})
+    text = path.read_text()
+    for name in absent:
+        kind = KINDS[name]
+        assert f"{CELL} {kind.pin} {kind.timing_type} {kind.related_pin} {kind.table}" in text.split("Not in the library")[1]
+
+
+def test_a_library_with_no_check_table_of_the_cell_fails(monkeypatch, tmp_path):
+    with pytest.raises(spice.SpiceError, match="no timing-check table"):
+        _command(monkeypatch, tmp_path, [CELL], {CELL: True}, absent=tuple(KINDS))

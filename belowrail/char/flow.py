@@ -173,15 +173,15 @@ def check_models(result):
         groups.setdefault((kind.pin, kind.related_pin, kind.timing_type), []).append(kind)
     models = []
     for (pin, related, timing_type), kinds in groups.items():
-        missing = [(kind, result.checks.tables.get(kind.name)) for kind in kinds]
-        bad = [(kind, table) for kind, table in missing if table is None or table.left_out]
+        found = [(kind, result.checks.tables.get(kind.name)) for kind in kinds]
+        bad = [(kind, table) for kind, table in found if table is None or table.left_out]
         if bad:
             for kind, table in bad:
                 reason = dict(result.checks.left_out).get(kind.name) or (table.left_out if table else "not measured")
                 result.left_out.append(f"{result.cell} {pin} {timing_type} {related} {kind.table}: {reason}")
             continue
         tables = {}
-        for kind, table in missing:
+        for kind, table in found:
             tables[kind.table] = Table1D(table.index_1, table.values[:, 0]) if kind.one_d else \
                 Table(table.index_1, table.index_2, table.values)
         models.append(TimingModel(pin, related, timing_type, tables))

@@ -1,7 +1,28 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine, and the plan's target is 40. The figures below come
-from one run of `.ci/run` on a fresh clone of commit `0a62189`, started as
+CI must end within 60 minutes on a 2-core machine, and the plan's target is 40.
+
+## With the timing checks (issue 10)
+
+One run of `.ci/run` on a fresh clone of commit `37ff054`, started as
+`HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on this project's 8-core machine on
+2026-12-20, so `nproc` gave 2. A probe of one check table ran on cores 0 and 1 and an independent
+check on cores 2 to 5 for part of the time. The whole run took 1,646 s (27.4 min) by the script's
+stage clock; all three sign-offs ended with `SIGNOFF PASS`.
+
+| stage | ngspice runs | core-seconds | wall (s) |
+|---|---|---|---|
+| install | 0 | - | 10 |
+| `make test` (1,291 passed, 3 expected failures) | about 110 | - | 129 |
+| `make ci-sample`: sg13g2_dfrbp_1's delay arcs at both CI corners (4,098 DUT-transients), the reduction checks on the 12 test files, the independent check at typ_1p20V_25C (91 DUT-transients at that commit, before the edge bisection) | 1,739 for the library, about 800 for the reduction checks, 52 for the independent check | 2,107 for the library | 1,394 |
+| `signoff run signoff/ci.toml` (two faults included) | signoff's own | - | 49 |
+| `signoff run signoff/release.toml` | signoff's own | - | 28 |
+| `signoff run signoff/release-ci.toml` | signoff's own | - | 36 |
+| total | | | 1,646 |
+
+## Before the timing checks
+
+The figures below come from one run of `.ci/run` on a fresh clone of commit `0a62189`, started as
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on this project's 8-core machine on
 2026-12-20, so `nproc` gave 2 and `make` ran two ngspice processes at a time. Two helpers wrote and
 tested pure-Python code on core 7 for part of that time; no ngspice batch ran beside it. The whole

@@ -163,9 +163,10 @@ Second plan review
      - ``checks.characterise_table`` (13 points per axis at most), ``tests/test_checks.py`` (the
        refinement on made-up surfaces: a plane, a surface that holds, one left out just past the
        budget). Release batch 2: at typ_1p20V_25C all nine tables hold (worst 9.9 ps, 4 to 9 points
-       per axis); at tt_0p60V_m40C all nine are left out at 13 points with budgets of 46.5 to
-       292.1 ps (``signoff/pending``), as the pilot (``reports/constraint-pilot.md``, misses up to
-       365.9 ps on the shipped axes) let expect.
+       per axis); at tt_0p60V_m40C the six 2-D tables are left out at 13 points with budgets of 50.3
+       to 124.4 ps (``signoff/pending``), as the pilot (``reports/constraint-pilot.md``, misses up to
+       365.9 ps on the shipped axes) let expect, and the three pulse widths hold at 30 to 32 points
+       (a one-variable table may take 49).
    * - S4
      - The CI budget does not close: about 1,800 transients per corner for the checks' first pass
        come to about 50 minutes before refinement, Monte Carlo or paths.
@@ -563,8 +564,8 @@ Issue 10
        (``checks.bracket_floor``), so three widenings reach about 1.6 times the delay. At
        typ_1p20V_25C every long-offset delay is under 1 ns (the largest of its 660 is 0.586 ns), so the floor
        there stays 25 ps and the committed tables are what the new rule gives. tt_0p60V_m40C was
-       not built again; a probe of that one table with the new floor is in the closing note of
-       issue 10.
+       built again with it (``reports/release.md``): the table now ends on a measured budget,
+       67.0 ps, and is left out for that.
      - ``tests/test_checks.py::test_the_bracket_floor_is_the_searchs_until_a_fortieth_of_the_delay_passes_it``,
        ``::test_the_bracket_floor_follows_the_slower_case_in_either_order``;
        ``belowrail:miss:tt_0p60V_m40C:dfrbp_1-hold-fall``

@@ -108,13 +108,15 @@ table's neighbours, checks both ends, and runs regula falsi (Illinois) to 1 ps. 
 one setup point is searched again with reltol 1e-4 and 1e-5, the step halved and the time origin
 shifted; the spread must stay under 2 ps. After each pass every centre of the grid is searched, and
 where |bilinear - searched| + 2 x 1 ps + 2 x the floor exceeds 10 ps the cell's intervals are halved, up
-to 13 points per axis; a table that still misses is left out with its error. `python -m belowrail char
+to 13 points per axis (49 for a pulse-width table, whose cost grows with its points, not their square); a
+table that still misses is left out with its error. `python -m belowrail char
 --check-constraints --libraries lib` reads the written tables and runs, at points off the grid (one in
 the last interval of both axes), the interpolated value 10 ps to the safe side (must pass) and 10 ps to
 the unsafe side (must fail), and sweeps in 1 ps steps where either does not; where both hold it finds
 the edge between them to 1 ps by bisection. It writes `constraint-check-<corner>.md` (committed for
-typ_1p20V_25C in `reports/`) and fails on a miss. 10 ps holds at typ_1p20V_25C; at tt_0p60V_m40C every
-check table is left out with its error (`signoff/pending`), and the threshold corners have none yet.
+each corner in `reports/`) and fails on a miss. At typ_1p20V_25C all nine tables are written and 10 ps
+holds; at tt_0p60V_m40C the three pulse-width tables are written and the setup, hold, recovery and removal
+tables are left out with their errors (`signoff/pending`); the threshold corners have none yet.
 
 The corner's own attributes (library name, `nom_*`, operating conditions, `max_transition`,
 `max_capacitance`) are written from the corner and its grid, never copied from the kit's header. Each

@@ -65,5 +65,13 @@ sample measures them.
 
 At typ_1p20V_25C every table met the error budget (worst 9.9 ps) with 4 to 9 points per axis; at
 tt_0p60V_m40C every table reached 13 points on an axis with budgets of 46.5 to 292.1 ps, or, for
-hold of D falling, lost its search (signoff/pending lists each). The noise floor was 0.032 ps at
-typ_1p20V_25C and 0.507 ps at tt_0p60V_m40C. The delay arcs are the CI sample's, value for value.
+hold of D falling, lost its search. The noise floor was 0.032 ps at typ_1p20V_25C and 0.507 ps at
+tt_0p60V_m40C. The delay arcs are the CI sample's, value for value (compared table by table).
+
+tt_0p60V_m40C again, at `52c4b87`: a one-variable table may take 49 points, and the bracket's floor
+follows the delay (design review I10-7). `make release ... RELEASE_CORNERS=tt_0p60V_m40C CHECKS=--checks
+JOBS=7` in a clean worktree on cores 1 to 7: 14,757 decks, 19,604 DUT-transients, 29,227 core-seconds,
+73 min. The three pulse-width tables are written (30 to 32 points, worst budget 9.3 ps); the six 2-D
+tables are left out with budgets of 50.3 to 124.4 ps (signoff/pending), hold of D falling now with a
+measured one (67.0 ps). The wider floor costs about 1.2 DUT-transients more per value there. This run's
+library is the committed one.

@@ -4,7 +4,14 @@ CI must end within 60 minutes on a 2-core machine, and the plan's target is 40.
 
 ## With the timing checks (issue 10)
 
-One run of `.ci/run` on a fresh clone of commit `37ff054`, started as
+The last run: `.ci/run` on a fresh clone of commit `7f3245a`, started as
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-20 with no other ngspice batch on the
+machine. It took 1,404 s (23.4 min) by the script's stage clock: install 10 s, `make test` 124 s (1,300
+passed, 3 expected failures), `make ci-sample` 1,174 s (the library: 1,739 runs, 4,098 DUT-transients,
+1,599 core-seconds; the independent check: 201 DUT-transients at typ_1p20V_25C and 96 at
+tt_0p60V_m40C, edge bisection included), the three sign-offs 39, 21 and 36 s, each `SIGNOFF PASS`.
+
+An earlier run, of commit `37ff054`, started as
 `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on this project's 8-core machine on
 2026-12-20, so `nproc` gave 2. A probe of one check table ran on cores 0 and 1 and an independent
 check on cores 2 to 5 for part of the time. The whole run took 1,646 s (27.4 min) by the script's

@@ -30,7 +30,31 @@ kept node it hangs from, which is on the path of every pin that shares resistanc
 pin's Elmore delay and the total capacitance are exact, and the higher moments are not.
 
 One pi section misses y2 and y3 of a long chain, which OpenSTA's effective capacitance reads. The
-command therefore cuts each chain at equal resistance into eight sections, each split the same way.
+command therefore cuts a chain of resistance R and inner capacitance C at equal resistance into
+
+.. math::
+
+   n = \min\left(N, \left\lceil \sqrt{R C / 1\,\mathrm{ps}} \right\rceil\right)
+
+sections, each split the same way, so that no section's own R C exceeds 1 ps. One pi in place of a
+lone RC chain moved OpenSTA's delays and slews by at most 0.27 of each section's R C, over 1 to 8
+sections, 50 ohm to 5 kohm and 10 fF to 2 pF, driven by sg13g2_buf_1 and sg13g2_buf_16 at
+typ_1p20V_25C. A section of 1 ps thus costs at most 0.3 ps against the check's 2 ps. The cap N is
+``--sections``, 7 by default. That is the fewest with which OpenSTA times the tree of net_chain
+(5 kohm, 2 pF) within 5% or 2 ps of its full SPEF at typ_1p20V_25C and tt_0p60V_m40C. With 6 sections
+the driver's slew at typ_1p20V_25C was 5.94% (5.92 ps) off, with 7 it is 4.33% (4.32 ps) off.
+
+Routed nets are mostly pins, branch nodes and coupled nodes joined by short chains, and their chains
+hold well under 1 ps. Cut into a fixed eight sections, every chain of eight resistors or fewer kept
+all its nodes, so the written tree was the net itself. The count8 block of tests/fixtures/routed,
+routed again by the recipe of its README into a full OpenRCX SPEF of 99 nets, shows it: the tree
+kept 390 of 390 nodes and 291 of 291 resistors. It now keeps 361 nodes and 262 resistors, and
+OpenSTA 3.1.0 with the kit's typ_1p20V_25C Liberty gives every endpoint's setup and hold slack as
+with the full SPEF, to 0.1 ps. The command's summary counts the nets written,
+those kept as they are (no node dropped) and those refused, by the reader or by the writer, and gives
+the resistors, capacitors and nodes of the tree nets in the source and as written. The capacitors
+written are fewer also because a 0 F coupling entry is not written.
+
 A pin joined to another node by a 0 ohm resistor is written with a 0 ohm link, the only resistor that
 is not positive. A loop of resistors has no exact tree, and such a net is not written in this form.
 Inductors are written as shorts, since OpenSTA reads no ``*INDUC``, and Elmore delay does not depend
@@ -59,7 +83,9 @@ one-pole ``*Q 1 -1/elmore *K 1 1/elmore``, pole and residue in reciprocal file t
 
 The ``*R_NET`` names its driving cell. A net driven by a port, or by a pin without a ``*D`` cell, is
 written in an ``*R_NET`` file as a tree ``*D_NET``, after a comment line that says why, and the
-command's summary counts such nets.
+command's summary counts such nets. Whenever the command writes an ``*R_NET`` it prints one warning
+line with OpenSTA's measured error on this form (``belowrail:miss:rnet-opensta`` in
+``signoff/pending``, the figures below).
 
 Example. net_one_resistor is C_near = 1.4 fF at the port, 120 ohm and C_far = 2.1 fF at the load.
 Its y1, y2 and y3 give back these three values to 1e-12.
@@ -74,7 +100,8 @@ of pins) both edges are timed at the pins, 109.9 ps against 121.2 ps rising and 
 117.7 ps falling with the full SPEF. Where the wire carries more, as on net_star (12 fF), the rising
 edge is timed through a pi that lacks the pins' capacitance and the falling edge at the pins alone,
 with a load slew of 29.4 ps against 75.9 ps. ``--pin-caps LIBERTY`` folds each load pin's rising
-capacitance (as OpenSTA takes it, the upper ``rise_capacitance_range``) into the moments. The pi of
+capacitance (as OpenSTA takes it, the upper ``rise_capacitance_range``) into the moments, and the
+``*R_NET`` line's total capacitance then holds the pins as well, C_near + C_far. The pi of
 net_fanout4 then equals OpenSTA's own reduction (0.52 fF, 76.0 ohm, 13.28 fF) and matches the full
 SPEF on the rising edge within 0.1%, while the falling edge and every min figure still see the pins
 alone. These figures are from tests/test_mpr_opensta.py and tests/test_mpr_reduce_command.py with the
@@ -119,8 +146,9 @@ difference. A realisation is refused when G, C or the inductances have an eigenv
 their largest. A single element may still be negative, such as a coupling capacitor across a positive
 nodal entry, and the subcircuit's header counts them.
 
-The branch nodes and chain cut points of the tree form are kept as terminals, so a long chain is
-realised as short exact segments. Four moments of net_chain (5 kohm, 2 pF) with the pins alone kept
+The branch nodes, and the points that cut every chain into eight segments of equal resistance, are
+kept as terminals, so a long chain is realised as short exact segments. Here every chain is cut,
+whatever its R C, unlike the tree form. Four moments of net_chain (5 kohm, 2 pF) with the pins alone kept
 missed its driver node by 10% behind 1 kohm.
 
 The ``--subckt`` file holds one subcircuit per net or coupled group with a port per pin. Where the
@@ -153,3 +181,18 @@ and it is refused with its ``*CONN`` line. The reduction, the AWE reference, the
 and the tree writer all apply this rule, so every reading of a net sees the same network. A net
 reduced alone reads only its own ``*CAP`` lines, so a floating node coupled through a listing in
 another net's ``*CAP`` is eliminated there, while the writer, which reads every net, refuses it.
+
+Couplings to unmapped names
+---------------------------
+
+A routed SPEF may list a coupling capacitor whose far node is a ``*NAME_MAP`` index that the map lacks,
+such as ``*32082:5``. OpenSTA 3.1.0 prints Warning 1645 ("no name map entry") for it and adds the whole
+capacitor to the net's own node, which is where it grounds every coupling by default. In OpenSTA's
+source (parasitics/SpefReader.cc at commit 0db70ed of The-OpenROAD-Project/OpenSTA, which may differ
+from the 3.1.0 installed here) makeCapacitor finds no node for the far side and adds the capacitance to
+the node that belongs to the net being read. We read such an entry the same way, as a capacitor to
+ground at the net's node, and print a warning that names the file and the line. On
+reader_unmapped_coupling, with the kit's typ_1p20V_25C Liberty, OpenSTA 3.1.0 reports 9.60 fF of wire
+for net sense and the same driver delay as with both couplings written to ground, and 8.60 fF with both
+left out. The written tree holds the 9.60 fF. A resistor, a grounded capacitor or a ``*CONN`` pin with
+an unmapped index is still refused, and so is a coupling whose known node is not one of the net's.

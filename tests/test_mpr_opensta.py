@@ -217,3 +217,17 @@ def test_warning_fails_with_the_log(tmp_path):
     design = opensta.netlist(spef, "line_a", [LIBERTY])
     with pytest.raises(opensta.OpenStaError, match=r"full.log: OpenSTA: Warning .*net line_b not found"):
         opensta.run(design, spef.path, [LIBERTY], 100e-12, tmp_path, "full")
+
+
+def test_unmapped_coupling_is_timed_grounded_without_warning(tmp_path):
+    # the full form is written with the two unmapped couplings grounded, so OpenSTA gives no Warning 1645
+    case = CASES / "reader_unmapped_coupling.spef"
+    results = opensta.dcalc(case, "sense", LIBERTY, forms=["full", "tree"], folder=tmp_path)
+    written = (tmp_path / "full.spef").read_text()
+    caps = written[written.index("*CAP"):written.index("*RES")].splitlines()
+    assert "5 sense:2 0.6" in caps and "6 sense:1 0.4" in caps
+    assert not any("*3208" in line for line in caps)
+    full, tree = results["full"].figures, results["tree"].figures
+    assert set(full) == set(tree)
+    for key in full:
+        assert abs(tree[key] - full[key]) <= max(RELATIVE * full[key], ABSOLUTE), (key, tree[key], full[key])

@@ -47,18 +47,23 @@ def test_pin_on_drivers_node_has_no_pole():
     assert fits[0].poles == pytest.approx(fits[1].poles, rel=1e-9, abs=0)
 
 
-def test_near_single_pole_net(tmp_path):
-    # 1 ohm to 1e-7 fF, then 120 ohm to 2.1 fF: (m0 m2 - m1^2) / m1^2 = -R1 C1 R2 C2 / m1^2, about -4e-10
+def near_single(tmp_path, first_capacitance):
+    """1 ohm to first_capacitance fF, then 120 ohm to 2.1 fF at ff_0:D; both() from the port."""
     net = make_nets.Net("near")
     net.port("near")
     net.load("ff_0:D")
-    net.cap("near:1", 1e-7)
+    net.cap("near:1", first_capacitance)
     net.cap("ff_0:D", 2.1)
     net.res("near", "near:1", 1.0)
     net.res("near:1", "ff_0:D", 120.0)
     path = tmp_path / "near.spef"
     make_nets.write_nets(path, "near", [net], ports=[("near", "I")])
-    names, mpr, reference = both(Spef(path), ["near"], "near")
+    return both(Spef(path), ["near"], "near")
+
+
+def test_near_single_pole_net(tmp_path):
+    # 1 ohm to 1e-7 fF, then 120 ohm to 2.1 fF: (m0 m2 - m1^2) / m1^2 = -R1 C1 R2 C2 / m1^2, about -4e-10
+    names, mpr, reference = near_single(tmp_path, 1e-7)
     load = names.index("ff_0:D")
     m0, m1, m2, _ = mpr[load]
     assert 0 < abs(m0 * m2 - m1 * m1) <= pade.SINGLE * m1 * m1
@@ -137,3 +142,100 @@ def test_step_times_of_one_pole_by_hand():
 
 def test_step_times_refused_without_a_real_pole():
     assert pade.step_times(pade.one_pole(1.0, 0.0)) is None
+
+
+def test_two_pole_fits_give_back_their_four_moments():
+    # m_n = -sum_i k_i / p_i^(n+1) for n = 0..3, to rounding of the terms
+    rows = [case_moments("net_ladder2.spef", ["ladder"], "drv:X", "ff_0:D"),
+            case_moments("net_coupled_lines_10.spef", ["line_a", "line_b"], "drv_a:X", "ff_a:D"),
+            series([1.0, -0.5e-12], (1e-12, 2e-25)), series([0.0, 1e-12], (1e-12, 2e-25)),
+            series([0.0, 1e-12], (1e-12, 1e-22)), series([0.0, 1e-12], (1e-12, -1e-24))]
+    for moments in rows:
+        fit = pade.fit(moments)
+        assert fit.order == 2
+        for n in range(4):
+            terms = -fit.residues / fit.poles ** (n + 1)
+            assert abs(np.sum(terms) - moments[n]) <= 1e-13 * np.sum(np.abs(terms))
+
+
+def response(model, times):
+    """Step response of a fit over its final value, each pole's term summed on the time grid."""
+    weights = model.residues.real / model.poles.real
+    return np.sum(weights[:, None] * (np.exp(np.outer(model.poles.real, times)) - 1), axis=0) / -np.sum(weights)
+
+
+def dense_step_times(model, levels=(0.2, 0.5, 0.8), points=1001, rounds=4):
+    """The first grid point at or above each level over 40 slowest time constants, the grid laid again
+    over the interval before it `rounds` times (to 4e-11 time constants), linear in the last interval."""
+    found = []
+    for level in levels:
+        low, high = 0.0, 40 / np.min(np.abs(model.poles.real))
+        for _ in range(rounds):
+            times = np.linspace(low, high, points)
+            values = response(model, times)
+            index = int(np.argmax(values >= level))
+            assert index > 0 and values[index] >= level
+            low, high = times[index - 1], times[index]
+        before, after = response(model, np.array([low, high]))
+        found.append(low + (level - before) / (after - before) * (high - low))
+    return found
+
+
+def mpr_at(found, pin):
+    """The MPR moments at pin of a both() result."""
+    names, mpr, _ = found
+    return mpr[names.index(pin)]
+
+
+def case_moments(case, nets, driver, pin):
+    return mpr_at(both(Spef(CASES / case), nets, driver), pin)
+
+
+STEP_FITS = {
+    "one pole": lambda tmp_path: pade.fit(case_moments("net_one_resistor.spef", ["data_in"], "data_in", "ff_0:D")),
+    "two poles": lambda tmp_path: pade.fit(case_moments("net_ladder2.spef", ["ladder"], "drv:X", "ff_0:D")),
+    "rlc aggressor": lambda tmp_path: pade.fit(case_moments("net_coupled_lines_10.spef", ["line_a", "line_b"],
+                                                           "drv_a:X", "ff_a:D")),
+    # (m0 m2 - m1^2) / m1^2 about -4e-10: one pole by the rule
+    "near single pole": lambda tmp_path: pade.fit(mpr_at(near_single(tmp_path, 1e-7), "ff_0:D")),
+    # about -4e-7: two poles, the fast one with a small residue
+    "near single pole, two kept": lambda tmp_path: pade.fit(mpr_at(near_single(tmp_path, 1e-4), "ff_0:D")),
+    # a victim with a small DC part: the response peaks at 760 times its final value
+    "crosstalk": lambda tmp_path: pade.fit(series([1e-3, 1e-12], (1e-12, 2e-25)), crosstalk=True),
+    "overshoot": lambda tmp_path: pade.fit(series([1.0, 3e-12], (1e-12, 2e-25))),
+    # a zero in the right half plane: the response first dips below 0
+    "dip": lambda tmp_path: pade.fit(series([1.0, -0.5e-12], (1e-12, 2e-25))),
+}
+
+
+@pytest.mark.parametrize("case", STEP_FITS)
+def test_step_times_equal_a_dense_evaluation(case, tmp_path):
+    # the earlier 40,001-point grid was off by 4.5e-8 (dip) to 1.7e-3 (crosstalk) on these
+    model = STEP_FITS[case](tmp_path)
+    expected_order = 1 if case in ("one pole", "near single pole") else 2
+    assert model.order == expected_order and not np.iscomplexobj(model.poles)
+    found = pade.step_times(model)
+    assert found == pytest.approx(dense_step_times(model), rel=1e-11, abs=0)
+    assert found[0] < found[1] < found[2]
+
+
+def test_step_times_of_crosstalk_without_a_final_value():
+    # m0 = 0: real poles (y_final is rounding noise) and complex ones, as at the victim of the coupled lines
+    assert pade.step_times(pade.fit(series([0.0, 1e-12], (1e-12, 2e-25)))) is None
+    victim = pade.fit(case_moments("net_coupled_lines_10.spef", ["line_a", "line_b"], "drv_a:X", "ff_b:D"))
+    assert victim.note.startswith("crosstalk") and victim.order == 2
+    assert pade.step_times(victim) is None
+
+
+def test_step_times_refused_with_an_unstable_pole():
+    # a crosstalk fit keeps its unstable pole; this one has a final value
+    unstable = pade.fit(series([1e-3, 1e-12], (1e-12, -1e-24)), crosstalk=True)
+    assert unstable.order == 2 and np.any(unstable.poles > 0)
+    assert pade.step_times(unstable) is None
+    assert pade.step_times(pade.one_pole(1.0, 1e-12)) is None
+
+
+@pytest.mark.parametrize("levels", [(0.0, 0.5), (0.2, 1.0), (-0.1,)])
+def test_step_levels_outside_zero_to_one_fail(levels):
+    with pytest.raises(ValueError, match="between 0 and 1"):
+        pade.step_times(pade.one_pole(1.0, -1e-12), levels)

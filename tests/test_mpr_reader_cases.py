@@ -337,3 +337,76 @@ def test_floating_part_with_a_short(tmp_path):
     assert notes == ["net sense: 1.9 fF on nodes without a resistive path to a pin left out, since no pin sees it"]
     spef_write.write(tmp_path / "floating.spef", FLOATING)
     assert (tmp_path / "tree.spef").read_text() == (tmp_path / "floating.spef").read_text()
+
+
+# a coupling to a node that the name map lacks (R2-1)
+
+UNMAPPED = CASES / "reader_unmapped_coupling.spef"
+UNMAPPED_VERILOG = FLOATING_VERILOG
+
+
+def test_unmapped_coupling_is_grounded_with_a_warning():
+    spef = Spef(UNMAPPED)
+    far, first = line_of(UNMAPPED, "5 *1:2 *32082:5 0.6"), line_of(UNMAPPED, "6 *32083 *1:1 0.4")
+    assert spef.warnings == {
+        far: f"{UNMAPPED}:{far}: coupling capacitor from sense:2 to *32082:5: *32082 is not in *NAME_MAP, so it "
+             "is read grounded at sense:2, as OpenSTA reads it",
+        first: f"{UNMAPPED}:{first}: coupling capacitor from sense:1 to *32083: *32083 is not in *NAME_MAP, so it "
+               "is read grounded at sense:1, as OpenSTA reads it"}
+    assert [(element.first, element.second, element.line) for element in spef.elements("sense", "CAP")][4:] == [
+        ("sense:2", None, far), ("sense:1", None, first)]
+    # 8.6 fF on the nodes and 1.0 fF of the two couplings
+    assert reduce(spef, ["sense"]).matrix(1).sum() == pytest.approx(9.6e-15, rel=1e-12, abs=0)
+    # read again on demand: no second warning
+    list(spef.elements("sense", "CAP"))
+    assert len(spef.warnings) == 2
+
+
+@pytest.mark.parametrize("old, new, index", [
+    ("5 *1:2 *32082:5 0.6\n", "5 *32081:2 *32082:5 0.6\n", r"\*32081"),
+    ("5 *1:2 *32082:5 0.6\n", "5 other:2 *32082:5 0.6\n", r"\*32082"),
+    ("3 *1:2 *3:D 60\n", "3 *1:2 *3:D 60\n4 *1:2 *32082:5 10\n", r"\*32082")],
+    ids=["both sides unmapped", "other side in no net of the file", "a resistor"])
+def test_unmapped_name_still_refused_where_no_node_of_the_net_holds_it(tmp_path, old, new, index):
+    text = UNMAPPED.read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "unmapped.spef"
+    path.write_text(text.replace(old, new))
+    number = line_of(path, new.splitlines()[-1])
+    with pytest.raises(SpefError, match=rf"^{re.escape(str(path))}:{number}: {index} is not in \*NAME_MAP"):
+        Spef(path)
+
+
+def test_reduce_command_warns_and_writes_the_grounded_coupling(tmp_path, capsys):
+    from belowrail.mpr import reduce as command
+    out = tmp_path / "tree.spef"
+    code = command.main([str(UNMAPPED), "--awe", "-o", str(out)])
+    printed = capsys.readouterr().out
+    assert code == 0, printed
+    warnings = [line for line in printed.splitlines() if line.startswith("warning:")]
+    assert warnings == [f"warning: {message}" for message in Spef(UNMAPPED).warnings.values()]
+    assert Spef(out).nets["sense"].total_cap == pytest.approx(9.6e-15, rel=1e-12, abs=0)
+    assert "32082" not in out.read_text()
+
+
+def test_opensta_grounds_the_unmapped_coupling_as_we_read_it(tmp_path):
+    # OpenSTA 3.1.0 warns (1645 'no name map entry') and adds each coupling to the net's own node: 9.6 fF of
+    # wire, as the file with both couplings written to ground, and 8.6 fF with both left out
+    text = UNMAPPED.read_text()
+    grounded = text.replace("5 *1:2 *32082:5 0.6", "5 *1:2 0.6").replace("6 *32083 *1:1 0.4", "6 *1:1 0.4")
+    dropped = text.replace("5 *1:2 *32082:5 0.6\n", "").replace("6 *32083 *1:1 0.4\n", "")
+    (tmp_path / "grounded.spef").write_text(grounded)
+    (tmp_path / "dropped.spef").write_text(dropped)
+    spef_write.write(tmp_path / "tree.spef", UNMAPPED)
+    files = [UNMAPPED, tmp_path / "grounded.spef", tmp_path / "dropped.spef", tmp_path / "tree.spef"]
+    reports = opensta(tmp_path, UNMAPPED_VERILOG, files, ["report_net -digits 5 sense",
+                                                          "report_dcalc -from drv/A -to drv/X -digits 5"])
+    assert re.findall(r"Warning 1645: \S+ line \d+, no name map entry for (\d+)\.", reports[UNMAPPED.name]) == [
+        "32082", "32083"], reports[UNMAPPED.name]
+    for name in ("grounded.spef", "tree.spef"):
+        assert "Warning" not in reports[name], reports[name]
+    delays = {name: re.findall(r"^Delay = (\S+)", report, re.M) for name, report in reports.items()}
+    assert delays[UNMAPPED.name] == delays["grounded.spef"] != delays["dropped.spef"], delays
+    assert wire_capacitance(reports[UNMAPPED.name]) == pytest.approx(0.0096, abs=5e-6)
+    assert wire_capacitance(reports["tree.spef"]) == pytest.approx(0.0096, abs=5e-6)
+    assert wire_capacitance(reports["dropped.spef"]) == pytest.approx(0.0086, abs=5e-6)

@@ -29,10 +29,14 @@ def test_written_file_read_by_opensta(tmp_path, capsys, form):
     text = out.read_text()
     if form == "tree":
         assert list(Spef(out).nets) == ["data_in", "n1", "n2"]
-        assert "wrote" in printed and "3 as tree *D_NET, 8 pi sections a chain" in printed, printed
+        # data_in:2 and n1:4 are inner nodes of chains; the other inner nodes branch or couple
+        assert f"wrote {out}: 3 of 3 nets as tree *D_NET, at most 7 pi sections a chain: 2 reduced, 1 kept as " \
+               "they are (no node dropped), 0 refused" in printed, printed
+        assert "  tree *D_NET before and after: 14 -> 12 resistors, 20 -> 17 capacitors, 17 -> 15 nodes" in printed
         assert "//" not in text
     else:
-        assert "2 as *R_NET, 1 as tree *D_NET where an *R_NET lacks the driving cell" in printed, printed
+        assert f"wrote {out}: 3 of 3 nets, 2 as *R_NET, 1 as tree *D_NET where an *R_NET lacks the driving cell " \
+               "(0 kept as they are), 0 refused" in printed, printed
         comment = "// net data_in is a tree *D_NET: port data_in drives it, and an *R_NET needs the driving cell"
         lines = text.splitlines()
         assert lines[lines.index(comment) + 1].startswith("*D_NET data_in "), text
@@ -65,6 +69,61 @@ def test_refused_nets_are_named_and_the_rest_written(tmp_path, capsys):
     assert list(Spef(out).nets) == ["star"]
     assert ".subckt star " in (tmp_path / "out.sp").read_text()
     assert "sense" not in out.read_text()
+
+
+def test_summary_counts_written_kept_and_refused_nets(tmp_path, capsys):
+    # R2-4: star is written as it is, sense is refused by the reader and mesh by the writer
+    source = (CASES / "net_star.spef").read_text()
+    mesh = (CASES / "net_mesh.spef").read_text()
+    bad = ("\n*D_NET sense 3\n\n*CONN\n*I drv2:X O *D sg13g2_buf_1\n*I ff_9:D I *D sg13g2_dfrbp_1\n\n*CAP\n"
+           "1 drv2:X 1\n2 ff_9:D 2\n\n*RES\n1 drv2:X ff_9:D -140\n*END\n")
+    path = tmp_path / "three.spef"
+    path.write_text(source + bad + mesh[mesh.index("*D_NET"):])
+    out, subckt = tmp_path / "out.spef", tmp_path / "out.sp"
+    code, printed = run(capsys, path, "-o", out, "--subckt", subckt)
+    assert code == 1, printed
+    assert f"wrote {out}: 1 of 3 nets as tree *D_NET, at most 7 pi sections a chain: 0 reduced, 1 kept as they are " \
+           "(no node dropped), 2 refused" in printed, printed
+    assert "  tree *D_NET before and after: 3 -> 3 resistors, 4 -> 4 capacitors, 4 -> 4 nodes" in printed
+    assert f"wrote {subckt}: 2 subcircuits, 0 realised, 2 written as the net itself, 1 refused" in printed, printed
+    assert re.findall(r"^(refused|failed): (\w+)", printed, re.M) == [("refused", "sense"), ("failed", "mesh")]
+    # all written: 0 refused and status 0
+    code, printed = run(capsys, CASES / "net_stub.spef", "-o", out)
+    assert code == 0
+    assert f"wrote {out}: 1 of 1 nets as tree *D_NET, at most 7 pi sections a chain: 1 reduced, 0 kept as they " \
+           "are (no node dropped), 0 refused" in printed, printed
+
+
+def test_net_without_driver_is_named_once(tmp_path, capsys):
+    # R2-5: one header, one failure line for the reduction and the writer together
+    path = tmp_path / "loads.spef"
+    path.write_text((CASES / "reader_floating_parts.spef").read_text().replace("*I *2:X O", "*I *2:X I"))
+    out = tmp_path / "out.spef"
+    code, printed = run(capsys, path, "-o", out)
+    assert code == 1
+    lines = printed.splitlines()
+    assert [line for line in lines if line.startswith("[")] == [
+        "[1/1] sense: 2 terminals, 2 nodes eliminated, frontier peak 3 nodes 4 branches, 1.6 fF of sense on parts "
+        "that no pin sees"]
+    assert [line for line in lines if "driving pin" in line] == [
+        f"failed: sense: net sense has no driving pin; name one with --driver (also not written to {out})"]
+    assert f"wrote {out}: 0 of 1 nets" in printed and ", 1 refused" in printed
+
+
+def test_failures_of_other_causes_keep_their_lines():
+    failures = command.Failures("a.spef")
+    failures.add("x", "x: net x has no driving pin", ValueError("net x has no driving pin"))
+    failures.add("x", "x not written to o.spef: a.spef: net x has no driving pin", "a.spef: net x has no driving pin",
+                 "not written to o.spef")
+    failures.add("x", "x not written to o.sp: its loop", "its loop", "not written to o.sp")
+    failures.add("y", "y not written to o.spef: a.spef: net y has no driving pin", "a.spef: net y has no driving pin",
+                 "not written to o.spef")
+    failures.add(None, "check: a miss")
+    failures.add(None, "check: a miss")
+    assert failures.lines() == ["x: net x has no driving pin (also not written to o.spef)",
+                                "x not written to o.sp: its loop",
+                                "y not written to o.spef: a.spef: net y has no driving pin",
+                                "check: a miss", "check: a miss"]
 
 
 def test_net_the_writer_refuses_fails_the_command(tmp_path, capsys):
@@ -261,6 +320,44 @@ def test_pin_caps_fold_the_loads_into_the_r_net(tmp_path, capsys):
     assert results["plain"].value(*arc) < 0.95 * results["full"].value(*arc)
     assert results["folded"].value("delay", "drv/X", "u1/A", "rise") > 0
     assert results["plain"].value("delay", "drv/X", "u1/A", "rise") == 0
+
+
+def r_net_total(text, net):
+    return float(next(line for line in text.splitlines() if line.startswith(f"*R_NET {net} ")).split()[2])
+
+
+def test_pin_caps_r_net_total_is_what_the_net_holds(tmp_path, capsys):
+    # R2-6: the header's total is the pi's C1 + C2, the folded pins included
+    from belowrail.mpr import check
+    plain, folded = tmp_path / "plain.spef", tmp_path / "folded.spef"
+    assert run(capsys, FANOUT, "-o", plain, "--form", "rnet")[0] == 0
+    assert run(capsys, FANOUT, "-o", folded, "--form", "rnet", "--pin-caps", KIT_LIBERTY)[0] == 0
+    spef = Spef(FANOUT)
+    pins = sum(check.loads_of(spef, spef.pins("fanout4"), KIT_LIBERTY.read_text(), rising=True).values()) * 1e15
+    for path, expected in ((plain, 4.0), (folded, 4.0 + pins)):
+        text = path.read_text()
+        assert r_net_total(text, "fanout4") == pytest.approx(expected, rel=1e-9, abs=0), text
+        assert r_net_total(text, "fanout4") == pytest.approx(sum(pi_values(text, "fanout4")[::2]), rel=1e-9, abs=0)
+
+
+def test_r_net_form_warns_of_opensta_once(tmp_path, capsys):
+    # R2-7: one warning line naming the pending row and its measured error, wherever an *R_NET is written
+    row = next(line for line in (Path(__file__).parent.parent / "signoff/pending").read_text().splitlines()
+               if line.startswith("belowrail:miss:rnet-opensta "))
+    for figure in ("109.9", "121.2", "108.3", "117.7"):
+        assert f"{figure} " in row and f"{figure} " in command.RNET_WARNING
+    out = tmp_path / "out.spef"
+    for arguments in ((THREE_NETS, "--form", "rnet"), (FANOUT, "--form", "rnet", "--pin-caps", KIT_LIBERTY)):
+        code, printed = run(capsys, *arguments, "-o", out)
+        assert code == 0
+        assert [line for line in printed.splitlines() if "warning" in line.lower()] == [
+            f"warning: {command.RNET_WARNING}"], printed
+        assert "belowrail:miss:rnet-opensta" in command.RNET_WARNING
+    # no *R_NET written: a tree file, or an rnet file of a port-driven net
+    for arguments in ((THREE_NETS,), (CASES / "net_one_resistor.spef", "--form", "rnet")):
+        code, printed = run(capsys, *arguments, "-o", out)
+        assert code == 0 and "warning" not in printed.lower(), printed
+        assert not re.search(r"^\*R_NET", out.read_text(), re.M)
 
 
 def test_pin_caps_needs_the_rnet_form_and_a_file(tmp_path, capsys):

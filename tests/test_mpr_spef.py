@@ -146,6 +146,9 @@ BAD = [
     ("unknown pin attribute", replace("*I ff_0:D I *D", "*I ff_0:D I *Q"), "*I ff_0:D I *Q", "unknown or short"),
     ("pin without direction", replace("*I ff_0:D I *D sg13g2_dfrbp_1", "*I ff_0:D"), "*I ff_0:D",
      "is not '\\*I\\|\\*P name"),
+    # R2-2
+    ("port given as *I", replace("*P data_in I\n", "*I data_in I\n"), "*I data_in I",
+     r"\*I data_in names no instance pin: a \*I entry is instance:pin, and a port goes in \*P$"),
 ]
 
 
@@ -241,6 +244,29 @@ def test_missing_file_is_a_spef_error(tmp_path):
     path = tmp_path / "missing.spef"
     with pytest.raises(SpefError, match=rf"^{re.escape(str(path))}: cannot be read: No such file"):
         Spef(path)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "the file is empty"),
+    ("\n  \n\t\n", "the file is empty: its 3 lines are blank or comments"),
+    ("// header lost\n\n/* and\nthe nets */\n", "the file is empty: its 4 lines are blank or comments")],
+    ids=["empty", "blank", "comments"])
+def test_empty_file_is_named_empty(tmp_path, capsys, text, message):
+    # R2-3
+    from belowrail.mpr import reduce as command
+    path = write(tmp_path, text)
+    with pytest.raises(SpefError, match=rf"^{re.escape(str(path))}: {message}$"):
+        Spef(path, keep_going=True)
+    assert command.main([str(path)]) == 2
+    assert capsys.readouterr().err == f"reduce: {path}: {message}\n"
+
+
+def test_header_without_nets_is_not_empty(tmp_path):
+    # the header alone holds no net, and no *D_NET is due after it
+    spef = Spef(write(tmp_path, GOOD[:GOOD.index("*D_NET")]))
+    assert spef.nets == {}
+    with pytest.raises(SpefError, match=r"\*D_NET where \*L_UNIT is due"):
+        Spef(write(tmp_path, GOOD[:GOOD.index("*L_UNIT")] + "*D_NET *1 7.5\n*CONN\n*P x I\n*END\n", "cut.spef"))
 
 
 def test_reduce_command_names_a_missing_file(tmp_path, capsys):

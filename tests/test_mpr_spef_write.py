@@ -427,3 +427,47 @@ def test_chain_driver_delay_in_opensta(tmp_path):
     full = delay["net_chain.spef"]
     assert delay["tree8.spef"] == pytest.approx(full, rel=0.05, abs=0), delay
     assert delay["tree1.spef"] > 1.5 * full, delay
+
+
+# sections a chain by its own R C (R2-9)
+
+def chain_net(path, inner, resistance, capacitance):
+    """One net from drv:X to ff_0:D through `inner` equal resistors' worth of inner nodes: resistance (ohm)
+    split over inner + 1 equal resistors, capacitance (fF) over the inner nodes."""
+    names = ["drv:X"] + [f"line:{index}" for index in range(1, inner + 1)] + ["ff_0:D"]
+    lines = [HEADER + f"*D_NET line {capacitance:.12g}", "*CONN", "*I drv:X O *D sg13g2_buf_1",
+             "*I ff_0:D I *D sg13g2_dfrbp_1", "*CAP"]
+    lines += [f"{index} line:{index} {capacitance / inner:.12g}" for index in range(1, inner + 1)]
+    lines += ["*RES"] + [f"{index} {first} {second} {resistance / (inner + 1):.12g}"
+                         for index, (first, second) in enumerate(zip(names, names[1:]), 1)]
+    Path(path).write_text("\n".join(lines + ["*END", ""]))
+    return Spef(path)
+
+
+@pytest.mark.parametrize("time, count", [(0.99, 1), (1.01, 2), (3.96, 2), (4.04, 3), (1e4, 7)])
+def test_sections_a_chain_by_its_own_time(tmp_path, time, count):
+    # 100 ohm and time / 100 ohm of capacitance: the fewest sections whose own R C is at most 1 ps, at most 7
+    spef = chain_net(tmp_path / "line.spef", 99, 100.0, time * 1e-12 / 100.0 * 1e15)
+    written = spef_write.tree(spef, "line", sections=7)
+    assert len(written.resistors) == count
+    assert spef_write.SECTION_TIME == 1e-12
+    # cut at equal resistance, to the nearest node of 1 ohm steps
+    assert [value for _, _, value in written.resistors] == pytest.approx([100.0 / count] * count, rel=0, abs=1.0)
+    # every chain cut alike where no time is given, as the exact subcircuit's segments are
+    assert len(spef_write.tree(spef, "line", sections=7, section_time=0).resistors) == 7
+
+
+def test_routed_chain_keeps_no_inner_node(tmp_path, capsys):
+    # clk of the count8 excerpt: port clk to clkbuf_0_clk:A through three inner nodes, 180 ohm and 5.4 fF on
+    # them (0.98 ps), so one pi section; the default kept all four resistors
+    from belowrail.mpr import reduce as command
+    excerpt = Path(__file__).parent / "fixtures" / "routed" / "count8_excerpt.spef"
+    spef = Spef(excerpt)
+    written = spef_write.tree(spef, "clk", sections=7)
+    assert [(first, second) for first, second, _ in written.resistors] == [("clk", "clkbuf_0_clk:A")]
+    out = tmp_path / "tree.spef"
+    assert command.main([str(excerpt), "-o", str(out)]) == 0
+    printed = capsys.readouterr().out
+    assert f"wrote {out}: 13 of 13 nets as tree *D_NET, at most 7 pi sections a chain: 4 reduced, 9 kept as they " \
+           "are (no node dropped), 0 refused" in printed, printed
+    assert "  tree *D_NET before and after: 60 -> 54 resistors, 243 -> 96 capacitors, 73 -> 67 nodes" in printed

@@ -110,11 +110,13 @@ def ramp_deck(title, networks, subckt, pins, driver, quiet, loads, window):
                  start + full + window)
 
 
-# pi sections per chain in the tree SPEF, and segments per chain in the exact subcircuit: one section
-# keeps Elmore delay but not y2 and y3. With one, OpenSTA's driver delay on net_chain doubled (235.6
-# against 117.3 ps at typ) and the four-moment subcircuit missed the chain's driver node by 6 to 10%
-# behind a strong driver; eight brought OpenSTA to 120.0 ps
-TREE_SECTIONS = 8
+# segments of every chain in the exact subcircuit: with the pins alone kept, the four-moment subcircuit
+# missed net_chain's driver node by 6 to 10% behind a strong driver
+SEGMENTS = 8
+# pi sections per chain in the tree SPEF, at most: one keeps Elmore delay but not y2 and y3. The fewest
+# with which OpenSTA's tree of net_chain holds 5% or 2 ps against its full SPEF at typ_1p20V_25C and
+# tt_0p60V_m40C: 6 missed the driver slew at typ by 5.94%, 7 holds it at 4.33%
+TREE_SECTIONS = 7
 
 
 def kept_nodes(spef, nets, coupled=None):
@@ -126,7 +128,7 @@ def kept_nodes(spef, nets, coupled=None):
     for net in nets:
         try:
             # the resistors alone are read, so no *CONN attributes
-            tree = spef_write.tree(spef, net, coupled=coupled, sections=TREE_SECTIONS, attributes={})
+            tree = spef_write.tree(spef, net, coupled=coupled, sections=SEGMENTS, attributes={}, section_time=0)
         except spef_write.WriteError:
             # a resistive loop has no tree form; the net is reduced to its pins alone
             continue
@@ -288,8 +290,9 @@ def check_driver(spef, groups, liberty_text, folder, corner, netlists, realise=r
     return rows
 
 
-def check_opensta(spef_path, nets, liberty_path, corner, reference, folder):
-    """Rows of OpenSTA on the full, tree and *R_NET SPEF, with the same driver and input transition as ngspice.
+def check_opensta(spef_path, nets, liberty_path, corner, reference, folder, sections=TREE_SECTIONS):
+    """Rows of OpenSTA on the full, tree (at most `sections` pi sections a chain) and *R_NET SPEF, with the
+    same driver and input transition as ngspice.
 
     reference: the check_driver rows of this net and corner; their `full` values are ngspice on the full
     net. OpenSTA's delay to a pin is the driver's cell arc plus the wire arc. The tree against the full
@@ -316,7 +319,7 @@ def check_opensta(spef_path, nets, liberty_path, corner, reference, folder):
             forms = tuple(form for form in forms if form != "tree")
         transition = driver_transition(Path(liberty_path).read_text(), driver.cell)
         results = opensta.dcalc(spef_path, net, liberty_path, transition=transition, forms=forms,
-                                sections=TREE_SECTIONS,
+                                sections=sections,
                                 folder=Path(folder) / re.sub(r"\W", "_", f"{corner.name}_{net}"))
         instance = driver.name.split(":")[0]
         cell_pins = (f"{instance}/A", f"{instance}/X")

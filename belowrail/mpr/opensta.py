@@ -258,13 +258,16 @@ def single_net(spef, net, path):
     """The header and one *D_NET of spef, so read_spef meets no net outside the design.
 
     A coupling capacitor to another net is written grounded at this net's node, the value OpenSTA
-    gives it by default; the other net is not in the design, and naming it is Warning 1650."""
+    gives it by default; the other net is not in the design, and naming it is Warning 1650. A coupling
+    whose far node is missing from *NAME_MAP is written grounded too, as OpenSTA reads it after
+    Warning 1645."""
     record = spef.net(net)
     with open(spef.path, "rb") as handle:
         lines = handle.read().decode("utf-8", "replace").splitlines(keepends=True)
     pins = {pin.name for pin in spef.pins(net)}
     for element in spef.elements(net, "CAP"):
-        if element.second is not None and not spef.owner(element.second, net, pins):
+        foreign = element.second is not None and not spef.owner(element.second, net, pins)
+        if foreign or element.line in spef.warnings:
             index = lines[element.line - 1].split()[0]
             lines[element.line - 1] = f"{index} {element.first} {element.value / spef.factor['C']:.12g}\n"
     header = lines[:min(item.line for item in spef.nets.values()) - 1]
@@ -307,7 +310,9 @@ def dcalc(path, net, liberty, extra=(), transition=100e-12, forms=None, folder=N
     for form in forms:
         written = folder / f"{form}.spef"
         if form == "full":
-            if len(spef.nets) == 1:
+            # reading the net's *CAP first fills spef.warnings
+            if len(spef.nets) == 1 and not any(element.line in spef.warnings
+                                               for element in spef.elements(net, "CAP")):
                 written = path
             else:
                 single_net(spef, net, written)

@@ -10,8 +10,10 @@ import numpy as np
 from belowrail.char.corners import CI_CORNERS
 
 from . import awe, pade, transfer
+from .check import TREE_SECTIONS
 from .eliminate import reduce
 from .spef import Spef, SpefError
+from .spef_write import SECTION_TIME
 from .transfer import RELATIVE
 
 
@@ -60,7 +62,9 @@ def parser():
                            help="rnet form: fold the load pins' capacitance from this Liberty into each pi model "
                                 "and Elmore delay, as OpenSTA reads an *R_NET")
     arguments.add_argument("--sections", type=int, default=None,
-                           help="pi sections per chain of the tree form (default that of the check, 8)")
+                           help="pi sections per chain of the tree form at most, as many as keep each section's "
+                                f"own R C within {SECTION_TIME * 1e12:g} ps (default that of the check, "
+                                f"{TREE_SECTIONS}); --check times this tree")
     arguments.add_argument("--subckt", default=None, metavar="OUT.sp",
                            help="write the exact realisation, one ngspice subcircuit per net or --couple group; "
                                 "a net whose realisation is not smaller is written as it is")
@@ -109,6 +113,28 @@ def worst(differences):
     """The (difference, label) with the largest difference, the first of equals; NaN, a comparison that
     could not be made, counts as largest. None when there are none."""
     return max(differences, key=lambda item: np.inf if np.isnan(item[0]) else item[0], default=None)
+
+
+class Failures:
+    """The command's failure lines, one per net and cause: a later step that fails for a cause already
+    named is added to that line."""
+
+    def __init__(self, path):
+        self.path = path
+        # [net, cause, text, later steps]
+        self.items = []
+
+    def add(self, net, text, cause=None, step=None):
+        # the writer's reasons begin with the file
+        cause = None if cause is None else str(cause).removeprefix(f"{self.path}: ")
+        for item in self.items:
+            if cause is not None and item[:2] == [net, cause]:
+                item[3].append(step)
+                return
+        self.items.append([net, cause, text, []])
+
+    def lines(self):
+        return [text + (f" (also {', '.join(steps)})" if steps else "") for _, _, text, steps in self.items]
 
 
 @dataclass
@@ -168,40 +194,66 @@ def write_subcircuits(path, spef, work, generator):
     return written, failed
 
 
+# signoff/pending belowrail:miss:rnet-opensta, with its measured error
+RNET_WARNING = ("OpenSTA 3.1.0 keeps an *R_NET for the rising edge at max only (belowrail:miss:rnet-opensta in "
+                "signoff/pending): the wire-only pi of net_fanout4 is timed at its pins, 109.9 against 121.2 ps "
+                "rising and 108.3 against 117.7 ps falling with the full SPEF (kit typ_1p20V_25C, 100 ps input), "
+                "and with --pin-caps the falling edge and every min figure still see the pins alone")
+
+
 def write_spef(path, spef, form, driver, sections, liberty=None):
     """Writes the reduced SPEF of every net; returns the summary lines and {net: reason} of nets left out.
 
-    liberty: a Liberty file whose input pin capacitances the rnet form folds into its pi models."""
+    liberty: a Liberty file whose input pin capacitances the rnet form folds into its pi models. The
+    summary counts the nets written, those kept as they are (no node dropped) and those refused, by the
+    reader or here, and the elements of the tree *D_NET before and after."""
     from . import check, spef_write
     drivers = {}
     if driver:
         drivers = {net: driver for net in spef.nets if driver in {pin.name for pin in spef.pins(net)}}
-    trees = [net for net in spef.nets if form == "rnet" and spef_write.tree_reason(spef, net, drivers.get(net))]
     refused = {}
     folded = None
     if liberty:
         text = Path(liberty).read_text()
         folded = {}
         for net in spef.nets:
-            if net not in trees:
+            if form == "rnet" and not spef_write.tree_reason(spef, net, drivers.get(net)):
                 try:
                     folded[net] = check.loads_of(spef, spef.pins(net), text, rising=True)
                 except check.CheckError as error:
                     refused[net] = f"{liberty}: {error}"
+    written = {}
     notes = spef_write.write(path, spef, nets=[net for net in spef.nets if net not in refused], form=form,
-                             drivers=drivers, sections=sections, refused=refused, pin_capacitance=folded)
-    count = len(spef.nets) - len(refused)
-    trees = [net for net in trees if net not in refused]
+                             drivers=drivers, sections=sections, refused=refused, pin_capacitance=folded,
+                             written=written)
+    trees = {net: item for net, item in written.items() if isinstance(item, spef_write.Tree)}
+    before = {net: spef_write.source_size(spef, net) for net in trees}
+    kept = sum(1 for net, item in trees.items() if item.size[2] == before[net][2])
+    total = len(spef.nets) + len(spef.refused)
+    left_out = len(refused) + len(spef.refused)
     if form == "tree":
-        shown = f"{count} as tree *D_NET, {sections} pi sections a chain"
+        shown = (f"{len(written)} of {total} nets as tree *D_NET, at most {sections} pi sections a chain: "
+                 f"{len(written) - kept} reduced, {kept} kept as they are (no node dropped), {left_out} refused")
     else:
-        shown = (f"{count - len(trees)} as *R_NET, {len(trees)} as tree *D_NET where an *R_NET lacks the "
-                 "driving cell")
+        shown = (f"{len(written)} of {total} nets, {len(written) - len(trees)} as *R_NET, {len(trees)} as tree "
+                 f"*D_NET where an *R_NET lacks the driving cell ({kept} kept as they are), {left_out} refused")
         if liberty:
             shown += f", load pin capacitance from {liberty} in every *R_NET"
     summary = [f"wrote {path}: {shown}"]
+    if trees:
+        sizes = [[sum(size[k] for size in sizes) for k in range(3)]
+                 for sizes in (before.values(), [item.size for item in trees.values()])]
+        summary.append(f"  tree *D_NET before and after: {sizes[0][0]} -> {sizes[1][0]} resistors, "
+                       f"{sizes[0][1]} -> {sizes[1][1]} capacitors, {sizes[0][2]} -> {sizes[1][2]} nodes")
+    if len(trees) < len(written):
+        summary.append(f"warning: {RNET_WARNING}")
     summary += [f"  note: {note}" for note in notes]
     return summary, refused
+
+
+def sections(arguments):
+    """Pi sections a chain of the tree form, at most: --sections, else the check's default."""
+    return TREE_SECTIONS if arguments.sections is None else arguments.sections
 
 
 def library_of(arguments, corner_name):
@@ -231,7 +283,7 @@ def ngspice_check(spef, work, arguments):
                     if len(nets) == 1 and all(pin.kind == "I" for pin in drivers):
                         reference = [row for row in found if row.driver in {pin.name for pin in drivers}]
                         rows += check.check_opensta(arguments.spef, nets, library, corner(name), reference,
-                                                    folder / "opensta")
+                                                    folder / "opensta", sections(arguments))
     except (OSError, ValueError, RuntimeError) as error:
         return [f"ngspice check: {error}"]
     print(f"  {'cluster':<44} {'driver':<12} {'pin':<12} {'quantity':<8} {'reference s':>12} {'model s':>12} {'error':>9}")
@@ -269,18 +321,25 @@ def main(argv=None):
                                      for nets in work):
         print(f"reduce: driver {arguments.driver} is no pin of {arguments.spef}", file=sys.stderr)
         return 2
-    failed = []
+    for message in spef.warnings.values():
+        print(f"warning: {message}")
+    failed = Failures(spef.path)
     differences = []
     for number, nets in enumerate(work, 1):
         name = "+".join(nets)
         try:
             reduced = reduce(spef, nets, arguments.moments)
-            shorted = "".join(f", {pin} shorted to {terminal}" for pin, terminal in reduced.shorted.items())
-            unseen = "".join(f", {value * 1e15:.4g} fF of {net} on parts that no pin sees"
-                             for net, value in reduced.unseen.items() if value)
-            print(f"[{number}/{len(work)}] {name}: {len(reduced.terminals)} terminals{shorted}, {reduced.eliminated} "
-                  f"nodes eliminated, frontier peak {reduced.frontier[0]} nodes {reduced.frontier[1]} branches"
-                  + unseen)
+        except (SpefError, ValueError) as error:
+            # named once, with the steps that fail for the same cause, at the end
+            print(f"[{number}/{len(work)}] {name}: failed, named below")
+            failed.add(name, f"{name}: {error}", error)
+            continue
+        shorted = "".join(f", {pin} shorted to {terminal}" for pin, terminal in reduced.shorted.items())
+        unseen = "".join(f", {value * 1e15:.4g} fF of {net} on parts that no pin sees"
+                         for net, value in reduced.unseen.items() if value)
+        print(f"[{number}/{len(work)}] {name}: {len(reduced.terminals)} terminals{shorted}, {reduced.eliminated} "
+              f"nodes eliminated, frontier peak {reduced.frontier[0]} nodes {reduced.frontier[1]} branches" + unseen)
+        try:
             for driver in drivers(reduced, arguments.driver):
                 values = transfer.sources(reduced.pins, driver)
                 mpr = transfer.mpr_moments(reduced, values)
@@ -291,41 +350,43 @@ def main(argv=None):
                     gap = report([pin.name for pin in reduced.pins], mpr, reference, arguments.moments)
                     differences.append((gap, f"{name} from {driver}"))
                     if not gap <= RELATIVE:
-                        failed.append(f"{name} from {driver}: MPR and AWE differ by {gap:.2e} relative")
+                        failed.add(name, f"{name} from {driver}: MPR and AWE differ by {gap:.2e} relative")
                 else:
                     delay = transfer.elmore(mpr)
                     for terminal, value in zip([pin.name for pin in reduced.pins], delay):
                         shown = "m0 = 0" if np.isnan(value) else f"{value:.6e} s"
                         print(f"  {terminal:<24} elmore {shown}")
         except (SpefError, ValueError) as error:
-            print(f"[{number}/{len(work)}] {name}: failed: {error}")
-            failed.append(f"{name}: {error}")
+            failed.add(name, f"{name}: {error}", error)
     found = worst(differences)
     if found is not None:
         print(f"worst MPR-AWE difference {found[0]:.2e} ({found[1]}), limit {RELATIVE:.0e}")
     generator = f"python -m belowrail reduce {arguments.spef}"
     if arguments.output:
-        from .check import TREE_SECTIONS
-        sections = TREE_SECTIONS if arguments.sections is None else arguments.sections
-        summary, left_out = write_spef(arguments.output, spef, arguments.form, arguments.driver, sections,
+        summary, left_out = write_spef(arguments.output, spef, arguments.form, arguments.driver, sections(arguments),
                                        arguments.pin_caps)
         print("\n".join(summary))
-        failed += [f"{net} not written to {arguments.output}: {reason}" for net, reason in left_out.items()]
+        for net, reason in left_out.items():
+            failed.add(net, f"{net} not written to {arguments.output}: {reason}", reason,
+                       f"not written to {arguments.output}")
     if arguments.subckt:
         written, left_out = write_subcircuits(arguments.subckt, spef, work, generator)
         kept = [item for item in written if not item.realised]
         print(f"wrote {arguments.subckt}: {len(written)} subcircuits, {len(written) - len(kept)} realised, "
-              f"{len(kept)} written as the net itself")
+              f"{len(kept)} written as the net itself, {len(left_out) + len(spef.refused)} refused")
         for item in kept:
             print(f"  as it is: {item.name}: {item.reason}")
-        failed += [f"{name} not written to {arguments.subckt}: {reason}" for name, reason in left_out.items()]
+        for name, reason in left_out.items():
+            failed.add(name, f"{name} not written to {arguments.subckt}: {reason}", reason,
+                       f"not written to {arguments.subckt}")
     if arguments.check:
-        failed += ngspice_check(spef, work, arguments)
+        for line in ngspice_check(spef, work, arguments):
+            failed.add(None, line)
     for net, message in spef.refused.items():
         print(f"refused: {net}: {message}")
-    for item in failed:
-        print(f"failed: {item}")
-    return 1 if failed or spef.refused else 0
+    for line in failed.lines():
+        print(f"failed: {line}")
+    return 1 if failed.items or spef.refused else 0
 
 
 if __name__ == "__main__":

@@ -1,33 +1,4 @@
-"""Truncated admittance series y(s) = sum_{k=-1}^{M-1} y_k s^k, after Moments Preserving Reduction of
-RLC interconnect (sections Network Reduction and Coupled Inductors).
-
-A series is a numpy vector of M + 1 numbers; index 0 holds order -1. A resistor is y_0 = 1/R, a
-capacitor y_1 = C, an uncoupled inductor y_-1 = 1/L. Every function works on the last axis, so a
-stack of series is handled at once.
-
-Eliminating node k adds y_ik y_jk / Y_kk to the branch (i, j). Every kept coefficient of that term is
-exact, given exact branches and a divisor whose lowest order d is -1 or 0:
-
-* Product. c_n = sum_{p+q=n} a_p b_q with p, q >= -1. An order p >= M, which is not kept, enters c_n only
-  as a_p b_{-1} or a_{-1} b_p with n >= M - 1. So c is exact for orders -2..M-2, and at order M-1 as
-  well when neither factor has an order -1 term.
-* Quotient. q = c / Y_kk gives q_n = (c_{n+d} - sum_{m>d} Y_m q_{n+d-m}) / Y_d: order n of the quotient
-  needs order n + d of the numerator and orders up to n of the divisor. The output orders -1..M-1 thus
-  need as many numerator orders as they are: -2..M-2 when d = -1, which the product always has exact;
-  -1..M-1 when d = 0. In that case no branch at k has an order -1 term: those terms are 1/L of
-  uncoupled inductors and, from earlier steps, a_-1 b_-1 / Y_-1 of such numbers, all positive, so
-  none can cancel in Y_kk and d = 0 means that all of them are zero. Then c has no order -1 or -2
-  term, is exact up to M-1, and q starts at order 0, so the sum above never reaches Y_M.
-* A divisor of lowest order 1 (a node joined by capacitors only) would give an exact quotient too,
-  since every branch at k then starts at order 1 and the series starts at order 1. The cluster never
-  divides by one: such a node carries no current when its capacitors end on ground and is left out
-  before elimination, and a capacitive divider is refused (cluster.py). `divider` refuses it.
-
-By induction every stored coefficient equals the exact expansion of the Schur complement, so the
-reduced terminal matrices carry the first M + 1 orders of the full network's admittances. Inductors
-coupled through an inverse inductance matrix (the paper's Coupled Inductors section) give order -1
-terms of either sign, and the d = 0 argument then no longer holds; `quotient` checks what it can.
-"""
+"""Truncated admittance series y(s) = sum_{k=-1}^{M-1} y_k s^k on the last axis, index 0 holding order -1."""
 from functools import lru_cache
 
 import numpy as np
@@ -41,7 +12,8 @@ def zero(moments=DEFAULT_MOMENTS):
 
 
 def term(kind, value):
-    """(order, coefficient) of one SPEF element: 'RES' (ohm), 'CAP' (F) or 'INDUC' (H), in SI."""
+    """(order, coefficient) of one SPEF element: a resistor is y_0 = 1/R, a capacitor y_1 = C, an
+    uncoupled inductor y_-1 = 1/L; 'RES' (ohm), 'CAP' (F) or 'INDUC' (H), in SI."""
     if kind == "RES":
         return 0, 1.0 / value
     if kind == "CAP":
@@ -93,9 +65,11 @@ def toeplitz_index(width):
 
 
 def product(a, b):
-    """a * b over orders -2..M-1 (M + 2 numbers, index 0 is order -2).
+    """a * b over orders -2..M-1 (M + 2 numbers, index 0 is order -2), on the last axis.
 
-    Exact for orders -2..M-2, and at M-1 when neither factor has an order -1 term."""
+    c_n = sum_{p+q=n} a_p b_q with p, q >= -1. An order p >= M, which is not kept, enters c_n only as
+    a_p b_{-1} or a_{-1} b_p with n >= M - 1, so c is exact for orders -2..M-2, and at M-1 as well
+    when neither factor has an order -1 term."""
     return np.einsum("...nk,...k->...n", toeplitz(a), np.asarray(b, float))
 
 
@@ -114,7 +88,7 @@ def divider(divisor):
     shifted = coefficients[lowest - LOWEST:]
     inverse = [1.0 / shifted[0]]
     # r_j beyond the divisor's kept orders would need its order M; they meet only c_-2 and c_-1,
-    # which are zero whenever the lowest order is 0 (see the module's docstring)
+    # which are zero whenever the lowest order is 0 (see quotient)
     for j in range(1, len(shifted)):
         inverse.append(-sum(shifted[m] * inverse[j - m] for m in range(1, j + 1)) / shifted[0])
     inverse.append(0.0)
@@ -134,7 +108,22 @@ def quotient(numerator, divisor):
 
     The numerator holds orders -2..M-1 (as `product` returns) or -1..M-1; the divisor -1..M-1 with
     lowest order -1 or 0. A divisor of higher lowest order, or a numerator with terms of order -2 or
-    -1 over a divisor of lowest order 0, raises ValueError."""
+    -1 over a divisor of lowest order 0, raises ValueError.
+
+    Eliminating node k adds y_ik y_jk / Y_kk to the branch (i, j), after Moments Preserving Reduction
+    of RLC interconnect (sections Network Reduction and Coupled Inductors). With d the divisor's lowest
+    order, q_n = (c_{n+d} - sum_{m>d} Y_m q_{n+d-m}) / Y_d: order n of the quotient needs order n + d of
+    the numerator and orders up to n of the divisor. The orders -1..M-1 thus need the numerator's
+    -2..M-2 when d = -1, which `product` always has exact, and -1..M-1 when d = 0. In that case no
+    branch at k has an order -1 term: those are 1/L of uncoupled inductors and, from earlier steps,
+    a_-1 b_-1 / Y_-1 of such numbers, all positive, so none cancel in Y_kk and d = 0 means all are
+    zero. Then c has no order -1 or -2 term and is exact up to M-1, and q starts at order 0, so the sum
+    never reaches Y_M. By induction every stored coefficient is that of the exact Schur complement,
+    and the reduced terminal matrices carry the first M + 1 orders of the full network's admittances.
+    A divisor of lowest order 1 (a node joined by capacitors only) is never divided by: such a node is
+    left out before elimination or refused as a capacitive divider (cluster.py), and `divider` refuses
+    it. Inductors coupled through an inverse inductance matrix give order -1 terms of either sign, and
+    the d = 0 argument then no longer holds; this function checks what it can."""
     divisor = np.asarray(divisor, float)
     width = divisor.shape[-1]
     numerator = np.asarray(numerator, float)

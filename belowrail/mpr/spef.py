@@ -133,6 +133,8 @@ class Spef:
         self.path = str(path)
         self.keep_going = keep_going
         self.refused = {}
+        # {line: 'path:line: message'} of entries read as OpenSTA reads them
+        self.warnings = {}
         self.design = None
         self.standard = None
         self.divider = "/"
@@ -286,7 +288,18 @@ class Spef:
             if net is not None:
                 self._refuse(net.name, self.error(net.line, f"*D_NET {net.name} has no *END (the file ends "
                                                             f"at line {last})"))
+            if not self._seen:
+                raise self._empty(handle)
             self._due("D_NET", last)
+
+    def _empty(self, handle):
+        """The error of a file with no SPEF line: empty, or blank lines and comments only."""
+        size = handle.tell()
+        handle.seek(0)
+        lines = sum(1 for _ in handle)
+        if size == 0:
+            return SpefError(f"{self.path}: the file is empty")
+        return SpefError(f"{self.path}: the file is empty: its {lines} lines are blank or comments")
 
     def _net_line(self, net, section, pins, tokens, line, comment, handle):
         """Checks one line inside a *D_NET; returns the section and the *CONN pin names so far."""
@@ -434,15 +447,21 @@ class Spef:
         cell = self._attributes(tokens[3:], line)
         name = self.resolve(tokens[1], line)
         if kind == "*I" and self.delimiter not in name:
-            raise self.error(line, f"instance pin {name} has no {self.delimiter!r}")
+            raise self.error(line, f"*I {name} names no instance pin: a *I entry is instance{self.delimiter}pin, "
+                                   "and a port goes in *P")
         return Pin(name, kind[1], tokens[2], net, line, cell)
 
     def _element(self, section, tokens, line, net, pins):
-        """Parsed element line; with pins given, each node is checked to belong to net."""
+        """Parsed element line; with pins given, each node is checked to belong to net.
+
+        A coupling capacitor whose other node is a *NAME_MAP index that the map lacks is read grounded
+        at the net's node, with a warning, as OpenSTA 3.1.0 reads it (Warning 1645)."""
         if not tokens[0].isdigit():
             raise self.error(line, f"{' '.join(tokens)!r} is not an element 'id node [node] value'")
         if section == "CAP" and len(tokens) == 3:
             first, second = self.resolve(tokens[1], line), None
+        elif section == "CAP" and len(tokens) == 4 and pins is not None:
+            first, second = self._coupling(tokens, line, net, pins)
         elif len(tokens) == 4:
             first, second = self.resolve(tokens[1], line), self.resolve(tokens[2], line)
         else:
@@ -462,6 +481,21 @@ class Spef:
             if first == second:
                 raise self.error(line, f"element from {first} to itself")
         return Element(section, line, first, second, value)
+
+    def _coupling(self, tokens, line, net, pins):
+        """The two nodes of a two-node *CAP; an unmapped index on the far side gives (node, None)."""
+        heads = [token.partition(self.delimiter)[0] for token in tokens[1:3]]
+        unmapped = [INDEX.fullmatch(head) is not None and head not in self.name_map for head in heads]
+        if not any(unmapped):
+            return self.resolve(tokens[1], line), self.resolve(tokens[2], line)
+        far = unmapped.index(True)
+        known = None if all(unmapped) else self.resolve(tokens[2 - far], line)
+        if known is None or not self.owner(known, net, pins):
+            raise self.error(line, f"{heads[far]} is not in *NAME_MAP")
+        self.warnings.setdefault(line, f"{self.path}:{line}: coupling capacitor from {known} to {tokens[1 + far]}: "
+                                       f"{heads[far]} is not in *NAME_MAP, so it is read grounded at {known}, as "
+                                       "OpenSTA reads it")
+        return known, None
 
     # on demand
 

@@ -15,6 +15,10 @@ from . import transfer
 from .cluster import find_root
 from .spef import Spef, SpefError, internal_node, uncommented
 
+# a pi section's own R C, at most: one pi in place of a lone RC chain moved OpenSTA's delays and slews by
+# at most 0.27 R C of each section (1 to 8 sections, 50 ohm to 5 kohm, 10 fF to 2 pF, sg13g2_buf_1 and
+# sg13g2_buf_16 at typ_1p20V_25C), so 0.3 ps here against the check's 2 ps
+SECTION_TIME = 1e-12
 # file units
 UNITS = (("T_UNIT", "PS"), ("C_UNIT", "FF"), ("R_UNIT", "OHM"), ("L_UNIT", "HENRY"))
 TIME = 1e-12
@@ -54,6 +58,15 @@ class Tree:
     @property
     def total(self):
         return sum(self.capacitors.values()) + sum(value for _, _, value in self.couplings)
+
+    @property
+    def size(self):
+        """(*RES entries, *CAP entries, nodes of the net) as written."""
+        nodes = {pin.name for pin in self.pins} | set(self.capacitors)
+        for first, second, _ in self.resistors + [(pin, node, 0.0) for pin, node in self.shorts]:
+            nodes.update((first, second))
+        nodes.update(first for first, _, _ in self.couplings)
+        return len(self.resistors) + len(self.shorts), len(self.capacitors) + len(self.couplings), len(nodes)
 
 
 @dataclass
@@ -262,6 +275,23 @@ class Graph:
         return 1.0 / self.conductance[(min(i, j), max(i, j))]
 
 
+def source_size(spef, net):
+    """(*RES entries, *CAP entries, nodes of the net) as the source lists them; an inductor is no resistor."""
+    pins = {pin.name for pin in spef.pins(net)}
+    nodes = set(pins)
+    resistors = capacitors = 0
+    for element in spef.elements(net, "RES"):
+        resistors += 1
+        nodes.update((element.first, element.second))
+    for element in spef.elements(net, "INDUC"):
+        nodes.update((element.first, element.second))
+    for element in spef.elements(net, "CAP"):
+        capacitors += 1
+        nodes.update(node for node in (element.first, element.second)
+                     if node is not None and spef.owner(node, net, pins))
+    return resistors, capacitors, len(nodes)
+
+
 def coupled_nodes(spef, nets=None):
     """Both nodes of every two-node *CAP above 0 F of the nets (default all): the nodes a tree keeps.
 
@@ -314,11 +344,14 @@ def _attributes(spef, tokens):
     return " ".join(kept)
 
 
-def tree(spef, net, driver=None, coupled=None, sections=1, attributes=None):
-    """The exact-Elmore tree of one net: kept nodes, `sections` pi sections per chain, stubs lumped.
+def tree(spef, net, driver=None, coupled=None, sections=1, attributes=None, section_time=SECTION_TIME):
+    """The exact-Elmore tree of one net: kept nodes, at most `sections` pi sections per chain, stubs lumped.
 
     One pi section keeps Y_0, Elmore delay and total capacitance but not y2, y3 of a long chain, which
-    OpenSTA's effective capacitance reads; more sections, cut at equal resistance, come closer.
+    OpenSTA's effective capacitance reads; more sections, cut at equal resistance, come closer. A chain
+    of resistance R and capacitance C on its inner nodes gets n = ceil(sqrt(R C / section_time))
+    sections, at most `sections`, so that each section's own R C is at most section_time; a
+    section_time of 0 cuts every chain into `sections`.
     coupled and attributes: coupled_nodes and conn_attributes of the file, read once for many nets; a pin
     missing from attributes is written without any."""
     graph = Graph(spef, net, coupled_nodes(spef) if coupled is None else coupled)
@@ -337,16 +370,7 @@ def tree(spef, net, driver=None, coupled=None, sections=1, attributes=None):
         kept[graph.group(pin.name)] = True
     for node in graph.coupled:
         kept[graph.group(node)] = True
-    if sections > 1:
-        for path, steps in _chains(order, parent, kept.copy(), graph):
-            if len(path) < 3:
-                continue
-            # to each inner node, and the whole chain
-            distance = np.cumsum(steps)
-            for cut in range(1, sections):
-                inner = int(np.argmin(np.abs(distance[:-1] - cut * distance[-1] / sections)))
-                kept[path[1 + inner]] = True
-    # leaves first
+    # leaves first; a cut point below lies on a path to a kept node, so it moves no stub
     capacitance = graph.capacitance.copy()
     below = kept.copy()
     for node in reversed(order[1:]):
@@ -356,6 +380,18 @@ def tree(spef, net, driver=None, coupled=None, sections=1, attributes=None):
             # dangling stub
             capacitance[parent[node]] += capacitance[node]
             capacitance[node] = 0.0
+    for path, steps in _chains(order, parent, kept.copy(), graph):
+        if len(path) < 3:
+            continue
+        # to each inner node, and the whole chain
+        distance = np.cumsum(steps)
+        count = sections
+        if section_time:
+            time = distance[-1] * capacitance[path[1:-1]].sum()
+            count = min(sections, max(1, int(np.ceil(np.sqrt(time / section_time)))))
+        for cut in range(1, count):
+            inner = int(np.argmin(np.abs(distance[:-1] - cut * distance[-1] / count)))
+            kept[path[1 + inner]] = True
     written = {}
     resistors = []
     for path, steps in _chains(order, parent, kept, graph):
@@ -443,7 +479,6 @@ def pi_elmore(spef, net, driver=None, pin_capacitance=None):
     if pin.kind != "I" or pin.cell is None:
         raise WriteError(f"{spef.path}: *R_NET of net {net} needs the driving cell, and driver {driver} has "
                          "no *D cell in *CONN")
-    total = float(graph.load.sum())
     names = {other.name for other in graph.pins}
     for name, value in (pin_capacitance or {}).items():
         if name not in names:
@@ -452,6 +487,8 @@ def pi_elmore(spef, net, driver=None, pin_capacitance=None):
             raise WriteError(f"{spef.path}: pin capacitance of {name} on net {net} is {value!r} F, not a "
                              "finite value of at least 0")
         graph.load[graph.group(name)] += value
+    # the header's total is what the *R_NET holds, folded pins included
+    total = float(graph.load.sum())
     (y1, y2, y3), moments = admittance_moments(graph, driver)
     near, resistance, far = pi_model(y1, y2, y3)
     loads = [(other.name, max(0.0, -moments[1][graph.group(other.name)])) for other in graph.pins
@@ -589,7 +626,8 @@ def tree_reason(spef, net, driver=None):
     return None
 
 
-def write(path, source, nets=None, form="tree", drivers=None, sections=1, refused=None, pin_capacitance=None):
+def write(path, source, nets=None, form="tree", drivers=None, sections=1, refused=None, pin_capacitance=None,
+          written=None):
     """Writes a whole SPEF file of reduced nets; returns the notes (nets whose inductors were shorted,
     nets of an *R_NET file written as trees).
 
@@ -600,7 +638,8 @@ def write(path, source, nets=None, form="tree", drivers=None, sections=1, refuse
     written as a tree *D_NET after a comment line that says why. refused: a dict that takes
     {net: reason} of each net that cannot be written, which is left out; without it the first such
     net raises. pin_capacitance: {net: {pin: F}} folded into the *R_NET pi models and Elmore delays,
-    as pi_elmore does; a comment line says so."""
+    as pi_elmore does; a comment line says so. written: a dict that takes {net: Tree or PiElmore} of
+    each net written."""
     if form not in ("tree", "rnet"):
         raise ValueError(f"form {form!r} is neither 'tree' nor 'rnet'")
     spef = source if isinstance(source, Spef) else Spef(source)
@@ -641,6 +680,8 @@ def write(path, source, nets=None, form="tree", drivers=None, sections=1, refuse
             refused[name] = str(error)
             continue
         notes += item.notes
+        if written is not None:
+            written[name] = item
         lines.append("")
         if comment:
             if reason:

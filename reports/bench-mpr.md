@@ -73,3 +73,73 @@ the digits, not MPR:
 The full-network conductance matrix of an N-section chain has a condition number growing as N^2, so
 one sparse LU in double precision cannot hold 1e-9 past about 10^5 sections. The 1e-9 comparison in
 CI runs on nets of at most 10^4 sections, where AWE is good to 2e-11.
+
+## reduce --awe against the plain command (design review R2-8)
+
+The review timed `python -m belowrail reduce FILE --awe` on a routed block of 501 nets at 6.0 s against
+1.23 s without `--awe`. A profile put 3.76 of 8.4 s in the Pade step times of the slew row. The
+benchmark's routed case (`--cases routed`) writes 500 routed-like nets with `write_routed` into a
+temporary folder: a driver and 1 to 8 loads a net on a random tree of 20 to 50 ohm resistors with 1 to 3
+inner nodes a load, 0.01 to 3 fF a node, and coupling entries to other nets listed in both, as OpenRCX
+writes them (seed 1, 2720 pins, 0.52 MB). It runs each command three times in a fresh interpreter and
+gives the median wall time, interpreter start included. The target is `--awe` at most 2x the plain run.
+
+All runs were on cores 0 and 1 (`taskset -c 0,1`, other helpers loading the rest of the machine) on Sun
+Dec 20 2026 between 21:24 and 21:26 UTC, at commit `04f35b9` with the working tree's uncommitted changes
+("+changes", which include other helpers' edits of `reduce.py` and `spef.py`). The "before" and
+"step times only" rows ran the same benchmark in a copy of that tree in `/tmp` whose `pade.py` was the
+committed one, or the new one with the committed `two_poles`.
+
+| `pade.py` | command | plain s | --awe s | --awe / plain |
+|---|---|---|---|---|
+| committed (before) | `taskset -c 0,1 python3 benchmarks/bench_mpr.py --cases routed` | 1.83 (1.83, 1.98, 1.81) | 8.86 (8.86, 9.71, 8.83) | 4.85, missed |
+| new step times, committed `two_poles` | the same | 1.89 (1.77, 1.89, 1.95) | 4.02 (4.21, 4.02, 3.60) | 2.13, missed |
+| new (after) | the same | 1.95 (1.96, 1.95, 1.82) | 3.10 (3.05, 3.10, 3.19) | 1.59, met |
+
+An earlier run of the committed code at 21:16 UTC gave 1.73 and 8.57 s (4.95).
+
+The profile (`taskset -c 0,1 python3 -m cProfile -m belowrail reduce routed_500.spef --awe`, the same
+file, cumulative seconds under the profiler, same commit and trees) shows where the time went.
+`awe.moments` and `eliminate.reduce` did not change, and their spread is the busy machine's.
+
+| step | calls | before s | after s |
+|---|---|---|---|
+| `reduce.report` | 500 | 7.23 | 1.29 |
+| `pade.step_times` | 5440 | 5.06 | 0.57 |
+| `pade.fit` | 5440 | 1.33 | 0.27 |
+| `awe.moments` | 500 | 1.64 | 1.96 |
+| `eliminate.reduce` | 500 | 1.85 | 2.27 |
+| whole run | | 12.28 | 7.42 |
+
+The step times were read off the response laid on 40,001 points over 40 slowest time constants, about
+870 us a fit. They now come from the response itself: t = ln(1 - L) / p for one pole, and for two poles
+a Newton solve inside a bracket that holds exactly one crossing (about 25 us a fit). The two-pole fit
+solves its two 2 x 2 systems by Cramer's rule and the denominator by the quadratic formula instead of
+`numpy.linalg.solve` and `numpy.roots` (about 13 us a fit against 70 us). The order rules of design
+review R8 are untouched. Three cases now have a stated answer: a fit whose final value is zero within
+1e-9 of the sum of |k / p| (crosstalk) has no step times, where the old code gave none only when the
+sum came out exactly 0 and rounding noise otherwise; so has a fit with a pole in the right half plane;
+and a level outside 0 to 1 is refused. The report's slew row gets no changed answer from these. It
+times only terminals whose m0 is not zero, a low-pass fit with an unstable pair falls back to one pole,
+and one unstable pole had no step times before either.
+
+On the 4440 step-timed fits of the routed file (a `/tmp` script, not committed), the new step times
+agree with a dense evaluation refined to 4e-11 time constants within 1.9e-15. The old grid was off from
+them by up to 8.5e-4 in a step time and 1.4e-5 in a slew, its own interpolation error. So 565 of the
+2220 printed slews change in their last digits, and the worst MPR-AWE slew difference stays at 5.96e-11.
+On 5661 moment rows (the routed file, the count8 excerpt and every `tests/cases` net), the new fit gives
+the same order, failure flag and note as the old. Its poles are within 3.0e-11 and its residues within
+7.2e-10 of the old ones. Against 50-digit arithmetic on the same moments, its worst pole is off by
+1.9e-11 (old 1.4e-11) and its worst residue by 7.8e-10 (old 6.4e-11). That worst residue is at a
+pole-zero pair that nearly cancels, with m0 m2 - m1^2 = 4.5e-4 m1^2.
+
+The files in the repository have few pins, so they gain little (median of three,
+`taskset -c 0,1 python3 -m belowrail reduce FILE [--awe]`, same commit and trees, 21:26 to 21:28 UTC):
+
+| file | before plain / --awe s | after plain / --awe s |
+|---|---|---|
+| `tests/cases/net_chain.spef` (10^4 sections) | 1.58 / 1.92 | 1.57 / 1.90 |
+| `tests/cases/net_coupled_lines_1000.spef` | 1.01 / 1.16 | 0.97 / 1.07 |
+| `tests/fixtures/routed/count8_excerpt.spef` | 0.66 / 0.87 | 0.75 / 0.76 |
+
+The chain and line cases of the tables above were not run again.

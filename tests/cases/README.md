@@ -110,6 +110,7 @@ test. Each names its purpose in its first comment lines.
 | reader_net_named_as_instance.spef | net u1 driven by instance u1 (u1:X, sg13g2_buf_1) to ff_0:D over 50 + 70 + 30 ohm, and net in_a from the input port in_a (a name-mapped `*PORTS` entry, `*2 I`) to u1:A over 40 + 60 ohm; u1:1 and u1:2 couple to u1:A (0.25 and 0.4 fF) and u1:2 to in_a:1 (0.3 fF), listed by both nets | u1:A is a pin of in_a, u1:1 and u1:2 are nodes of u1; 4.05 and 3.15 fF |
 | reader_block_comments.spef | net blk from drv:X over 75 + 125 ohm to ff_0:D, 0.7, 2.4 and 2.1 fF; `/* ... */` comments on one line and over several, in the header, in `*NAME_MAP`, after a `*CONN` entry, opening on the `*CAP` line and between elements, some holding text that reads as header lines, pins or elements | 5.2 fF, two resistors, nothing from inside a comment |
 | reader_floating_parts.spef | the net of the bad inputs with `*1:3` (0.8 fF to ground, nothing else) and a 45 ohm resistor from `*1:4` (0.3 fF) to `*1:5` (0.5 fF) that no resistor joins to a pin | both parts left out: 8.6 fF seen by the pins, 1.6 fF by none |
+| reader_unmapped_coupling.spef | the net of the bad inputs with two couplings whose far side is in no `*NAME_MAP` entry (`*32082:5` and `*32083`, 0.6 and 0.4 fF) | read grounded at sense:2 and sense:1 with a warning each: 9.6 fF, as OpenSTA reads it |
 
 In reader_net_named_as_instance.spef a node name `u1:SUFFIX` is a pin of instance u1 unless SUFFIX
 is all digits, as OpenSTA 3.1.0 reads names. OpenSTA itself takes `u1:1` as a pin of instance u1

@@ -4,11 +4,25 @@ import sys
 from pathlib import Path
 
 
+def _command_errors():
+    """Errors that stop a command on its input, the kit or a failed run; each names its file or value."""
+    from belowrail.char import arcs, cells, corners, criterion, flow, pool, scaling, search, spice, vth
+    from belowrail import units
+    return (corners.CornerError, arcs.LibertyError, spice.SpiceError, flow.CharacterisationError, cells.CellError,
+            units.UnitError, criterion.CheckError, search.SearchError, scaling.ScalingError, vth.ThresholdError,
+            pool.JobsError, OSError)
+
+
 def _char(arguments):
     from belowrail.char import flow, report
-    from belowrail.char.corners import CI_CORNERS, factor_cells
+    from belowrail.char.corners import CI_CORNERS, corner, factor_cells
     cells = arguments.cells.split(",")
     corners = arguments.corners.split(",") if arguments.corners else CI_CORNERS
+
+    # every corner known before the first run
+    for name in corners:
+        corner(name)
+
     if arguments.check_constraints:
         from belowrail.char.checks import check_command
         status, held = check_command(cells, corners, arguments.libraries, arguments.netlists,
@@ -46,11 +60,13 @@ def _char(arguments):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    from belowrail.mpr import reduce
     if argv[:1] == ["reduce"]:
-        from belowrail.mpr.reduce import main as reduce_main
-        return reduce_main(argv[1:])
+        return reduce.main(argv[1:])
     parser = argparse.ArgumentParser(prog="belowrail")
     commands = parser.add_subparsers(dest="command", required=True)
+    jobs_help = ("ngspice processes at once, 1 or more (default BELOWRAIL_JOBS, else the processors this process "
+                 "may run on)")
     char = commands.add_parser("char", help="characterise cells and write Liberty")
     char.add_argument("--cells", default="sg13g2_dfrbp_1")
     char.add_argument("--corners", default="")
@@ -58,7 +74,7 @@ def main(argv=None):
     char.add_argument("--out", default="build/lib")
     char.add_argument("--build", default="build/char")
     char.add_argument("--report", default="")
-    char.add_argument("--jobs", type=int, default=None)
+    char.add_argument("--jobs", default=None, help=jobs_help)
     char.add_argument("--release", action="store_true", help="name the commit in the library's first lines")
     char.add_argument("--check-constraints", action="store_true",
                       help="the independent check of the written timing checks in --libraries/<corner>/")
@@ -70,15 +86,23 @@ def main(argv=None):
     vth.add_argument("--build", default="build/char")
     vth.add_argument("--corner-file", default=str(Path(__file__).parent / "char" / "corners.toml"))
     vth.add_argument("--report", default="reports/vth.md")
-    vth.add_argument("--jobs", type=int, default=None)
+    vth.add_argument("--jobs", default=None, help=jobs_help)
+    # listed for its purpose only: belowrail reduce is read by its own parser above
+    commands.add_parser("reduce", help=reduce.parser().description, add_help=False)
     arguments = parser.parse_args(argv)
-    if arguments.command == "char":
-        return _char(arguments)
-    if arguments.command == "vth":
+
+    from belowrail.char.pool import job_count, workers
+    try:
+        arguments.jobs = workers() if arguments.jobs is None else job_count(arguments.jobs, "--jobs")
+        if arguments.command == "char":
+            return _char(arguments)
         from belowrail.char import vth as vth_command
         vth_command.main(arguments)
         return 0
-    return 2
+    except _command_errors() as error:
+        # a one-line message in place of the traceback, as reduce gives
+        print(f"belowrail {arguments.command}: {' '.join(str(error).split())}", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

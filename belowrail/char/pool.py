@@ -14,8 +14,30 @@ import time
 from . import spice
 
 
+class JobsError(ValueError):
+    pass
+
+
+def job_count(value, name):
+    """A count of ngspice processes at once: a whole number, 1 or more."""
+    try:
+        count = int(value)
+    except (TypeError, ValueError):
+        raise JobsError(f"{name} {value!r} is not a whole number of processes") from None
+    if count < 1:
+        raise JobsError(f"{name} {count} is below 1; give the number of processes to run at once")
+    return count
+
+
 def workers():
-    return int(os.environ.get("BELOWRAIL_JOBS") or os.cpu_count() or 1)
+    """BELOWRAIL_JOBS, else the processors this process may run on.
+
+    os.cpu_count() counts the machine's processors, which taskset does not narrow.
+    """
+    text = os.environ.get("BELOWRAIL_JOBS")
+    if text:
+        return job_count(text, "BELOWRAIL_JOBS")
+    return len(os.sched_getaffinity(0))
 
 
 _INSTANCE = re.compile(r"^\s*x\S*\s", re.I | re.M)
@@ -37,7 +59,7 @@ class Pool:
     """Runs (label, deck, folder) jobs and keeps the count, DUT-transients and core-seconds of what it ran."""
 
     def __init__(self, jobs=None, stream=sys.stdout):
-        self.jobs = jobs or workers()
+        self.jobs = workers() if jobs is None else job_count(jobs, "jobs")
         self.stream = stream
         self.runs = 0
         self.core_seconds = 0.0

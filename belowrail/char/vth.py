@@ -218,7 +218,7 @@ def main(arguments):
     from . import scaling
     from .flow import commit
     folder = Path(arguments.build).resolve() / "vth"
-    jobs = arguments.jobs or 1
+    jobs = arguments.jobs
     # the scaling needs the extracted flip-flop: a missing netlist stops the command before any sweep
     netlist = scaling.netlist()
 

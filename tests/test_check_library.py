@@ -15,7 +15,8 @@ import threading
 import numpy as np
 import pytest
 
-from belowrail.char import arcs, checks, constraint, corners, criterion, delay, flow, liberty, report, spice, tables
+from belowrail.char import (arcs, checks, corners, criterion, delay, flow, liberty, provenance, report, spice, tables,
+                            thresholds)
 from belowrail.char.checks import KINDS, CheckResult, TableResult
 
 NS = 1e-9
@@ -72,7 +73,7 @@ class FakeChecker:
     case; shifts {kind name or (kind name, case name): s}."""
     shifts = {}
 
-    def __init__(self, bench, load, folder, variant=constraint.BASELINE):
+    def __init__(self, bench, load, folder, variant=checks.BASELINE):
         self.bench, self.load, self.folder = bench, load, folder
         self.setting = SimpleNamespace(variant=variant)
         self.estimates, self.calls = {}, []
@@ -255,7 +256,7 @@ class FloorChecker(FakeChecker):
 
 
 SHARES = (0.3, 0.0, 1.0, 0.55, 0.8)
-VARIANTS = [variant.name for variant in constraint.VARIANTS]
+VARIANTS = [variant.name for variant in checks.VARIANTS]
 
 
 def floor_of(monkeypatch, spreads, bases=None, failed=None):
@@ -276,7 +277,7 @@ def test_the_floor_is_the_larger_spread_of_the_two_setup_tables(monkeypatch, ris
     assert found["tables"] == {"rise_constraint": pytest.approx(rise, rel=1e-9),
                                "fall_constraint": pytest.approx(fall, rel=1e-9)}
     assert found["floor"] == pytest.approx(1.3 * PS, rel=1e-9) and found["holds"] is True
-    assert found["point"] == constraint.NOISE_POINT
+    assert found["point"] == checks.NOISE_POINT
     # one checker per noise variant, each searching both tables once at d2c2
     assert [checker.setting.variant.name for checker in made] == VARIANTS
     for checker in made:
@@ -437,12 +438,12 @@ def _command(monkeypatch, tmp_path, cells, holds, files=(f"{CORNER.library}.lib"
     conventions = SimpleNamespace(units=SimpleNamespace(to_si=lambda quantity, value: value * 1e-12))
     monkeypatch.setattr(corners, "shipped_liberty", lambda target, kit=corners.KIT: tmp_path / "shipped.lib")
     monkeypatch.setattr(liberty, "read_conventions", lambda path: conventions)
-    monkeypatch.setattr(flow, "thresholds_of", lambda found: delay.Thresholds())
+    monkeypatch.setattr(thresholds, "thresholds_of", lambda found: delay.Thresholds())
     monkeypatch.setattr(arcs, "check_tables", lambda path, cell: {checks.table_key(kind): cell for kind in KINDS.values()
                                                                   if kind.name not in absent})
     monkeypatch.setattr(arcs, "load_index", lambda path, cell: [0.002, 0.01])
     monkeypatch.setattr(delay, "Bench", lambda cell, *rest: SimpleNamespace(cell=cell, history={}))
-    monkeypatch.setattr(flow, "commit", lambda: "c0ffee1")
+    monkeypatch.setattr(provenance, "commit", lambda: "c0ffee1")
 
     def rows(bench, found, load, folder, jobs, kinds):
         assert set(found.values()) == {bench.cell}

@@ -3,7 +3,7 @@ check deck of every kind, judging its DUTs, where the refinement splits and how 
 independent check's points and interpolation, the refinement loop on a fake checker over made-up
 surfaces, and the TimingModels flow writes from the tables.
 
-Times are SI seconds. Offsets follow the module docstring (larger is safer): setup and recovery put the
+Times are SI seconds. Offsets follow checks._kinds (larger is safer): setup and recovery put the
 constrained edge `offset` before CLK's crossing, hold and removal after it, a pulse width is the time
 from the first edge's crossing to the second's. Transitions are the tt_0p60V_m40C axes' ends (the
 kit's 0.0186 and 2.5074 ns times 14.1); the full swing of a ramp is transition x derate / (slew_high -
@@ -17,7 +17,7 @@ import threading
 import numpy as np
 import pytest
 
-from belowrail.char import checks, constraint, criterion, delay, flow, liberty, search, spice, tables
+from belowrail.char import checks, criterion, delay, flow, liberty, search, spice, tables
 from belowrail.char.checks import KINDS, MISS_WIDTH, Dut, Point, Setting, TableResult
 
 NS = 1e-9
@@ -436,7 +436,7 @@ def test_the_noise_variants_shift_every_edge_and_scale_the_step():
     point = Point("p0", *TRANSITIONS)
     duts = _duts(kind, (4.285e-9, -1.5e-9))
     base, base_stop, base_final = checks.render(setting(), kind, duts, point, LEAD, AFTER, STEP)
-    shifted = constraint.Variant("shift_0p37", shift_share=0.37)
+    shifted = checks.Variant("shift_0p37", shift_share=0.37)
     moved, moved_stop, moved_final = checks.render(setting(variant=shifted), kind, duts, point, LEAD, AFTER, STEP)
     shift = 0.37 * SHIPPED.full_swing(point.related)
     for dut in duts:
@@ -445,10 +445,57 @@ def test_the_noise_variants_shift_every_edge_and_scale_the_step():
             assert before[0] == after[0] == 0
             assert after[1:] - before[1:] == pytest.approx(np.full(len(before) - 1, shift), rel=0, abs=1e-21)
     assert (moved_stop - base_stop, moved_final - base_final) == (pytest.approx(shift, rel=1e-9),) * 2
-    halved = constraint.Variant("step_half", step_factor=0.5)
+    halved = checks.Variant("step_half", step_factor=0.5)
     deck, stop, final = checks.render(setting(variant=halved), kind, duts, point, LEAD, AFTER, STEP)
     assert stop == base_stop and final == pytest.approx(base_stop - STEP, rel=1e-12)
     assert f".tran {STEP / 2:.12e} {stop:.12e}" in deck
+
+
+@pytest.mark.parametrize("reltol", ["1e-4", "1e-5"])
+def test_the_options_line_is_in_the_variant_deck_only(reltol):
+    kind = KINDS["setup_rise"]
+    duts, point = _duts(kind, (4.285e-9,)), Point("p0", *TRANSITIONS)
+    deck, _, _ = checks.render(setting(variant=checks.Variant("tight", f".option reltol={reltol}")), kind, duts,
+                               point, LEAD, AFTER, STEP)
+    assert f"\n.option reltol={reltol}\n" in deck
+    base, _, _ = checks.render(setting(), kind, duts, point, LEAD, AFTER, STEP)
+    assert ".option reltol" not in base and ".options" not in base
+
+
+def test_the_products_decks_are_the_baseline_and_the_floor_runs_four_variants_beside_it():
+    assert checks.Setting.__dataclass_fields__["variant"].default is checks.BASELINE
+    assert checks.BASELINE == checks.Variant("baseline", "", 1.0, 0.0)
+    assert [variant.name for variant in checks.VARIANTS] == ["baseline", "reltol_1e_4", "reltol_1e_5",
+                                                             "step_half", "shift_0p37"]
+
+
+@pytest.mark.parametrize("fields", [dict(step_factor=1 + 1e-12), dict(step_factor=0.0), dict(step_factor=math.nan),
+                                    dict(step_factor=True), dict(shift_share=-1e-12), dict(shift_share=math.inf),
+                                    dict(options="reltol=1e-4"), dict(options=".option"),
+                                    dict(options=".option reltol=1e-4\n.tran 1 2")])
+def test_a_variant_past_its_limits_or_garbled_is_refused(fields):
+    with pytest.raises(ValueError):
+        checks.Variant("bad", **fields)
+
+
+def test_variants_at_their_limits_are_taken():
+    checks.Variant("edge", ".options reltol=1e-5 abstol=1e-15", step_factor=1.0, shift_share=0.0)
+    checks.Variant("fine", step_factor=1e-3)
+
+
+@pytest.mark.parametrize("label", ["d2c2x", "c2d2", "d12c1", "", "d05c05"])
+def test_a_garbled_noise_point_is_refused(label):
+    with pytest.raises(ValueError):
+        checks.grid_index(label)
+
+
+def test_the_noise_point_is_an_inner_grid_point():
+    assert checks.grid_index(checks.NOISE_POINT) == (2, 2)
+
+
+def test_the_step_is_the_edge_rule():
+    assert checks.point_step(2.9e-9, 2.1e-10) == pytest.approx(2.1e-10 / delay.STEPS_PER_EDGE)
+    assert checks.point_step(1e-9, 2.1e-10) == pytest.approx(1e-9 / delay.STEPS_PER_ESTIMATE)
 
 
 def test_the_least_positive_times_are_taken():
@@ -729,6 +776,133 @@ def test_a_one_variable_table_is_interpolated_linearly(table_type):
         expected = table.values[k] + share * (table.values[k + 1] - table.values[k])
         # the related transition plays no part
         assert checks.interpolate(table, t, 99 * NS) == pytest.approx(expected, rel=1e-12)
+
+
+# ---- the long-offset reference of a point (checks.Checker.reference), on a fake pool
+
+class _Flop:
+    def preset(self, instance, q, master, q_node, qn_node):
+        return f".ic v({q_node})={{{q}*vdd}}"
+
+
+class _Pool:
+    """Answers each deck from answer(run number, DUT names); keeps the decks."""
+
+    def __init__(self, answer):
+        self.answer, self.decks = answer, []
+
+    def map(self, runs, title=""):
+        found = []
+        for _, deck, _ in runs:
+            self.decks.append(deck)
+            names = re.findall(r"^\.meas tran final_(\w+) ", deck, re.M)
+            found.append(self.answer(len(self.decks) - 1, names))
+        return found
+
+
+REFERENCE_POINT = Point("p0", 1 * NS, 1 * NS)
+# estimate 1.5 x 2 ns; the estimate's slew of Q 0.3 ns, so the first step is 0.3 ns / 6 = 50 ps
+ESTIMATED_TCQ, ESTIMATED_SLEW = 2 * NS, 0.3 * NS
+LONG_TCQ = 2.8 * NS
+
+
+def _measures(names, tcq=LONG_TCQ, slew=ESTIMATED_SLEW, longer=1.0, final=None, kind=None):
+    values = {}
+    for name in names:
+        case = next(case for case in kind.cases if f"_{case.name}_" in name)
+        later = name.endswith("_l1")
+        values[f"final_{name}"] = (case.expected * VDD) if final is None else final
+        values[f"tcq_{name}"] = tcq * (longer if later else 1.0)
+        values[f"slew_{name}"] = slew
+    return values
+
+
+def _reference(kind_name, answer, check_long=False):
+    kind = KINDS[kind_name]
+    pool = _Pool(lambda run, names: answer(run, names, kind))
+    bench = type("Bench", (), dict(cell=CELL, corner=type("Corner", (), dict(name=CORNER, vdd=VDD))(),
+                                   header="* models", netlist="/n.spice", ports=PORTS, thresholds=SHIPPED,
+                                   pool=pool, flop=_Flop(), history={}))()
+    checker = checks.Checker(bench, 1e-15, "/nowhere")
+    checker.estimates[kind.name] = [(REFERENCE_POINT, ESTIMATED_TCQ, ESTIMATED_SLEW),
+                                    (REFERENCE_POINT, ESTIMATED_TCQ, ESTIMATED_SLEW)]
+    return checker.reference(kind, REFERENCE_POINT, check_long), pool
+
+
+@pytest.mark.parametrize("kind_name", ["setup_rise", "pulse_clk_high"])
+def test_a_reference_gives_each_cases_delay_the_fastest_edge_and_one_step(kind_name):
+    (delays, fastest, step), pool = _reference(kind_name, lambda run, names, kind: _measures(names, kind=kind))
+    assert delays == {case.name: LONG_TCQ for case in KINDS[kind_name].cases}
+    assert fastest == ESTIMATED_SLEW and step == pytest.approx(ESTIMATED_SLEW / delay.STEPS_PER_EDGE)
+    assert len(pool.decks) == 1
+
+
+@pytest.mark.parametrize("share, agrees", [(0.999e-3, True), (1.002e-3, False)])
+def test_two_l_must_agree_with_l_within_a_tenth_of_a_percent(share, agrees):
+    def answer(run, names, kind):
+        return _measures(names, longer=1 + share, kind=kind)
+    if agrees:
+        assert _reference("setup_fall", answer, check_long=True)[0][0] == {"d": LONG_TCQ}
+    else:
+        with pytest.raises(spice.SpiceError, match="L is not a long offset"):
+            _reference("setup_fall", answer, check_long=True)
+
+
+@pytest.mark.parametrize("first", ["qr", "qf"])
+def test_a_case_that_does_not_switch_at_the_long_offset_is_a_functional_failure(first):
+    def answer(run, names, kind):
+        values = _measures(names, kind=kind)
+        name = next(name for name in names if f"_{first}_" in name)
+        values[f"final_{name}"] = 0.5 * VDD
+        return values
+    with pytest.raises(delay.FunctionalFailure, match="at the long offset"):
+        _reference("pulse_clk_high", answer)
+
+
+@pytest.mark.parametrize("case", ["qr", "qf"])
+@pytest.mark.parametrize("measure, value", [("tcq", None), ("tcq", "missing"), ("tcq", -1e-12), ("slew", None),
+                                            ("slew", math.nan), ("slew", "missing"), ("final", "text")])
+def test_a_missing_or_garbled_reference_measure_of_either_case_fails(case, measure, value):
+    def answer(run, names, kind):
+        values = _measures(names, kind=kind)
+        key = f"{measure}_" + next(name for name in names if f"_{case}_" in name)
+        if value == "missing":
+            del values[key]
+        else:
+            values[key] = value
+        return values
+    with pytest.raises(spice.SpiceError):
+        _reference("pulse_clk_high", answer)
+
+
+# needed step = slew / 6 against the 50 ps run: 5% finer or less keeps the run, more runs it again
+@pytest.mark.parametrize("slew, runs", [(0.2862 * NS, 1), (0.2850 * NS, 2)])
+def test_the_reference_runs_again_only_where_its_edges_ask_for_a_step_more_than_5_percent_finer(slew, runs):
+    (_, _, step), pool = _reference("setup_rise", lambda run, names, kind: _measures(names, slew=slew, kind=kind))
+    assert len(pool.decks) == runs
+    first = ESTIMATED_SLEW / delay.STEPS_PER_EDGE
+    assert step == pytest.approx(first if runs == 1 else slew / delay.STEPS_PER_EDGE)
+    assert f".tran {step:.12e} " in pool.decks[-1]
+
+
+def test_a_reference_whose_edges_still_ask_for_a_finer_step_fails():
+    def answer(run, names, kind):
+        return _measures(names, slew=(0.2 if run == 0 else 0.1) * NS, kind=kind)
+    with pytest.raises(spice.SpiceError, match="still ask for a step"):
+        _reference("setup_rise", answer)
+
+
+@pytest.mark.parametrize("factor", [1.0, 1.001])
+def test_a_long_delay_above_the_estimate_that_set_l_fails(factor):
+    estimate = checks.ESTIMATE_MARGIN * ESTIMATED_TCQ
+
+    def answer(run, names, kind):
+        return _measures(names, tcq=estimate * factor, kind=kind)
+    if factor == 1.0:
+        assert _reference("setup_rise", answer)[0][0] == {"d": estimate}
+    else:
+        with pytest.raises(spice.SpiceError, match="above the estimate"):
+            _reference("setup_rise", answer)
 
 
 # ---- characterise_table on a fake checker
@@ -1108,3 +1282,64 @@ def test_the_bracket_floor_follows_the_slower_case_in_either_order():
 def test_a_garbled_delay_gives_no_floor(delays):
     with pytest.raises(ValueError):
         checks.bracket_floor(delays)
+
+
+# ---- the shipped templates' axes
+
+TEMPLATES = """
+  lu_table_template (CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    variable_2 : related_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5074");
+    index_2 ("0.0186, 0.51636, 1.263, 2.5075");
+  }
+  lu_table_template (mpw_CONSTRAINT_4x4) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.0186, 0.51636, 1.263, 2.5076");
+  }
+"""
+
+
+class _Units:
+    def to_si(self, quantity, values):
+        assert quantity == "time"
+        return np.asarray(values) * NS
+
+
+def test_template_axes_name_their_variables_in_order(tmp_path):
+    path = tmp_path / "lib.lib"
+    path.write_text(TEMPLATES)
+    axes = checks.template_axes(path, "CONSTRAINT_4x4")
+    assert list(axes) == ["constrained_pin_transition", "related_pin_transition"]
+    assert axes["related_pin_transition"][-1] == 2.5075
+    assert checks.template_axes(path, "mpw_CONSTRAINT_4x4") == {"constrained_pin_transition":
+                                                                [0.0186, 0.51636, 1.263, 2.5076]}
+
+
+def test_the_corner_axes_are_the_templates_times_the_scale(tmp_path):
+    path = tmp_path / "lib.lib"
+    path.write_text(TEMPLATES)
+    constrained, related, pulse = checks.corner_axes(None, path, 14.1, _Units())
+    assert constrained[-1] == pytest.approx(2.5074 * 14.1 * NS, rel=1e-12)
+    assert related[-1] == pytest.approx(2.5075 * 14.1 * NS, rel=1e-12)
+    assert pulse[-1] == pytest.approx(2.5076 * 14.1 * NS, rel=1e-12)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("    variable_2 : related_pin_transition;\n", ""), "index_2 without the other"),
+    (lambda text: text.replace('    index_2 ("0.0186, 0.51636, 1.263, 2.5075");\n', ""), "variable_2 without"),
+    (lambda text: text.replace("2.5075", "2.5O75"), "index_2 is not a list of numbers"),
+    (lambda text: text.replace("(CONSTRAINT_4x4)", "(CONSTRAINT_3x3)"), "no lu_table_template CONSTRAINT_4x4"),
+    (lambda text: text.replace("variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+                               "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;"),
+     "indexed by related_pin_transition, constrained_pin_transition"),
+    (lambda text: text.replace('index_1 ("0.0186, 0.51636, 1.263, 2.5076");',
+                               'index_1 ("0.0186, 0.51636, 1.263, 2.5076");\n    variable_2 : total_output_net_capacitance;'
+                               '\n    index_2 ("1, 2");'), "mpw_CONSTRAINT_4x4 is not one variable"),
+], ids=["no variable_2", "no index_2", "garbled index", "no template", "swapped variables", "two-variable pulse"])
+def test_a_template_missing_or_garbled_fails_naming_it(tmp_path, edit, message):
+    path = tmp_path / "lib.lib"
+    path.write_text(edit(TEMPLATES))
+    with pytest.raises(ValueError, match=message):
+        checks.corner_axes(None, path, 1.0, _Units())
+

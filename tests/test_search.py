@@ -110,7 +110,7 @@ def test_exponential_at_cold_within_11_transients_against_16_for_bisection(tau_s
     assert all(count < 2 + steps for count, steps in zip(counts, bisections))
 
 
-@pytest.mark.xfail(strict=True, reason="issue 10's goal of 8 DUT-transients is not met by Illinois on "
+@pytest.mark.xfail(strict=True, reason="the goal of 8 DUT-transients per value is not met by Illinois on "
                    "an exponential push-out over a 25% bracket at tt_0p44V_m40C scale: 9 to 11 measured")
 def test_exponential_at_cold_meets_the_goal_of_8():
     counts, _ = _counts(exponential, COLD, 0.2)
@@ -365,3 +365,97 @@ def test_step_cap_just_under_and_just_past():
     _check(find_constraint(dut, root, "model", max_steps=steps), dut, root)
     with pytest.raises(SearchError, match=f"model: {steps - 1} regula falsi steps"):
         find_constraint(exponential(TYP, 0.4)[0], root, "model", max_steps=steps - 1)
+
+
+# ---- prediction within a table: linear along an axis from two neighbours, one neighbour unscaled,
+# the mean where both axes give as much
+
+NS = 1e-9
+AXIS = np.array([0.26226, 7.280676, 17.8083, 35.35434]) * NS
+
+
+def test_serpentine_steps_to_a_neighbour_every_time():
+    order = search.serpentine(4, 4)
+    assert sorted(order) == [(i, j) for i in range(4) for j in range(4)]
+    assert all(abs(a[0] - b[0]) + abs(a[1] - b[1]) == 1 for a, b in zip(order, order[1:]))
+
+
+def _plane(i, j):
+    """A constraint linear in both transitions, as the setup at tt_0p60V_m40C nearly is."""
+    return 4e-9 + 0.6 * AXIS[i] - 0.4 * AXIS[j]
+
+
+def test_a_point_with_no_known_neighbour_has_no_prediction():
+    assert search.predict_grid({}, 0, 0, AXIS, AXIS) is None
+    # a known point that is no neighbour (a diagonal, or two away past a gap) does not count
+    assert search.predict_grid({(1, 1): 1e-9, (0, 2): 2e-9, (2, 0): 3e-9}, 0, 0, AXIS, AXIS) is None
+
+
+@pytest.mark.parametrize("neighbour", [(0, 1), (2, 1), (1, 0), (1, 2)])
+def test_one_known_neighbour_on_either_side_of_either_axis_gives_its_value_unscaled(neighbour):
+    assert search.predict_grid({neighbour: -2.6848e-9}, 1, 1, AXIS, AXIS) == -2.6848e-9
+
+
+@pytest.mark.parametrize("side", [-1, 1], ids=["before", "after"])
+@pytest.mark.parametrize("axis", ["index_1", "index_2"])
+def test_two_known_neighbours_on_one_side_extrapolate_linearly_in_the_transition(side, axis):
+    # from (0, 1) onwards or (3, 2) backwards, on the unevenly spaced axis
+    index = 2 if side == -1 else 1
+    places = [index + side, index + 2 * side]
+    cells = [(k, 1) if axis == "index_1" else (1, k) for k in places]
+    target = (index, 1) if axis == "index_1" else (1, index)
+    known = {cell: _plane(*cell) for cell in cells}
+    assert search.predict_grid(known, *target, AXIS, AXIS) == pytest.approx(_plane(*target), rel=1e-12)
+
+
+def test_neighbours_either_side_interpolate():
+    known = {(1, 0): _plane(1, 0), (1, 2): _plane(1, 2)}
+    assert search.predict_grid(known, 1, 1, AXIS, AXIS) == pytest.approx(_plane(1, 1), rel=1e-12)
+
+
+@pytest.mark.parametrize("two_along", ["index_1", "index_2"])
+def test_the_axis_with_two_neighbours_beats_the_axis_with_one_in_either_order(two_along):
+    # the axis with one neighbour carries a value far off, which must not be used
+    if two_along == "index_1":
+        known = {(0, 2): _plane(0, 2), (1, 2): _plane(1, 2), (2, 3): 99e-9}
+    else:
+        known = {(2, 0): _plane(2, 0), (2, 1): _plane(2, 1), (1, 2): 99e-9}
+    assert search.predict_grid(known, 2, 2, AXIS, AXIS) == pytest.approx(_plane(2, 2), rel=1e-12)
+
+
+def test_both_axes_with_as_many_neighbours_give_their_mean_whichever_is_which():
+    two = {(0, 2): 1e-9, (1, 2): 2e-9, (2, 0): 5e-9, (2, 1): 6e-9}
+    along_1 = 2e-9 + 1e-9 * (AXIS[2] - AXIS[1]) / (AXIS[1] - AXIS[0])
+    along_2 = 6e-9 + 1e-9 * (AXIS[2] - AXIS[1]) / (AXIS[1] - AXIS[0])
+    assert search.predict_grid(two, 2, 2, AXIS, AXIS) == pytest.approx((along_1 + along_2) / 2, rel=1e-12)
+    # the same table transposed: the axes swap roles and the prediction stays
+    transposed = {(b, a): value for (a, b), value in two.items()}
+    assert search.predict_grid(transposed, 2, 2, AXIS, AXIS) == pytest.approx((along_1 + along_2) / 2, rel=1e-12)
+    one = {(0, 1): 1e-9, (1, 0): 3e-9}
+    assert search.predict_grid(one, 1, 1, AXIS, AXIS) == pytest.approx(2e-9, rel=1e-12)
+    assert search.predict_grid({(1, 0): 3e-9, (0, 1): 1e-9}, 1, 1, AXIS, AXIS) == pytest.approx(2e-9, rel=1e-12)
+
+
+def test_neighbours_either_side_come_before_two_on_one_side_and_a_gap_stops_a_line():
+    # (0, 0) and (2, 0) either side of (1, 0) interpolate, whether or not (3, 0) is known too
+    known = {(0, 0): 1e-9, (2, 0): 5e-9}
+    assert search.predict_grid(known, 1, 0, AXIS, AXIS) == pytest.approx(
+        1e-9 + 4e-9 * (AXIS[1] - AXIS[0]) / (AXIS[2] - AXIS[0]), rel=1e-12)
+    assert search.predict_grid({(3, 0): 9e-9, (2, 0): 5e-9, (0, 0): 1e-9}, 1, 0, AXIS, AXIS) == \
+        pytest.approx(1e-9 + 4e-9 * (AXIS[1] - AXIS[0]) / (AXIS[2] - AXIS[0]), rel=1e-12)
+    # (2, 1) unknown: (3, 1) beyond it does not pair with (1, 1)
+    assert search.predict_grid({(3, 1): 9e-9, (1, 1): 5e-9}, 0, 1, AXIS, AXIS) == 5e-9
+
+
+def test_a_plane_is_predicted_exactly_wherever_an_axis_has_two_neighbours_in_serpentine_order():
+    known, exact = {}, 0
+    for i, j in search.serpentine(4, 4):
+        found = search.predict_grid(known, i, j, AXIS, AXIS)
+        if (i, j) == (0, 0):
+            assert found is None
+        elif found == pytest.approx(_plane(i, j), rel=1e-12):
+            exact += 1
+        known[(i, j)] = _plane(i, j)
+    # (0, 1) and (1, 3) have one neighbour; (1, 2) has one on each axis; every other point has two on an axis
+    assert exact == 16 - 4
+

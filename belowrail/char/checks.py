@@ -1,62 +1,49 @@
-"""Timing checks of a flip-flop: setup, hold, recovery, removal and min_pulse_width tables (issue 10).
-
-Every table is a search of the least passing offset x at each point of its grid, larger x being
-safer, between the threshold crossings (input_threshold_pct_rise/fall) of two edges:
-
-    setup_rising        x = t(CLK rises) - t(D moves)         Q takes D's new value
-    hold_rising         x = t(D moves back) - t(CLK rises)    Q takes D's value before the move
-    recovery_rising     x = t(CLK rises) - t(RESET_B rises)   Q takes D (1) at the clock
-    removal_rising      x = t(RESET_B rises) - t(CLK rises)   Q stays cleared (0): a held output
-    min_pulse_width     x = width of a CLK high (rise_constraint) or low (fall_constraint) pulse, or
-                        of a RESET_B low pulse (fall_constraint); Q takes its new value
-
-rise_constraint and fall_constraint of setup and hold are D rising and falling. A pulse-width table
-has two cases, Q rising and Q falling, and its value is the larger: an offset passes only where every
-case passes (criterion.worst). Each DUT passes where criterion.judge passes it: Q ends at its value
-with CLK->Q (RESET_B->Q for the reset pulse) at most PUSH_OUT above the same case's delay at a long
-offset L, or, for a held output, within RUNT_SHARE of its rail over the whole window. Removal's
-window is scaled by recovery's long-offset delay at the same point.
-
-Before anything moves, a DUT's nodes come from delay.run_history of its state (q, master, CLK, D)
-with RESET_B high; a state with RESET_B low (recovery, removal) starts from a bare preset of the
-cleared storage nodes, the clear holding them, and settles over the deck's lead.
-
-Grid: the shipped template's axes (constrained, related pin transition) times the corner's
-transition scale. After each pass every centre of the grid (the last intervals included) is
-searched, and the error budget of each is
-
-    |bilinear(centre) - searched(centre)| + 2 x search.RESOLUTION + 2 x noise floor <= 10 ps.
-
-Where it fails, the cell's intervals are halved: an axis is split where the grid's own second
-difference puts at least a third of the estimated miss on it (both where an axis has no second
-difference), until every centre holds or an axis would pass MAX_POINTS (MAX_POINTS_1D for a
-one-variable table); the table is then left out
-with its worst budget total. A new grid point is predicted by the table's bilinear value and
-searched within max(2 x the largest miss of the centres beside it, search.BRACKET_FLOOR); a centre is
-searched around its bilinear value within the same half-width.
-
-The noise floor (constraint.noise_variant at NOISE_POINT of setup) is measured before a corner's
-checks; at or above criterion.NOISE_BOUND the corner's checks are left out.
-
-The independent check (independent_check) reads a written library's tables, takes points off the
-grid in both axes (CHECK_FRACTIONS of a middle interval and of the last one), and runs the
-interpolated value moved criterion.CHECK_OFFSET to the safe side (must pass) and to the unsafe side
-(must fail); a miss is swept in 1 ps steps (criterion.independent_check).
-"""
+"""Timing checks of a flip-flop by search, refined against the error budget (doc/characterisation.rst)."""
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 import itertools
 import math
+import numbers
 from pathlib import Path
+import re
 import threading
 
 import numpy as np
 
 from . import criterion, delay, search, spice
-from .constraint import (BASELINE, ESTIMATE_MARGIN, GUESS_SHARE, LONG_DELAYS, NOISE_POINT, REFERENCE_AGREE,
-                         SEARCH_WINDOW, SETTLE_EDGES, STEP_SLACK, TIME_FORMAT, _number, lead_of, point_step,
-                         predict_grid, serpentine, threshold_share)
-from .tables import bilinear, midpoints
+from .search import predict_grid, serpentine
+from .tables import bilinear
+
+# long offset: several clock-to-output delays past both half ramps, so that the master has settled
+LONG_DELAYS = 2
+# a delay estimate from two points and a coarse step is taken half again, as delay._estimator does
+ESTIMATE_MARGIN = 1.5
+# search window: push-outs up to 50% are still timed, and Q has ten of its edges to settle
+SEARCH_WINDOW = 1.5
+SETTLE_EDGES = 10
+# a reference runs again at its own edges' step only where that is more than this share finer
+STEP_SLACK = 0.05
+# the reference's first run and one again at its own edges' step
+REFERENCE_RUNS = 2
+# A tenth of a percent of tcq_long moves the 10% push-out limit by a hundredth of itself; between
+# L and 2 L a reference must agree that closely, or it is not a long-offset value.
+REFERENCE_AGREE = 1e-3
+# First point's prediction: half its clock-to-output delay, data having to pass the master latch,
+# about half the cell's path from CLK to Q; search.find_constraint widens a wrong guess by count.
+GUESS_SHARE = 0.5
+# the first edge of a deck comes this share of the delay estimate after time 0, as in delay._fields,
+# so the preset state settles before anything moves
+LEAD_SHARE = 0.2
+LEAD_FLOOR = 10e-12
+# Noise floor's point: an inner point of the grid (all four neighbours in the table), and of the two
+# inner diagonal points the one with the slower D and CLK ramps, where a tolerance or a step moves a
+# threshold crossing furthest in time (the same voltage error over a slower slope)
+NOISE_POINT = "d2c2"
+# digits of a time in a deck: the search resolves 1 ps, and its offsets sit on times of up to 1e-6 s
+TIME_FORMAT = ".12e"
+# the shipped templates whose axes the checks take
+TEMPLATE = "CONSTRAINT_4x4"
+PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
 
 # Points per axis at which refinement stops: the shipped template's 4 halved twice (4, 7, 13). The
 # setup pilot at tt_0p60V_m40C (reports/constraint-pilot.md) missed by up to 366 ps between the
@@ -74,13 +61,102 @@ MISS_WIDTH = 2.0
 # points of the independent check: this far through a middle interval and through the last one;
 # not the centres the refinement searched, so the fit never saw them
 CHECK_FRACTIONS = (0.37, 0.63)
-REFERENCE_RUNS = 2
 # The search's bracket half-width is at least this share of the point's long-offset delay. search.py's
 # 25 ps floor suits typ_1p20V_25C, where the delays are 0.2 to 0.6 ns, but at tt_0p60V_m40C hold of D
 # falling went from 0.07 ns at (0.26 ns, 0.26 ns) to more than 1.67 ns at (0.26 ns, 7.28 ns), beyond
 # three widenings of 25 ps, and the table was left out for a bracket that never verified. A fortieth
 # keeps the floor at 25 ps wherever the delay is under 1 ns.
 FLOOR_SHARE = 1 / 40
+
+
+@dataclass(frozen=True)
+class Variant:
+    """A noise-floor variant of every deck of a point: an .option line, a factor on the point's time
+    step (the .tran step, which bounds ngspice's largest step), and a shift of the time origin,
+    shift_share x the point's related ramp added to every source time and to the window."""
+    name: str
+    options: str = ""
+    step_factor: float = 1.0
+    shift_share: float = 0.0
+
+    def __post_init__(self):
+        if not re.fullmatch(r"[a-z][a-z0-9_]*", self.name):
+            raise ValueError(f"variant name {self.name!r} is not a lower-case folder name")
+        if self.options and not re.fullmatch(r"\.options?(\s+\w+=[-+.\w]+)+", self.options):
+            raise ValueError(f"variant {self.name}: {self.options!r} is not an .option line")
+        for what, value in (("step factor", self.step_factor), ("shift share", self.shift_share)):
+            if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+                raise ValueError(f"variant {self.name}: {what} {value!r} is not a number")
+        if not 0 < self.step_factor <= 1 or self.shift_share < 0:
+            raise ValueError(f"variant {self.name}: step factor {self.step_factor!r} must be in (0, 1] and shift "
+                             f"share {self.shift_share!r} not negative")
+
+
+# the product's decks: ngspice's own tolerances (reltol 1e-3), the edge rule's step, no shift
+BASELINE = Variant("baseline")
+# 0.37 of the related ramp is no round share of any step or ramp, so that no edge of a shifted deck
+# falls on a time point it fell on before
+SHIFT_SHARE = 0.37
+VARIANTS = (BASELINE, Variant("reltol_1e_4", ".option reltol=1e-4"), Variant("reltol_1e_5", ".option reltol=1e-5"),
+            Variant("step_half", step_factor=0.5), Variant("shift_0p37", shift_share=SHIFT_SHARE))
+
+
+def grid_index(label):
+    """(i, j) of a grid label d<i>c<j>; anything else is refused."""
+    found = re.fullmatch(r"d(\d)c(\d)", label)
+    if not found:
+        raise ValueError(f"{label!r} is not a grid point label d<i>c<j>")
+    return int(found[1]), int(found[2])
+
+
+def threshold_share(thresholds, rising):
+    """Share of a rail-to-rail ramp after which the input crosses its delay threshold."""
+    return thresholds.input_rise if rising else 1 - thresholds.input_fall
+
+
+def point_step(tcq, edge_time):
+    """tstep = min(tcq / STEPS_PER_ESTIMATE, edge / STEPS_PER_EDGE), the delay decks' rule."""
+    return min(tcq / delay.STEPS_PER_ESTIMATE, edge_time / delay.STEPS_PER_EDGE)
+
+
+def lead_of(delay_estimate):
+    return max(LEAD_SHARE * delay_estimate, LEAD_FLOOR)
+
+
+def _number(values, name):
+    """A measure that must be there and be a finite number; anything else is a broken deck."""
+    if name not in values:
+        raise spice.SpiceError(f"{name} missing from the measures")
+    value = values[name]
+    if value is None:
+        raise spice.SpiceError(f"{name} failed")
+    if isinstance(value, bool) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise spice.SpiceError(f"{name}: garbled value {value!r}")
+    return float(value)
+
+
+def template_axes(path, name):
+    """{variable: index} of a shipped lu_table_template in the file's units, variable_1 first."""
+    text = Path(path).read_text()
+    match = re.search(rf"lu_table_template\s*\(\s*{re.escape(name)}\s*\)\s*\{{(.*?)\}}", text, re.S)
+    if not match:
+        raise ValueError(f"{path}: no lu_table_template {name}")
+    axes = {}
+    for n in (1, 2, 3):
+        variable = re.search(rf"variable_{n}\s*:\s*(\w+)\s*;", match[1])
+        index = re.search(rf'index_{n}\s*\(\s*"([^"]*)"\s*\)', match[1])
+        if variable is None and index is None:
+            break
+        if variable is None or index is None:
+            raise ValueError(f"{path}: template {name} gives " + ("index" if variable is None else "variable")
+                             + f"_{n} without the other")
+        try:
+            axes[variable[1]] = [float(value) for value in index[1].split(",")]
+        except ValueError:
+            raise ValueError(f"{path}: template {name}: index_{n} is not a list of numbers") from None
+    if not axes:
+        raise ValueError(f"{path}: template {name} names no variable")
+    return axes
 
 
 @dataclass(frozen=True)
@@ -136,6 +212,15 @@ def _clk_rise():
 
 
 def _kinds():
+    """Every table of the cell's checks. Its offset x, larger being safer, runs between the threshold
+    crossings of two edges:
+
+        setup_rising      x = t(CLK rises) - t(D moves)          Q takes D's new value
+        hold_rising       x = t(D moves back) - t(CLK rises)     Q keeps D's value before the move
+        recovery_rising   x = t(CLK rises) - t(RESET_B rises)    Q takes D (1) at the clock
+        removal_rising    x = t(RESET_B rises) - t(CLK rises)    Q stays cleared (0), a held output
+        min_pulse_width   x = width of a CLK high or low pulse, or of a RESET_B low pulse
+    """
     kinds = []
     for table, old, new in (("rise_constraint", 0, 1), ("fall_constraint", 1, 0)):
         kinds.append(Kind(f"setup_{table[:4]}", "D", "CLK", "setup_rising", table, (
@@ -626,8 +711,15 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1):
     """A table of one kind, refined against the budget; index_2 is None for a one-variable table.
 
     Grid points of the first pass are searched in serpentine order, each predicted from its known
-    neighbours (constraint.predict_grid), the first at GUESS_SHARE x tcq_long. Every later point and
-    every centre is predicted by the table's bilinear value and searched in parallel."""
+    neighbours (search.predict_grid), the first at GUESS_SHARE x tcq_long. Then every centre of the
+    grid is searched, and it holds where
+
+        |bilinear(centre) - searched(centre)| + 2 x search.RESOLUTION + 2 x floor <= ERROR_BOUND.
+
+    Where a centre misses, split_axes picks the intervals to halve; the pass repeats until every
+    centre holds, or the table is left out where an axis would pass MAX_POINTS (MAX_POINTS_1D for a
+    one-variable table). Every later point and centre is predicted by the table's bilinear value and
+    searched within MISS_WIDTH x the largest miss beside it, in parallel."""
     one_d = index_2 is None
     index_1 = np.asarray(index_1, float)
     index_2 = np.array([0.0]) if one_d else np.asarray(index_2, float)
@@ -782,35 +874,23 @@ class CheckResult:
 def corner_axes(shipped, template_corner_liberty, factor, units):
     """(constrained, related) axes of the 2-D checks and the axis of the pulse widths, SI: the shipped
     templates' indices times the corner's transition scale."""
-    from .constraint import template_axes
-    axes = template_axes(template_corner_liberty)
+    axes = template_axes(template_corner_liberty, TEMPLATE)
     if list(axes) != ["constrained_pin_transition", "related_pin_transition"]:
-        raise ValueError(f"{template_corner_liberty}: CONSTRAINT_4x4 is indexed by {', '.join(axes)}")
-    pulse = template_axes_1d(template_corner_liberty)
+        raise ValueError(f"{template_corner_liberty}: {TEMPLATE} is indexed by {', '.join(axes)}")
+    pulse = template_axes(template_corner_liberty, PULSE_TEMPLATE)
+    if list(pulse) != ["constrained_pin_transition"]:
+        raise ValueError(f"{template_corner_liberty}: template {PULSE_TEMPLATE} is not one variable, "
+                         "constrained_pin_transition, with its index")
     to_si = lambda values: np.asarray(units.to_si("time", np.asarray(values, float) * factor), float)
-    return to_si(axes["constrained_pin_transition"]), to_si(axes["related_pin_transition"]), to_si(pulse)
-
-
-def template_axes_1d(path, name="mpw_CONSTRAINT_4x4"):
-    """index_1 of a one-variable shipped template, whose variable must be constrained_pin_transition."""
-    import re
-    text = Path(path).read_text()
-    match = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", text, re.S)
-    if not match:
-        raise ValueError(f"{path}: no lu_table_template {name}")
-    variable = re.search(r"variable_1\s*:\s*(\w+)\s*;", match[1])
-    index = re.search(r'index_1\s*\(\s*"([^"]*)"\s*\)', match[1])
-    if not variable or variable[1] != "constrained_pin_transition" or not index or "variable_2" in match[1]:
-        raise ValueError(f"{path}: template {name} is not one variable, constrained_pin_transition, with its index")
-    return [float(value) for value in index[1].split(",")]
+    return (to_si(axes["constrained_pin_transition"]), to_si(axes["related_pin_transition"]),
+            to_si(pulse["constrained_pin_transition"]))
 
 
 def measure_floor(bench, data_axis, clock_axis, load, folder, jobs, point_label=NOISE_POINT):
-    """Item 4: the setup tables searched again at one grid point under constraint.VARIANTS (reltol 1e-4
-    and 1e-5, the step halved, the time origin shifted), with this module's decks and criterion.
-    {point, tables: {table: spread}, values, floor: the larger spread, holds: floor < NOISE_BOUND};
-    a variant whose search failed leaves the floor unmeasured (None), which does not hold."""
-    from .constraint import VARIANTS, grid_index
+    """The setup tables searched again at one grid point under VARIANTS (reltol 1e-4 and 1e-5, the step
+    halved, the time origin shifted): floor = max over the tables of (max - min) over the variants.
+    {point, tables: {table: spread}, values, floor, holds: floor < NOISE_BOUND}; a variant whose
+    search failed leaves the floor unmeasured (None), which does not hold."""
     i, j = grid_index(point_label)
     point = Point(point_label, float(data_axis[i]), float(clock_axis[j]))
     ends = [Point(_label(data_axis[0], clock_axis[0]), data_axis[0], clock_axis[0]),
@@ -884,7 +964,7 @@ def characterise_checks(bench, data_axis, clock_axis, pulse_axis, load, folder, 
     return CheckResult(floor, results, left_out)
 
 
-# ---- the independent check of a written library (item 6)
+# ---- the independent check of a written library
 
 def check_positions(index):
     """Positions on one axis for the check: CHECK_FRACTIONS[0] through its middle interval and
@@ -926,10 +1006,11 @@ def table_key(kind):
 
 
 def check_library(bench, tables, load, folder, jobs=1, kinds=None):
-    """Item 6 on the tables of a written library ({(pin, related, timing_type, when, table): Table or
-    Table1D}, SI, as arcs.check_tables reads them): one row per kind and check point with the
-    interpolated value, holds, the sweep's error where it did not, and the runs. Where it holds, the
-    edge between the two offsets is found to 1 ps by bisection (edge_between), so that the report
+    """The independent check of a written library's tables ({(pin, related, timing_type, when, table):
+    Table or Table1D}, SI, as arcs.check_tables reads them): at each check point the interpolated value
+    v, v + CHECK_OFFSET must pass and v - CHECK_OFFSET must fail (criterion.independent_check). One row
+    per kind and point with v, holds, the sweep's error where it did not, and the runs. Where it holds,
+    the edge between the two offsets is found to 1 ps by bisection (edge_between), so that the report
     gives each point's difference from the table, not only its bound."""
     kinds = [KINDS[name] for name in (kinds or KINDS)]
     found = {}
@@ -1053,9 +1134,10 @@ def check_command(cells, corner_names, libraries, netlists, build, report_folder
     where a point does not hold, and {corner: every point of every cell held}."""
     from .arcs import check_tables, load_index
     from .corners import corner as corner_by_name, shipped_liberty
-    from .flow import commit, thresholds_of
     from .liberty import read_conventions
     from .pool import Pool
+    from .provenance import commit
+    from .thresholds import thresholds_of
     pool = Pool(jobs)
     held = {}
     status = 0

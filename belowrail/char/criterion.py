@@ -1,34 +1,4 @@
-"""Pass criterion of a timing-check point, the error budget and the independent check (issue 10).
-
-One DUT at one offset of the constrained pin against its clock passes when its output takes the
-right value and, where the output moves, its clock-to-output delay is at most PUSH_OUT above the
-delay at a long offset:
-
-    captured  =  final beyond FINAL_SHARE of the swing on the expected side
-                 and  tcq <= (1 + PUSH_OUT) * tcq_long              (output moves)
-                 and  max |v - rail| < RUNT_SHARE * vdd             (output must not move)
-
-The issue asks that the search and the independent check use one criterion: both are to call judge().
-
-Measures of one DUT, as a deck prints them, named kind_<dut> with <dut> naming the arc and point
-(``tcq_rise_s3_l5``, ``final_rise_s3_l5``):
-
-    final_<dut>   .meas tran final_<dut> find v(out) at=<end of window>
-    tcq_<dut>     .meas tran tcq_<dut> trig v(clk) ... targ v(out) val=<output threshold> rise|fall=last
-                  (the last crossing, so an output that crosses, falls back and settles late is
-                  timed at its settling edge); failed where the output did not cross
-    peak_<dut>    .meas tran peak_<dut> max v(out) from=<settled> to=<end of window>
-    trough_<dut>  .meas tran trough_<dut> min v(out) from=<settled> to=<end of window>
-
-peak_ and trough_ are needed only for a DUT whose output must not move; its excursion is the larger
-of |peak - rail| and |trough - rail| with rail = expected level * vdd, so the deck need not know
-which way a runt would go. Values are SI (V, s) as spice.parse returns them, None where the measure
-itself failed.
-
-The error budget is interpolation miss + 2 x search resolution + 2 x noise floor <= ERROR_BOUND.
-The independent check moves the interpolated constraint CHECK_OFFSET to each side, larger offset
-being the safer side (for a hold check the caller states the offset so that this holds).
-"""
+"""Pass criterion of a timing-check point, the error budget and the independent check."""
 from dataclasses import dataclass
 import math
 import numbers
@@ -38,7 +8,7 @@ import numpy as np
 from . import spice
 from .delay import FINAL_SHARE
 
-# a clock-to-output delay this share above its long-offset value is a failed capture (issue 10, item 2)
+# a clock-to-output delay this share above its long-offset value is a failed capture
 PUSH_OUT = 0.10
 # The same margin as the final-state rule: an output within a tenth of the swing of a rail counts as
 # at that rail, so a held output that strays that far has made a move the final rule would have
@@ -48,17 +18,17 @@ RUNT_SHARE = 1 - FINAL_SHARE
 # the final value of a held output may lie a little outside them (30 uV at typ_1p20V_25C: removal,
 # 18.6 ps edges); this share of the supply is the most that is taken as that, not as a garbled deck
 EXTREMES_SLACK = 1e-3
-# interpolation miss + 2 x resolution + 2 x noise floor must stay within this (issue 10, item 5)
+# interpolation miss + 2 x resolution + 2 x noise floor must stay within this
 ERROR_BOUND = 10e-12
 RESOLUTION_FACTOR = 2
 NOISE_FACTOR = 2
-# the independent check moves the interpolated value by the whole budget (item 6)
+# the independent check moves the interpolated value by the whole budget
 CHECK_OFFSET = ERROR_BOUND
 SWEEP_STEP = 1e-12
 # A sweep that reaches 40 ps past the checked point (50 ps from the table, five times the budget)
 # without finding the edge stops: the figure is then a broken table, not an error to quote.
 SWEEP_STEPS = 40
-# spread of one constraint searched under the noise variants must be under this (item 4)
+# spread of one constraint searched under the noise variants must be under this
 NOISE_BOUND = 2e-12
 
 KINDS = ("final", "tcq", "peak", "trough")
@@ -89,7 +59,16 @@ class Outcome:
 
 
 def measures_of(values, dut):
-    """The measures of one DUT out of a deck's {name: value}, by the kind_<dut> names above."""
+    """The measures of one DUT out of a deck's {name: value}, each named kind_<dut>:
+
+        final_<dut>   .meas tran final_<dut> find v(out) at=<end of window>
+        tcq_<dut>     .meas tran tcq_<dut> trig v(clk) ... targ v(out) val=<threshold> rise|fall=last
+        peak_<dut>    .meas tran peak_<dut> max v(out) from=<settled> to=<end of window>
+        trough_<dut>  .meas tran trough_<dut> min v(out) from=<settled> to=<end of window>
+
+    tcq times the last crossing, so an output that crosses, falls back and settles late is timed at
+    its settling edge. peak_ and trough_ are measured only where the output must not move. Values are
+    SI (V, s) as spice.parse returns them, None where the measure itself failed."""
     dut = dut.lower()
     return {f"{kind}_{dut}": values[f"{kind}_{dut}"] for kind in KINDS if f"{kind}_{dut}" in values}
 
@@ -123,6 +102,13 @@ def _need(found, kind, dut):
 
 def judge(measures, expected_level, vdd, long_delay, moves=True):
     """Outcome of one DUT from its measures; raises spice.SpiceError where the deck, not the cell, failed.
+
+        captured  =  final beyond FINAL_SHARE of the swing on the expected side
+                     and  tcq <= (1 + PUSH_OUT) x long_delay                  (moves)
+                     and  max |v - rail| < RUNT_SHARE x vdd over the window   (held)
+
+    rail = expected_level x vdd, so a held output's excursion needs no direction. The search and the
+    independent check both call judge(), so they judge alike.
 
     A failed tcq is a capture failure only where the final value shows the output did not switch.
     An output that ended at the right value yet never crossed its threshold after the clock either
@@ -240,7 +226,7 @@ def _length(name, value):
 
 
 def budget(interpolation_miss, resolution, noise_floor, bound=ERROR_BOUND):
-    """total = miss + 2 x resolution + 2 x noise floor; holds where total <= bound (item 5)."""
+    """total = miss + 2 x resolution + 2 x noise floor; holds where total <= bound."""
     total = (_length("interpolation miss", interpolation_miss)
              + RESOLUTION_FACTOR * _length("resolution", resolution)
              + NOISE_FACTOR * _length("noise floor", noise_floor))
@@ -258,7 +244,8 @@ class Check:
 
 
 def independent_check(interpolated, passes_at, offset=CHECK_OFFSET, step=SWEEP_STEP, steps=SWEEP_STEPS):
-    """Item 6: interpolated + offset must pass and interpolated - offset must fail.
+    """The independent check: interpolated + offset must pass and interpolated - offset must fail,
+    larger offsets being safer (for a hold check the caller states the offset so that this holds).
 
     The check points are taken as they are, so an edge exactly at interpolated + offset holds (the
     criterion passes at its edge) and one exactly at interpolated - offset does not. Where one side
@@ -310,7 +297,7 @@ class Floor:
 
 
 def noise_floor(values, bound=NOISE_BOUND):
-    """Spread (max - min) of one constraint searched under the noise variants; holds where < bound (item 4)."""
+    """Spread (max - min) of one constraint searched under the noise variants; holds where < bound."""
     values = list(values)
     if len(values) < 2:
         raise ValueError(f"a noise floor needs the constraint under at least two variants, got {len(values)}")

@@ -3,17 +3,19 @@ from dataclasses import dataclass, field
 from pathlib import Path
 import json
 import re
-import subprocess
 
 import numpy as np
 
-from . import delay
+from . import checks, delay
 from .arcs import load_index
 from .cells import netlist_ports
 from .corners import KIT_CORNERS, corner as corner_by_name, factor_cells, shipped_liberty, threshold_corners
 from .liberty import CellModel, Table1D, TimingModel, read_conventions, write_library
 from .pool import Pool
+# report.py, vth.py, mpr/report.py and __main__.py take commit from here
+from .provenance import commit  # noqa: F401
 from .tables import Table, midpoints
+from .thresholds import thresholds_of
 
 REFERENCE_CORNER = "typ_1p20V_25C"
 # cells whose timing checks checks.py measures (its cases wire CLK, D and RESET_B of a flip-flop)
@@ -35,22 +37,6 @@ def template_indices(path, name=DELAY_TEMPLATE):
             raise ValueError(f"{path}: template {name} has no {key}")
         indices[key] = np.array([float(value) for value in found[1].split(",")])
     return indices["index_1"], indices["index_2"]
-
-
-def thresholds_of(conventions):
-    low, high = conventions.slew_thresholds
-    level = conventions.delay_threshold
-    return delay.Thresholds(level, level, level, level, low, high, conventions.slew_derate)
-
-
-def commit():
-    try:
-        done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True).stdout.strip()
-        return done.stdout.strip() + ("+changes" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "no git"
 
 
 class CharacterisationError(RuntimeError):
@@ -151,16 +137,10 @@ def characterise(cell, corner_name, netlist, folder, pool, factor, with_checks=F
         # cell's first load index, the least it is ever timed at (the kit does not say what load its
         # checks were measured with)
         template = shipped_liberty(corner_by_name(REFERENCE_CORNER))
-        data_axis, clock_axis, pulse_axis = _timing_checks().corner_axes(shipped, template, factor, units)
-        result.checks = _timing_checks().characterise_checks(bench, data_axis, clock_axis, pulse_axis, loads[0],
-                                                          folder, jobs=pool.jobs)
+        data_axis, clock_axis, pulse_axis = checks.corner_axes(shipped, template, factor, units)
+        result.checks = checks.characterise_checks(bench, data_axis, clock_axis, pulse_axis, loads[0],
+                                                   folder, jobs=pool.jobs)
     return result
-
-
-def _timing_checks():
-    # checks.py builds on constraint.py, which reads this module's helpers: imported when first used
-    from . import checks
-    return checks
 
 
 def check_models(result):
@@ -169,7 +149,7 @@ def check_models(result):
     if result.checks is None:
         return []
     groups = {}
-    for kind in _timing_checks().KINDS.values():
+    for kind in checks.KINDS.values():
         groups.setdefault((kind.pin, kind.related_pin, kind.timing_type), []).append(kind)
     models = []
     for (pin, related, timing_type), kinds in groups.items():
@@ -257,7 +237,7 @@ def check_summary(found):
         return None
     tables = {}
     for name, table in found.tables.items():
-        kind = _timing_checks().KINDS[name]
+        kind = checks.KINDS[name]
         values = [record for record in table.searches if record["value"] is not None]
         tables[name] = {
             "pin": kind.pin, "related_pin": kind.related_pin, "timing_type": kind.timing_type, "table": kind.table,

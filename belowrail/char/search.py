@@ -1,27 +1,4 @@
-"""Constraint search of one timing-check point: bracket from a prediction, then Illinois regula falsi.
-
-The offset axis is oriented so that a larger offset is safer: data-to-clock for setup and recovery,
-the pulse width for min_pulse_width; the caller negates clock-to-data for hold and removal. At an
-offset x the DUT either fails to capture the right value, or captures it with push-out
-p(x) = t_cq(x) / t_cq(long offset) - 1. The residual is
-
-    g(x) = p(x) - PUSH_OUT_LIMIT    where the DUT captured,
-    g(x) = +inf                     where it did not,
-
-and x passes where g(x) <= 0. The constraint is the least passing offset, assuming g falls with x.
-
-Bracket: the prediction p0 (the neighbouring point or corner, scaled by the caller with the
-measured clock-to-output ratio) +- h, h = max(BRACKET_SHARE * |p0|, BRACKET_FLOOR); both ends in
-one evaluate call. The bracket is verified when its unsafe end fails and its safe end passes. Where
-the safe end fails it becomes the unsafe end and a new safe end is tried h * BRACKET_GROWTH**k above
-p0 (and the mirror image where the unsafe end passes), at most BRACKET_TRIES times.
-
-Then Illinois regula falsi (Dowell and Jarratt, BIT 11, 1971): the next offset is the chord's zero
-x = b - g(b)(b - a) / (g(b) - g(a)) of the unsafe end a and safe end b; where the same end is
-replaced twice in a row the residual kept at the other end is halved. A failed capture has no
-residual to draw a chord through, so while the unsafe end has g = +inf the step is a bisection.
-The search stops when b - a <= RESOLUTION and returns b.
-"""
+"""Least passing offset of one timing-check point: a verified bracket, then Illinois regula falsi."""
 from dataclasses import dataclass
 import math
 from typing import NamedTuple
@@ -31,7 +8,7 @@ import numpy as np
 # the criterion's own push-out limit, so that the search and the independent check judge alike
 from .criterion import PUSH_OUT as PUSH_OUT_LIMIT
 
-# issue 10's resolution of a constraint value, absolute
+# resolution of a constraint value, absolute
 RESOLUTION = 1e-12
 # A first setting, to be revisited with the misses of the first sg13g2_dfrbp_1 runs: its CLK->Q
 # cell_rise and cell_fall scale by 160x and 244x at tt_0p44V_m40C (reports/vth.md), about a
@@ -183,6 +160,21 @@ def find_constraint(evaluate, predicted, point, *, share=BRACKET_SHARE, floor=BR
                     max_steps=MAX_STEPS):
     """The least offset that passes, to `resolution`, from a verified bracket around `predicted`.
 
+    A larger offset is safer. At offset x the DUT either fails to capture the right value, or captures
+    it with push-out p(x) = t_cq(x) / t_cq(long offset) - 1, and the residual is
+
+        g(x) = p(x) - PUSH_OUT_LIMIT    where the DUT captured,
+        g(x) = +inf                     where it did not;
+
+    x passes where g(x) <= 0, and g is taken to fall with x. The bracket is predicted +- h,
+    h = max(share x |predicted|, floor), both ends in one evaluate call; it is verified when its
+    unsafe end fails and its safe end passes. Where the safe end fails it becomes the unsafe end and
+    a new safe end is tried h x growth**k above the prediction (the mirror image where the unsafe
+    end passes), at most `tries` times. Then Illinois regula falsi (Dowell and Jarratt, BIT 11,
+    1971): the next offset is the chord's zero x = b - g(b)(b - a) / (g(b) - g(a)) of the unsafe end
+    a and the safe end b, and where the same end is replaced twice in a row the residual kept at the
+    other end is halved. While the unsafe end has g = +inf there is no chord, and the step bisects.
+
     evaluate(offsets) simulates a list of offsets (s) together and returns one (captured, push_out)
     per offset, in order. `point` names the point in every error (e.g. 'setup_rising rise s3 c2').
 
@@ -237,3 +229,53 @@ def find_constraint(evaluate, predicted, point, *, share=BRACKET_SHARE, floor=BR
             # a bisection says nothing about which end the chord keeps replacing
             replaced = 0
     return Search(point, high, runs.calls, len(runs.trace), tuple(runs.trace), bracket, (low, high))
+
+
+def serpentine(rows, columns):
+    """Grid order in which every point after the first neighbours the one before it."""
+    return [(i, j if i % 2 == 0 else columns - 1 - j) for i in range(rows) for j in range(columns)]
+
+
+def _on_axis(known, axis, index, at):
+    """(count, value) of one axis: the line through the two nearest known neighbours, both on one side
+    (extrapolated) or one either side (interpolated), else the one neighbour's value, else (0, None).
+    known maps an index on this axis to a value; at is the point's position on the axis."""
+    before = [k for k in (index - 1, index - 2) if 0 <= k < len(axis)]
+    after = [k for k in (index + 1, index + 2) if 0 <= k < len(axis)]
+    runs = []
+    for side in (before, after):
+        run = []
+        for k in side:
+            if k not in known:
+                break
+            run.append(k)
+        runs.append(run)
+    if runs[0][:1] and runs[1][:1]:
+        pair = (runs[0][0], runs[1][0])
+    else:
+        pair = tuple(max(runs, key=len))
+    if len(pair) == 2:
+        (a, b) = pair
+        x_a, x_b = float(axis[a]), float(axis[b])
+        return 2, known[a] + (known[b] - known[a]) * (at - x_a) / (x_b - x_a)
+    if len(pair) == 1:
+        return 1, known[pair[0]]
+    return 0, None
+
+
+def predict_grid(known, i, j, index_1, index_2):
+    """Prediction of grid point (i, j) of one table from its neighbours in the table, or None where no
+    neighbour is known. known maps (i, j) to a searched value (s).
+
+    Along each axis the two nearest known neighbours on the point's line give the line through them
+    at the point's transition (linear extrapolation, or interpolation where they stand either side);
+    one known neighbour gives its value unscaled. The axis with two beats the axis with one; where
+    both axes have as many, the prediction is the mean of the two, so that neither axis is preferred.
+    Linear in the transition, not the index: the axes are not evenly spaced.
+    """
+    along_1 = _on_axis({a: value for (a, b), value in known.items() if b == j}, index_1, i, float(index_1[i]))
+    along_2 = _on_axis({b: value for (a, b), value in known.items() if a == i}, index_2, j, float(index_2[j]))
+    count = max(along_1[0], along_2[0])
+    if count == 0:
+        return None
+    return float(np.mean([value for found, value in (along_1, along_2) if found == count]))

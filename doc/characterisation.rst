@@ -1,0 +1,304 @@
+Characterisation
+================
+
+``python -m belowrail char`` times each cell at each corner with our own ngspice decks and writes
+one Liberty file per corner. The delay and transition tables of the clock and reset arcs, and the
+input pin capacitances, are measured for every cell. With ``--checks`` we also measure the timing
+checks of sg13g2_dfrbp_1: setup and hold of D, recovery and removal of RESET_B, all to CLK, and
+the minimum pulse widths of CLK (high and low) and RESET_B (low). A check value is the least offset
+at which one DUT passes one criterion, found by a search, and each check table is refined until
+bilinear interpolation between its points holds a 10 ps budget. A separate command checks a written
+library against the same criterion at points off the grid.
+
+The work is split over these modules.
+
+================  ==============================================================================
+module            what it computes
+================  ==============================================================================
+``delay.py``      delay and transition tables of a group of arcs, the history presets, the step
+                  study, pin capacitance
+``checks.py``     check decks, long-offset references, check tables and their refinement, the noise
+                  floor, the independent check of a written library
+``criterion.py``  pass or fail of one DUT, the error budget, the verdicts of the independent check
+``search.py``     the least passing offset of one point, and its prediction from neighbours
+``tables.py``     bilinear interpolation and the midpoint test of the delay tables
+``flow.py``       one cell at one corner, the corner's transition scale, the Liberty models
+================  ==============================================================================
+
+The setup pilot that came before ``checks.py`` is no longer in the package, and
+``reports/constraint-pilot.md`` names the commit that holds it. Its report is still the source of
+several figures below, because its searches and references follow the rules that ``checks.py``
+kept.
+
+Decks and side states
+---------------------
+
+Every table point is one deck per side state, filled from a template in ``belowrail/char/decks/``. The
+input is a straight ramp whose 20-80% time is the table's transition index, so its full swing is the
+index times the slew derate over 0.6. Each DUT in a deck has its own ``.meas`` lines and a final-state
+check, and a DUT that ends short of 90% of the swing on its expected side is a functional failure of
+that point. A table with such a point is left out of the library and listed, and no value stands in for
+it. The clock deck holds four DUTs (Q rising and falling, Q_N rising and falling), and the reset deck
+two, one for the clear of Q and one for the preset of Q_N.
+
+Before any edge, every node of a flip-flop DUT starts from an ``.ic`` value. Presetting only the storage
+nodes leaves the nodes between two off transistors at their DC values, and at low supply that
+charge moves a delay. So ``delay.run_history`` runs one deck per arc group and corner in which each
+state is reached through real clock and data edges, and every internal node it ends with seeds the
+point decks. A state that ends with CLK low starts with CLK high and sees CLK fall and then D move.
+One that ends with CLK high sees CLK rise with D at the stored value, and then D move.
+
+Example. At tt_0p60V_m40C CLK->Q_N reads 2.83 ns from a bare preset of the storage nodes and 2.98 ns
+after a real clock-in, 5% apart (``delay.run_history``). That is half of the 10% push-out that
+decides a timing check.
+
+A side input that the arc does not name is swept over its states. The reset group is simulated with
+CLK and D at each of their four combinations (c0d0 to c1d1). A first run at the four corners of the
+grid (``delay.pilot``) keeps a side state where it comes within 3% of the slowest in some measure at
+some point, and each table point takes the slowest of the kept states. At every corner built so far all
+four states were kept (``reports/char-*.md``, column "side states kept").
+
+A timing-check deck gives each DUT its own CLK, D and RESET_B sources, loads Q with the cell's first
+load index (1 fF, since the kit does not say what load its checks were measured with) and leaves
+Q_N open. The table below gives each check's offset x, with a larger x always safer.
+
+===================  ==========================================  ==============================
+timing_type          offset x                                    Q at the end
+===================  ==========================================  ==============================
+setup_rising         t(CLK rises) - t(D moves)                   D's new value
+hold_rising          t(D moves back) - t(CLK rises)              D's value before the move
+recovery_rising      t(CLK rises) - t(RESET_B rises)             1, clocked in
+removal_rising       t(RESET_B rises) - t(CLK rises)             held at 0
+min_pulse_width      width of a CLK high or low pulse            the new value, Q rising and
+                                                                 Q falling alike
+min_pulse_width      width of a RESET_B low pulse                cleared to 0
+===================  ==========================================  ==============================
+
+Each time is a threshold crossing (50% at every corner built). The states with RESET_B high come
+from one history run per corner. The states with RESET_B low (recovery and removal) start from a
+bare preset of the cleared storage nodes, which the clear holds, and the rest of the cell settles
+during the deck's lead, a fifth of the estimated delay or at least 10 ps.
+
+Each point first gets a long-offset reference. The delay is estimated at the grid's two ends, and
+the estimate at a point is 1.5 times that delay interpolated in the related pin's transition (the
+constrained pin's for a pulse width). The long offset is
+
+.. math::
+
+   L = \frac{r_c + r_r}{2} + 2\, t_{est},
+
+with r_c and r_r the full ramps of the constrained and the related pin. One deck of every case at L
+gives tcq_long, the delay against which the point's searches are judged. At the four corners of the
+first grid a second DUT at 2 L must agree with it within 0.1%, or L was not long. A held output
+(removal) has no delay of its own, so its window follows recovery's reference at the same point.
+
+Example. In the pilot at tt_0p60V_m40C the delay estimated at the grid's first end was 3.47 ns, so
+t_est at d0c0 (D and CLK 0.26226 ns) was 5.2049 ns and L about 10.85 ns. The reference gave
+tcq_long 2.9185 ns for D rising, and the DUT at 2 L agreed within 0.1%
+(``reports/constraint-pilot.md``, table of long-offset references).
+
+Step choice
+-----------
+
+ngspice's own step control lets a 20 ps output edge pass in one or two steps, and the crossings then
+move. Every delay deck therefore caps its ``.tran`` step at the least of a fiftieth of the delay
+estimate, a 250th of the run and a sixth of the fastest expected output transition. We call this
+the edge rule. Near threshold the rule allows steps of close to a nanosecond, and the crossings move
+with the absolute step. So at the threshold corners ``delay.choose_step`` runs one point at caps of
+1, 0.2 and 0.05 ns, and the longest cap whose every measure is within 0.2% or 0.1 ps of the shortest
+run's caps every delay deck of that cell there. The shortest run is the reference and shows nothing
+of itself, so where no longer cap agrees with it the step is halved and run again, at most three
+times, and then the run fails.
+
+Example. At tt_0p44V_m40C the edge rule gave 756 ps at transition 6.2496 ns and load 1 fF
+(``reports/char-tt_0p44V_m40C.md``, ``python -m belowrail char --cells sg13g2_dfrbp_1 --corners
+tt_0p44V_m40C`` at ``807bc1e``).
+
+=========  ================================  ======  ============================
+cap (ns)   worst difference from 0.05 ns     agrees  core-seconds per transient
+=========  ================================  ======  ============================
+1          47.230 ps                         no      2.4
+0.2        4.110 ps                          yes     6.1
+0.05       0                                 yes     16.7
+=========  ================================  ======  ============================
+
+The study chose 0.2 ns. The other corners keep the edge rule. At tt_0p60V_m40C that leaves a
+measured error of 0.6% on the fastest rise transition of Q, which stands open in the design review
+(I9-5).
+
+The check decks take their step from the edge rule at each point, a sixth of the fastest of the
+two input transitions and Q's slew, or a fiftieth of tcq_long where that is less, with no cap from
+the study. The point's reference first runs at a sixth of the fastest input transition or of Q's
+slew in the estimate, and it runs once more only where its own edges ask for a step more than 5%
+finer. Every deck of a point then uses that one step, so that tcq_long and the searched delays are
+timed alike. In the pilot at d0c0
+the reference ran at 35.33 ps, and its own fastest edge, 0.2108 ns, asked for 35.13 ps, within the
+5%, so it did not run again. The threshold corners have no timing checks yet.
+
+Pass criterion
+--------------
+
+One DUT at one offset passes (``criterion.judge``) where
+
+.. math::
+
+   \text{final beyond 90\% of the swing on the expected side, and}
+   \begin{cases}
+   t_{cq} \le 1.1\, t_{cq,long} & \text{where Q moves,}\\
+   \max |v_Q - \text{rail}| < 0.1\, V_{DD} \text{ over the window} & \text{where Q must hold.}
+   \end{cases}
+
+tcq is measured to Q's last threshold crossing, so an output that crosses, falls back and settles
+late is timed at its settling edge. A held output is watched by its maximum and minimum from half the
+lead to the end of the run, so a runt that settles back is a failure. An output that ended right
+without a crossing after the clock either started there or crossed before the window opened, and
+both are deck errors, never passes. A CLK pulse width passes only where both of its cases pass, Q
+rising and Q falling (``criterion.worst``). The search and the independent check both call ``judge``, so
+the two judge alike.
+
+Example. At typ_1p20V_25C the written setup of D rising at (D 0.77208 ns, CLK 0.35957 ns) reads
+0.31500 ns. Ten picoseconds to the unsafe side Q came 302.2 ps after CLK against tcq_long 266.9 ps,
+13.2% late, above the limit of 293.6 ps, and the DUT failed. Ten picoseconds to the safe side it
+passed. For removal, 10 ps to the unsafe side Q flipped to 1.2 V where it had to hold 0 V
+(``reports/constraint-check-typ_1p20V_25C.md``).
+
+Search
+------
+
+``search.find_constraint`` finds the least passing offset of one point to 1 ps. At offset x a DUT
+either fails to take the right value, or takes it with push-out p(x) = tcq(x) / tcq_long - 1. The
+residual is
+
+.. math::
+
+   g(x) = p(x) - 0.1 \text{ where the DUT took the right value}, \qquad g(x) = +\infty \text{ where not},
+
+and x passes where g(x) <= 0. A held output takes as its push-out 0.1 times the ratio of its
+excursion to the runt limit, so that its residual changes sign where ``judge`` changes its verdict.
+
+The bracket is the prediction plus and minus h, the larger of a quarter of the prediction's size and a
+floor, both ends in one deck. The floor is 25 ps or a fortieth of the point's tcq_long, whichever is
+larger. The bracket is verified when its unsafe end fails and its safe end passes. Where the safe end
+fails it becomes the unsafe end and a new safe end is tried h 4^k above the prediction (and the mirror
+image where the unsafe end passes), at most three times. Then Illinois regula falsi takes the zero of
+the chord between the two ends, and halves the residual kept at one end where the other end is replaced
+twice in a row. While the unsafe end has no residual, the step bisects. The search returns the safe end,
+which is the one offset known to pass, so a value is never below a simulated pass and is at most 1 ps
+pessimistic.
+
+The first grid point of a table is predicted at half its tcq_long. The others are visited in
+serpentine order, so each has a searched neighbour, and are predicted from their neighbours in the
+table (``search.predict_grid``). Two known neighbours along an axis give the line through them at
+the point's transition, one gives its own value, the axis with two beats the axis with one, and
+where both axes have as many the prediction is their mean.
+
+Example. In the pilot at tt_0p60V_m40C, D rising at d2c1 (D 17.8083 ns, CLK 7.28068 ns) had the
+searched neighbours 0.8176 ns at d0c1 and 5.0869 ns at d1c1 along D, which extrapolate to
+11.4909 ns. The bracket was 11.4909 ns plus and minus 2.873 ns. The search ended at 11.3301 ns after
+11 decks and 12 DUT-transients, the bracket's deck and ten steps of regula falsi, where plain
+bisection of that bracket to 1 ps takes 13 steps (``reports/constraint-pilot.md``, cost per
+constraint value). In the product, setup of
+D rising at typ_1p20V_25C took 6.48 DUT-transients per value over 126 values, and 8.91 over 197 at
+tt_0p60V_m40C (``reports/char-typ_1p20V_25C.md`` at ``664cc61``, ``reports/char-tt_0p60V_m40C.md``
+at ``52c4b87``). A CLK pulse-width value counts both of its cases, Q rising and Q falling, so it
+costs about twice as much.
+
+Refinement and noise floor
+--------------------------
+
+OpenSTA interpolates a check table bilinearly, so the bound must hold between the points too. After
+the first pass over the shipped template's points (times the corner's transition scale), every centre
+of the grid is searched, the last intervals included, and a centre holds where
+
+.. math::
+
+   |\text{bilinear}(c) - \text{searched}(c)| + 2 \times 1\,\text{ps} + 2\, f \le 10\,\text{ps},
+
+with f the corner's noise floor. Where a centre misses, its cell's intervals are halved. An axis gets
+a point where its share of the miss is at least a third of the two axes' shares. An axis' share is
+the second derivative of the grid's own values along it, taken from the three nearest points beside
+the cell, times h^2 / 8, and both axes get a point where no share can be formed. New points are
+predicted by the table's bilinear value and searched within twice the largest miss of the centres
+beside them, or within the bracket floor where that is wider. The passes repeat until every centre
+holds. A table that would need more than 13 points per axis is left out with its worst budget. A
+one-variable table (a pulse width) costs one search per point, not a row of them, and may take 49.
+A timing group with one table left out is left out whole, since the shipped group lists both.
+
+The noise floor is measured once per corner, before any table. Setup at grid point d2c2 is searched
+again with ``.option reltol=1e-4``, with ``reltol=1e-5``, with the step halved and with the time
+origin shifted by 0.37 of the CLK ramp. The floor is the larger spread of the two setup tables over
+these five runs, and where it is not under 2 ps, or a variant's search failed, every check table of
+the corner is left out.
+
+Example. The noise floor was 0.032 ps at typ_1p20V_25C and 0.507 ps at tt_0p60V_m40C. At
+typ_1p20V_25C setup of D rising grew from 4 x 4 to 9 x 7 points in two passes, with a worst budget
+of 6.3 ps, and all nine tables were written. At tt_0p60V_m40C the three pulse-width tables held, the
+CLK high pulse at 32 points after six passes with a worst budget of 9.3 ps. Hold of D rising missed
+at (33.161 ns, 2.0169 ns) by 121.4 ps with 11 x 11 points, so its budget was 121.4 + 2 + 2 x 0.507 =
+124.4 ps, and the next pass would have passed 13 points. The setup, hold, recovery and removal
+groups there are left out with their budgets and stand in ``signoff/pending``
+(``reports/char-typ_1p20V_25C.md`` at ``664cc61`` and ``reports/char-tt_0p60V_m40C.md`` at
+``52c4b87``).
+
+The shipped points alone were far from the budget at that corner. The pilot's centres missed by up
+to 365.9 ps for setup of D rising, and a miss falls with the square of the interval, which is why
+two halvings (4, 7 and 13 points) were allowed (``reports/constraint-pilot.md``).
+
+Independent check
+-----------------
+
+``python -m belowrail char --check-constraints --libraries lib`` reads a written library and checks
+each table at two points per table that the refinement never searched. One lies 0.37 of the way
+through the middle interval of each axis and one 0.63 through the last. At each point the table's
+value v is interpolated as OpenSTA reads it, bilinearly or along the one axis. Then v + 10 ps must
+pass and v - 10 ps must fail, with ``criterion.judge``, against a reference run at that point.
+Where both hold, the edge between them is found to 1 ps by bisection, and the report gives edge
+minus table per point. Where either side does not hold, a sweep in 1 ps steps walks away from the
+table until the verdict turns, and the error is the least passing offset minus v. A sweep that
+finds no edge within 40 steps fails the point. A table that was left out when the library was built
+is named in the report, and a library with no check table of the cell at all is an error.
+
+Example. At typ_1p20V_25C all 18 points held, and edge minus table ran from -6 to +8 ps, at a cost
+of 142 decks and 201 DUT-transients (``reports/constraint-check-typ_1p20V_25C.md``, ``python -m
+belowrail char --check-constraints --cells sg13g2_dfrbp_1 --corners typ_1p20V_25C --libraries lib``
+at ``c402305``). The setup point above, 0.31500 ns, has its edge 1 ps below the table. At
+tt_0p60V_m40C the six pulse-width points held, 3 to 6 ps above the table
+(``reports/constraint-check-tt_0p60V_m40C.md`` at ``6453275+changes``).
+
+Where the code differs from the plan
+------------------------------------
+
+The architecture notes plan these parts differently, and the code does the following.
+
+* The plan names one module, ``constraint.py``, for setup, hold, recovery and removal by bisection.
+  The code splits the work into ``checks.py``, ``criterion.py`` and ``search.py``, and it bisects
+  only while the unsafe end has not taken the right value.
+* The plan predicts a bracket from the neighbouring point scaled by the measured clock-to-output
+  ratio. Within a table that points the wrong way for setup, which falls as the CLK transition
+  grows while tcq_long rises. In the pilot the scaled rule widened 40 of 50 brackets and took 12.78
+  DUT-transients per value, and the neighbours' rule widened 10 and took 10.90
+  (``reports/constraint-pilot.md``), so the code takes the neighbours' values unscaled.
+* The plan runs one related-transition row per deck. The code runs one point per deck, with every
+  offset of one search step and every case in it, and runs points side by side.
+* The plan judges centres and edge midpoints by a pass-fail pair at 10 ps less twice the noise
+  floor, splits an axis where a measured verdict fails, and caps a table by its count of searches.
+  The code searches every centre, so the search's resolution stays in the budget, splits by second
+  differences of the grid's values and caps the points per axis. The plan records a case at
+  tt_0p60V_m40C where second differences put 34.7 ps of a 121 ps hold miss on D while the edge
+  midpoints measured 114.7 ps along CLK. The delay tables, by contrast, split by measured edge
+  midpoints (``delay._axes_to_refine``).
+* The plan searches pulse widths only over pulses that reach both rails, so that no value is below
+  one full ramp. The code lets a pulse narrower than its edges peak short of the rail
+  (``checks.pwl``), and written pulse widths are below one full ramp. At typ_1p20V_25C the CLK high
+  pulse reads 0.58449 ns at transition 2.2772 ns, whose full ramp is 3.80 ns
+  (``reports/constraint-check-typ_1p20V_25C.md``).
+* The plan's independent check in CI judges the pair only, at three points a table, one of them on a
+  grid line of one axis. The code checks two points a table, both off every grid line, and finds
+  the edge to 1 ps at each, in CI as well.
+* The plan presets the state by ``.ic`` on the storage nodes or one settling edge. The code seeds
+  every node from the history run.
+* The plan holds a side input at the state that gives the slowest output. The code simulates every
+  side state, keeps those within 3% of the slowest and takes the slowest per point.
+* The plan's comparison of our check values with the kit's own tables, per check type, is in no
+  committed report, and this note does not give it. The checks are built for sg13g2_dfrbp_1 alone,
+  and the plan's other cells (SET_B, the scan flop, the latch, the clock gate) have none yet.

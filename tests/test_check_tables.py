@@ -1,7 +1,7 @@
 """Timing-check tables of sg13g2_dfrbp_1 read back from a library we wrote (arcs.check_tables).
 
-The written library refines setup_rising to 7x9 and the CLK min_pulse_width to 6 points while the
-tables keep the shipped template names CONSTRAINT_4x4 and mpw_CONSTRAINT_4x4.
+The written library refines setup_rising to 7x9 and the CLK min_pulse_width to 6 points, so that each
+of these tables names a template of its own shape beside the 4x4 and 4-point ones of the other checks.
 """
 import re
 
@@ -13,12 +13,16 @@ from belowrail.char.liberty import Table1D, write_library
 from belowrail.char.tables import Table, bilinear
 from test_liberty_constraints import (CELL, CHECKS, CORNER, GENERATOR, NETLIST, NS, SHIPPED, made_up_model,
                                       model_check, six_digits, sta)
+from test_liberty import template_faults
 
 # refined axes: constrained pin (D) and related pin (CLK) transitions, both inside every other table's range
 DATA_7 = np.array([0.02, 0.11, 0.27, 0.55, 0.9, 1.5, 2.2]) * NS
 CLOCK_9 = np.array([0.025, 0.06, 0.14, 0.3, 0.52, 0.8, 1.2, 1.75, 2.45]) * NS
 PULSE_6 = np.array([0.03, 0.2, 0.5, 1.0, 1.7, 2.6]) * NS
 SEED = 20240611
+SETUP_TEMPLATE = "constrained_transition_7_x_related_transition_9"
+HOLD_TEMPLATE = "constrained_transition_4_x_related_transition_4"
+PULSE_TEMPLATE = "constrained_transition_6"
 
 
 def refined_model():
@@ -64,13 +68,23 @@ def test_every_check_table_reads_back_in_si(written):
         assert_written(back, model_check(model, pin, related, timing_type).tables[name])
 
 
+def test_each_shape_of_check_table_has_its_own_template(written):
+    path, _ = written
+    assert template_faults(path) == []
+    text = path.read_text()
+    assert re.findall(r"rise_constraint \((\w+)\)", text) == [PULSE_TEMPLATE, HOLD_TEMPLATE, SETUP_TEMPLATE,
+                                                            HOLD_TEMPLATE, HOLD_TEMPLATE]
+    assert re.findall(r"lu_table_template \((constrained\w+)\)", text) == [
+        "constrained_transition_4", HOLD_TEMPLATE, PULSE_TEMPLATE, SETUP_TEMPLATE]
+
+
 def test_tables_keep_their_own_indices_beyond_the_template(written):
     path, model = written
     text = path.read_text()
     # the templates state variables only; each table carries its own indices
-    assert re.search(r"lu_table_template \(CONSTRAINT_4x4\) \{\s*variable_1 : constrained_pin_transition;\s*"
+    assert re.search(rf"lu_table_template \({SETUP_TEMPLATE}\) \{{\s*variable_1 : constrained_pin_transition;\s*"
                      r"variable_2 : related_pin_transition;\s*\}", text)
-    assert re.search(r"lu_table_template \(mpw_CONSTRAINT_4x4\) \{\s*variable_1 : constrained_pin_transition;\s*\}",
+    assert re.search(rf"lu_table_template \({PULSE_TEMPLATE}\) \{{\s*variable_1 : constrained_pin_transition;\s*\}}",
                      text)
     tables = check_tables(path, CELL)
     setup = tables["D", "CLK", "setup_rising", None, "rise_constraint"]
@@ -84,6 +98,7 @@ def test_tables_keep_their_own_indices_beyond_the_template(written):
 def edited(tmp_path, written, edit):
     path = tmp_path / "edited.lib"
     path.write_text(edit(written[0].read_text()))
+    assert path.read_text() != written[0].read_text()
     return path
 
 
@@ -106,7 +121,7 @@ KIT_INDEX = '"0.0186, 0.51636, 1.263, 2.5074"'
 
 def test_a_templates_indices_do_not_override_the_tables_own(tmp_path, written):
     path = edited(tmp_path, written, with_template_indices(
-        "CONSTRAINT_4x4", [f"index_1 ({KIT_INDEX});", f"index_2 ({KIT_INDEX});"]))
+        SETUP_TEMPLATE, [f"index_1 ({KIT_INDEX});", f"index_2 ({KIT_INDEX});"]))
     back = check_tables(path, CELL)["D", "CLK", "setup_rising", None, "rise_constraint"]
     assert_written(back, model_check(written[1], "D", "CLK", "setup_rising").tables["rise_constraint"])
 
@@ -115,16 +130,17 @@ def test_a_table_without_an_index_takes_its_templates(tmp_path, written):
     clock = ", ".join(f"{value:g}" for value in CLOCK_9 / NS)
     edit = in_table("setup_rising", "rise_constraint", lambda table: re.sub(r"\s*index_2 \(.*?\);", "", table))
     path = edited(tmp_path, written, lambda text: with_template_indices(
-        "CONSTRAINT_4x4", [f'index_2 ("{clock}");'])(edit(text)))
+        SETUP_TEMPLATE, [f'index_2 ("{clock}");'])(edit(text)))
     back = check_tables(path, CELL)["D", "CLK", "setup_rising", None, "rise_constraint"]
     assert_written(back, model_check(written[1], "D", "CLK", "setup_rising").tables["rise_constraint"])
 
 
 def test_the_templates_variable_order_places_the_axes(tmp_path, written):
     # the same numbers declared related-first: index_1 of the file is then CLK's transition
+    head = f"({SETUP_TEMPLATE}) {{\n    variable_1 : "
     path = edited(tmp_path, written, lambda text: text.replace(
-        "variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;",
-        "variable_1 : related_pin_transition;\n    variable_2 : constrained_pin_transition;", 1))
+        head + "constrained_pin_transition;\n    variable_2 : related_pin_transition;",
+        head + "related_pin_transition;\n    variable_2 : constrained_pin_transition;", 1))
     back = check_tables(path, CELL)["D", "CLK", "setup_rising", None, "rise_constraint"]
     table = model_check(written[1], "D", "CLK", "setup_rising").tables["rise_constraint"]
     assert np.array_equal(back.index_1, rounded(table.index_2))
@@ -174,10 +190,10 @@ FAULTS = {
     "an index out of order": (SETUP_RISE, lambda table: table.replace("0.11, 0.27", "0.27, 0.11", 1),
                               "index_1 is not strictly increasing"),
     "no index_2 anywhere": (SETUP_RISE, lambda table: re.sub(r"\s*index_2 \(.*?\);", "", table),
-                            "neither the table nor template CONSTRAINT_4x4 has index_2"),
+                            f"neither the table nor template {SETUP_TEMPLATE} has index_2"),
     "index_2 on the 1-D template": (PULSE_RISE, lambda table: table.replace(
         "values (", f"index_2 ({KIT_INDEX});\n          values (", 1),
-        r"index_2 does not fit template mpw_CONSTRAINT_4x4 of 1 variable\(s\)"),
+        rf"index_2 does not fit template {PULSE_TEMPLATE} of 1 variable\(s\)"),
     "index_1 twice": (SETUP_RISE, lambda table: table.replace("values (", "index_1 (\"1, 2\");\n values (", 1),
                       "index_1 is given 2 times"),
 }
@@ -187,24 +203,23 @@ FAULTS = {
 def test_a_garbled_table_is_refused_naming_the_file(tmp_path, written, fault):
     (timing_type, table), edit, message = FAULTS[fault]
     path = edited(tmp_path, written, in_table(timing_type, table, edit))
-    assert path.read_text() != written[0].read_text()
     with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}: {CELL} .*{message}"):
         check_tables(path, CELL)
 
 
 # faults outside the cell
 LIBRARY_FAULTS = {
-    "template not declared": (lambda text: re.sub(r"  lu_table_template \(CONSTRAINT_4x4\) \{.*?\}\n", "", text,
+    "template not declared": (lambda text: re.sub(rf"  lu_table_template \({HOLD_TEMPLATE}\) \{{.*?\}}\n", "", text,
                                                   count=1, flags=re.S),
-                              f"{CELL} D hold_rising CLK rise_constraint: template CONSTRAINT_4x4 is not declared"),
+                              f"{CELL} D hold_rising CLK rise_constraint: template {HOLD_TEMPLATE} is not declared"),
     "a variable that is not a transition": (
         lambda text: text.replace("variable_2 : related_pin_transition;",
                                   "variable_2 : total_output_net_capacitance;", 1),
-        r"template CONSTRAINT_4x4 has variables \(constrained_pin_transition, total_output_net_capacitance\)"),
+        rf"template {HOLD_TEMPLATE} has variables \(constrained_pin_transition, total_output_net_capacitance\)"),
     "a 1-D template on the related pin": (
-        lambda text: text.replace("  lu_table_template (mpw_CONSTRAINT_4x4) {\n    variable_1 : constrained_pin_transition",
-                                  "  lu_table_template (mpw_CONSTRAINT_4x4) {\n    variable_1 : related_pin_transition", 1),
-        r"template mpw_CONSTRAINT_4x4 has variables \(related_pin_transition\)"),
+        lambda text: text.replace(f"({PULSE_TEMPLATE}) {{\n    variable_1 : constrained_pin_transition",
+                                  f"({PULSE_TEMPLATE}) {{\n    variable_1 : related_pin_transition", 1),
+        rf"template {PULSE_TEMPLATE} has variables \(related_pin_transition\)"),
     "no time_unit": (lambda text: text.replace('  time_unit : "1ns";\n', "", 1), "library header has no time_unit"),
     "a time_unit that is no unit": (lambda text: text.replace('time_unit : "1ns";', 'time_unit : "1nz";', 1),
                                     "time_unit: unit '1nz'"),
@@ -215,7 +230,6 @@ LIBRARY_FAULTS = {
 def test_a_garbled_library_is_refused_naming_the_file(tmp_path, written, fault):
     edit, message = LIBRARY_FAULTS[fault]
     path = edited(tmp_path, written, edit)
-    assert path.read_text() != written[0].read_text()
     with pytest.raises(LibertyError, match=f"^{re.escape(str(path))}: .*{message}"):
         check_tables(path, CELL)
 

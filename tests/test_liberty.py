@@ -1,4 +1,7 @@
+from collections import Counter
 from itertools import count
+from pathlib import Path
+import re
 import shutil
 import subprocess
 
@@ -6,10 +9,10 @@ from liberty.parser import parse_liberty
 import numpy as np
 import pytest
 
-from belowrail.char.arcs import LibertyError, cell_spans, cut_library, plain, read_cell
-from belowrail.char.corners import Corner, shipped_liberty
+from belowrail.char.arcs import LibertyError, cell_spans, cut_library, plain, read_cell, read_library_group
+from belowrail.char.corners import Corner, all_corners, shipped_liberty
 from belowrail.char.liberty import (CellModel, TimingModel, quoted, read_conventions, write_library,
-                                    DELAY_TABLES)
+                                    written_template, DELAY_TABLES)
 from belowrail.char.tables import Table
 
 LOW = Corner("tt_0p60V_m40C", "tt", 0.6, -40)
@@ -76,6 +79,55 @@ def test_header(written):
     assert library["default_max_transition"] == 2.5
     assert library["default_max_capacitance"] == 0.4
     assert not library.get_groups("wire_load")
+
+
+def template_faults(path):
+    """Where a written library breaks the template rule (R2-15): a table whose index lengths or variables
+    are not those its template's name says, a template declared twice, two templates of one shape and
+    variables, a template no table names."""
+    text = Path(path).read_text()
+    library = parse_liberty(text)
+    declared, faults = {}, []
+    for group in library.get_groups("lu_table_template"):
+        name = plain(group.args[0])
+        if name in declared:
+            faults.append(f"{name} is declared twice")
+        declared[name] = tuple(group[f"variable_{n}"] for n in (1, 2, 3) if group[f"variable_{n}"] is not None)
+    # the shape a name says: the number after each variable's label
+    named = {name: tuple(int(length) for length in re.findall(r"_(\d+)(?=_x_|$)", name)) for name in declared}
+    used = set()
+    for cell in library.get_groups("cell"):
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                for table in timing.groups:
+                    name = plain(table.args[0])
+                    used.add(name)
+                    shape = tuple(len(table.get_array(f"index_{n}")[0]) for n in (1, 2)
+                                  if table[f"index_{n}"] is not None)
+                    where = f"{plain(cell.args[0])} {plain(pin.args[0])} {table.group_name} ({name})"
+                    if name not in declared:
+                        faults.append(f"{where}: template not declared")
+                    elif named[name] != shape or written_template(declared[name], shape) != name:
+                        faults.append(f"{where}: a {shape} table on {declared[name]}")
+    pairs = Counter((declared[name], named[name]) for name in declared)
+    faults += [f"two templates of {variables} {shape}" for (variables, shape), number in pairs.items() if number > 1]
+    faults += [f"{name} is named by no table" for name in sorted(set(declared) - used)]
+    return faults
+
+
+def test_templates_say_the_tables_variables_and_shape(written):
+    path, _, _ = written
+    assert template_faults(path) == []
+    library = parse_liberty(path.read_text())
+    assert [plain(group.args[0]) for group in library.get_groups("lu_table_template")] == [
+        "input_transition_5_x_output_load_6"]
+
+
+def test_default_input_pin_cap_is_the_shipped_headers(written):
+    path, _, _ = written
+    shipped = parse_liberty(shipped_header())["default_input_pin_cap"]
+    assert shipped is not None
+    assert parse_liberty(path.read_text())["default_input_pin_cap"] == shipped
 
 
 def test_values_read_back(written):
@@ -212,6 +264,85 @@ def test_each_cell_gets_its_own_limits_and_the_default_is_the_least(tmp_path, fl
     assert library["default_max_transition"] == 1.2
 
 
+def test_one_template_per_shape_of_delay_table(tmp_path):
+    # flop 4x3, buffer 3x3: two shapes of the one pair of variables
+    path = tmp_path / "shapes.lib"
+    write_library(path, LOW, [flop_model(LONG, LONG, SMALL, SMALL), buffer_model(SHORT, LARGE)], SHIPPED,
+                  GENERATOR)
+    assert template_faults(path) == []
+    templates = parse_liberty(path.read_text()).get_groups("lu_table_template")
+    assert [plain(group.args[0]) for group in templates] == ["input_transition_3_x_output_load_3",
+                                                             "input_transition_4_x_output_load_3"]
+
+
+ROOT = Path(__file__).parent.parent
+COMMITTED = sorted(ROOT.glob("lib/**/*.lib"))
+COMMITTED_BEFORE_REPAIR = ("written before R2-15: check tables of several shapes sit under CONSTRAINT_4x4 and "
+                           "mpw_CONSTRAINT_4x4, delay tables under delay_template_*, and the header has no "
+                           "default_input_pin_cap; the libraries are rebuilt after the writer's repair")
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=COMMITTED_BEFORE_REPAIR)
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda path: str(path.relative_to(ROOT)))
+def test_committed_libraries_keep_the_template_rule(path):
+    library = parse_liberty(path.read_text())
+    corner = all_corners()[library.args[0].removeprefix("sg13g2_belowrail_")]
+    shipped = read_library_group(shipped_liberty(corner))["default_input_pin_cap"]
+    assert shipped is not None
+    assert library["default_input_pin_cap"] == shipped
+    assert template_faults(path) == []
+
+
+# the rule's own faults, each one edit of a library that keeps it
+TEMPLATE_FAULTS = {
+    "a table of another shape": (
+        lambda text: text.replace("cell_rise (input_transition_4_x_output_load_3)",
+                                  "cell_rise (input_transition_3_x_output_load_3)", 1),
+        r"sg13g2_dfrbp_1 Q cell_rise \(input_transition_3_x_output_load_3\): a \(4, 3\) table"),
+    "variables in the other order": (
+        lambda text: text.replace("  lu_table_template (input_transition_3_x_output_load_3) {\n"
+                                  "    variable_1 : input_net_transition;\n"
+                                  "    variable_2 : total_output_net_capacitance;",
+                                  "  lu_table_template (input_transition_3_x_output_load_3) {\n"
+                                  "    variable_1 : total_output_net_capacitance;\n"
+                                  "    variable_2 : input_net_transition;", 1),
+        r"sg13g2_buf_8 X cell_rise \(input_transition_3_x_output_load_3\): a \(3, 3\) table on "
+        r"\('total_output_net_capacitance', 'input_net_transition'\)"),
+    "a template twice": (
+        lambda text: text.replace("  lu_table_template (input_transition_3_x_output_load_3) {",
+                                  "  lu_table_template (input_transition_3_x_output_load_3) {\n  }\n"
+                                  "  lu_table_template (input_transition_3_x_output_load_3) {", 1),
+        "input_transition_3_x_output_load_3 is declared twice"),
+    "two templates of one shape": (
+        lambda text: text.replace("  lu_table_template (input_transition_3_x_output_load_3) {",
+                                  "  lu_table_template (transition_3_x_load_3) {\n"
+                                  "    variable_1 : input_net_transition;\n"
+                                  "    variable_2 : total_output_net_capacitance;\n  }\n"
+                                  "  lu_table_template (input_transition_3_x_output_load_3) {", 1),
+        r"two templates of \('input_net_transition', 'total_output_net_capacitance'\) \(3, 3\)"),
+    "a template no table names": (
+        lambda text: text.replace("  lu_table_template (input_transition_3_x_output_load_3) {",
+                                  "  lu_table_template (input_transition_2_x_output_load_2) {\n"
+                                  "    variable_1 : input_net_transition;\n"
+                                  "    variable_2 : total_output_net_capacitance;\n  }\n"
+                                  "  lu_table_template (input_transition_3_x_output_load_3) {", 1),
+        "input_transition_2_x_output_load_2 is named by no table"),
+}
+
+
+@pytest.mark.parametrize("fault", TEMPLATE_FAULTS)
+def test_the_template_rule_finds_each_fault(tmp_path, fault):
+    edit, message = TEMPLATE_FAULTS[fault]
+    path = tmp_path / "shapes.lib"
+    write_library(path, LOW, [flop_model(LONG, LONG, SMALL, SMALL), buffer_model(SHORT, LARGE)], SHIPPED,
+                  GENERATOR)
+    text = path.read_text()
+    path.write_text(edit(text))
+    assert path.read_text() != text
+    faults = template_faults(path)
+    assert any(re.search(message, found) for found in faults), faults
+
+
 @pytest.mark.parametrize("q_loads, q_n_loads", [(SMALL, LARGE), (LARGE, SMALL)])
 def test_each_output_pin_gets_the_last_load_of_its_own_tables(tmp_path, q_loads, q_n_loads):
     path = tmp_path / "outputs.lib"
@@ -268,7 +399,7 @@ def test_missing_liberty_file_is_named(tmp_path):
         read_conventions(path)
 
 
-@pytest.mark.parametrize("name", ["slew_derate_from_library", "input_threshold_pct_rise"])
+@pytest.mark.parametrize("name", ["slew_derate_from_library", "input_threshold_pct_rise", "default_input_pin_cap"])
 def test_header_without_a_needed_attribute_is_refused(tmp_path, name):
     text = shipped_header()
     lines = [line for line in text.splitlines(keepends=True) if not line.strip().startswith(name + " ")]

@@ -1,4 +1,4 @@
-"""Timing checks of sg13g2_dfrbp_1 written as the shipped cell writes them (issue 10, item 7)."""
+"""Timing checks of sg13g2_dfrbp_1 written as the shipped cell writes them."""
 from itertools import count
 import re
 import shutil
@@ -12,6 +12,7 @@ from belowrail.char.arcs import LibertyError, cell_spans, cut_library, plain
 from belowrail.char.corners import KIT_CORNERS, shipped_liberty
 from belowrail.char.liberty import CellModel, Table1D, TimingModel, write_library, DELAY_TABLES
 from belowrail.char.tables import Table
+from test_liberty import template_faults
 
 CORNER = KIT_CORNERS["typ_1p20V_25C"]
 SHIPPED = shipped_liberty(CORNER)
@@ -95,34 +96,39 @@ def shipped_cell():
     return parse_liberty(cut_library(text, cell_spans(text), CELL))
 
 
+def variables_of(library):
+    """{template: (variable_1, ...)} of a library's lu_table_templates."""
+    return {plain(group.args[0]): tuple(group[f"variable_{n}"] for n in (1, 2) if group[f"variable_{n}"] is not None)
+            for group in library.get_groups("lu_table_template")}
+
+
 def test_groups_sit_where_the_shipped_cell_puts_them(written):
     path, _, _ = written
-    ours = parse_liberty(path.read_text()).get_group("cell", CELL)
-    kit = shipped_cell().get_group("cell", CELL)
+    ours, kit = parse_liberty(path.read_text()), shipped_cell()
+    our_variables, kit_variables = variables_of(ours), variables_of(kit)
     for (pin, related, timing_type), tables in CHECKS.items():
-        mine, theirs = timing_group(ours, pin, related, timing_type), timing_group(kit, pin, related, timing_type)
+        mine = timing_group(ours.get_group("cell", CELL), pin, related, timing_type)
+        theirs = timing_group(kit.get_group("cell", CELL), pin, related, timing_type)
         assert [table.group_name for table in mine.groups] == list(tables)
         assert [table.group_name for table in theirs.groups] == list(tables)
-        # same attributes, template names and table dimensions; numbers are ours
+        # same attributes, template variables and table dimensions; numbers are ours
         assert ({attribute.name: str(attribute.value) for attribute in mine.attributes}
                 == {attribute.name: str(attribute.value) for attribute in theirs.attributes})
         for name in tables:
-            assert mine.get_group(name).args == theirs.get_group(name).args
+            assert (our_variables[plain(mine.get_group(name).args[0])]
+                    == kit_variables[plain(theirs.get_group(name).args[0])])
             assert ([attribute.name for attribute in mine.get_group(name).attributes]
                     == [attribute.name for attribute in theirs.get_group(name).attributes])
 
 
 def test_templates_are_declared_once_with_the_shipped_variables(written):
     path, _, _ = written
-    text = path.read_text()
-    library = parse_liberty(text)
-    templates = {plain(group.args[0]): group for group in library.get_groups("lu_table_template")}
-    assert [templates["CONSTRAINT_4x4"][name] for name in ("variable_1", "variable_2")] == [
-        "constrained_pin_transition", "related_pin_transition"]
-    assert templates["mpw_CONSTRAINT_4x4"]["variable_1"] == "constrained_pin_transition"
-    assert templates["mpw_CONSTRAINT_4x4"]["variable_2"] is None
-    assert text.count("lu_table_template (CONSTRAINT_4x4)") == 1
-    assert text.count("lu_table_template (mpw_CONSTRAINT_4x4)") == 1
+    assert template_faults(path) == []
+    assert variables_of(parse_liberty(path.read_text())) == {
+        "constrained_transition_4": ("constrained_pin_transition",),
+        "constrained_transition_4_x_related_transition_4": ("constrained_pin_transition", "related_pin_transition"),
+        "input_transition_5_x_output_load_5": ("input_net_transition", "total_output_net_capacitance"),
+    }
 
 
 def test_values_read_back_in_the_files_units(written):

@@ -5,10 +5,14 @@ index_2 output load (or related pin transition). Every number in a cell is ours 
 
 Timing checks (setup_rising, hold_rising, recovery_rising, removal_rising, min_pulse_width) are
 written as the shipped cell writes them: in the constrained pin's group, with its related_pin,
-sdf_edges, when and sdf_cond, the tables it lists and the template its tables name (CONSTRAINT_4x4,
-mpw_CONSTRAINT_4x4 in the kit), declared with the shipped template's variables. The template's
-variables fix the table's dimension: a min_pulse_width table of the kit is 1-D in
-constrained_pin_transition (Table1D), rise_constraint its high pulse and fall_constraint its low.
+sdf_edges, when and sdf_cond, the tables it lists, and the variables of the template its tables name
+(CONSTRAINT_4x4, mpw_CONSTRAINT_4x4 in the kit). The template's variables fix the table's dimension:
+a min_pulse_width table of the kit is 1-D in constrained_pin_transition (Table1D), rise_constraint
+its high pulse and fall_constraint its low.
+
+Every written template is named by its variables and the table's shape, variable by variable
+(input_transition_7_x_output_load_10, constrained_transition_32), and declared once, with the
+shipped variable names, only where a table names it.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -32,7 +36,7 @@ THRESHOLD_ATTRIBUTES = (
     "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
 )
 DEFAULT_ATTRIBUTES = ("default_fanout_load", "default_max_fanout", "default_cell_leakage_power",
-                      "default_leakage_power_density", "default_output_pin_cap")
+                      "default_leakage_power_density", "default_input_pin_cap", "default_output_pin_cap")
 DELAY_TABLES = ("cell_rise", "rise_transition", "cell_fall", "fall_transition")
 CONSTRAINT_TABLES = ("rise_constraint", "fall_constraint")
 KIT_PREFIX = "sg13g2_stdcell_"
@@ -179,12 +183,24 @@ VARIABLE_KIND = {
 TRANSITION_OF = {"input_net_transition": "related", "constrained_pin_transition": "pin",
                  "related_pin_transition": "related"}
 LOAD_VARIABLE = "total_output_net_capacitance"
+# template name part of each variable
+VARIABLE_LABEL = {
+    "input_net_transition": "input_transition",
+    "constrained_pin_transition": "constrained_transition",
+    "related_pin_transition": "related_transition",
+    "total_output_net_capacitance": "output_load",
+    "related_out_total_output_net_capacitance": "related_output_load",
+}
+
+
+def written_template(variables, shape):
+    """Template name of a table: each variable's label with its index length, index_1 first."""
+    return "_x_".join(f"{VARIABLE_LABEL[variable]}_{length}" for variable, length in zip(variables, shape))
 
 
 @dataclass
 class _Grid:
     """File-unit indices and values of one table, checked; one index per template variable."""
-    family: str
     template: str
     variables: tuple[str, ...]
     indices: tuple[np.ndarray, ...]
@@ -198,14 +214,12 @@ class _Grid:
         return [index[0] for name, index in zip(self.variables, self.indices) if name == variable]
 
 
-def _grid(table, name, where, units, template=None, variables=None):
-    """A checked grid; delay tables take a template named by shape, others the shipped template given."""
-    family = table_family(name)
+def _grid(table, name, where, units, template=None, variables=DELAY_VARIABLES):
+    """A checked grid on variables: delay tables on ours, a check on those of the shipped template given."""
+    table_family(name)
     values = np.asarray(table.values, float)
     index_2 = getattr(table, "index_2", None)
     indices = [np.asarray(table.index_1, float)] + ([] if index_2 is None else [np.asarray(index_2, float)])
-    if template is None:
-        variables = DELAY_VARIABLES
     unknown = [variable for variable in variables if variable not in VARIABLE_KIND]
     if unknown:
         raise LibertyError(f"{where} {name}: template {template} variable {unknown[0]} is not a transition or load")
@@ -227,9 +241,7 @@ def _grid(table, name, where, units, template=None, variables=None):
     for label, index in zip(labels, indices):
         if np.any(np.diff(index) <= 0):
             raise LibertyError(f"{where} {name}: {label} is not strictly increasing")
-    if template is None:
-        template = f"{family}_template_{'x'.join(map(str, shape))}"
-    return _Grid(family, template, tuple(variables),
+    return _Grid(written_template(variables, shape), tuple(variables),
                  tuple(units.from_si(VARIABLE_KIND[variable], index) for variable, index in zip(variables, indices)),
                  units.from_si("time", values))
 
@@ -307,7 +319,7 @@ def _plan_cell(model, shipped, units, omitted):
                                f"the shipped {sorted(arc.tables)}")
         grids = {}
         for name in arc.tables:
-            # delay tables keep a template named by shape; a check keeps the shipped cell's template
+            # a check takes the variables of the shipped cell's template
             template = () if arc.kind == "delay" else _shipped_template(arc, name, templates, variables,
                                                                           shipped, where)
             grids[name] = _grid(timing.tables[name], name, f"{where} {arc}", units, *template)
@@ -456,11 +468,7 @@ def _header_lines(corner, conventions, plans, generator):
         f"  default_operating_conditions : {corner.name};",
     ]
     # each template once; the tables carry their own indices, so a template states only its variables
-    templates = {}
-    for grid in grids:
-        if templates.setdefault(grid.template, grid.variables) != grid.variables:
-            raise LibertyError(f"{corner.library}: template {grid.template} is given variables "
-                               f"{templates[grid.template]} and {grid.variables}")
+    templates = {grid.template: grid.variables for grid in grids}
     for template, variables in sorted(templates.items()):
         lines += [f"  lu_table_template ({template}) {{",
                   *[f"    variable_{n} : {variable};" for n, variable in enumerate(variables, 1)],

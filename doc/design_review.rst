@@ -5,11 +5,13 @@ This table keeps every failing case found by a review of the plan or of a landin
 the fix (or the reason there is none) and the test or run that covers it. A case whose part is not
 built yet is open and has a row in ``signoff/pending``.
 
-The rows come from three sources. R1 to R12 are the first review of the plan, S1 to S5 its second
-review (threshold corners, timing checks, CI sample and release libraries), and I6-1 to I6-4 the cases
-of issue 6. I8-1 to I8-12 are the defects that issue 8 found by running the first landing as a user
-would: a routed block's OpenRCX SPEF, an audit of the written Liberty and a mutation run over the
-product code. I9-1 onwards were found while building issue 9 (threshold, corners, release).
+The rows come from several sources. R1 to R12 are the first review of the plan, S1 to S5 its second
+review (threshold corners, timing checks, CI sample and release libraries), and I6-1 to I6-4 the plan's
+open cases on the clock gate, sigma tables, the cell and net split and coupled lines. I8-1 to I8-12 are
+the defects found by running the first landing as a user would: a routed block's OpenRCX SPEF, an
+audit of the written Liberty and a mutation run over the product code. The I9 rows were found while
+building the threshold sweep, the corners and release batch 1, and the I10 rows while building the
+timing checks of sg13g2_dfrbp_1. R2-1 to R2-18 are the second review of the landed project.
 
 Plan review
 -----------
@@ -151,7 +153,7 @@ Second plan review
      - The step study: ``delay.choose_step``, ``tests/test_corners.py`` (agreement bounds, the cap
        chosen in both orders), ``tests/test_delay.py::test_step_cap_applies_only_where_shorter_than_the_edge_rule``,
        the study tables in ``reports/char-tt_0p44V_m40C.md`` and ``reports/char-tt_0p30V_125C.md``.
-       The noise floor of the timing checks (issue 10) searches one setup point again with reltol
+       The noise floor of the timing checks searches one setup point again with reltol
        1e-4 and 1e-5, the step halved and the time origin shifted (``checks.measure_floor``): 0.032 ps
        at typ_1p20V_25C and 0.507 ps at tt_0p60V_m40C (``reports/char-*.md``), under 2 ps.
    * - S3
@@ -186,8 +188,8 @@ Second plan review
      - ``flow.corner_factor``; ``tests/test_corners.py`` (a factor cell without a netlist is named);
        release batch 1 built sg13g2_dfrbp_1 alone with the scale taken over all five cells
 
-Issue 6
--------
+Open cases of the plan
+----------------------
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +206,7 @@ Issue 6
        the same criterion) accepts the offset. The latch's closing edge launches no output edge
        either.
      - high
-     - The criterion is built and serves sg13g2_dfrbp_1's checks (issue 10): ``criterion.judge``
+     - The criterion is built and serves sg13g2_dfrbp_1's checks: ``criterion.judge``
        fails a held output whose peak excursion over the whole window (``peak_`` and ``trough_``
        from the settled start to the end of the run) reaches a tenth of the supply, even where it
        ends at the right value. The search and the independent check both call it; removal_rising,
@@ -239,8 +241,8 @@ Issue 6
        N = 100. Read in step, they peak at 5 and 11 at every N.
      - ``tests/test_mpr_awe.py`` (frontier peak equal for N = 10, 100, 1,000 and 10^4)
 
-Issue 8
--------
+First review of the landed project
+----------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -407,8 +409,8 @@ Issue 8
      - Open. The cause is not found yet. The check's input should not move with refinement either.
      - ``tests/test_mpr_check.py::test_long_chain_driver_node_at_a_faster_input`` (strict xfail)
 
-Issue 9
--------
+Threshold, corners and release batch 1
+--------------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -466,7 +468,7 @@ Issue 9
        at most 1.86%; with the halving the study chose 12.5 ps, about three times the cost of that
        corner's decks, which the CI budget does not hold.
      - medium
-     - Open. The study runs at the threshold corners only, as issue 9 asks, and tt_0p60V_m40C keeps
+     - Open. The study runs at the threshold corners only, and tt_0p60V_m40C keeps
        the edge rule and its library as before. The step error there is under 1% of a transition
        (about 1.3 ps), inside the 2% or 1 ps refinement bound and signoff's 5% or 2 ps, which its arcs
        check passes. The pilot's coarse edge estimate sets that rule's step (the pilot runs at a
@@ -492,8 +494,8 @@ Issue 9
        node (0.6 V: 5% on CLK->Q_N against a bare preset) is the first suspect.
      - ``signoff run signoff/release.toml`` (``reports/release.md``)
 
-Issue 10
---------
+Timing checks of sg13g2_dfrbp_1
+-------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -569,3 +571,107 @@ Issue 10
      - ``tests/test_checks.py::test_the_bracket_floor_is_the_searchs_until_a_fortieth_of_the_delay_passes_it``,
        ``::test_the_bracket_floor_follows_the_slower_case_in_either_order``;
        ``belowrail:miss:tt_0p60V_m40C:dfrbp_1-hold-fall``
+
+Second review of the landed project
+-----------------------------------
+
+The review ran the landed project as a user would: a routed block's OpenRCX SPEF (501 nets), ten SPEF
+files from a timing tool's public test suite, a mutation draw over the product code (seed 20261227, 11
+of 12 mutants killed), a clean-clone CI run, an audit of the written Liberty with separately written
+ngspice decks, and a reading of the package's import graph. Neither the routed block nor the test-suite
+files are in the repository, so each case below has a case of our own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - R2-1
+     - A coupling entry whose far node (``*32082:5``) is missing from ``*NAME_MAP`` refused the whole
+       net, where OpenSTA 3.1.0 prints Warning 1645 and adds the capacitance to the net's own node.
+     - medium
+     - The entry is read grounded at the net's node, with a warning naming the file and line. A
+       resistor, a ground capacitor or a ``*CONN`` pin with an unmapped index is still refused, and so
+       is a coupling whose known node is not the net's. OpenSTA's reading was taken from its SPEF
+       reader's source (``parasitics/SpefReader.cc``) and from runs of ``sta`` on the case: 9.60 fF of
+       wire with the couplings grounded, 8.60 fF with them dropped. The OpenSTA check of ``reduce
+       --check`` writes such a coupling grounded in the full SPEF it times.
+     - ``tests/test_mpr_reader_cases.py::test_unmapped_coupling_is_grounded_with_a_warning``,
+       ``::test_reduce_command_warns_and_writes_the_grounded_coupling``,
+       ``::test_opensta_grounds_the_unmapped_coupling_as_we_read_it``,
+       ``::test_unmapped_name_still_refused_where_no_node_of_the_net_holds_it``,
+       ``tests/test_mpr_opensta.py::test_unmapped_coupling_is_timed_grounded_without_warning``;
+       ``tests/cases/reader_unmapped_coupling.spef``
+   * - R2-2
+     - A ``*I`` entry naming a port was refused as "instance pin out1 has no ':'".
+     - low
+     - The message says that a ``*I`` entry is instance:pin and that a port goes in ``*P``.
+     - ``tests/test_mpr_spef.py::test_bad_input_names_file_and_line[port given as *I]``
+   * - R2-3
+     - An empty or blank SPEF file was refused with "*D_NET where *SPEF is due".
+     - low
+     - The file is named empty, and a file of blank or comment lines says so with their count.
+     - ``tests/test_mpr_spef.py::test_empty_file_is_named_empty``,
+       ``::test_header_without_nets_is_not_empty``
+   * - R2-4
+     - The summary line of ``reduce -o`` counted the written nets only, so refused nets went unseen.
+     - medium
+     - The line counts nets written, kept as they are and refused (by the reader or the writer); the
+       exit status stays 1 while any net is refused.
+     - ``tests/test_mpr_reduce_command.py::test_summary_counts_written_kept_and_refused_nets``
+   * - R2-5
+     - A net with no driver printed its header twice and its failure three times.
+     - low
+     - The header is printed once, and each net and cause gets one ``failed:`` line naming the steps
+       it misses.
+     - ``tests/test_mpr_reduce_command.py::test_net_without_driver_is_named_once``,
+       ``::test_failures_of_other_causes_keep_their_lines``
+   * - R2-6
+     - With ``--pin-caps`` the ``*R_NET`` line kept the wire's total (4 fF on net_fanout4) while its pi
+       held 13.8 fF.
+     - low
+     - The total is taken after the pins are folded in.
+     - ``tests/test_mpr_reduce_command.py::test_pin_caps_r_net_total_is_what_the_net_holds``
+   * - R2-7
+     - ``--form rnet`` wrote ``*R_NET`` without a word of OpenSTA 3.1.0 keeping it for the rising edge at
+       max only.
+     - medium
+     - One warning line whenever an ``*R_NET`` is written, naming ``belowrail:miss:rnet-opensta`` and its
+       measured error.
+     - ``tests/test_mpr_reduce_command.py::test_r_net_form_warns_of_opensta_once``
+   * - R2-8
+     - ``reduce --awe`` on the routed block took 6.0 s against 1.23 s without it; the Padé step-time
+       slew row took 3.76 of 8.4 s. On the benchmark's 500 routed-like nets it was 4.85 times the plain
+       run.
+     - medium
+     - Step times come from the response itself (closed form for one pole, a bracketed Newton solve
+       for two) in place of a 40,001-point grid, and the two-pole fit solves its 2 x 2 system in
+       closed form. The R8 order rules are unchanged. The step times equal a dense evaluation within
+       1e-11; the grid was off by up to 8.5e-4 of a step time, so printed slews move in their last
+       digits. ``--awe`` now takes 1.59 times the plain run (``reports/bench-mpr.md``).
+     - ``tests/test_mpr_pade.py::test_step_times_equal_a_dense_evaluation``,
+       ``::test_two_pole_fits_give_back_their_four_moments``,
+       ``::test_step_levels_outside_zero_to_one_fail``; ``benchmarks/bench_mpr.py --cases routed``
+   * - R2-9
+     - The tree form kept every node of the routed block: every chain was cut into eight sections at
+       existing nodes, so a chain of eight resistors or fewer kept them all (count8 as routed: 390 of
+       390 nodes).
+     - medium
+     - A chain of resistance R and inner capacitance C gets the fewest sections whose own R C is at
+       most 1 ps, at most ``--sections`` (7 by default, the fewest with which net_chain's tree holds
+       5% or 2 ps in OpenSTA; 6 missed by 5.94%). count8 as routed now keeps 361 of 390 nodes and 262
+       of 291 resistors, with every setup and hold slack equal to 0.1 ps. The summary gives the counts
+       before and after.
+     - ``tests/test_mpr_spef_write.py::test_sections_a_chain_by_its_own_time``,
+       ``::test_routed_chain_keeps_no_inner_node``; ``make reduce-check``
+   * - R2-10
+     - A mutant that cut Q_N from ``run_history``'s node list survived, because every test replaced
+       ``run_history``.
+     - medium
+     - A test runs the real ``run_history`` with a fake pool and checks that both outputs, at opposite
+       rails, reach every ``.ic`` card.
+     - ``tests/test_delay.py::test_history_levels_hold_both_outputs_at_opposite_rails``

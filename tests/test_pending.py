@@ -19,14 +19,14 @@ def test_accuracy_rows_are_found(tmp_path):
                     "ci:reference  median 11%\n"
                     "belowrail:gate:sigma-a-b  18%\n"
                     "ci:liberty:sg13g2_dfrbp_1/tt_0p60V_m40C/present  left out: CLK->Q misses\n"
-                    "belowrail:unbuilt:mpr-core  issue 3\n")
+                    "belowrail:unbuilt:mpr-core  the elimination is not written yet\n")
     found = [key for key, _ in pending.accuracy_rows(pending.read(path))]
     assert found == ["ci:arcs:sg13g2_dfrbp_1/tt_0p60V_m40C", "ci:reference", "belowrail:gate:sigma-a-b"]
 
 
 def test_garbled_row_fails_with_its_line(tmp_path):
     path = tmp_path / "pending"
-    path.write_text("# comment\nbelowrail:unbuilt:mpr-core  issue 3\nno key here\n")
+    path.write_text("# comment\nbelowrail:unbuilt:mpr-core  the elimination is not written yet\nno key here\n")
     with pytest.raises(pending.PendingError, match="pending:3"):
         pending.read(path)
 

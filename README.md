@@ -146,7 +146,8 @@ sparse MNA solve of the same net. It exits non-zero past 1e-9 relative. Nets nam
 live frontier stays a few nodes wide whatever the length. At a pin with no DC path from the driver
 (the victim's far end of coupled lines) m1 is compared to the largest |m1| instead. The test nets
 are written by `tests/cases/make_nets.py`, and `benchmarks/bench_mpr.py` measures time and memory
-against AWE (`reports/bench-mpr.md`).
+against AWE, and the reduce command's time with and without `--awe` on 500 routed-like nets
+(`--cases routed`), in `reports/bench-mpr.md`.
 
 The reduced net is written in three forms. `belowrail/mpr/realise.py` gives the exact ngspice
 subcircuit, passive by its positive semidefinite G, C and L, with series R-L branches where series
@@ -161,25 +162,33 @@ the same bound, and OpenSTA's own error against ngspice is printed beside it. `-
 the two. `make reduce-check` runs both on every test net and is part of the CI sample.
 
 A long chain reaches the exact subcircuit as several short segments: the branch nodes and the chain
-cut points of the tree form (eight pi sections a chain) are kept as internal terminals, so each
+points that cut every chain into eight segments of equal resistance are kept as internal terminals, so each
 segment is exact to four moments. With the pins alone kept, four moments missed the driver node of
 net_chain (5 kohm, 2 pF) by 10% behind 1 kohm and by 6% behind sg13g2_buf_16.
 `python -m belowrail.mpr.report` writes `reports/reduction.md`, a row per test net and corner.
 
 `-o OUT.spef` writes the reduced SPEF of every net of the file. The default `--form tree` writes tree
-`*D_NET` with eight pi sections a chain (`--sections N` to change), and `--form rnet` writes `*R_NET`.
+`*D_NET`. Each chain becomes the fewest pi sections whose own R C is at most 1 ps, and at most
+`--sections` of them (7 by default, the fewest with which OpenSTA's tree of net_chain holds 5% or 2 ps
+of its full SPEF, where 6 missed by 5.94%), so a routed net's short chains become one section each.
+`--form rnet` writes `*R_NET`, and the command then prints one warning line with OpenSTA's measured
+error on that form (`belowrail:miss:rnet-opensta`).
 An `*R_NET` names its driving cell, so in that form a net driven by a port is written as a tree
 `*D_NET` after a comment line saying why, and the summary counts such nets. OpenSTA 3.1.0 keeps an
 `*R_NET` for the rising edge at max only, and it drops one whose pi holds less capacitance than the
-load pins. `--pin-caps LIBERTY` folds the load pins' rising capacitance into each pi and Elmore delay,
-as OpenSTA's own reduction does (the design document Net reduction gives the case). `--subckt OUT.sp` writes
+load pins. `--pin-caps LIBERTY` folds the load pins' rising capacitance into each pi, its Elmore delay and
+the `*R_NET` line's total capacitance, as OpenSTA's own reduction does (the design document Net reduction gives the case). `--subckt OUT.sp` writes
 one ngspice subcircuit per net or `--couple` group, with a port per pin in `*CONN` order. Each is the
 exact realisation, or the net itself where the realisation has no fewer elements, and the summary
 counts those. OpenSTA reads both SPEF forms of `tests/cases/net_three_nets.spef` (a net driven by a
 port and two driven by cells) without a warning. A net with an error in the file is left out, and the
 others are reduced and written. The command prints `refused: NET: FILE:LINE: message` for each such
-net, a `failed:` line for a net that a form cannot hold (a loop of resistors has no tree), and exits
-non-zero.
+net, one `failed:` line for a net that a form cannot hold (a loop of resistors has no tree) naming
+every step that it misses, and exits non-zero. The `wrote` line counts the nets written, those kept
+as they are (no node dropped) and those refused, and gives the tree nets' resistors, capacitors and
+nodes before and after. A coupling capacitor whose far node is an index that `*NAME_MAP` lacks is
+read grounded at the net's own node, as OpenSTA 3.1.0 reads it after its Warning 1645, and the
+command prints a `warning: FILE:LINE:` line for it.
 
 ## Layout
 

@@ -40,7 +40,7 @@ functional failure, and no arc was left out. Every midpoint of the final grids i
 Sign-off: `signoff run signoff/release.toml` on the committed libraries, in the project checkout after they were
 copied there (signoff 1.6c, cores 5 to 7, 22 s): `SIGNOFF PASS release: 4 passed; not applicable:
 reference, spec, rebuilt, goals, faults`. The kit ships no cell at either corner, so there is no
-reference median; signoff notes that the library leaves out setup and hold of D (the next issue). Its
+reference median; signoff notes that the library leaves out setup and hold of D (not built at that corner then). Its
 arcs check passed 54 of 54 items. The largest difference from its ngspice, taken against the slowest
 side state, was 2.65% (2,284 ps) at tt_0p44V_m40C, CLK->Q rise between grid points (19.35 ns input,
 31.2 fF), and 1.60% (2,657 ps) at tt_0p30V_125C, RESET_B->Q fall (85.64 ns, 108 fF). The bound is 5%.
@@ -75,3 +75,13 @@ JOBS=7` in a clean worktree on cores 1 to 7: 14,757 decks, 19,604 DUT-transients
 tables are left out with budgets of 50.3 to 124.4 ps (signoff/pending), hold of D falling now with a
 measured one (67.0 ps). The wider floor costs about 1.2 DUT-transients more per value there. This run's
 library is the committed one.
+
+## Batch 3: batch 1 built again with the written templates named by shape
+
+The template names and `default_input_pin_cap` of the Liberty writer changed (design review R2-15), so
+every committed library is built again. This batch is batch 1's cells and corners at commit `30fd101`.
+
+Expected, written before the batch. No code that sets a value changed since batch 1 (the step study
+chooses the cap at these corners), so the same decks run: about 4,726 DUT-transients and 23,400
+core-seconds, and the libraries' values equal batch 1's. On five cores (tt_0p44V_m40C with 3 jobs,
+tt_0p30V_125C with 2) that is about 90 minutes.

@@ -122,9 +122,9 @@ cap (ns)   worst difference from 0.05 ns     agrees  core-seconds per transient
 0.05       0                                 yes     16.7
 =========  ================================  ======  ============================
 
-The study chose 0.2 ns. The other corners keep the edge rule. At tt_0p60V_m40C that leaves a
-measured error of 0.6% on the fastest rise transition of Q, which stands open in the design review
-(I9-5).
+The study chose 0.2 ns. The other corners keep the edge rule. At tt_0p60V_m40C that leaves an
+error of up to 3.0% on a transition against the study's 12.5 ps library, and at typ_1p20V_25C up to
+7.9% (1.63 ps) against a 0.25 ps step, which stand open in the design review (R2-12).
 
 The check decks take their step from the edge rule at each point, a sixth of the fastest of the
 two input transitions and Q's slew, or a fiftieth of tcq_long where that is less, with no cap from

@@ -296,7 +296,7 @@ First review of the landed project
      - ``tests/test_mpr_spef.py::test_missing_file_is_a_spef_error``,
        ``::test_reduce_command_names_a_missing_file``
    * - I8-6a
-     - ``/* ... */`` comments were refused ("unknown header line '/* u1y *32069 _032068_ */'").
+     - ``/* ... */`` comments were refused (``unknown header line '/* u1y *32069 _032068_ */'``).
      - medium
      - Block comments on one line and over several, in the header and in a net, read as OpenSTA's
        scanner reads them. The writer's header and ``*CONN`` attributes use the same reading.
@@ -468,11 +468,11 @@ Threshold, corners and release batch 1
        at most 1.86%; with the halving the study chose 12.5 ps, about three times the cost of that
        corner's decks, which the CI budget does not hold.
      - medium
-     - Open. The study runs at the threshold corners only, and tt_0p60V_m40C keeps
-       the edge rule and its library as before. The step error there is under 1% of a transition
-       (about 1.3 ps), inside the 2% or 1 ps refinement bound and signoff's 5% or 2 ps, which its arcs
-       check passes. The pilot's coarse edge estimate sets that rule's step (the pilot runs at a
-       fiftieth of its window), so a fix starts there.
+     - Measured again in R2-12, which stays open. The study runs at the threshold corners only, and
+       tt_0p60V_m40C keeps the edge rule and its library as before. The error this row first gave
+       (under 1% at one point) was too small: against the study's library it reaches 3.0% on a
+       transition table, and at that point the rule's step is set by the run's window, not by the
+       pilot's edge estimate.
      - ``tests/test_char_flow.py::test_step_study_runs_at_the_threshold_corners_only``; the
        measurements above are from the study decks of the two runs named
    * - I9-6
@@ -490,7 +490,7 @@ Threshold, corners and release batch 1
        difference lies in the state before the edge or in the step. The other corners' grid points
        agree within 1.6%.
      - low
-     - Open. Within the 5% bound; the cause was not looked for. The history run that seeds every
+     - Found in R2-11: the load on Q_N. Within the 5% bound. The history run that seeds every
        node (0.6 V: 5% on CLK->Q_N against a bare preset) is the first suspect.
      - ``signoff run signoff/release.toml`` (``reports/release.md``)
 
@@ -612,7 +612,7 @@ files are in the repository, so each case below has a case of our own.
      - The message says that a ``*I`` entry is instance:pin and that a port goes in ``*P``.
      - ``tests/test_mpr_spef.py::test_bad_input_names_file_and_line[port given as *I]``
    * - R2-3
-     - An empty or blank SPEF file was refused with "*D_NET where *SPEF is due".
+     - An empty or blank SPEF file was refused with ``*D_NET where *SPEF is due``.
      - low
      - The file is named empty, and a file of blank or comment lines says so with their count.
      - ``tests/test_mpr_spef.py::test_empty_file_is_named_empty``,
@@ -675,3 +675,103 @@ files are in the repository, so each case below has a case of our own.
      - A test runs the real ``run_history`` with a fake pool and checks that both outputs, at opposite
        rails, reach every ``.ic`` card.
      - ``tests/test_delay.py::test_history_levels_hold_both_outputs_at_opposite_rails``
+   * - R2-11
+     - Design review I9-7: at tt_0p44V_m40C sg13g2_dfrbp_1's CLK->Q fall at a grid point (58.46 ns,
+       12.2 fF) reads 137.08 ns against signoff's 133.69 ns (+2.53%); at the three corners that signoff
+       simulates, our CLK->Q delays run 0.4 to 2.6% above its figures.
+     - low
+     - The cause is the load on the other output. Our clock deck leaves Q_N open, and with 12.2 fF on
+       Q_N as well it gives 133.57 ns; so loaded, our decks come within 0.15% of signoff at all 12
+       CLK->Q delay points it simulates. Neither the state nor the step is the cause: caps of 0.2,
+       0.1 and 0.05 ns all give 137.077 ns, a bare preset of the storage nodes gives 131.63 ns, and a
+       third deck that clocks the state in and times the edge in one transient gives 137.06 ns. A load
+       on Q_N only shortens CLK->Q, so the open output is the slower case and that of an unused Q_N,
+       and the tables keep it. The delay falls as D stands longer before the edge (135.70 ns after
+       10 us, 133.58 ns after 100 us) while an internal node between two off transistors leaks back;
+       the history run's 1.3 us is at the slow end of that.
+     - ``tests/test_delay.py::test_clock_deck_loads_only_the_measured_output``; ``signoff run
+       signoff/release.toml`` (arcs)
+   * - R2-12
+     - Design review I9-5: at tt_0p60V_m40C the edge rule is not converged. The CI sample differs from
+       a library built with the step study's 12.5 ps cap by up to 3.01% (14.7 ps, Q rise_transition at
+       9.035 ns, 1 fF), delays by at most 0.55%. At typ_1p20V_25C Q's transitions read up to 7.9%
+       (1.63 ps) above a 0.25 ps step (CLK->Q rise_transition at 2.507 ns, 1 fF). Both are past the
+       refinement's 2% or 1 ps and inside signoff's 5% or 2 ps.
+     - medium
+     - Open, with the measured reason. On two cores the study costs 4,756 core-seconds and 2,455 s
+       at tt_0p60V_m40C against 804 and 419 s for the rule, which would take CI to about 57 minutes
+       (``reports/ci-budget.md``); the timing checks, whose decks use the same rule, would cost as
+       much more in their release batch. At that point the rule's step is set by the run's window,
+       not by the pilot's edge estimate, and a sixth of the true fastest edge (35 ps) lies between
+       the study's 50 and 25 ps runs, both of which miss its 0.2%, so a better estimate alone would
+       not converge it. A fixed 25 ps cap came within 0.21% of the study at 2,319 core-seconds; it is
+       not taken, because no study chose it.
+     - ``belowrail:miss:edge-rule-step``;
+       ``tests/test_char_flow.py::test_step_study_runs_at_the_threshold_corners_only``
+   * - R2-13
+     - signoff's point between the grid of sg13g2_dfrbp_1's RESET_B->Q fall_transition read 28.92 ps
+       in our table at typ_1p20V_25C (407.2 ps, 5.2 fF) against 27.56 and 26.25 ps for the two side
+       states (+4.92%, 1.36 ps), and 323.4 ps at tt_0p60V_m40C against 333.3 and 303.1 ps.
+     - low
+     - Not a miss of the refinement. The point is a centre of our final grid in both axes, where
+       each side state's own bilinear value is within 1.4% of its simulation and the table within
+       0.7% of the slowest state. The slew table takes a different side state from its delay, which
+       signoff's rule allows. The difference is the decks': signoff loads Q_N like Q, and our reset
+       deck leaves the other output open. With Q_N loaded and a converged step our deck gives 27.44
+       and 26.12 ps, and 332.0 and 302.6 ps, within 0.5% of signoff. At typ_1p20V_25C the edge rule's
+       step adds 0.66 ps of the 1.36 ps (R2-12).
+     - ``tests/test_delay.py::test_reset_deck_loads_only_the_measured_output``; probe decks of every
+       side state at both points, run at ``04f35b9`` (scripts not kept)
+   * - R2-14
+     - ``char`` ended in a traceback on an unknown corner, a missing library folder or a truncated
+       Liberty file; ``python -m belowrail --help`` did not list ``reduce``; ``--jobs 0`` meant every
+       processor, and the default counted the machine's processors, not those the process may run on
+       (8 ngspice runs on 2 cores under ``taskset -c 0,1``).
+     - medium
+     - Every corner is looked up before the first run, and the project's errors end ``char`` and
+       ``vth`` with one line on stderr and exit status 2. ``reduce`` is listed with its purpose and
+       keeps its own parser. ``--jobs`` and ``BELOWRAIL_JOBS`` below 1 are refused, and the default is
+       the process's CPU affinity set.
+     - ``tests/test_command_line.py``
+   * - R2-15
+     - Template names said the wrong shape: check tables of 9 x 8 to 7 x 6 points sat under
+       ``CONSTRAINT_4x4`` and pulse-width tables of 4 to 32 points under ``mpw_CONSTRAINT_4x4``; the
+       delay templates' names matched their shapes but not their variables. The header lacked
+       ``default_input_pin_cap``.
+     - low
+     - Each written template is named by its variables and shape (``input_transition_7_x_output_load_10``,
+       ``constrained_transition_9_x_related_transition_8``), declared once, and only where a table
+       uses it; its body keeps the shipped variable names. ``default_input_pin_cap`` is carried from
+       the shipped header. Every committed library was built again with the new writer.
+     - ``tests/test_liberty.py::test_templates_say_the_tables_variables_and_shape``,
+       ``::test_the_template_rule_finds_each_fault``, ``::test_default_input_pin_cap_is_the_shipped_headers``,
+       ``::test_committed_libraries_keep_the_template_rule``,
+       ``tests/test_check_tables.py::test_each_shape_of_check_table_has_its_own_template``
+   * - R2-16
+     - ``char/checks.py`` imported 19 names from the setup pilot ``char/constraint.py``, which imported
+       ``char/flow.py``, which imported ``checks`` inside a function: an import circle, and the
+       product's check code rested on a pilot.
+     - medium
+     - The check constants, the noise-floor variants and the deck pieces are in ``checks.py``, the
+       prediction in ``search.py``, ``commit`` in ``provenance.py`` and ``thresholds_of`` in
+       ``thresholds.py``; ``flow`` imports ``checks`` at its top. The pilot, its deck and its own tests
+       are removed; ``reports/constraint-pilot.md`` names the commit that holds them. The tests of
+       what the product kept moved with it, and the long-offset reference gained its own.
+     - ``tests/test_import_cycles.py::test_no_module_of_belowrail_is_in_an_import_cycle``,
+       ``::test_every_module_imports``
+   * - R2-17
+     - Code, tests and reports cited work items by their numbers where the reason or a review row
+       belongs.
+     - low
+     - Each citation now states the reason or names the review row; the review table's sections are
+       named for their subjects.
+     - ``tests/test_citations.py``
+   * - R2-18
+     - The characteriser had no design note, and its module headers carried the design instead
+       (constraint.py 61 lines, checks.py 44, criterion.py 30, search.py 23, series.py 29).
+     - low
+     - ``doc/characterisation.rst`` gives the decks and side states, the step, the pass criterion, the
+       search, refinement and the independent check, each with a worked example from a committed
+       report, and where the code differs from the plan. Each module header is one line, and the
+       formulas sit in the docstrings of the functions that compute them.
+     - ``doc/characterisation.rst``; no unit test

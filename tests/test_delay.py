@@ -1,5 +1,6 @@
 from pathlib import Path
 import math
+import re
 
 import numpy as np
 import pytest
@@ -100,6 +101,51 @@ def _netlist():
     path = Path("build/extracted/sg13g2_dfrbp_1.spice").resolve()
     assert path.is_file(), "the extracted netlist is missing: `make test` extracts it first"
     return path
+
+
+class _SettledPool:
+    """A history run with no ngspice: outputs stay at their .ic rails, inner nodes at a quarter of the supply."""
+
+    def __init__(self, vdd):
+        self.vdd = vdd
+        self.decks = []
+
+    def map(self, runs, title=""):
+        found = []
+        for _, deck, _ in runs:
+            self.decks.append(deck)
+            stored = {number: float(level) for number, level in re.findall(r"v\(q(\d+)\)=\{(\d)\*vdd\}", deck)}
+            values = {}
+            for name in delay.spice.measure_names(deck):
+                number, node = re.fullmatch(r"h(\d+)_(\w+)", name).groups()
+                q = stored[number]
+                values[name] = {"q": q, "q_n": 1 - q}.get(node, 0.25) * self.vdd
+            found.append(values)
+        return found
+
+
+@pytest.mark.parametrize("name", ["clock", "reset"])
+def test_history_levels_hold_both_outputs_at_opposite_rails(tmp_path, name):
+    # R2-10: the .ic of every DUT takes Q and Q_N from the history run, so both must be measured
+    where = corner("typ_1p20V_25C")
+    pool = _SettledPool(where.vdd)
+    bench = delay.Bench("sg13g2_dfrbp_1", where, _netlist(), delay.Thresholds(), tmp_path, pool)
+    group = delay.GROUPS[name]
+    states = delay.run_history(bench, group, 0.1e-9, 1e-9)
+    assert len(pool.decks) == 1
+    assert set(states) == {preset[1:3] + preset[5:7] for side in group.sides for preset in side.presets}
+    for (q, *_), levels in states.items():
+        assert levels["Q"] == pytest.approx(q * where.vdd) and levels["Q_N"] == pytest.approx((1 - q) * where.vdd)
+
+    bench.history[group.name] = states
+    for side in group.sides:
+        for preset in side.presets:
+            instance, q, _, q_node, qn_node, *_ = preset
+            card = delay._preset(bench, group, preset)
+            levels = dict(item.split("=") for item in card.split()[1:])
+            assert float(levels[f"v({q_node})"]) == pytest.approx(q * where.vdd)
+            assert float(levels[f"v({qn_node})"]) == pytest.approx((1 - q) * where.vdd)
+            assert f"v({instance}.q)" not in levels and f"v({instance}.q_n)" not in levels
 
 
 def _fake_runs(surface):
@@ -309,3 +355,22 @@ def test_step_study_that_never_agrees_fails(monkeypatch):
     with pytest.raises(delay.spice.SpiceError, match="no two caps that agree down to 6.25 ps"):
         delay.choose_step(_StudyBench(), group, group.sides, (1e-9, 1e-15), None)
     assert len(made) == len(delay.STEP_CANDIDATES) + delay.STEP_HALVINGS
+
+
+def test_clock_deck_loads_only_the_measured_output():
+    # a load on the other output shortens the measured delay by up to 2.6% (design review R2-11), so
+    # the tables are the open case, the longest delay, and a change of that changes every clock table
+    text = (Path(delay.spice.DECKS) / "clock_to_q.sp").read_text()
+    loaded = {line.split()[1] for line in text.splitlines() if re.match(r"c\w*\s", line, re.I)}
+    assert loaded == {"qr", "qf", "nr", "nf"}
+    wired = {line.split()[0]: line.split()[1:3] for line in text.splitlines() if re.match(r"x\w*\s", line, re.I)}
+    assert wired == {"xqr": ["qr", "qr_n"], "xqf": ["qf", "qf_n"], "xnr": ["nr_q", "nr"], "xnf": ["nf_q", "nf"]}
+
+
+def test_reset_deck_loads_only_the_measured_output():
+    # the other output open, as in the clock deck: 2.4 fF there moved Q's clear edge 3.9% at 0.6 V (R2-13)
+    text = (Path(delay.spice.DECKS) / "reset.sp").read_text()
+    loaded = {line.split()[1] for line in text.splitlines() if re.match(r"c\w*\s", line, re.I)}
+    assert loaded == {"q", "n"}
+    wired = {line.split()[0]: line.split()[1:3] for line in text.splitlines() if re.match(r"x\w*\s", line, re.I)}
+    assert wired == {"xq": ["q", "q_n"], "xn": ["n_q", "n"]}

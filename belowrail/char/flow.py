@@ -110,12 +110,12 @@ def characterise(cell, corner_name, netlist, folder, pool, factor, with_checks=F
     loads = units.to_si("capacitance", kit_loads)
     bench = delay.Bench(cell, target, netlist, thresholds_of(conventions), folder, pool)
     if target.name not in [item.name for item in threshold_corners()]:
-        # The step study is run where the issue that brought it asks, at the threshold corners. At
-        # tt_0p60V_m40C it would cap the delay decks at 12.5 ps (a transition 1% off at the edge rule's
-        # 55.6 ps), about three times the CI sample's cost there; that corner keeps the edge rule,
-        # and the miss stands open in the design review (I9-5).
+        # The step study runs at the threshold corners only. At tt_0p60V_m40C it caps the delay decks
+        # at 12.5 ps, where the edge rule leaves a transition 3% off, at 5.9 times the rule's cost
+        # there (about 57 min of CI on two cores), so this corner keeps the rule and the miss stands
+        # open (design review R2-12).
         bench.step_study = {"skipped": "the step study runs at the threshold corners only; this corner keeps the "
-                                       "edge rule (design review I9-5)"}
+                                       "edge rule (design review R2-12)"}
     result = CornerResult(target, cell, factor)
     for name in delay.CELL_GROUPS[cell]:
         result.groups[name] = delay.characterise_group(bench, delay.GROUPS[name], transitions, loads)

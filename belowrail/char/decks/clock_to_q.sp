@@ -9,7 +9,10 @@ vone one 0 {vdd}
 vzero zero 0 0
 vclk clk 0 pwl(0 0 ${t_start} 0 ${t_end} {vdd})
 
-* output Q loaded
+* output Q loaded, Q_N open. A load on Q_N shortens CLK->Q (tt_0p44V_m40C, 58.46 ns, 12.2 fF: fall
+* 137.08 ns with Q_N open, 133.57 ns with 12.2 fF on Q_N), so open gives the longest delay and is
+* the case of an unused Q_N. The edge can lengthen instead (tt_0p60V_m40C, 13.42 ns, 2.4 fF: rise
+* transition 265.7 ps open, 274.4 ps with 2.4 fF on Q_N); design review R2-11
 xqr qr qr_n clk one reset_b vdd vss ${cell}
 xqf qf qf_n clk zero reset_b vdd vss ${cell}
 cqr qr 0 ${load}

@@ -8,7 +8,10 @@ vone one 0 {vdd}
 vzero zero 0 0
 vreset reset_b 0 pwl(0 {vdd} ${t_start} {vdd} ${t_end} 0)
 
-* Q loaded for clear, Q_N loaded for preset
+* Q loaded for clear, Q_N loaded for preset, the other output open as in clock_to_q.sp. A load on
+* the other output shortens this delay but can lengthen its edge (tt_0p60V_m40C, 3.549 ns, 2.4 fF,
+* CLK low: clear fall_transition 319.6 ps with Q_N open, 332.0 ps with 2.4 fF on Q_N, cell_fall
+* 7.14 against 7.05 ns); design review R2-13
 xq q q_n ${clock} ${data} reset_b vdd vss ${cell}
 xn n_q n ${clock} ${data} reset_b vdd vss ${cell}
 cq q 0 ${load}

@@ -67,7 +67,9 @@ the shipped Liberty of the nearest kit corner, and so do the cells' pins, functi
 The numbers are all ours, area aside.
 
 Each table point is one deck (`belowrail/char/decks/*.sp`). The input is a straight ramp, and every DUT
-has its own `.meas` and a final-state check. The DUTs start from `.ic` values of every internal node,
+has its own `.meas` and a final-state check. The output that a deck does not measure is left open, the case of an
+unused output: a load on it shortens the measured delay but can lengthen its edge (design review R2-11
+and R2-13). The DUTs start from `.ic` values of every internal node,
 taken from one history run per arc group and corner in which each state is reached through real clock
 and data edges. Presetting only the storage nodes leaves the nodes between two off transistors at their
 DC values, and at 0.6 V, -40 C that made CLK->Q_N 5% fast against a clocked-in state. A DUT that ends in
@@ -87,10 +89,12 @@ one point is run with the step capped at 1, 0.2 and 0.05 ns, and the longest cap
 within 0.2% or 0.1 ps of the shortest run caps every delay deck of that cell there. The shortest run is the
 reference and shows nothing of itself, so where no longer cap agrees with it the step is halved and run
 again (at most three times, then the run fails). The report gives the study and the cost per transient.
-Other corners keep the edge rule. At tt_0p60V_m40C that leaves a measured step error: sg13g2_dfrbp_1's
-fastest rise transition of Q reads 211.7 ps at the rule's 55.6 ps step against 210.4 ps at 6.25 ps
-(0.6%), and the study would cap the decks at 12.5 ps, about three times the CI sample's cost there. That
-stands open in the design review (I9-5). Asynchronous arcs are measured in every side state of CLK and D, and the slowest
+Other corners keep the edge rule, which leaves a measured step error on the transitions. At
+tt_0p60V_m40C the CI sample differs from the study's 12.5 ps library by up to 3.0% (14.7 ps, Q
+rise_transition at 9.035 ns and 1 fF), and delays by at most 0.55%; the study costs 5.9 times the rule
+there, about 57 minutes of CI on two cores. At typ_1p20V_25C Q's transitions read up to 7.9% (1.63 ps)
+above a 0.25 ps step. Both are inside signoff's 5% or 2 ps and past the refinement's 2% or 1 ps, and they
+stand in `signoff/pending` (design review R2-12). Asynchronous arcs are measured in every side state of CLK and D, and the slowest
 wins, as signoff judges them.
 
 ## Timing checks
@@ -202,5 +206,5 @@ command prints a `warning: FILE:LINE:` line for it.
 | `lib/ci/<corner>/` | the CI sample's Liberty, equal to what `make` builds (signoff's rebuilt check) |
 | `lib/<corner>/` | release Liberty, built by `make release` and judged as committed |
 | `reports/` | characterisation reports of the release libraries, `ci/` those of the CI sample, reduction reports, the MPR benchmark, the CI budget |
-| `doc/` | `design_review.rst` (every review case, its fix and its test), `reduction.rst` (the reduced forms and their derivation) |
+| `doc/` | `design_review.rst` (every review case, its fix and its test), `reduction.rst` (the reduced forms and their derivation), `characterisation.rst` (decks, step, criterion, search, refinement and the independent check) |
 | `tests/` | pytest; `cases/` holds inputs we write, `fixtures/` files from elsewhere (`fixtures/routed/`: a routed OpenRCX excerpt with its origin) |

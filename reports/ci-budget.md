@@ -2,7 +2,7 @@
 
 CI must end within 60 minutes on a 2-core machine, and the plan's target is 40.
 
-## With the timing checks (issue 10)
+## With the timing checks
 
 The last run: `.ci/run` on a fresh clone of commit `7f3245a`, started as
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-20 with no other ngspice batch on the
@@ -48,7 +48,7 @@ The core-seconds are the sum of the ngspice run times that `python -m belowrail 
 libraries are byte-identical to those of `efd9955`: the corner-owned transition scale gives the same
 factor over the same five cells, and tt_0p60V_m40C keeps the edge rule (design review I9-5).
 
-## Budget of the timing checks (issue 10), set before their first full run
+## Budget of the timing checks, set before their first full run
 
 Figures in DUT-transients, from the committed reports: the CI sample's libraries at `a562bcc`
 (`reports/ci/char-*.md`), the setup pilot (`reports/constraint-pilot.md`) and a smoke run of one search
@@ -93,7 +93,7 @@ Runs that stand outside CI, with where their last report is:
 |---|---|---|
 | release batch 1, `make release` (sg13g2_dfrbp_1 at tt_0p44V_m40C and tt_0p30V_125C) | 4,726 DUT-transients, 23,376 core-seconds, 79 min on 6 cores | `reports/release.md`, `reports/char-tt_0p44V_m40C.md`, `reports/char-tt_0p30V_125C.md`; CI signs the committed libraries off |
 | `python -m belowrail vth` (threshold sweeps and the supply scaling of sg13g2_dfrbp_1) | 12 sweeps and 12 operating points, then 51 decks and 151 core-seconds for the scaling | `reports/vth.md`; CI's tests re-derive the committed corner list and check the operating-point current at two committed thresholds |
-| the setup pilot of the timing checks, `python -m belowrail.char.constraint --pilot` | 619 decks, 707 DUT-transients, 1,223 core-seconds | `reports/constraint-pilot.md` |
+| the setup pilot of the timing checks, `python -m belowrail.char.constraint --pilot` (removed from the package; commit 04f35b9 holds it) | 619 decks, 707 DUT-transients, 1,223 core-seconds | `reports/constraint-pilot.md` |
 
 An earlier run of the step study at the CI corner is why tt_0p60V_m40C keeps the edge rule. That was a
 clean clone of `ea04fa0` with a 0.05 ns cap at tt_0p60V_m40C, while the release batch used six other
@@ -104,3 +104,35 @@ sg13g2_dfrbp_1 decks.
 Earlier runs: 17 min 57 s at `2003799` (sg13g2_dfrbp_1 alone), 21 min 27 s at `d4b033c` (with
 sg13g2_buf_1 and the driver check), 26 min 24 s at `a70b9f2` (with the buffers at the template's
 0.3 pF), 37.5 min at `d7dabb8` and 38.5 min at `efd9955` (the buffers over their own load ranges).
+
+## The step study at tt_0p60V_m40C, measured (design review R2-12)
+
+We ran the tt_0p60V_m40C part of the CI sample alone, `python -m belowrail char --cells sg13g2_dfrbp_1
+--corners tt_0p60V_m40C --jobs 2` under `taskset -c 5,6`, in the project checkout at `04f35b9` with
+other uncommitted edits of the time (none in the delay code), while other work ran on cores 0 to 4 and 7. The study
+run makes the study run at that corner too, and the 25 ps run fixes that cap without a study (both by a
+wrapper script around the command, not kept). The rule run's tables equal `lib/ci/` value for value.
+
+| run | cap of the delay decks | ngspice runs | core-seconds | wall (s) |
+|---|---|---|---|---|
+| the edge rule, as CI runs it | none (55.6 ps at the fastest point) | 798 | 804 | 419 |
+| the step study | 12.5 ps, chosen by the study | 804 | 4,756 | 2,455 |
+| a fixed cap | 25 ps | 798 | 2,319 | 1,191 |
+
+The study costs 5.9 times the rule there, not three times, since a fixed cap takes the same step over
+the long windows of the slow transitions. Added to the last CI run above (1,404 s), the study gives
+1,404 + 2,455 - 419 = 3,440 s (57.3 min) on 2 cores, over the 40-minute target, so the corner keeps the
+edge rule. The 25 ps cap would give 2,176 s (36.3 min).
+
+Largest change per table against the study's library (same grid in all three):
+
+| table | edge rule | 25 ps cap |
+|---|---|---|
+| Q rising_edge CLK rise_transition | 3.01% (14.7 ps) at 9.035 ns, 1 fF | 0.21% (0.45 ps) |
+| Q rising_edge CLK fall_transition | 1.59% (8.3 ps) | 0.12% |
+| Q clear RESET_B fall_transition | 1.36% (11.1 ps) | 0.14% |
+| Q_N preset RESET_B rise_transition | 1.05% (24.0 ps) | 0.03% |
+| Q_N rising_edge CLK rise_transition | 1.03% (20.2 ps) | 0.05% |
+| Q rising_edge CLK cell_fall | 0.55% (160.8 ps) | 0.01% |
+| Q_N rising_edge CLK fall_transition | 0.50% (9.6 ps) | 0.03% |
+| the five other delay tables | at most 0.36% (70.8 ps) | at most 0.03% |

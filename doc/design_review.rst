@@ -627,8 +627,10 @@ files are in the repository, so each case below has a case of our own.
      - A net with no driver printed its header twice and its failure three times.
      - low
      - The header is printed once, and each net and cause gets one ``failed:`` line naming the steps
-       it misses.
+       it misses. A cause at a line of the file is known by that line, since the reducer and the tree
+       writer word the same refusal apart (bad_floating printed two lines before this).
      - ``tests/test_mpr_reduce_command.py::test_net_without_driver_is_named_once``,
+       ``::test_a_refusal_at_a_line_worded_apart_by_the_writer_is_one_line``,
        ``::test_failures_of_other_causes_keep_their_lines``
    * - R2-6
      - With ``--pin-caps`` the ``*R_NET`` line kept the wire's total (4 fF on net_fanout4) while its pi

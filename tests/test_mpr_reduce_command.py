@@ -110,6 +110,16 @@ def test_net_without_driver_is_named_once(tmp_path, capsys):
     assert f"wrote {out}: 0 of 1 nets" in printed and ", 1 refused" in printed
 
 
+def test_a_refusal_at_a_line_worded_apart_by_the_writer_is_one_line(tmp_path, capsys):
+    # R2-5: the reducer and the tree writer word the floating divider of bad_floating apart, at one line
+    out = tmp_path / "out.spef"
+    code, printed = run(capsys, CASES / "bad_floating.spef", "-o", out)
+    assert code == 1
+    failed = [line for line in printed.splitlines() if line.startswith("failed:")]
+    assert len(failed) == 1, failed
+    assert "bad_floating.spef:36:" in failed[0] and failed[0].endswith(f"(also not written to {out})")
+
+
 def test_failures_of_other_causes_keep_their_lines():
     failures = command.Failures("a.spef")
     failures.add("x", "x: net x has no driving pin", ValueError("net x has no driving pin"))

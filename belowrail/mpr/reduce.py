@@ -3,6 +3,7 @@
 import argparse
 from dataclasses import dataclass
 from pathlib import Path
+import re
 import sys
 
 import numpy as np
@@ -125,8 +126,11 @@ class Failures:
         self.items = []
 
     def add(self, net, text, cause=None, step=None):
-        # the writer's reasons begin with the file
+        # the writer's reasons begin with the file; a cause at a line is known by its line, since the
+        # reducer and the writer word the same refusal apart
         cause = None if cause is None else str(cause).removeprefix(f"{self.path}: ")
+        if cause is not None and (line := re.match(r"\S+:\d+:", cause)):
+            cause = line[0]
         for item in self.items:
             if cause is not None and item[:2] == [net, cause]:
                 item[3].append(step)

@@ -85,3 +85,11 @@ Expected, written before the batch. No code that sets a value changed since batc
 chooses the cap at these corners), so the same decks run: about 4,726 DUT-transients and 23,400
 core-seconds, and the libraries' values equal batch 1's. On five cores (tt_0p44V_m40C with 3 jobs,
 tt_0p30V_125C with 2) that is about 90 minutes.
+
+## Batch 4: batch 2 built again with the written templates named by shape
+
+Batch 2's cells and corners with sg13g2_dfrbp_1's timing checks, at commit `8a859d3`, for the same reason
+as batch 3. Expected, written before the batch: no code that sets a value changed, so the same decks run,
+about 9,851 DUT-transients and 7,880 core-seconds at typ_1p20V_25C and 19,604 DUT-transients and
+29,227 core-seconds at tt_0p60V_m40C, with values equal to batch 2's. typ_1p20V_25C runs first on three
+cores (about 45 minutes), and tt_0p60V_m40C on the cores that batch 3 frees (about 80 minutes on six).

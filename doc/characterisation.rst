@@ -112,14 +112,14 @@ times, and then the run fails.
 
 Example. At tt_0p44V_m40C the edge rule gave 756 ps at transition 6.2496 ns and load 1 fF
 (``reports/char-tt_0p44V_m40C.md``, ``python -m belowrail char --cells sg13g2_dfrbp_1 --corners
-tt_0p44V_m40C`` at ``807bc1e``).
+tt_0p44V_m40C`` at ``30fd101``, release batch 3).
 
 =========  ================================  ======  ============================
 cap (ns)   worst difference from 0.05 ns     agrees  core-seconds per transient
 =========  ================================  ======  ============================
-1          47.230 ps                         no      2.4
-0.2        4.110 ps                          yes     6.1
-0.05       0                                 yes     16.7
+1          47.230 ps                         no      1.2
+0.2        4.110 ps                          yes     2.9
+0.05       0                                 yes     9.5
 =========  ================================  ======  ============================
 
 The study chose 0.2 ns. The other corners keep the edge rule. At tt_0p60V_m40C that leaves an

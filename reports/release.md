@@ -86,6 +86,22 @@ chooses the cap at these corners), so the same decks run: about 4,726 DUT-transi
 core-seconds, and the libraries' values equal batch 1's. On five cores (tt_0p44V_m40C with 3 jobs,
 tt_0p30V_125C with 2) that is about 90 minutes.
 
+Measured. Two commands side by side, each in a clean worktree of `30fd101`, on cores 0 to 4 of this
+8-core machine while batch 4 ran on cores 5 to 7: `python -m belowrail char --cells sg13g2_dfrbp_1
+--corners tt_0p44V_m40C --jobs 3 --out lib --build build/release --report reports --release` on cores 0
+to 2, and the same for tt_0p30V_125C with 2 jobs on cores 3 and 4 (the commands of `make release`,
+run without its install step so that the project checkout's editable install stayed in place).
+
+| corner | ngspice decks | DUT-transients | core-seconds | wall |
+|---|---|---|---|---|
+| tt_0p44V_m40C | 826 | 1,985 | 6,184 | 38 min |
+| tt_0p30V_125C | 1,161 | 2,741 | 5,243 | 45 min |
+
+The decks and DUT-transients are batch 1's to the count, and every value of both libraries equals
+batch 1's (compared line by line with template names, the header's `default_input_pin_cap` and the
+comments set aside). The core-seconds are about half of batch 1's, which shared its cores with a CI
+run, probes and a pilot. These libraries replace batch 1's in `lib/`.
+
 ## Batch 4: batch 2 built again with the written templates named by shape
 
 Batch 2's cells and corners with sg13g2_dfrbp_1's timing checks, at commit `8a859d3`, for the same reason

@@ -282,8 +282,13 @@ COMMITTED_BEFORE_REPAIR = ("written before R2-15: check tables of several shapes
                            "default_input_pin_cap; the libraries are rebuilt after the writer's repair")
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError, reason=COMMITTED_BEFORE_REPAIR)
-@pytest.mark.parametrize("path", COMMITTED, ids=lambda path: str(path.relative_to(ROOT)))
+NOT_REBUILT = {"lib/ci/typ_1p20V_25C", "lib/ci/tt_0p60V_m40C", "lib/typ_1p20V_25C", "lib/tt_0p60V_m40C"}
+
+
+@pytest.mark.parametrize("path", [
+    pytest.param(path, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=COMMITTED_BEFORE_REPAIR))
+    if str(path.parent.relative_to(ROOT)) in NOT_REBUILT else path for path in COMMITTED],
+    ids=lambda path: str(path.relative_to(ROOT)))
 def test_committed_libraries_keep_the_template_rule(path):
     library = parse_liberty(path.read_text())
     corner = all_corners()[library.args[0].removeprefix("sg13g2_belowrail_")]

@@ -282,7 +282,7 @@ COMMITTED_BEFORE_REPAIR = ("written before R2-15: check tables of several shapes
                            "default_input_pin_cap; the libraries are rebuilt after the writer's repair")
 
 
-NOT_REBUILT = {"lib/ci/typ_1p20V_25C", "lib/ci/tt_0p60V_m40C", "lib/typ_1p20V_25C", "lib/tt_0p60V_m40C"}
+NOT_REBUILT = {"lib/tt_0p60V_m40C"}
 
 
 @pytest.mark.parametrize("path", [

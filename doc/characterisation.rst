@@ -199,8 +199,8 @@ searched neighbours 0.8176 ns at d0c1 and 5.0869 ns at d1c1 along D, which extra
 bisection of that bracket to 1 ps takes 13 steps (``reports/constraint-pilot.md``, cost per
 constraint value). In the product, setup of
 D rising at typ_1p20V_25C took 6.48 DUT-transients per value over 126 values, and 8.91 over 197 at
-tt_0p60V_m40C (``reports/char-typ_1p20V_25C.md`` at ``664cc61``, ``reports/char-tt_0p60V_m40C.md``
-at ``52c4b87``). A CLK pulse-width value counts both of its cases, Q rising and Q falling, so it
+tt_0p60V_m40C (``reports/char-typ_1p20V_25C.md`` and ``reports/char-tt_0p60V_m40C.md``, release batch 4 at
+``8a859d3``). A CLK pulse-width value counts both of its cases, Q rising and Q falling, so it
 costs about twice as much.
 
 Refinement and noise floor
@@ -237,8 +237,8 @@ CLK high pulse at 32 points after six passes with a worst budget of 9.3 ps. Hold
 at (33.161 ns, 2.0169 ns) by 121.4 ps with 11 x 11 points, so its budget was 121.4 + 2 + 2 x 0.507 =
 124.4 ps, and the next pass would have passed 13 points. The setup, hold, recovery and removal
 groups there are left out with their budgets and stand in ``signoff/pending``
-(``reports/char-typ_1p20V_25C.md`` at ``664cc61`` and ``reports/char-tt_0p60V_m40C.md`` at
-``52c4b87``).
+(``reports/char-typ_1p20V_25C.md`` and ``reports/char-tt_0p60V_m40C.md``, release batch 4 at
+``8a859d3``).
 
 The shipped points alone were far from the budget at that corner. The pilot's centres missed by up
 to 365.9 ps for setup of D rising, and a miss falls with the square of the interval, which is why
@@ -261,7 +261,7 @@ is named in the report, and a library with no check table of the cell at all is 
 Example. At typ_1p20V_25C all 18 points held, and edge minus table ran from -6 to +8 ps, at a cost
 of 142 decks and 201 DUT-transients (``reports/constraint-check-typ_1p20V_25C.md``, ``python -m
 belowrail char --check-constraints --cells sg13g2_dfrbp_1 --corners typ_1p20V_25C --libraries lib``
-at ``c402305``). The setup point above, 0.31500 ns, has its edge 1 ps below the table. At
+at ``cabc0c0``). The setup point above, 0.31500 ns, has its edge 1 ps below the table. At
 tt_0p60V_m40C the six pulse-width points held, 3 to 6 ps above the table
 (``reports/constraint-check-tt_0p60V_m40C.md`` at ``6453275+changes``).
 

@@ -277,18 +277,9 @@ def test_one_template_per_shape_of_delay_table(tmp_path):
 
 ROOT = Path(__file__).parent.parent
 COMMITTED = sorted(ROOT.glob("lib/**/*.lib"))
-COMMITTED_BEFORE_REPAIR = ("written before R2-15: check tables of several shapes sit under CONSTRAINT_4x4 and "
-                           "mpw_CONSTRAINT_4x4, delay tables under delay_template_*, and the header has no "
-                           "default_input_pin_cap; the libraries are rebuilt after the writer's repair")
 
 
-NOT_REBUILT = {"lib/tt_0p60V_m40C"}
-
-
-@pytest.mark.parametrize("path", [
-    pytest.param(path, marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=COMMITTED_BEFORE_REPAIR))
-    if str(path.parent.relative_to(ROOT)) in NOT_REBUILT else path for path in COMMITTED],
-    ids=lambda path: str(path.relative_to(ROOT)))
+@pytest.mark.parametrize("path", COMMITTED, ids=lambda path: str(path.relative_to(ROOT)))
 def test_committed_libraries_keep_the_template_rule(path):
     library = parse_liberty(path.read_text())
     corner = all_corners()[library.args[0].removeprefix("sg13g2_belowrail_")]

@@ -109,3 +109,20 @@ as batch 3. Expected, written before the batch: no code that sets a value change
 about 9,851 DUT-transients and 7,880 core-seconds at typ_1p20V_25C and 19,604 DUT-transients and
 29,227 core-seconds at tt_0p60V_m40C, with values equal to batch 2's. typ_1p20V_25C runs first on three
 cores (about 45 minutes), and tt_0p60V_m40C on the cores that batch 3 frees (about 80 minutes on six).
+
+Measured. Each corner in a clean worktree of `8a859d3`, with the command of `make release` run without
+its install step: `python -m belowrail char --cells
+sg13g2_dfrbp_1,sg13g2_buf_1,sg13g2_buf_2,sg13g2_buf_8,sg13g2_buf_16 --corners CORNER --jobs N --out lib
+--build build/release --report reports --release --checks`. typ_1p20V_25C ran with 3 jobs on cores 5
+to 7 beside batch 3, and tt_0p60V_m40C with 5 jobs on cores 0 to 4, beside the CI sample, the reduction
+report and a CI run on the other three cores.
+
+| corner | ngspice decks | DUT-transients | core-seconds | wall |
+|---|---|---|---|---|
+| typ_1p20V_25C | 6,642 | 9,851 | 4,930 | 28 min |
+| tt_0p60V_m40C | 14,757 | 19,604 | 19,794 | 67 min |
+
+Both are batch 2's to the deck, and every value equals the committed libraries' (compared line by line
+with template names, the header's `default_input_pin_cap` and the comments set aside). The same six 2-D
+tables are left out at tt_0p60V_m40C with the same budgets (`signoff/pending`). These libraries
+replace batch 2's in `lib/`.

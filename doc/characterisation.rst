@@ -263,7 +263,7 @@ of 142 decks and 201 DUT-transients (``reports/constraint-check-typ_1p20V_25C.md
 belowrail char --check-constraints --cells sg13g2_dfrbp_1 --corners typ_1p20V_25C --libraries lib``
 at ``cabc0c0``). The setup point above, 0.31500 ns, has its edge 1 ps below the table. At
 tt_0p60V_m40C the six pulse-width points held, 3 to 6 ps above the table
-(``reports/constraint-check-tt_0p60V_m40C.md`` at ``6453275+changes``).
+(``reports/constraint-check-tt_0p60V_m40C.md`` at ``f804a54``).
 
 Where the code differs from the plan
 ------------------------------------

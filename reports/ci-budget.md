@@ -4,12 +4,20 @@ CI must end within 60 minutes on a 2-core machine, and the plan's target is 40.
 
 ## With the timing checks
 
-The last run: `.ci/run` on a fresh clone of commit `7f3245a`, started as
-`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-20 with no other ngspice batch on the
-machine. It took 1,404 s (23.4 min) by the script's stage clock: install 10 s, `make test` 124 s (1,300
-passed, 3 expected failures), `make ci-sample` 1,174 s (the library: 1,739 runs, 4,098 DUT-transients,
-1,599 core-seconds; the independent check: 201 DUT-transients at typ_1p20V_25C and 96 at
-tt_0p60V_m40C, edge bisection included), the three sign-offs 39, 21 and 36 s, each `SIGNOFF PASS`.
+The last run: `.ci/run` on a fresh clone of commit `2ba1299`, started as
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` on 2026-12-21 with nothing else running on the
+machine. It took 1,041 s (17.4 min) by the script's stage clock: install 7 s, `make test` 69 s (1,365
+passed, 3 expected failures), `make ci-sample` 898 s (the library: 1,739 runs, 4,098 DUT-transients,
+1,268 core-seconds; then the reduction checks and the independent check at both CI corners), the three
+sign-offs 27, 14 and 26 s, each `SIGNOFF PASS`.
+
+The run before, of commit `7f3245a` on 2026-12-20, also alone on cores 0 and 1, took 1,404 s (23.4
+min): install 10 s, `make test` 124 s (1,300 passed, 3 expected failures), `make ci-sample` 1,174 s (the
+library: 1,739 runs, 4,098 DUT-transients, 1,599 core-seconds; the independent check: 201
+DUT-transients at typ_1p20V_25C and 96 at tt_0p60V_m40C, edge bisection included), the three sign-offs
+39, 21 and 36 s. The library's decks are the same in both runs and took 1,268 against 1,599
+core-seconds, so part of the difference is the machine on the day. The tests no longer run the setup
+pilot's decks, and the reduction checks time at most seven tree sections a chain where they timed eight.
 
 An earlier run, of commit `37ff054`, started as
 `HOME=$(mktemp -d) CI=true taskset -c 6,7 bash .ci/run` on this project's 8-core machine on
@@ -120,7 +128,7 @@ wrapper script around the command, not kept). The rule run's tables equal `lib/c
 | a fixed cap | 25 ps | 798 | 2,319 | 1,191 |
 
 The study costs 5.9 times the rule there, not three times, since a fixed cap takes the same step over
-the long windows of the slow transitions. Added to the last CI run above (1,404 s), the study gives
+the long windows of the slow transitions. Added to the CI run of `7f3245a` above (1,404 s), the study gives
 1,404 + 2,455 - 419 = 3,440 s (57.3 min) on 2 cores, over the 40-minute target, so the corner keeps the
 edge rule. The 25 ps cap would give 2,176 s (36.3 min).
 

@@ -113,3 +113,39 @@ def test_step_study_runs_at_the_threshold_corners_only(monkeypatch, tmp_path, co
                                                                          "fall_capacitance": 1e-15})
     flow.characterise("sg13g2_buf_1", corner_name, _netlist("sg13g2_buf_1"), tmp_path, _Pool(), factor=1.0)
     assert (seen["study"] is None) == studied
+
+
+TWO_VARIABLES = """library (x) {
+  lu_table_template (delay_t) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1, 1");
+    index_2 ("0.002, 0.02");
+  }
+  lu_table_template (one_t) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.01, 0.1");
+  }
+  lu_table_template (garbled_t) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.1");
+  }
+}
+"""
+
+
+def test_template_indices_are_the_two_axes_in_variable_order(tmp_path):
+    path = tmp_path / "x.lib"
+    path.write_text(TWO_VARIABLES)
+    transitions, loads = flow.template_indices(path, "delay_t")
+    assert transitions.tolist() == [0.01, 0.1, 1.0] and loads.tolist() == [0.002, 0.02]
+
+
+@pytest.mark.parametrize("name, message", [("one_t", "1 variables, not two"), ("garbled_t", "without the other"),
+                                           ("absent_t", "no lu_table_template absent_t")])
+def test_template_indices_refuse_other_shapes_and_missing_templates(tmp_path, name, message):
+    path = tmp_path / "x.lib"
+    path.write_text(TWO_VARIABLES)
+    with pytest.raises(ValueError, match=message):
+        flow.template_indices(path, name)

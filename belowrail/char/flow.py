@@ -2,7 +2,6 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 import json
-import re
 
 import numpy as np
 
@@ -25,18 +24,11 @@ CAPACITANCE_INDEX = 2
 
 
 def template_indices(path, name=DELAY_TEMPLATE):
-    """index_1 and index_2 of a shipped lu_table_template, in the file's units."""
-    text = Path(path).read_text()
-    match = re.search(rf"lu_table_template\s*\(\s*{name}\s*\)\s*\{{(.*?)\}}", text, re.S)
-    if not match:
-        raise ValueError(f"{path}: no lu_table_template {name}")
-    indices = {}
-    for key in ("index_1", "index_2"):
-        found = re.search(rf'{key}\s*\(\s*"([^"]*)"\s*\)', match[1])
-        if not found:
-            raise ValueError(f"{path}: template {name} has no {key}")
-        indices[key] = np.array([float(value) for value in found[1].split(",")])
-    return indices["index_1"], indices["index_2"]
+    """index_1 and index_2 of a shipped two-variable lu_table_template, in the file's units."""
+    axes = list(checks.template_axes(path, name).values())
+    if len(axes) != 2:
+        raise ValueError(f"{path}: template {name} has {len(axes)} variables, not two")
+    return np.array(axes[0]), np.array(axes[1])
 
 
 class CharacterisationError(RuntimeError):

@@ -24,7 +24,7 @@ def _char(arguments):
         corner(name)
 
     if arguments.check_constraints:
-        from belowrail.char.checks import check_command
+        from belowrail.char.independent import check_command
         status, held = check_command(cells, corners, arguments.libraries, arguments.netlists,
                                      Path(arguments.build, "check-constraints").resolve(),
                                      arguments.report or "build/reports", arguments.jobs)

@@ -1,11 +1,11 @@
-"""The independent check of a written library's timing checks (checks.check_library), the noise floor
+"""The independent check of a written library's timing checks (independent.check_library), the noise floor
 (checks.measure_floor), a corner whose floor does not hold (checks.characterise_checks), their reports
-(checks.write_check_report, flow.check_summary, report._check_lines) and the command
-(checks.check_command), without ngspice: checks.Checker is replaced by fakes.
+(independent.write_check_report, flow.check_summary, report._check_lines) and the command
+(independent.check_command), without ngspice: checks.Checker is replaced by fakes.
 
 The written tables are made-up surfaces v = a + b t + c r + d t r (t the constrained pin's transition, r
 the related pin's; a + b t for a pulse width), which bilinear interpolation reproduces exactly, so the
-fake's edge is known off the grid without calling checks.interpolate: Q passes where the offset is at
+fake's edge is known off the grid without calling independent.interpolate: Q passes where the offset is at
 least that surface plus a shift per kind (and per case). The axes are made up, of unequal lengths, so
 that an axis taken for the other shows. Times SI, figures in the reports ns and ps.
 """
@@ -15,8 +15,8 @@ import threading
 import numpy as np
 import pytest
 
-from belowrail.char import (arcs, checks, corners, criterion, delay, flow, liberty, provenance, report, spice, tables,
-                            thresholds)
+from belowrail.char import (arcs, checks, corners, criterion, delay, flow, independent, liberty, provenance, report,
+                            spice, tables, thresholds)
 from belowrail.char.checks import KINDS, CheckResult, TableResult
 
 NS = 1e-9
@@ -116,12 +116,13 @@ def fake(monkeypatch, base=FakeChecker, **attributes):
     made = []
     found = type("Fake", (base,), {"made": made, **attributes})
     monkeypatch.setattr(checks, "Checker", found)
+    monkeypatch.setattr(independent, "Checker", found)
     return made
 
 
 def check(monkeypatch, shifts, found=None, jobs=1):
     made = fake(monkeypatch, shifts=shifts)
-    rows = checks.check_library(bench(), library() if found is None else found, 1e-15, "/nowhere", jobs)
+    rows = independent.check_library(bench(), library() if found is None else found, 1e-15, "/nowhere", jobs)
     return rows, made
 
 
@@ -181,7 +182,7 @@ def test_a_library_missing_one_table_fails_naming_it(monkeypatch, name):
     made = fake(monkeypatch)
     with pytest.raises(spice.SpiceError, match=f"no {kind.pin} {kind.timing_type} {kind.related_pin} {kind.table} "
                                                 "table"):
-        checks.check_library(bench(), library(drop=name), 1e-15, "/nowhere")
+        independent.check_library(bench(), library(drop=name), 1e-15, "/nowhere")
     assert made == []
 
 
@@ -193,7 +194,7 @@ def test_a_table_of_one_point_fails(monkeypatch, name):
         tables.Table(DATA, CLOCK[:1], np.full((len(DATA), 1), 0.4 * NS))
     fake(monkeypatch)
     with pytest.raises(ValueError, match="no interval"):
-        checks.check_library(bench(), found, 1e-15, "/nowhere")
+        independent.check_library(bench(), found, 1e-15, "/nowhere")
 
 
 def _inside(axis, x):
@@ -347,7 +348,7 @@ def _cells(line):
 
 
 def _written(tmp_path, rows):
-    path = checks.write_check_report(tmp_path / "reports" / "check.md", CORNER, rows, "python -m belowrail char "
+    path = independent.write_check_report(tmp_path / "reports" / "check.md", CORNER, rows, "python -m belowrail char "
                                      "--check-constraints", COST)
     lines = path.read_text().splitlines()
     # the first column names the cell
@@ -439,7 +440,7 @@ def _command(monkeypatch, tmp_path, cells, holds, files=(f"{CORNER.library}.lib"
     monkeypatch.setattr(corners, "shipped_liberty", lambda target, kit=corners.KIT: tmp_path / "shipped.lib")
     monkeypatch.setattr(liberty, "read_conventions", lambda path: conventions)
     monkeypatch.setattr(thresholds, "thresholds_of", lambda found: delay.Thresholds())
-    monkeypatch.setattr(arcs, "check_tables", lambda path, cell: {checks.table_key(kind): cell for kind in KINDS.values()
+    monkeypatch.setattr(arcs, "check_tables", lambda path, cell: {independent.table_key(kind): cell for kind in KINDS.values()
                                                                   if kind.name not in absent})
     monkeypatch.setattr(arcs, "load_index", lambda path, cell: [0.002, 0.01])
     monkeypatch.setattr(delay, "Bench", lambda cell, *rest: SimpleNamespace(cell=cell, history={}))
@@ -450,8 +451,8 @@ def _command(monkeypatch, tmp_path, cells, holds, files=(f"{CORNER.library}.lib"
         assert kinds == [name for name in KINDS if name not in absent]
         error = None if holds[bench.cell] else 11 * PS
         return [_row("setup_rise", 7.9 * NS, 1.6 * NS, holds[bench.cell], error)]
-    monkeypatch.setattr(checks, "check_library", rows)
-    status, held = checks.check_command(cells, [CORNER.name], libraries, tmp_path / "netlists", tmp_path / "build",
+    monkeypatch.setattr(independent, "check_library", rows)
+    status, held = independent.check_command(cells, [CORNER.name], libraries, tmp_path / "netlists", tmp_path / "build",
                                         tmp_path / "reports", jobs=1)
     return status, held, tmp_path / "reports" / f"constraint-check-{CORNER.name}.md"
 
@@ -464,9 +465,9 @@ def test_a_corner_without_exactly_one_library_fails(monkeypatch, tmp_path, files
 
 
 def test_a_corner_without_a_library_folder_fails(monkeypatch, tmp_path):
-    monkeypatch.setattr(checks, "check_library", _refuse)
+    monkeypatch.setattr(independent, "check_library", _refuse)
     with pytest.raises(spice.SpiceError, match="0 Liberty files, expected one"):
-        checks.check_command([CELL], [CORNER.name], tmp_path / "lib", tmp_path / "netlists", tmp_path / "build",
+        independent.check_command([CELL], [CORNER.name], tmp_path / "lib", tmp_path / "netlists", tmp_path / "build",
                              tmp_path / "reports", jobs=1)
 
 
@@ -509,7 +510,7 @@ def test_the_edge_between_the_two_offsets_is_found_on_its_passing_side_within_1_
     def passes_at(offset):
         calls.append(offset)
         return offset >= edge
-    found = checks.edge_between(-criterion.CHECK_OFFSET, criterion.CHECK_OFFSET, passes_at)
+    found = independent.edge_between(-criterion.CHECK_OFFSET, criterion.CHECK_OFFSET, passes_at)
     assert edge <= found <= edge + criterion.SWEEP_STEP
     assert len(calls) == 5
 
@@ -517,7 +518,7 @@ def test_the_edge_between_the_two_offsets_is_found_on_its_passing_side_within_1_
 @pytest.mark.parametrize("failing, passing", [(1e-11, -1e-11), (0.0, 0.0)])
 def test_an_edge_between_offsets_in_the_wrong_order_is_refused(failing, passing):
     with pytest.raises(ValueError):
-        checks.edge_between(failing, passing, lambda offset: True)
+        independent.edge_between(failing, passing, lambda offset: True)
 
 
 def test_a_table_left_out_is_named_in_the_report_and_the_rest_are_checked(monkeypatch, tmp_path):

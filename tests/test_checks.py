@@ -17,7 +17,7 @@ import threading
 import numpy as np
 import pytest
 
-from belowrail.char import checks, criterion, delay, flow, liberty, search, spice, tables
+from belowrail.char import checks, criterion, delay, flow, independent, liberty, search, spice, tables
 from belowrail.char.checks import KINDS, MISS_WIDTH, Dut, Point, Setting, TableResult
 
 NS = 1e-9
@@ -725,7 +725,7 @@ def test_no_cell_holding_the_point_gives_none():
 @pytest.mark.parametrize("n", [2, 3, 4, 5, 7, 13])
 def test_check_positions_are_off_the_grid_and_its_centres_in_a_middle_and_the_last_interval(n):
     index = np.geomspace(0.26226, 35.35434, n) * NS
-    middle, last = checks.check_positions(index)
+    middle, last = independent.check_positions(index)
     centres = (index[:-1] + index[1:]) / 2
     for position in (middle, last):
         assert np.min(np.abs(index - position)) > 0.1 * np.min(np.diff(index))
@@ -734,14 +734,14 @@ def test_check_positions_are_off_the_grid_and_its_centres_in_a_middle_and_the_la
     assert index[k] < middle < index[k + 1]
     assert 0 < k < n - 2 or n <= 3
     assert index[-2] < last < index[-1]
-    assert middle == pytest.approx(index[k] + checks.CHECK_FRACTIONS[0] * (index[k + 1] - index[k]), rel=1e-12)
-    assert last == pytest.approx(index[-2] + checks.CHECK_FRACTIONS[1] * (index[-1] - index[-2]), rel=1e-12)
+    assert middle == pytest.approx(index[k] + independent.CHECK_FRACTIONS[0] * (index[k + 1] - index[k]), rel=1e-12)
+    assert last == pytest.approx(index[-2] + independent.CHECK_FRACTIONS[1] * (index[-1] - index[-2]), rel=1e-12)
 
 
 @pytest.mark.parametrize("index", [[], [1e-9]], ids=["none", "one"])
 def test_an_axis_of_fewer_than_two_points_is_refused(index):
     with pytest.raises(ValueError, match="no interval"):
-        checks.check_positions(index)
+        independent.check_positions(index)
 
 
 def _bilinear_by_hand(x1, x2, y1, y2, corners, t, c):
@@ -757,13 +757,13 @@ TABLE = tables.Table(AXIS, AXIS_2, np.array([[0.11, -0.05, 0.27, 0.40, 0.93],
 
 
 def test_the_written_table_is_interpolated_bilinearly_off_the_grid():
-    (t_mid, t_last), (c_mid, c_last) = checks.check_positions(AXIS), checks.check_positions(AXIS_2)
+    (t_mid, t_last), (c_mid, c_last) = independent.check_positions(AXIS), independent.check_positions(AXIS_2)
     for t, c, (i, j) in ((t_mid, c_mid, (1, 1)), (t_last, c_last, (2, 3)), (t_mid, c_last, (1, 3)),
                          (t_last, c_mid, (2, 1))):
         corners = TABLE.values[i:i + 2, j:j + 2]
         assert len({float(v) for v in corners.ravel()}) == 4
         expected = _bilinear_by_hand(AXIS[i], AXIS[i + 1], AXIS_2[j], AXIS_2[j + 1], corners, t, c)
-        assert checks.interpolate(TABLE, t, c) == pytest.approx(expected, rel=1e-12)
+        assert independent.interpolate(TABLE, t, c) == pytest.approx(expected, rel=1e-12)
         # off the grid: none of its four neighbours' values
         assert np.min(np.abs(corners - expected)) > 1e-12
 
@@ -771,11 +771,11 @@ def test_the_written_table_is_interpolated_bilinearly_off_the_grid():
 @pytest.mark.parametrize("table_type", [tables.Table1D, liberty.Table1D], ids=["tables", "liberty"])
 def test_a_one_variable_table_is_interpolated_linearly(table_type):
     table = table_type(AXIS, np.array([0.31, 0.52, 0.50, 1.84]) * NS)
-    for t, k in zip(checks.check_positions(AXIS), (1, 2)):
+    for t, k in zip(independent.check_positions(AXIS), (1, 2)):
         share = (t - AXIS[k]) / (AXIS[k + 1] - AXIS[k])
         expected = table.values[k] + share * (table.values[k + 1] - table.values[k])
         # the related transition plays no part
-        assert checks.interpolate(table, t, 99 * NS) == pytest.approx(expected, rel=1e-12)
+        assert independent.interpolate(table, t, 99 * NS) == pytest.approx(expected, rel=1e-12)
 
 
 # ---- the long-offset reference of a point (checks.Checker.reference), on a fake pool

@@ -7,7 +7,7 @@ import sys
 import pytest
 
 from belowrail.__main__ import main
-from belowrail.char import checks, flow, pool, spice
+from belowrail.char import flow, independent, pool, spice
 from belowrail.char.corners import factor_cells
 
 ROOT = Path(__file__).parent.parent
@@ -52,7 +52,7 @@ def runs(monkeypatch, tmp_path):
         return 0, {}
 
     monkeypatch.setattr(flow, "run", run)
-    monkeypatch.setattr(checks, "check_command", check_command)
+    monkeypatch.setattr(independent, "check_command", check_command)
     monkeypatch.delenv("BELOWRAIL_JOBS", raising=False)
     netlists = fake_netlists(tmp_path / "netlists")
 

@@ -1,6 +1,7 @@
 # below-rail job control. `make` runs the CI sample; `make test` runs the unit tests;
 # `make release` builds release libraries into lib/<corner>/; `make check-constraints` runs the
-# independent check of the committed timing checks.
+# independent check of the committed timing checks in CI, `make check-constraints-release` the release
+# check whose reports are committed.
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 # The CI sample: sg13g2_dfrbp_1's delay arcs at the CI corners. Its timing checks and the buffers are
@@ -22,7 +23,7 @@ NETLISTS = $(foreach cell,$(sort $(subst $(comma), ,$(CELLS) $(FACTOR_CELLS))),b
 RELEASE_NETLISTS = $(foreach cell,$(sort $(subst $(comma), ,$(RELEASE_CELLS) $(FACTOR_CELLS))),build/extracted/$(cell).spice)
 
 .PHONY: all ci-sample extract lib reduce-check test signoff publish clean install release signoff-release \
-	check-constraints
+	check-constraints check-constraints-release
 
 all: ci-sample
 
@@ -59,10 +60,17 @@ reduce-check: install extract
 		$(PYTHON) -m belowrail reduce tests/cases/net_$$lines.spef --couple line_a,line_b $(REDUCE_CHECK) \
 			|| exit 1; done
 
-# the independent check of the committed timing checks: 10 ps either side at points off the grid
+# the independent check of the committed timing checks in CI: at three points a table, one pair of
+# runs with the interpolated value moved 10 ps either way (design review T4)
 check-constraints: install extract
 	$(PYTHON) -m belowrail char --check-constraints --cells sg13g2_dfrbp_1 --corners $(CHECK_CORNERS) \
 		--libraries lib --jobs $(JOBS) --report build/reports
+
+# the release check: the same pairs, then each point's edge to 1 ps; reports/constraint-check-<corner>.md
+# are its reports, committed with the libraries they judge
+check-constraints-release: install extract
+	$(PYTHON) -m belowrail char --check-constraints --edge --cells sg13g2_dfrbp_1 --corners $(CHECK_CORNERS) \
+		--libraries lib --jobs $(JOBS) --report reports
 
 test: install extract
 	$(PYTHON) -m pytest -q

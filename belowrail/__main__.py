@@ -23,14 +23,24 @@ def _char(arguments):
     for name in corners:
         corner(name)
 
+    if arguments.edge and not arguments.check_constraints:
+        print("belowrail char: --edge is the release mode of --check-constraints, given without it", file=sys.stderr)
+        return 2
     if arguments.check_constraints:
         from belowrail.char.independent import check_command
         status, held = check_command(cells, corners, arguments.libraries, arguments.netlists,
                                      Path(arguments.build, "check-constraints").resolve(),
-                                     arguments.report or "build/reports", arguments.jobs)
+                                     arguments.report or "build/reports", arguments.jobs, edge=arguments.edge)
         for name, holds in held.items():
             print(f"{name}: 10 ps {'holds' if holds else 'does not hold'} at every checked point")
         return status
+    if arguments.definition_study:
+        from belowrail.char.definition import study_command
+        names = corners if arguments.corners else [flow.REFERENCE_CORNER]
+        return study_command(cells, names, arguments.netlists, Path(arguments.build, "definition-study").resolve(),
+                             arguments.report or "build/reports", arguments.jobs,
+                             f"python -m belowrail char --definition-study --cells {','.join(cells)} --corners "
+                             f"{','.join(names)} --jobs {arguments.jobs}")
     # the corner's transition index scale is taken over the corner file's cells, whichever are built
     netlists = {cell: Path(arguments.netlists, f"{cell}.spice").resolve()
                 for cell in dict.fromkeys(cells + list(factor_cells()))}
@@ -77,8 +87,14 @@ def main(argv=None):
     char.add_argument("--jobs", default=None, help=jobs_help)
     char.add_argument("--release", action="store_true", help="name the commit in the library's first lines")
     char.add_argument("--check-constraints", action="store_true",
-                      help="the independent check of the written timing checks in --libraries/<corner>/")
+                      help="the independent check of the written timing checks in --libraries/<corner>/: a pair "
+                           "of runs 10 ps either side of the table at three points a table")
+    char.add_argument("--edge", action="store_true",
+                      help="with --check-constraints: also find each point's edge to 1 ps (the release check)")
     char.add_argument("--libraries", default="lib")
+    char.add_argument("--definition-study", action="store_true",
+                      help="the least passing offset of each timing check under other pass rules at three of the "
+                           "kit's grid points, against the kit's tables (a kit corner, typ_1p20V_25C by default)")
     char.add_argument("--checks", action="store_true",
                       help="also measure the timing checks (setup, hold, recovery, removal, min_pulse_width)")
     vth = commands.add_parser("vth", help="threshold of the lv devices, the low-supply corner list and the "

@@ -33,11 +33,13 @@ INSIDE, PAST = 9.9 * PS, 10.5 * PS
 def _surface(n, one_d):
     a, b, c, d = (0.2 + 0.05 * n) * NS, 0.04 + 0.01 * n, -0.03 + 0.005 * n, (1 + n) * 1e6
     if one_d:
-        return lambda t, r: a + b * t
+        # a pulse width is never below one full ramp (t / 0.6 at 20-80% slews): these lie well above it
+        return lambda t, r: a + (2 + b) * t
     return lambda t, r: a + b * t + c * r + d * t * r
 
 
 SURFACES = {name: _surface(n, kind.one_d) for n, (name, kind) in enumerate(KINDS.items())}
+THRESHOLDS = delay.Thresholds()
 
 
 def _key(kind):
@@ -70,13 +72,13 @@ def no_ngspice(monkeypatch):
 
 class FakeChecker:
     """checks.Checker of a made-up cell: Q passes an offset at or past surface + shift of its kind and
-    case; shifts {kind name or (kind name, case name): s}."""
+    case; shifts {kind name or (kind name, case name): s}. pairs and calls keep what was run."""
     shifts = {}
 
     def __init__(self, bench, load, folder, variant=checks.BASELINE):
         self.bench, self.load, self.folder = bench, load, folder
-        self.setting = SimpleNamespace(variant=variant)
-        self.estimates, self.calls = {}, []
+        self.setting = SimpleNamespace(variant=variant, thresholds=THRESHOLDS)
+        self.estimates, self.calls, self.pairs = {}, [], []
         self._lock = threading.Lock()
         type(self).made.append(self)
 
@@ -97,19 +99,33 @@ class FakeChecker:
         shift = self.shifts.get((kind.name, case.name), self.shifts.get(kind.name, 0.0))
         return SURFACES[kind.name](point.constrained, point.related) + shift
 
+    def outcomes(self, kind, point, offset, name):
+        row = []
+        for case in kind.cases:
+            ok = offset >= self.edge(kind, case, point)
+            why = "" if ok else f"tcq {1.3 * TCQ * 1e12:.4g} ps is 30% above {TCQ * 1e12:.4g} ps, limit 10%"
+            row.append(criterion.Outcome(f"{kind.name}_{case.name}_{point.label}_{name}", ok, 0.02 if ok else 0.3,
+                                         why, True))
+        return row
+
     def offsets_outcomes(self, kind, point, offsets, tag):
+        least = checks.least_offset(kind, point, self.setting.thresholds)
+        assert least is None or min(offsets) >= least, "an offset below one full ramp was offered"
         with self._lock:
             self.calls.append((kind.name, point, tuple(offsets)))
-        rows = []
-        for n, offset in enumerate(offsets):
-            row = []
-            for case in kind.cases:
-                ok = offset >= self.edge(kind, case, point)
-                why = "" if ok else f"tcq {1.3 * TCQ * 1e12:.4g} ps is 30% above {TCQ * 1e12:.4g} ps, limit 10%"
-                row.append(criterion.Outcome(f"{kind.name}_{case.name}_{point.label}_{tag}_{n}", ok,
-                                             0.02 if ok else 0.3, why, True))
-            rows.append(row)
-        return rows
+        return [self.outcomes(kind, point, offset, f"{tag}_{n}") for n, offset in enumerate(offsets)]
+
+    def pair(self, kind, point, value, d, tag):
+        """As Checker.pair: the unsafe side not run below the least offset."""
+        with self._lock:
+            self.pairs.append((kind.name, point, value, d, tag))
+        least = checks.least_offset(kind, point, self.setting.thresholds)
+        safe = criterion.worst(self.outcomes(kind, point, value + d, f"{tag}_safe"))
+        unsafe = None if least is not None and value - d < least else \
+            criterion.worst(self.outcomes(kind, point, value - d, f"{tag}_unsafe"))
+        sides = 1 if unsafe is None else 2
+        return checks.Pair(point, value, d, safe, unsafe, {case.name: TCQ for case in kind.cases},
+                           len(self._moving_kind(kind).cases) + sides * len(kind.cases))
 
 
 def fake(monkeypatch, base=FakeChecker, **attributes):
@@ -120,9 +136,10 @@ def fake(monkeypatch, base=FakeChecker, **attributes):
     return made
 
 
-def check(monkeypatch, shifts, found=None, jobs=1):
-    made = fake(monkeypatch, shifts=shifts)
-    rows = independent.check_library(bench(), library() if found is None else found, 1e-15, "/nowhere", jobs)
+def check(monkeypatch, shifts, found=None, jobs=1, edge=False, base=FakeChecker, **attributes):
+    made = fake(monkeypatch, base, shifts=shifts, **attributes)
+    rows = independent.check_library(bench(), library() if found is None else found, 1e-15, "/nowhere", jobs,
+                                     edge=edge)
     return rows, made
 
 
@@ -133,45 +150,86 @@ def _by_kind(rows):
     return found
 
 
+def _pair_transients(kind):
+    moving = KINDS[kind.reference] if kind.reference else kind
+    return len(moving.cases) + 2 * len(kind.cases)
+
+
 # ---- check_library
 
 @pytest.mark.parametrize("sign", [1, -1], ids=["safe first", "unsafe first"])
-def test_edges_within_10_ps_of_the_table_hold_everywhere_in_two_runs(monkeypatch, sign):
+def test_in_ci_edges_within_10_ps_of_the_table_hold_with_one_pair_a_point_and_no_other_deck(monkeypatch, sign):
     shifts = {name: sign * (-1) ** n * INSIDE for n, name in enumerate(KINDS)}
     rows, made = check(monkeypatch, shifts, jobs=3)
-    assert len(made) == 1 and len(rows) == 2 * len(KINDS)
-    assert [row["kind"] for row in rows] == [name for name in KINDS for _ in range(2)]
+    assert len(made) == 1 and len(rows) == 3 * len(KINDS)
+    assert [row["kind"] for row in rows] == [name for name in KINDS for _ in range(3)]
     for row in rows:
         kind = KINDS[row["kind"]]
         truth = SURFACES[kind.name](row["constrained"], row["related"])
         assert row["interpolated"] == pytest.approx(truth, rel=0, abs=1e-18)
-        assert (row["holds"], row["error"], row["runs"], row["why"]) == (True, None, 2, None)
+        assert (row["holds"], row["verdict"], row["error"], row["runs"], row["why"]) == (True, "holds", None, 2, None)
         assert row["safe"] == "passed" and "above" in row["unsafe"]
+        assert row["difference"] is None and row["transients"] == _pair_transients(kind)
+    # exactly one pair per point, at the interpolated value and CHECK_OFFSET, and no search, sweep or bisection
+    assert made[0].calls == []
+    pairs = sorted(made[0].pairs, key=lambda pair: (list(KINDS).index(pair[0]), made[0].pairs.index(pair)))
+    assert len(pairs) == len(rows)
+    for row, (name, point, value, d, _) in zip(rows, pairs):
+        assert (name, point.constrained, point.related, value, d) == \
+            (row["kind"], row["constrained"], row["related"], row["interpolated"], criterion.CHECK_OFFSET)
+
+
+@pytest.mark.parametrize("sign", [1, -1], ids=["safe first", "unsafe first"])
+def test_the_release_check_finds_the_edge_of_a_point_that_held_within_1_ps_on_its_passing_side(monkeypatch, sign):
+    shifts = {name: sign * (-1) ** n * INSIDE for n, name in enumerate(KINDS)}
+    rows, made = check(monkeypatch, shifts, jobs=3, edge=True)
+    assert len(rows) == 3 * len(KINDS) and len(made[0].pairs) == len(rows)
+    for row in rows:
+        kind = KINDS[row["kind"]]
+        assert (row["holds"], row["verdict"], row["error"], row["why"]) == (True, "holds", None, None)
         # then five bisections from 20 ps to within 1 ps, the edge on its passing side
-        assert row["transients"] == (2 + 5) * len(kind.cases)
+        assert row["runs"] == 2 + 5
+        assert row["transients"] == _pair_transients(kind) + 5 * len(kind.cases)
         assert shifts[kind.name] <= row["difference"] <= shifts[kind.name] + criterion.SWEEP_STEP
-    # one deck per point with the interpolated value moved CHECK_OFFSET either way, then one per bisection
-    first = [call for call in made[0].calls if len(call[2]) == 2]
-    assert len(first) == len(rows) and len(made[0].calls) == 6 * len(rows)
-    for row, (name, point, offsets) in zip(rows, sorted(first, key=lambda call: list(KINDS).index(call[0]))):
-        assert offsets == (pytest.approx(row["interpolated"] + criterion.CHECK_OFFSET, rel=0, abs=1e-18),
-                           pytest.approx(row["interpolated"] - criterion.CHECK_OFFSET, rel=0, abs=1e-18))
+    # the pair's own offsets are never run again
+    assert len(made[0].calls) == 5 * len(rows)
+    for row in rows:
+        for name, point, (offset,) in made[0].calls:
+            if (name, point.constrained, point.related) == (row["kind"], row["constrained"], row["related"]):
+                assert abs(offset - row["interpolated"]) < criterion.CHECK_OFFSET
 
 
 @pytest.mark.parametrize("early, late", [("setup_rise", "setup_fall"), ("setup_fall", "setup_rise"),
                                          ("recovery_rise", "pulse_reset_low"), ("pulse_reset_low", "recovery_rise")])
-def test_edges_10p5_ps_either_side_do_not_hold_and_give_the_swept_error(monkeypatch, early, late):
-    # the edge 10.5 ps to the safe side: +10 ps fails, the sweep's first pass is at +11 ps; 10.5 ps to the
-    # unsafe side: -10 ps passes, -11 ps fails, and the least passing offset is -10 ps
-    rows, _ = check(monkeypatch, {early: PAST, late: -PAST})
+def test_in_ci_edges_10p5_ps_either_side_do_not_hold_and_name_the_side(monkeypatch, early, late):
+    rows, made = check(monkeypatch, {early: PAST, late: -PAST})
     found = _by_kind(rows)
     for row in found[early]:
-        assert (row["holds"], row["runs"], row["why"]) == (False, 3, None)
-        assert row["error"] == pytest.approx(11 * PS, rel=0, abs=1e-16)
+        assert (row["holds"], row["verdict"], row["runs"], row["error"], row["difference"]) == \
+            (False, "safe side fails", 2, None, None)
         assert "above" in row["safe"] and "above" in row["unsafe"]
     for row in found[late]:
-        assert (row["holds"], row["runs"], row["why"]) == (False, 3, None)
-        assert row["error"] == pytest.approx(-10 * PS, rel=0, abs=1e-16)
+        assert (row["holds"], row["verdict"], row["runs"], row["error"], row["difference"]) == \
+            (False, "unsafe side passes", 2, None, None)
+        assert row["safe"] == row["unsafe"] == "passed"
+    assert all(row["holds"] for name, mine in found.items() if name not in (early, late) for row in mine)
+    assert made[0].calls == []
+
+
+@pytest.mark.parametrize("early, late", [("setup_rise", "setup_fall"), ("setup_fall", "setup_rise"),
+                                         ("recovery_rise", "pulse_reset_low"), ("pulse_reset_low", "recovery_rise")])
+def test_the_release_check_sweeps_edges_10p5_ps_either_side_to_the_error(monkeypatch, early, late):
+    # the edge 10.5 ps to the safe side: +10 ps fails, the sweep's first pass is at +11 ps; 10.5 ps to the
+    # unsafe side: -10 ps passes, -11 ps fails, and the least passing offset is -10 ps
+    rows, _ = check(monkeypatch, {early: PAST, late: -PAST}, edge=True)
+    found = _by_kind(rows)
+    for row in found[early]:
+        assert (row["holds"], row["verdict"], row["runs"], row["why"]) == (False, "safe side fails", 3, None)
+        assert row["error"] == row["difference"] == pytest.approx(11 * PS, rel=0, abs=1e-16)
+        assert "above" in row["safe"] and "above" in row["unsafe"]
+    for row in found[late]:
+        assert (row["holds"], row["verdict"], row["runs"], row["why"]) == (False, "unsafe side passes", 3, None)
+        assert row["error"] == row["difference"] == pytest.approx(-10 * PS, rel=0, abs=1e-16)
         assert row["safe"] == row["unsafe"] == "passed"
     assert all(row["holds"] for name, mine in found.items() if name not in (early, late) for row in mine)
 
@@ -192,9 +250,10 @@ def test_a_table_of_one_point_fails(monkeypatch, name):
     kind = KINDS[name]
     found[_key(kind)] = tables.Table1D(PULSE[:1], [0.4 * NS]) if kind.one_d else \
         tables.Table(DATA, CLOCK[:1], np.full((len(DATA), 1), 0.4 * NS))
-    fake(monkeypatch)
+    made = fake(monkeypatch)
     with pytest.raises(ValueError, match="no interval"):
         independent.check_library(bench(), found, 1e-15, "/nowhere")
+    assert made == []
 
 
 def _inside(axis, x):
@@ -206,22 +265,31 @@ def _inside(axis, x):
     return k
 
 
-def test_the_check_points_are_off_the_grid_in_both_axes_and_one_is_in_the_last_intervals(monkeypatch):
-    _, made = check(monkeypatch, {})
+def test_the_three_check_points_of_every_table_are_the_ones_the_pairs_judge(monkeypatch):
+    rows, made = check(monkeypatch, {})
     points = {}
-    for name, point, _ in made[0].calls:
-        points.setdefault(name, set()).add((point.constrained, point.related))
+    for name, point, _, _, _ in made[0].pairs:
+        points.setdefault(name, []).append((point.constrained, point.related))
     assert set(points) == set(KINDS)
     for name, found in points.items():
-        assert len(found) == 2
-        if KINDS[name].one_d:
+        kind = KINDS[name]
+        mine = {row["where"]: (row["constrained"], row["related"]) for row in rows if row["kind"] == name}
+        assert sorted(found) == sorted(mine.values()) and len(set(found)) == 3
+        if kind.one_d:
+            assert set(mine) == {"off grid", "last interval", "first interval"}
             assert all(t == r for t, r in found)
-            intervals = sorted(_inside(PULSE, t) for t, _ in found)
-            assert intervals[-1] == len(PULSE) - 2 and intervals[0] < intervals[-1]
+            assert _inside(PULSE, mine["off grid"][0]) == (len(PULSE) - 2) // 2
+            assert _inside(PULSE, mine["last interval"][0]) == len(PULSE) - 2
+            assert mine["first interval"][0] == (PULSE[0] + PULSE[1]) / 2
             continue
-        intervals = sorted((_inside(DATA, t), _inside(CLOCK, r)) for t, r in found)
-        assert intervals[-1] == (len(DATA) - 2, len(CLOCK) - 2)
-        assert intervals[0][0] < len(DATA) - 2 and intervals[0][1] < len(CLOCK) - 2
+        assert set(mine) == {"off grid", "last interval", "grid line"}
+        assert (_inside(DATA, mine["off grid"][0]), _inside(CLOCK, mine["off grid"][1])) == \
+            ((len(DATA) - 2) // 2, (len(CLOCK) - 2) // 2)
+        assert (_inside(DATA, mine["last interval"][0]), _inside(CLOCK, mine["last interval"][1])) == \
+            (len(DATA) - 2, len(CLOCK) - 2)
+        # on index_1's middle grid line exactly, halfway through a middle interval of index_2
+        k = (len(CLOCK) - 2) // 2
+        assert mine["grid line"] == (DATA[(len(DATA) - 1) // 2], (CLOCK[k] + CLOCK[k + 1]) / 2)
 
 
 PULSES = [name for name, kind in KINDS.items() if len(kind.cases) == 2]
@@ -230,8 +298,10 @@ PULSES = [name for name, kind in KINDS.items() if len(kind.cases) == 2]
 @pytest.mark.parametrize("name", PULSES)
 @pytest.mark.parametrize("late, early", [("qr", "qf"), ("qf", "qr")])
 def test_a_pulse_width_fails_where_either_case_fails(monkeypatch, name, late, early):
-    rows, _ = check(monkeypatch, {(name, late): PAST, (name, early): -INSIDE})
-    for row in _by_kind(rows)[name]:
+    shifts = {(name, late): PAST, (name, early): -INSIDE}
+    for row in _by_kind(check(monkeypatch, shifts)[0])[name]:
+        assert (row["holds"], row["verdict"]) == (False, "safe side fails")
+    for row in _by_kind(check(monkeypatch, shifts, edge=True)[0])[name]:
         assert row["holds"] is False and row["error"] == pytest.approx(11 * PS, rel=0, abs=1e-16)
 
 
@@ -241,6 +311,180 @@ def test_a_pulse_width_is_its_larger_case(monkeypatch, name, slow, fast):
     # the faster case alone passes at -10 ps; the slower does not, so the table holds
     rows, _ = check(monkeypatch, {(name, slow): -INSIDE, (name, fast): -PAST})
     assert all(row["holds"] and row["runs"] == 2 for row in _by_kind(rows)[name])
+
+
+# ---- the pair's four verdicts, a garbled pair
+
+def _outcome(captured):
+    return criterion.Outcome("made_up", captured, 0.02 if captured else 0.3,
+                             "" if captured else "tcq 4030 ps is 30% above 3100 ps, limit 10%", True)
+
+
+class VerdictChecker(FakeChecker):
+    """Every pair gives sides = (safe passes, unsafe passes); offsets off the pair's are refused."""
+    sides = (True, False)
+
+    def pair(self, kind, point, value, d, tag):
+        with self._lock:
+            self.pairs.append((kind.name, point, value, d, tag))
+        safe, unsafe = self.sides
+        return checks.Pair(point, value, d, _outcome(safe), _outcome(unsafe), {}, 3)
+
+
+VERDICTS = [((True, False), "holds", True), ((False, False), "safe side fails", False),
+            ((True, True), "unsafe side passes", False), ((False, True), "not monotone", False)]
+
+
+@pytest.mark.parametrize("sides, verdict, holds", VERDICTS, ids=[verdict for _, verdict, _ in VERDICTS])
+def test_each_verdict_of_the_pair_gives_its_row_and_status(monkeypatch, tmp_path, capsys, sides, verdict, holds):
+    made = fake(monkeypatch, VerdictChecker, sides=sides)
+    status, held, path = _command(monkeypatch, tmp_path, [CELL], {CELL: holds}, rows=None)
+    assert (status, held) == (0 if holds else 1, {CORNER.name: holds})
+    assert made[0].calls == [] and len(made[0].pairs) == 3 * len(KINDS)
+    points = _points(path.read_text())
+    assert len(points) == 3 * len(KINDS)
+    for cells in points:
+        assert cells[9:11] == [verdict, "yes" if holds else "NO"]
+        assert cells[7] == ("passed" if sides[0] else "tcq 4030 ps is 30% above 3100 ps, limit 10%")
+        assert cells[8] == ("passed" if sides[1] else "tcq 4030 ps is 30% above 3100 ps, limit 10%")
+        assert cells[11:] == ["", "2", "-"]
+    misses = [line for line in capsys.readouterr().out.splitlines() if line.startswith("MISS ")]
+    assert len(misses) == (0 if holds else 3 * len(KINDS))
+    assert all(f": {verdict}; safe side " in line for line in misses)
+
+
+def test_the_release_check_runs_nothing_more_where_the_pair_is_not_monotone(monkeypatch):
+    rows, made = check(monkeypatch, {}, edge=True, base=VerdictChecker, sides=(False, True))
+    assert made[0].calls == [] and len(rows) == 3 * len(KINDS)
+    for row in rows:
+        assert (row["holds"], row["verdict"], row["error"], row["difference"]) == (False, "not monotone", None, None)
+        assert "not monotonic in offset" in row["why"]
+
+
+class GarbledChecker(FakeChecker):
+    """The pairs of one kind raise error; the rest are the made-up cell's."""
+    garbled, error = "hold_rise", spice.SpiceError("pair.log: line 412: garbled measure tcq_hold_rise_d")
+
+    def pair(self, kind, point, value, d, tag):
+        if kind.name == self.garbled:
+            raise self.error
+        return super().pair(kind, point, value, d, tag)
+
+
+GARBLED = [spice.SpiceError("pair.log: line 412: garbled measure tcq_hold_rise_d"),
+           delay.FunctionalFailure("pair_0: hold_rise_d ended at 0.61 V at the long offset, expected 0 V"),
+           ValueError("ramp 1e-09 .. 2e-09 starts before the ramp before it ends")]
+
+
+@pytest.mark.parametrize("error", GARBLED, ids=["garbled", "no switch", "refused deck"])
+@pytest.mark.parametrize("garbled", ["hold_rise", "pulse_clk_high"])
+@pytest.mark.parametrize("edge", [False, True], ids=["ci", "release"])
+def test_a_pair_that_gave_no_verdict_is_a_miss_and_the_rest_still_run(monkeypatch, error, garbled, edge):
+    rows, made = check(monkeypatch, {}, edge=edge, base=GarbledChecker, garbled=garbled, error=error)
+    assert len(rows) == 3 * len(KINDS)
+    for row in rows:
+        if row["kind"] == garbled:
+            assert (row["holds"], row["verdict"], row["runs"], row["difference"]) == (False, "no verdict", None, None)
+            assert row["why"] == f"pair: {error}"
+        else:
+            assert row["holds"] is True
+    assert not any(name == garbled for name, _, _ in made[0].calls)
+
+
+class BrokenSweepChecker(FakeChecker):
+    def offsets_outcomes(self, kind, point, offsets, tag):
+        raise spice.SpiceError(f"{tag}.log: line 9: garbled measure final_{kind.name}")
+
+
+def test_an_edge_search_that_gave_no_verdict_is_a_miss(monkeypatch):
+    rows, _ = check(monkeypatch, {}, edge=True, base=BrokenSweepChecker)
+    for row in rows:
+        assert (row["holds"], row["verdict"], row["difference"]) == (False, "holds", None)
+        assert row["why"] == f"edge search: c00.log: line 9: garbled measure final_{row['kind']}"
+
+
+def test_a_pair_that_raises_another_error_stops_the_check(monkeypatch):
+    with pytest.raises(RuntimeError, match="no pool"):
+        check(monkeypatch, {}, base=GarbledChecker, error=RuntimeError("no pool"))
+
+
+# ---- a pulse width at its least offset, one full ramp
+
+def _at_least(constrained):
+    return checks.least_offset(KINDS["pulse_clk_high"], checks.Point("p", constrained, constrained), THRESHOLDS)
+
+
+class RampChecker(FakeChecker):
+    """The pulse widths' edges lie at the least offset + shift."""
+
+    def edge(self, kind, case, point):
+        if not kind.one_d:
+            return super().edge(kind, case, point)
+        return checks.least_offset(kind, point, self.setting.thresholds) + self.shifts.get(kind.name, 0.0)
+
+
+def _ramp_library():
+    """Every pulse-width table at one full ramp."""
+    found = library()
+    for name, kind in KINDS.items():
+        if kind.one_d:
+            found[_key(kind)] = tables.Table1D(PULSE, [_at_least(t) for t in PULSE])
+    return found
+
+
+@pytest.mark.parametrize("edge", [False, True], ids=["ci", "release"])
+@pytest.mark.parametrize("shift, holds", [(-5 * PS, True), (4.5 * PS, True), (9.9 * PS, True), (10.5 * PS, False)])
+def test_a_pulse_width_at_one_full_ramp_holds_where_its_safe_side_passes(monkeypatch, edge, shift, holds):
+    shifts = {name: shift for name, kind in KINDS.items() if kind.one_d}
+    rows, made = check(monkeypatch, shifts, found=_ramp_library(), edge=edge, base=RampChecker)
+    for row in rows:
+        kind = KINDS[row["kind"]]
+        if not kind.one_d:
+            assert row["holds"] is True
+            continue
+        least = _at_least(row["constrained"])
+        assert row["interpolated"] == pytest.approx(least, rel=1e-12)
+        assert row["unsafe"] == "not run (below one full ramp)" and row["holds"] is holds
+        assert row["verdict"] == ("holds" if holds else "safe side fails")
+        if not edge:
+            assert row["runs"] == 1 and row["difference"] is None
+            continue
+        # the edge is never below one full ramp: the least offset where the cell would pass narrower
+        edge_found = row["interpolated"] + row["difference"]
+        assert edge_found >= least
+        if shift < 0:
+            assert edge_found == least
+        else:
+            assert least + shift <= edge_found <= least + shift + criterion.SWEEP_STEP * (1 + 1e-6)
+    # no offset below the least was offered (FakeChecker.offsets_outcomes asserts it)
+    assert all(min(offsets) >= _at_least(point.constrained) for name, point, offsets in made[0].calls
+               if KINDS[name].one_d)
+
+
+# the table 15.4 ps above the ramp: the sweep's last pass is 0.4 ps above it, off the step grid
+SWEEPS_DOWN = [(15.4 * PS, -5 * PS, 0.0), (15.4 * PS, -13 * PS, 0.0), (15.5 * PS, 0.3 * PS, 0.5 * PS)]
+
+
+@pytest.mark.parametrize("above, shift, edge", SWEEPS_DOWN, ids=["passes 5 ps below", "passes 13 ps below",
+                                                                 "fails at the ramp"])
+def test_a_sweep_down_to_one_full_ramp_stops_there(monkeypatch, above, shift, edge):
+    # the table `above` one full ramp and the cell's edge at the ramp + shift: -10 ps passes, and the sweep
+    # walks down to the least offset and no further; the edge is the least offset where the cell passes
+    # there, else the sweep's last pass above it
+    over = [name for name, kind in KINDS.items() if kind.one_d]
+    found = library()
+    for name in over:
+        found[_key(KINDS[name])] = tables.Table1D(PULSE, [_at_least(t) + above for t in PULSE])
+    rows, made = check(monkeypatch, {name: shift for name in over}, found=found, edge=True, base=RampChecker)
+    for row in rows:
+        if row["kind"] not in over:
+            continue
+        least = _at_least(row["constrained"])
+        assert (row["holds"], row["verdict"], row["why"]) == (False, "unsafe side passes", None)
+        assert row["interpolated"] + row["error"] == pytest.approx(least + edge, rel=0, abs=1e-18)
+        assert row["error"] == row["difference"] == pytest.approx(edge - above, rel=0, abs=1e-16)
+    assert all(min(offsets) >= _at_least(point.constrained) for name, point, offsets in made[0].calls
+               if KINDS[name].one_d)
 
 
 # ---- measure_floor
@@ -331,13 +575,16 @@ def test_a_floor_that_does_not_hold_leaves_every_table_out_unsearched(monkeypatc
 
 # ---- write_check_report
 
-def _row(name, constrained, related, holds, error=None, why=None):
+def _row(name, constrained, related, holds, error=None, why=None, verdict=None, where="off grid", difference=None):
     kind = KINDS[name]
+    if verdict is None:
+        verdict = "holds" if holds else "safe side fails" if error is None or error > 0 else "unsafe side passes"
     return {"kind": name, "pin": kind.pin, "related_pin": kind.related_pin, "timing_type": kind.timing_type,
-            "table": kind.table, "constrained": constrained, "related": related, "interpolated": 0.512345 * NS,
-            "holds": holds, "error": error, "runs": None if why else (2 if holds else 3), "why": why,
+            "table": kind.table, "where": where, "constrained": constrained, "related": related,
+            "interpolated": 0.512345 * NS, "verdict": verdict, "holds": holds, "error": error,
+            "runs": None if why else (2 if holds else 3), "why": why,
             "safe": "passed", "unsafe": "passed" if error is not None and error < 0 else "tcq too late",
-            "transients": 4}
+            "transients": 4, "difference": error if difference is None else difference}
 
 
 COST = {"runs": 31, "dut_transients": 52, "core_seconds": 140.2}
@@ -347,38 +594,63 @@ def _cells(line):
     return [cell.strip() for cell in line.strip().strip("|").split("|")]
 
 
-def _written(tmp_path, rows):
+def _points(text):
+    """The cells of every point row after the cell's name."""
+    return [_cells(line)[1:] for line in text.splitlines() if line.startswith("| ") and len(_cells(line)) == 15][1:]
+
+
+def _written(tmp_path, rows, edge=True):
     path = independent.write_check_report(tmp_path / "reports" / "check.md", CORNER, rows, "python -m belowrail char "
-                                     "--check-constraints", COST)
+                                          "--check-constraints", COST, edge=edge)
     lines = path.read_text().splitlines()
-    # the first column names the cell
-    points = [_cells(line)[1:] for line in lines if line.startswith("| ") and len(_cells(line)) == 13][1:]
-    verdicts = {_cells(line)[0]: _cells(line)[:4] for line in lines if line.startswith("| ") and len(_cells(line)) == 5}
-    return path.read_text(), points, verdicts
+    verdicts = {_cells(line)[0]: _cells(line)[:6] for line in lines if line.startswith("| ") and len(_cells(line)) == 6}
+    return path.read_text(), _points(path.read_text()), verdicts
 
 
 @pytest.mark.parametrize("first, second", [(11 * PS, -13 * PS), (-13 * PS, 11 * PS)])
-def test_the_report_names_every_row_says_no_and_the_worst_error_per_arc_type(tmp_path, first, second):
-    rows = [_row("setup_rise", 7.9 * NS, 1.6 * NS, False, first), _row("setup_fall", 30.4 * NS, 11.6 * NS, True),
-            _row("setup_fall", 11.7 * NS, 2.2 * NS, False, second), _row("hold_rise", 7.9 * NS, 1.6 * NS, True),
-            _row("recovery_rise", 7.9 * NS, 1.6 * NS, False, why="no edge within 50 ps up"),
-            _row("pulse_clk_high", 1.8 * NS, 1.8 * NS, True), _row("pulse_reset_low", 13.0 * NS, 13.0 * NS, True)]
+def test_the_release_report_names_every_row_says_no_and_the_worst_error_per_arc_type(tmp_path, first, second):
+    rows = [_row("setup_rise", 7.9 * NS, 1.6 * NS, False, first), _row("setup_fall", 30.4 * NS, 11.6 * NS, True,
+                                                                       difference=4 * PS, where="last interval"),
+            _row("setup_fall", 11.7 * NS, 2.2 * NS, False, second, where="grid line"),
+            _row("hold_rise", 7.9 * NS, 1.6 * NS, True, difference=-6 * PS),
+            _row("recovery_rise", 7.9 * NS, 1.6 * NS, False, why="no edge within 50 ps up", verdict="not monotone"),
+            _row("pulse_clk_high", 1.8 * NS, 1.8 * NS, True, difference=3 * PS, where="first interval"),
+            _row("pulse_reset_low", 13.0 * NS, 13.0 * NS, True, difference=-2 * PS),
+            _row("removal_rise", 7.9 * NS, 1.6 * NS, False, why="edge search: c00.log: line 9: garbled",
+                 verdict="holds")]
     text, points, verdicts = _written(tmp_path, rows)
     assert CORNER.name in text and "--check-constraints" in text and "31 ngspice decks" in text
+    assert "Mode: pair and edge search" in text and "three points" in text
     assert len(points) == len(rows)
     for row, cells in zip(rows, points):
-        assert cells[:3] == [row["timing_type"], row["pin"], row["table"]]
-        assert float(cells[3]) == pytest.approx(row["constrained"] / NS, rel=1e-4)
-        assert float(cells[4]) == pytest.approx(row["related"] / NS, rel=1e-4)
-        assert cells[8] == ("yes" if row["holds"] else "NO")
+        assert cells[:4] == [row["timing_type"], row["pin"], row["table"], row["where"]]
+        assert float(cells[4]) == pytest.approx(row["constrained"] / NS, rel=1e-4)
+        assert float(cells[5]) == pytest.approx(row["related"] / NS, rel=1e-4)
+        assert cells[9:11] == [row["verdict"], "yes" if row["holds"] else "NO"]
         if row["error"] is not None:
-            assert float(cells[9]) == round(row["error"] / PS)
+            assert float(cells[11]) == round(row["error"] / PS)
         elif row["why"]:
-            assert cells[9] == row["why"] and cells[10] == "-"
-    assert verdicts["setup_rising"][1:] == ["3", "1", "13"]
-    assert verdicts["hold_rising"][1:] == ["1", "1", "none missed"]
-    assert verdicts["recovery_rising"][1:] == ["1", "0", "no edge found at 1 point(s)"]
-    assert verdicts["min_pulse_width"][1:] == ["2", "2", "none missed"]
+            assert cells[11] == row["why"] and cells[12] == "-"
+    assert verdicts["setup_rising"][1:] == ["3", "1", "safe side fails 1, unsafe side passes 1", "13", "-13"]
+    assert verdicts["hold_rising"][1:] == ["1", "1", "none", "none missed", "-6"]
+    assert verdicts["recovery_rising"][1:] == ["1", "0", "not monotone 1", "no edge found at 1 point(s)", "-"]
+    assert verdicts["min_pulse_width"][1:] == ["2", "2", "none", "none missed", "+3"]
+    assert verdicts["removal_rising"][1:] == ["1", "0", "edge search failed 1", "no edge found at 1 point(s)", "-"]
+
+
+def test_the_ci_report_says_pair_only_and_gives_no_edge(tmp_path):
+    rows = [_row("setup_rise", 7.9 * NS, 1.6 * NS, True), _row("setup_rise", 1.9 * NS, 0.6 * NS, False),
+            _row("hold_rise", 7.9 * NS, 1.6 * NS, False, verdict="not monotone"),
+            _row("removal_rise", 7.9 * NS, 1.6 * NS, False, why="pair: pair.log: line 3: garbled",
+                 verdict="no verdict")]
+    text, points, verdicts = _written(tmp_path, rows, edge=False)
+    assert "Mode: pair only" in text and "pair and edge search" not in text
+    assert [cells[9:11] for cells in points] == [["holds", "yes"], ["safe side fails", "NO"],
+                                                 ["not monotone", "NO"], ["no verdict", "NO"]]
+    assert points[3][11] == "pair: pair.log: line 3: garbled"
+    assert verdicts["setup_rising"][1:] == ["2", "1", "safe side fails 1", "-", "-"]
+    assert verdicts["hold_rising"][1:] == ["1", "0", "not monotone 1", "-", "-"]
+    assert verdicts["removal_rising"][1:] == ["1", "0", "no verdict 1", "-", "-"]
 
 
 # ---- flow.check_summary and report._check_lines
@@ -392,14 +664,15 @@ def _table(name, left_out=None):
     kind = KINDS[name]
     values = np.full((len(PULSE), 1) if kind.one_d else (len(DATA), len(CLOCK)), 0.4 * NS)
     searches = [{"point": "p1", "value": 0.4 * NS}, {"point": "p2", "value": None if left_out else 0.5 * NS}]
-    return TableResult(name, PULSE if kind.one_d else DATA, None if kind.one_d else CLOCK, values, 1,
-                       [{"constrained": 1.1 * NS, "related": None, "searched": 0.4 * NS, "interpolated": 0.41 * NS,
-                         "miss": 1e-11, "budget": 1.5e-11 if left_out else 6e-12, "holds": not left_out}],
-                       1.5e-11 if left_out else 6e-12, left_out, searches, 24)
+    judged = [{"where": "edge 1", "constrained": 1.1 * NS, "related": None, "interpolated": 0.41 * NS,
+               "d": 8.99 * PS, "verdict": "safe side fails" if left_out else "holds", "safe": "passed",
+               "unsafe": "never crossed"}]
+    return TableResult(name, PULSE if kind.one_d else DATA, None if kind.one_d else CLOCK, values, 1, judged,
+                       "safe side fails at (1.1 ns)" if left_out else None, left_out, searches, 24, 3)
 
 
 def test_the_check_section_names_every_table_and_the_reason_one_was_left_out():
-    reason = "error budget 15.0 ps > 10 ps at (1.1 ns, 0.3 ns), miss 10.0 ps, with 13 x 6 points"
+    reason = "cap of 600 searched values and pairs reached with 13 x 6 points; worst verdict: safe side fails"
     made = {"setup_rise": _table("setup_rise"), "hold_fall": _table("hold_fall", reason),
             "pulse_clk_low": _table("pulse_clk_low")}
     found = flow.check_summary(CheckResult(_floor(0.7 * PS, True), made, [("hold_fall", reason)]))
@@ -414,7 +687,9 @@ def test_the_check_section_names_every_table_and_the_reason_one_was_left_out():
         cells = rows[(kind.pin, kind.timing_type, kind.table)]
         assert cells[-1] == (reason if name == "hold_fall" else "no")
         assert cells[4] == ("-" if kind.one_d else ", ".join(f"{v / NS:g}" for v in CLOCK))
-        assert cells[6] == ("15.0" if name == "hold_fall" else "6.0")
+        # searched values, pairs, DUT-transients, per written value
+        written = len(PULSE) if kind.one_d else len(DATA) * len(CLOCK)
+        assert cells[6:10] == ["2", "3", "24", "-" if name == "hold_fall" else f"{24 / written:.2f}"]
 
 
 @pytest.mark.parametrize("value, text", [(criterion.NOISE_BOUND, "2.000 ps"), (None, "not measured")])
@@ -430,8 +705,10 @@ def test_a_floor_that_does_not_hold_says_so_and_lists_no_table(value, text):
 
 # ---- check_command
 
-def _command(monkeypatch, tmp_path, cells, holds, files=(f"{CORNER.library}.lib",), absent=()):
-    """check_command on made-up libraries: every reader faked, check_library giving one row per cell."""
+def _command(monkeypatch, tmp_path, cells, holds, files=(f"{CORNER.library}.lib",), absent=(), rows="made up",
+             edge=False):
+    """check_command on made-up libraries: every reader faked, check_library giving one row per cell, or
+    with rows None the real check_library on library()'s tables and the fake checker the caller set."""
     libraries = tmp_path / "lib"
     (libraries / CORNER.name).mkdir(parents=True)
     for name in files:
@@ -440,20 +717,25 @@ def _command(monkeypatch, tmp_path, cells, holds, files=(f"{CORNER.library}.lib"
     monkeypatch.setattr(corners, "shipped_liberty", lambda target, kit=corners.KIT: tmp_path / "shipped.lib")
     monkeypatch.setattr(liberty, "read_conventions", lambda path: conventions)
     monkeypatch.setattr(thresholds, "thresholds_of", lambda found: delay.Thresholds())
-    monkeypatch.setattr(arcs, "check_tables", lambda path, cell: {independent.table_key(kind): cell for kind in KINDS.values()
-                                                                  if kind.name not in absent})
+    made_up = library()
+    monkeypatch.setattr(arcs, "check_tables", lambda path, cell: {
+        independent.table_key(kind): cell if rows else made_up[independent.table_key(kind)]
+        for kind in KINDS.values() if kind.name not in absent})
     monkeypatch.setattr(arcs, "load_index", lambda path, cell: [0.002, 0.01])
     monkeypatch.setattr(delay, "Bench", lambda cell, *rest: SimpleNamespace(cell=cell, history={}))
     monkeypatch.setattr(provenance, "commit", lambda: "c0ffee1")
 
-    def rows(bench, found, load, folder, jobs, kinds):
+    def made_up_rows(bench, found, load, folder, jobs, kinds, edge=False):
         assert set(found.values()) == {bench.cell}
         assert kinds == [name for name in KINDS if name not in absent]
+        assert edge is expected_edge
         error = None if holds[bench.cell] else 11 * PS
         return [_row("setup_rise", 7.9 * NS, 1.6 * NS, holds[bench.cell], error)]
-    monkeypatch.setattr(independent, "check_library", rows)
+    expected_edge = edge
+    if rows:
+        monkeypatch.setattr(independent, "check_library", made_up_rows)
     status, held = independent.check_command(cells, [CORNER.name], libraries, tmp_path / "netlists", tmp_path / "build",
-                                        tmp_path / "reports", jobs=1)
+                                             tmp_path / "reports", jobs=1, edge=edge)
     return status, held, tmp_path / "reports" / f"constraint-check-{CORNER.name}.md"
 
 
@@ -499,6 +781,28 @@ def test_the_report_keeps_every_cell(monkeypatch, tmp_path):
 def test_the_report_names_the_commit(monkeypatch, tmp_path):
     _, _, path = _command(monkeypatch, tmp_path, [CELL], {CELL: True})
     assert "c0ffee1" in path.read_text()
+
+
+@pytest.mark.parametrize("edge", [False, True], ids=["ci", "release"])
+def test_the_command_runs_and_names_the_mode_it_was_given(monkeypatch, tmp_path, edge):
+    _, _, path = _command(monkeypatch, tmp_path, [CELL], {CELL: True}, edge=edge)
+    text = path.read_text()
+    assert ("char --check-constraints --edge --cells" in text) is edge
+    assert ("Mode: pair and edge search" in text) is edge and ("Mode: pair only" in text) is not edge
+
+
+@pytest.mark.parametrize("edge", [False, True], ids=["ci", "release"])
+def test_a_garbled_pair_fails_the_command_and_the_report_keeps_every_point(monkeypatch, tmp_path, capsys, edge):
+    fake(monkeypatch, GarbledChecker, garbled="recovery_rise")
+    status, held, path = _command(monkeypatch, tmp_path, [CELL], {CELL: False}, rows=None, edge=edge)
+    assert (status, held) == (1, {CORNER.name: False})
+    points = _points(path.read_text())
+    assert len(points) == 3 * len(KINDS)
+    assert [cells[9:11] for cells in points if cells[0] == "recovery_rising"] == [["no verdict", "NO"]] * 3
+    assert all(cells[10] == "yes" for cells in points if cells[0] != "recovery_rising")
+    misses = [line for line in capsys.readouterr().out.splitlines() if line.startswith("MISS ")]
+    assert len(misses) == 3
+    assert all("recovery_rising" in line and "no verdict; pair: pair.log: line 412: garbled" in line for line in misses)
 
 
 # ---- edge_between: the edge of a point that held, to 1 ps

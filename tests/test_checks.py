@@ -1,14 +1,12 @@
 """Timing checks of sg13g2_dfrbp_1 (belowrail/char/checks.py) without ngspice: the pin waveforms, the
-check deck of every kind, judging its DUTs, where the refinement splits and how wide it searches, the
-independent check's points and interpolation, the refinement loop on a fake checker over made-up
-surfaces, and the TimingModels flow writes from the tables.
+check deck of every kind, judging its DUTs, the reference and the pair of a point on a fake pool, and the
+TimingModels flow writes from the tables (the refinement loop is tests/test_refinement.py).
 
 Times are SI seconds. Offsets follow checks._kinds (larger is safer): setup and recovery put the
 constrained edge `offset` before CLK's crossing, hold and removal after it, a pulse width is the time
 from the first edge's crossing to the second's. Transitions are the tt_0p60V_m40C axes' ends (the
 kit's 0.0186 and 2.5074 ns times 14.1); the full swing of a ramp is transition x derate / (slew_high -
-slew_low). The made-up surfaces of the refinement tests are v = a + b t - k sqrt(c) and a + q (t - t0)^2
-in ns-scale numbers, chosen so that one refines and holds, one runs past MAX_POINTS, one is a plane.
+slew_low).
 """
 import math
 import re
@@ -18,7 +16,8 @@ import numpy as np
 import pytest
 
 from belowrail.char import checks, criterion, delay, flow, independent, liberty, search, spice, tables
-from belowrail.char.checks import KINDS, MISS_WIDTH, Dut, Point, Setting, TableResult
+from belowrail.char.checks import KINDS, Dut, Point, Setting, TableResult
+from belowrail.char.pool import dut_count
 
 NS = 1e-9
 PS = 1e-12
@@ -72,78 +71,36 @@ def _pulse(initial, lead_ramp, trail_ramp, width, thresholds, anchor=40e-9):
     return ramps, lead, trail
 
 
-def _as_documented(initial, lead, trail, t):
-    """The pulse of pwl's docstring: the lesser of the two lines for a high pulse (the greater for a
-    low one), never past a rail; where they cross before the first ramp starts, no pulse at all."""
-    meet = np.minimum if initial == 0 else np.maximum
-    return np.clip(meet(lead(t), trail(t)), 0.0, 1.0)
-
-
-NARROW = [0.9, 0.37, 0.1]
+# widths as shares of the full ramp: a pulse narrower than one full ramp never reaches the rail
+NARROW = [0.999999, 0.9, 0.37, 0.1, 0.0, -0.3]
 RAMPS = {"equal": (1.0, 1.0), "slower back": (1.0, 1.6), "faster back": (1.6, 1.0)}
-# a second ramp 1.6 times as slow as the first, 0.1 of the ramp after it, starts first (below)
-OVERLAPS = [(ramps, share) for ramps in RAMPS for share in NARROW if (ramps, share) != ("slower back", 0.1)]
 
 
 @pytest.mark.parametrize("initial", [0, 1], ids=["high pulse", "low pulse"])
-@pytest.mark.parametrize("ramps, share", OVERLAPS, ids=[f"{ramps}-{share}" for ramps, share in OVERLAPS])
+@pytest.mark.parametrize("share", NARROW)
+@pytest.mark.parametrize("ramps", list(RAMPS))
 @THRESHOLDS
-def test_overlapping_ramps_meet_where_their_lines_cross(initial, ramps, share, thresholds):
-    ramps = RAMPS[ramps]
-    swing = thresholds.full_swing(TRANSITIONS[0])
-    lead_ramp, trail_ramp = ramps[0] * swing, ramps[1] * swing
-    width = share * min(lead_ramp, trail_ramp)
-    edges, lead, trail = _pulse(initial, lead_ramp, trail_ramp, width, thresholds)
-    points = checks.pwl(initial, edges)
-    assert len(points) == 4 and points[0] == (0.0, float(initial))
-    (_, start), (peak_time, peak), (end, back) = points[1], points[2], points[3]
-    assert (start, back) == (float(initial), float(initial))
-    assert lead(peak_time) == pytest.approx(trail(peak_time), rel=0, abs=1e-12)
-    assert peak == pytest.approx(lead(peak_time), rel=0, abs=1e-12)
-    # short of the rail it was heading for
-    assert 0 < peak < 1
-    times = np.linspace(0, end * 1.2, 4001)
-    assert np.allclose(_level_at(points, times), _as_documented(initial, lead, trail, times), rtol=0, atol=1e-12)
-    # with the peak beyond both thresholds, the crossings keep their distance: the width survives the overlap
-    times, levels = zip(*points)
-    rises = [t for t, up in _crossings(times, levels, thresholds.input_rise) if up]
-    falls = [t for t, up in _crossings(times, levels, thresholds.input_fall) if not up]
-    beyond = min(peak - thresholds.input_rise, peak - thresholds.input_fall) if initial == 0 else \
-        min(thresholds.input_rise - peak, thresholds.input_fall - peak)
-    if beyond > 0:
-        first, second = (rises[0], falls[0]) if initial == 0 else (falls[0], rises[0])
-        assert second - first == pytest.approx(width, rel=0, abs=1e-21)
-    else:
-        # a runt short of the second edge's threshold: that edge never crosses it
-        assert (falls if initial == 0 else rises) == []
+def test_a_ramp_starting_before_the_one_before_ends_is_refused(initial, share, ramps, thresholds):
+    lead_ramp, trail_ramp = (factor * thresholds.full_swing(TRANSITIONS[0]) for factor in RAMPS[ramps])
+    s_first = thresholds.input_rise if initial == 0 else 1 - thresholds.input_fall
+    s_second = 1 - thresholds.input_fall if initial == 0 else thresholds.input_rise
+    # the width at which the second ramp starts as the first ends
+    touching = (1 - s_first) * lead_ramp + s_second * trail_ramp
+    edges, _, _ = _pulse(initial, lead_ramp, trail_ramp, share * touching, thresholds)
+    assert edges[1][0] > 0
+    with pytest.raises(ValueError, match="never reaches the rail"):
+        checks.pwl(initial, edges)
 
 
-# widths as shares of the ramp: at -1 the lines cross on the rail where the first ramp starts; the last
-# is a pulse 0.1 of the ramp wide whose slower second ramp starts before the first
-NOT_A_PULSE = [("equal", 0.0), ("equal", -0.3), ("equal", -0.9999), ("equal", -1.0001), ("equal", -1.5),
-               ("slower back", 0.1)]
-
-
-def _second_first_cases():
-    cases = []
-    for initial, pulse in ((0, "high pulse"), (1, "low pulse")):
-        for ramps, share in NOT_A_PULSE:
-            cases.append(pytest.param(initial, ramps, share, id=f"{pulse}-{ramps}-{share}"))
-    return cases
-
-
-@pytest.mark.parametrize("initial, ramps, share", _second_first_cases())
-def test_a_pulse_whose_second_ramp_starts_first_is_the_lesser_of_its_lines(initial, ramps, share):
-    # edge order, as dut_ramps lists them; the lines cross at or before the first ramp's start for
-    # share <= -1 (no pulse) and make a runt short of the threshold between -1 and 0
+@pytest.mark.parametrize("initial", [0, 1], ids=["high pulse", "low pulse"])
+@pytest.mark.parametrize("anchor", [40e-9, 1.234567e-6], ids=["40 ns", "1.23 us"])
+def test_a_pulse_exactly_one_full_ramp_wide_reaches_the_rail_where_its_second_ramp_starts(initial, anchor):
     swing = SHIPPED.full_swing(TRANSITIONS[1])
-    lead_ramp, trail_ramp = RAMPS[ramps][0] * swing, RAMPS[ramps][1] * swing
-    edges, lead, trail = _pulse(initial, lead_ramp, trail_ramp, share * swing, SHIPPED, anchor=5 * swing)
-    assert 0 < edges[1][0] <= edges[0][0]
+    edges, _, _ = _pulse(initial, swing, swing, swing, SHIPPED, anchor=anchor)
     points = checks.pwl(initial, edges)
-    assert points[-1][1] == float(initial)
-    times = np.linspace(0, max(edges[0][1], edges[1][1]) * 1.5, 4001)
-    assert np.allclose(_level_at(points, times), _as_documented(initial, lead, trail, times), rtol=0, atol=1e-12)
+    assert [level for _, level in points] == [initial, initial, 1 - initial, 1 - initial, initial]
+    assert points[3][0] >= points[2][0]
+    assert points[3][0] == pytest.approx(points[2][0], rel=0, abs=1e-9 * swing)
 
 
 @pytest.mark.parametrize("ramps", [
@@ -291,51 +248,54 @@ def test_offsets_a_picosecond_apart_give_crossings_a_picosecond_apart(name):
             assert moved == pytest.approx(expected, rel=1e-3, abs=1e-18)
 
 
-def _narrow_pulse_deck(name, transition, share):
+def _pulse_deck(name, transition, widths, thresholds=SHIPPED):
     kind = KINDS[name]
     point = Point("p0", transition, transition)
-    width = share * SHIPPED.full_swing(transition)
-    duts = _duts(kind, (width, width + 1e-12))
-    deck, _, _ = checks.render(setting(), kind, duts, point, 4e-9, 40e-9, STEP)
-    return kind, duts, deck, width
+    duts = _duts(kind, widths)
+    deck, _, _ = checks.render(setting(thresholds), kind, duts, point, 4e-9, 40e-9, STEP)
+    return kind, duts, deck
 
 
 @pytest.mark.parametrize("name", ONE_D)
-@pytest.mark.parametrize("share", NARROW)
-def test_a_pulse_narrower_than_its_edges_peaks_short_of_the_rail_in_the_deck(name, share):
-    kind, duts, deck, width = _narrow_pulse_deck(name, TRANSITIONS[1], share)
-    pin = kind.pin
-    for dut in duts:
-        _, levels = _pwl(deck, f"v{NODES[pin]}_{dut.name}")
-        initial = dut.case.level(pin)
-        far = levels.min() if initial else levels.max()
-        assert len(levels) == 4 and 0 < far < 1 and abs(far - initial) > 0.5
-        first, second = dut.case.edges
-        at = _crossing(deck, pin, dut.name, bool(second.to), SHIPPED) - \
-            _crossing(deck, pin, dut.name, bool(first.to), SHIPPED)
-        # to a tenth of the search's resolution here; to the femtosecond below
-        assert at == pytest.approx(dut.offset, rel=0, abs=0.1 * search.RESOLUTION)
+@THRESHOLDS
+def test_the_least_pulse_width_is_one_full_ramp_from_threshold_to_threshold(name, thresholds):
+    kind = KINDS[name]
+    point = Point("p0", TRANSITIONS[1], TRANSITIONS[1])
+    ramp = thresholds.full_swing(TRANSITIONS[1])
+    first, second = kind.cases[0].edges
+    share = lambda edge: thresholds.input_rise if edge.to else 1 - thresholds.input_fall
+    least = checks.least_offset(kind, point, thresholds)
+    assert least == pytest.approx((1 - share(first)) * ramp + share(second) * ramp, rel=1e-12)
+    if thresholds == SHIPPED:
+        assert least == pytest.approx(ramp, rel=1e-12)
+    assert all(checks.least_offset(other, point, thresholds) is None for other in KINDS.values() if not other.one_d)
 
 
-def _narrow_cases():
-    cases = []
-    for name in ONE_D:
-        for share in NARROW:
-            cases.append(pytest.param(name, TRANSITIONS[0], share, id=f"{name}-{share}-short edges"))
-            cases.append(pytest.param(name, TRANSITIONS[1], share, id=f"{name}-{share}-long edges"))
-    return cases
+@pytest.mark.parametrize("name", ONE_D)
+@pytest.mark.parametrize("transition", TRANSITIONS, ids=["short edges", "long edges"])
+@THRESHOLDS
+def test_a_pulse_just_under_its_full_ramp_is_refused_in_the_deck(name, transition, thresholds):
+    least = checks.least_offset(KINDS[name], Point("p0", transition, transition), thresholds)
+    with pytest.raises(ValueError, match="below its full ramp"):
+        _pulse_deck(name, transition, (least * (1 - 1e-6),), thresholds)
 
 
-@pytest.mark.parametrize("name, transition, share", _narrow_cases())
-def test_narrow_pulse_widths_a_picosecond_apart_cross_a_picosecond_apart_at_the_exact_width(name, transition, share):
-    kind, duts, deck, width = _narrow_pulse_deck(name, transition, share)
+@pytest.mark.parametrize("name", ONE_D)
+@pytest.mark.parametrize("transition", TRANSITIONS, ids=["short edges", "long edges"])
+@THRESHOLDS
+def test_pulses_at_their_full_ramp_and_1_ps_wider_cross_at_their_widths_and_reach_the_rail(name, transition,
+                                                                                          thresholds):
+    least = checks.least_offset(KINDS[name], Point("p0", transition, transition), thresholds)
+    kind, duts, deck = _pulse_deck(name, transition, (least, least + 1e-12), thresholds)
     pin = kind.pin
     found = []
     for dut in duts:
         first, second = dut.case.edges
-        found.append(_crossing(deck, pin, dut.name, bool(second.to), SHIPPED) -
-                     _crossing(deck, pin, dut.name, bool(first.to), SHIPPED))
+        found.append(_crossing(deck, pin, dut.name, bool(second.to), thresholds) -
+                     _crossing(deck, pin, dut.name, bool(first.to), thresholds))
         assert found[-1] == pytest.approx(dut.offset, rel=0, abs=1e-15)
+        _, levels = _pwl(deck, f"v{NODES[pin]}_{dut.name}")
+        assert set(levels) == {0.0, 1.0}
     for case_index in range(len(kind.cases)):
         assert found[len(kind.cases) + case_index] - found[case_index] == pytest.approx(1e-12, rel=1e-3)
 
@@ -629,95 +589,7 @@ def test_steer_agrees_with_judge_on_the_limit(name):
     assert (push_out <= criterion.PUSH_OUT) == outcome.captured
 
 
-# ---- where a centre that missed splits its cell
-
 AXIS_2 = np.array([0.3, 1.1, 2.6, 5.0, 9.0]) * NS
-
-
-def _grid(surface, index_1=AXIS, index_2=AXIS_2):
-    return np.array([[surface(t, c) for c in index_2] for t in index_1])
-
-
-def _split(values, index_1, index_2, i, j, transpose):
-    if transpose:
-        return checks.split_axes(np.asarray(values).T, index_2, index_1, j, i)[::-1]
-    return checks.split_axes(values, index_1, index_2, i, j)
-
-
-ORDERS = pytest.mark.parametrize("transpose", [False, True], ids=["as is", "transposed"])
-CELLS = [(0, 0), (1, 2), (2, 3)]
-
-
-@ORDERS
-@pytest.mark.parametrize("cell", CELLS)
-def test_curvature_along_one_axis_splits_that_axis_only(transpose, cell):
-    along_1 = _grid(lambda t, c: 1e-9 + 1e6 * t * t - 0.2 * c)
-    along_2 = _grid(lambda t, c: 1e-9 + 0.1 * t - 2e-5 * math.sqrt(c))
-    assert _split(along_1, AXIS, AXIS_2, *cell, transpose) == (True, False)
-    assert _split(along_2, AXIS, AXIS_2, *cell, transpose) == (False, True)
-
-
-@ORDERS
-@pytest.mark.parametrize("cell", CELLS)
-def test_comparable_curvature_on_both_axes_splits_both(transpose, cell):
-    i, j = cell
-    h_1, h_2 = AXIS[i + 1] - AXIS[i], AXIS_2[j + 1] - AXIS_2[j]
-    # the same miss h^2 / 8 x |v''| (1 ps) along either axis of this cell
-    values = _grid(lambda t, c: 1e-9 + 4e-12 / (h_1 * h_1) * t * t + 4e-12 / (h_2 * h_2) * c * c)
-    assert _split(values, AXIS, AXIS_2, i, j, transpose) == (True, True)
-
-
-@ORDERS
-def test_an_axis_of_fewer_than_three_points_splits_both(transpose):
-    values = _grid(lambda t, c: 1e-9 + 1e6 * t * t, AXIS, AXIS_2[:2])
-    assert _split(values, AXIS, AXIS_2[:2], 1, 0, transpose) == (True, True)
-    values = _grid(lambda t, c: 1e-9 + 1e6 * t * t, AXIS[:2], AXIS_2[:2])
-    assert _split(values, AXIS[:2], AXIS_2[:2], 0, 0, transpose) == (True, True)
-
-
-@ORDERS
-def test_a_cell_without_curvature_splits_both(transpose):
-    values = np.full((len(AXIS), len(AXIS_2)), 1.5e-9)
-    assert _split(values, AXIS, AXIS_2, 1, 1, transpose) == (True, True)
-
-
-@ORDERS
-@pytest.mark.parametrize("factor, expected", [(1 + 1e-6, (True, True)), (1 - 1e-6, (False, True))],
-                         ids=["just past", "just under"])
-def test_the_axis_share_limit(transpose, factor, expected):
-    # uniform axes, v = A t^2 + B c^2: axis 1 has the share A / (A + B), a third where B = 2 A
-    axis = np.array([1.0, 2.0, 3.0, 4.0]) * NS
-    a = 1e7
-    share = checks.AXIS_SHARE * factor
-    b = a * (1 - share) / share
-    values = _grid(lambda t, c: 1e-9 + a * t * t + b * c * c, axis, axis)
-    assert _split(values, axis, axis, 1, 1, transpose) == expected
-
-
-# ---- the half-width of a refined search
-
-MISSES = {(2e-9, 6e-9): (-7e-12, 1e-9, 3e-9, 4e-9, 8e-9), (4e-9, 6e-9): (3e-12, 3e-9, 5e-9, 4e-9, 8e-9),
-          (2e-9, 10e-9): (1e-12, 1e-9, 3e-9, 8e-9, 12e-9)}
-
-
-@pytest.mark.parametrize("order", [1, -1], ids=["in order", "reversed"])
-def test_the_half_width_is_miss_width_times_the_largest_miss_of_the_cells_holding_the_point(order):
-    misses = dict(list(MISSES.items())[::order])
-    assert checks._half_width(misses, 2e-9, 5e-9) == pytest.approx(MISS_WIDTH * 7e-12)
-    assert checks._half_width(misses, 4e-9, 5e-9) == pytest.approx(MISS_WIDTH * 3e-12)
-    # on the edge of two cells, the larger whichever is listed first
-    assert checks._half_width(misses, 3e-9, 5e-9) == pytest.approx(MISS_WIDTH * 7e-12)
-    assert checks._half_width(misses, 2e-9, 8e-9) == pytest.approx(MISS_WIDTH * 7e-12)
-    assert checks._half_width(misses, 3e-9, 8e-9) == pytest.approx(MISS_WIDTH * 7e-12)
-    assert checks._half_width(misses, 2.5e-9, 11e-9) == pytest.approx(MISS_WIDTH * 1e-12)
-
-
-def test_no_cell_holding_the_point_gives_none():
-    assert checks._half_width(MISSES, 6e-9, 5e-9) is None
-    assert checks._half_width(MISSES, 4e-9, 11e-9) is None
-    assert checks._half_width({}, 2e-9, 5e-9) is None
-    # a one-variable table's cells are lines at 0
-    assert checks._half_width({(2e-9, 0.0): (-4e-12, 1e-9, 3e-9, 0.0, 0.0)}, 1.5e-9, 0.0) == MISS_WIDTH * 4e-12
 
 
 # ---- the independent check's points and the written table's value there
@@ -766,6 +638,45 @@ def test_the_written_table_is_interpolated_bilinearly_off_the_grid():
         assert independent.interpolate(TABLE, t, c) == pytest.approx(expected, rel=1e-12)
         # off the grid: none of its four neighbours' values
         assert np.min(np.abs(corners - expected)) > 1e-12
+
+
+def test_the_three_check_points_of_a_table_lie_off_the_grid_in_the_last_intervals_and_on_a_grid_line():
+    found = dict(independent.check_points(TABLE))
+    assert list(found) == ["off grid", "last interval", "grid line"]
+    fraction, last = independent.CHECK_FRACTIONS
+    # (cell of the point, its share through each axis' interval)
+    for where, (i, j), (a, b) in (("off grid", (1, 1), (fraction, fraction)), ("last interval", (2, 3), (last, last)),
+                                  ("grid line", (1, 1), (0.0, 0.5))):
+        point = found[where]
+        assert point.constrained == pytest.approx(AXIS[i] + a * (AXIS[i + 1] - AXIS[i]), rel=1e-12)
+        assert point.related == pytest.approx(AXIS_2[j] + b * (AXIS_2[j + 1] - AXIS_2[j]), rel=1e-12)
+        corners = TABLE.values[i:i + 2, j:j + 2]
+        assert len({float(v) for v in corners.ravel()}) == 4
+        expected = _bilinear_by_hand(AXIS[i], AXIS[i + 1], AXIS_2[j], AXIS_2[j + 1], corners, point.constrained,
+                                     point.related)
+        assert independent.interpolate(TABLE, point.constrained, point.related) == pytest.approx(expected, rel=1e-12)
+    for where in ("off grid", "last interval"):
+        assert np.min(np.abs(AXIS - found[where].constrained)) > 0.1 * np.min(np.diff(AXIS))
+        assert np.min(np.abs(AXIS_2 - found[where].related)) > 0.1 * np.min(np.diff(AXIS_2))
+    # exactly on index_1's middle line: the value is the line's, halfway between its two grid values
+    line = found["grid line"]
+    assert line.constrained == AXIS[1] and line.related == (AXIS_2[1] + AXIS_2[2]) / 2
+    assert independent.interpolate(TABLE, line.constrained, line.related) == \
+        pytest.approx((TABLE.values[1, 1] + TABLE.values[1, 2]) / 2, rel=1e-12)
+
+
+@pytest.mark.parametrize("table_type", [tables.Table1D, liberty.Table1D], ids=["tables", "liberty"])
+def test_the_three_check_points_of_a_pulse_width_table(table_type):
+    table = table_type(AXIS, np.array([0.31, 0.52, 0.50, 1.84]) * NS)
+    found = dict(independent.check_points(table))
+    assert list(found) == ["off grid", "last interval", "first interval"]
+    fraction, last = independent.CHECK_FRACTIONS
+    for where, k, share in (("off grid", 1, fraction), ("last interval", 2, last), ("first interval", 0, 0.5)):
+        point = found[where]
+        assert point.constrained == point.related
+        assert point.constrained == pytest.approx(AXIS[k] + share * (AXIS[k + 1] - AXIS[k]), rel=1e-12)
+        assert independent.interpolate(table, point.constrained, point.related) == \
+            pytest.approx(table.values[k] + share * (table.values[k + 1] - table.values[k]), rel=1e-12)
 
 
 @pytest.mark.parametrize("table_type", [tables.Table1D, liberty.Table1D], ids=["tables", "liberty"])
@@ -905,291 +816,93 @@ def test_a_long_delay_above_the_estimate_that_set_l_fails(factor):
             _reference("setup_rise", answer)
 
 
-# ---- characterise_table on a fake checker
+# ---- the pair of a table value (checks.Checker.pair), on a fake pool
 
-TCQ = 3.1e-9
-FLOOR = 1e-12
-
-
-class Checker:
-    """reference() and search() of checks.Checker on a made-up surface v(constrained, related): every search
-    finds the surface's value; fails(t, c) names the points whose search stops with an error."""
-
-    def __init__(self, surface, fails=lambda t, c: False):
-        self.surface, self.fails = surface, fails
-        self.calls, self.references = [], []
-        self._lock = threading.Lock()
-
-    def reference(self, kind, point, check_long=False):
-        with self._lock:
-            self.references.append((point.label, check_long))
-        return {case.name: TCQ * (1 + 0.1 * n) for n, case in enumerate(kind.cases)}, 0.2 * NS, 0.03 * NS
-
-    def search(self, kind, point, predicted, half_width):
-        key = (point.constrained, 0.0 if kind.one_d else point.related)
-        if kind.one_d:
-            assert point.related == point.constrained
-        with self._lock:
-            self.calls.append(dict(key=key, label=point.label, predicted=predicted, half_width=half_width))
-        if self.fails(*key):
-            return {"point": point.label, "value": None, "error": f"{point.label}: no bracket after 3 widenings",
-                    "transients": 8}
-        return {"point": point.label, "value": self.surface(point.constrained, point.related), "transients": 6}
+def _pair(kind_name, answer, value=1.5 * NS, d=8.986 * PS, point=REFERENCE_POINT):
+    kind = KINDS[kind_name]
+    pool = _Pool(lambda run, names: answer(run, names, kind))
+    bench = type("Bench", (), dict(cell=CELL, corner=type("Corner", (), dict(name=CORNER, vdd=VDD))(),
+                                   header="* models", netlist="/n.spice", ports=PORTS, thresholds=SHIPPED,
+                                   pool=pool, flop=_Flop(), history={}))()
+    checker = checks.Checker(bench, 1e-15, "/nowhere")
+    moving = checker._moving_kind(kind)
+    checker.estimates[moving.name] = [(point, ESTIMATED_TCQ, ESTIMATED_SLEW), (point, ESTIMATED_TCQ, ESTIMATED_SLEW)]
+    return checker.pair(kind, point, value, d, "j0000"), pool
 
 
-def sqrt_surface(k):
-    """Setup-like: a + b t - k sqrt(related), curved along the related transition only."""
-    return lambda t, c: 1.2e-9 + 0.05 * t - k * math.sqrt(c)
-
-
-UNIFORM = np.array([0.3, 10.3, 20.3, 30.3]) * NS
-# at 13 points the uniform axis' interval is 2.5 ns; a quadratic misses by q h^2 / 4 at a centre
-SLACK = criterion.ERROR_BOUND - criterion.RESOLUTION_FACTOR * search.RESOLUTION - criterion.NOISE_FACTOR * FLOOR
-Q_AT_13 = 4 * SLACK / (2.5 * NS) ** 2
-
-
-# a one-variable table may take 49 points, intervals of 0.625 ns
-Q_AT_49 = 4 * SLACK / (30 * NS / 48) ** 2
-
-
-def quadratic_surface(factor, q=Q_AT_13):
-    return lambda t, c: 0.5e-9 + factor * q * (t - UNIFORM[0]) ** 2
-
-
-def _one_d(surface):
-    return lambda t, c: surface(t, t)
-
-
-def _characterise(surface, name, index_1, index_2, fails=lambda t, c: False, jobs=1):
-    checker = Checker(surface, fails)
-    result = checks.characterise_table(checker, KINDS[name], index_1, index_2, FLOOR, jobs)
-    return checker, result
-
-
-def _assert_holds_everywhere(surface, result):
-    one_d = result.index_2 is None
-    index_2 = [0.0] if one_d else result.index_2
-    assert result.left_out is None
-    value = (lambda t, c: surface(t, t)) if one_d else surface
-    assert np.array_equal(result.values, np.array([[value(t, c) for c in index_2] for t in result.index_1]))
-    for a in range(len(result.index_1) - 1):
-        for b in range(max(len(index_2) - 1, 1)):
-            t = (result.index_1[a] + result.index_1[a + 1]) / 2
-            if one_d:
-                interpolated, c = (result.values[a, 0] + result.values[a + 1, 0]) / 2, 0.0
+def _sides(safe, unsafe):
+    """An answer whose reference DUTs switch at LONG_TCQ and whose safe and unsafe DUTs pass or fail."""
+    def answer(run, names, kind):
+        values = {}
+        for name in names:
+            side = name.rsplit("_", 1)[1]
+            passes = {"l": True, "safe": safe, "unsafe": unsafe}[side]
+            owner = max((key for key in KINDS if name.startswith(key + "_")), key=len)
+            case = next(case for case in KINDS[owner].cases if name.startswith(f"{owner}_{case.name}_"))
+            level = case.expected if passes else 1 - case.expected
+            values[f"final_{name}"] = level * VDD
+            if case.moves:
+                values[f"tcq_{name}"] = (LONG_TCQ if side == "l" else 1.04 * LONG_TCQ) if passes else None
+                values[f"slew_{name}"] = ESTIMATED_SLEW
             else:
-                c = (index_2[b] + index_2[b + 1]) / 2
-                interpolated = result.values[a:a + 2, b:b + 2].mean()
-            held = criterion.budget(abs(interpolated - value(t, c)), search.RESOLUTION, FLOOR)
-            assert held.holds, (t, c, held)
-    assert all(row["holds"] for row in result.centres)
-    assert result.worst == max(row["budget"] for row in result.centres) <= criterion.ERROR_BOUND
+                values[f"peak_{name}"] = values[f"final_{name}"] if passes else VDD
+                values[f"trough_{name}"] = 0.0
+        return values
+    return answer
 
 
-def test_a_curved_surface_is_refined_until_every_centre_holds_the_budget():
-    surface = sqrt_surface(3e-6)
-    checker, result = _characterise(surface, "setup_rise", AXIS, AXIS)
-    assert result.passes >= 1
-    _assert_holds_everywhere(surface, result)
-    # curved along the related transition only: the constrained axis keeps its points
-    assert np.array_equal(result.index_1, AXIS)
-    assert len(result.index_2) > len(AXIS) and set(AXIS) <= set(result.index_2)
-    assert result.transients == 6 * len(checker.calls) == sum(record["transients"] for record in result.searches)
-    # every point searched once
-    assert len({call["key"] for call in checker.calls}) == len(checker.calls)
+OUTCOMES = [(True, False, "holds"), (False, False, "safe side fails"), (True, True, "unsafe side passes"),
+            (False, True, "both wrong")]
 
 
-def test_the_first_pass_starts_from_the_long_delay_and_checks_l_at_the_corners():
-    checker, _ = _characterise(sqrt_surface(3e-6), "setup_rise", AXIS, AXIS)
-    first = checker.calls[0]
-    assert first["predicted"] == pytest.approx(checks.GUESS_SHARE * TCQ) and first["half_width"] is None
-    assert all(call["predicted"] is not None for call in checker.calls)
-    corners = {checks._label(t, c) for t in AXIS[[0, -1]] for c in AXIS[[0, -1]]}
-    assert {label for label, long in checker.references if long} == corners
-    # a pulse width starts from its slower case, and its table has two ends
-    checker, _ = _characterise(_one_d(sqrt_surface(3e-6)), "pulse_clk_high", AXIS, None)
-    assert checker.calls[0]["predicted"] == pytest.approx(checks.GUESS_SHARE * TCQ * 1.1)
-    assert {label for label, long in checker.references if long} == {checks._label(AXIS[0]), checks._label(AXIS[-1])}
+@pytest.mark.parametrize("safe, unsafe, verdict", OUTCOMES, ids=[verdict for _, _, verdict in OUTCOMES])
+@pytest.mark.parametrize("kind_name", ["setup_rise", "removal_rise", "pulse_clk_low"])
+def test_a_pair_gives_each_of_its_four_verdicts_from_one_deck(safe, unsafe, verdict, kind_name):
+    found, pool = _pair(kind_name, _sides(safe, unsafe), value=4 * NS)
+    kind = KINDS[kind_name]
+    assert found.verdict == verdict and found.holds == (verdict == "holds")
+    assert found.safe.captured == safe and found.unsafe.captured == unsafe
+    assert len(pool.decks) == 1
+    moving = KINDS[kind.reference] if kind.reference else kind
+    assert found.transients == len(moving.cases) + 2 * len(kind.cases) == dut_count(pool.decks[0])
+    assert set(found.delays.values()) == {LONG_TCQ}
+    # the sides sit d either side of the value
+    offsets = [float(x) for x in re.findall(r"offset (\S+) s", pool.decks[0])]
+    assert offsets.count(4 * NS + 8.986 * PS) == len(kind.cases)
+    assert offsets.count(4 * NS - 8.986 * PS) == len(kind.cases)
 
 
-def test_a_plane_needs_no_refinement():
-    plane = lambda t, c: -0.4e-9 + 0.08 * t - 0.03 * c + 2e6 * t * c
-    checker, result = _characterise(plane, "hold_fall", AXIS, AXIS_2)
-    assert result.passes == 0
-    _assert_holds_everywhere(plane, result)
-    assert np.array_equal(result.index_1, AXIS) and np.array_equal(result.index_2, AXIS_2)
-    assert len(checker.calls) == 4 * 5 + 3 * 4
+def test_a_pulse_value_at_its_full_ramp_runs_no_unsafe_side():
+    point = Point("p0", TRANSITIONS[1], TRANSITIONS[1])
+    least = checks.least_offset(KINDS["pulse_clk_high"], point, SHIPPED)
+    found, pool = _pair("pulse_clk_high", _sides(True, False), value=least, point=point)
+    assert found.unsafe is None and found.verdict == "holds"
+    assert "_unsafe" not in pool.decks[0]
+    found, _ = _pair("pulse_clk_high", _sides(False, False), value=least, point=point)
+    assert found.verdict == "safe side fails"
 
 
-# a one-variable table splits only the intervals that miss, so a curvature in one place is met within
-# 49 points; what misses everywhere (twice the quadratic that just holds at 49) is left out
-@pytest.mark.parametrize("name, index_1, index_2", [("recovery_rise", AXIS, AXIS), ("pulse_reset_low", UNIFORM, None)],
-                         ids=["2-D", "1-D"])
-def test_a_surface_that_misses_past_max_points_is_left_out_naming_the_budget(name, index_1, index_2):
-    surface = sqrt_surface(1e-5) if index_2 is not None else _one_d(quadratic_surface(2.0, Q_AT_49))
-    checker, result = _characterise(surface, name, index_1, index_2)
-    refined = result.index_1 if index_2 is None else result.index_2
-    most = checks.MAX_POINTS if index_2 is not None else checks.MAX_POINTS_1D
-    assert len(refined) <= most < 2 * len(refined) - 1
-    assert result.left_out.startswith(f"error budget {result.worst * 1e12:.1f} ps > 10 ps at (")
-    assert f"another pass would pass {most} points per axis" in result.left_out
-    assert result.worst > criterion.ERROR_BOUND
-    assert not all(row["holds"] for row in result.centres)
+@pytest.mark.parametrize("side", ["l", "safe", "unsafe"])
+@pytest.mark.parametrize("measure, value", [("tcq", "missing"), ("final", "missing"), ("final", "text"),
+                                            ("final", math.nan), ("slew", -1e-12)])
+def test_a_pair_deck_with_a_missing_or_garbled_measure_fails(side, measure, value):
+    base = _sides(True, False)
 
-
-@pytest.mark.parametrize("name, index_2, q, most, passes", [("setup_fall", UNIFORM, Q_AT_13, 13, 2),
-                                                            ("pulse_clk_low", None, Q_AT_49, 49, 4)],
-                         ids=["2-D at 13", "1-D at 49"])
-@pytest.mark.parametrize("factor", [1 - 1e-6, 1 + 1e-6], ids=["holds at the most", "would pass the most"])
-def test_max_points_just_reached_and_just_passed(name, index_2, q, most, passes, factor):
-    assert most == (checks.MAX_POINTS if index_2 is not None else checks.MAX_POINTS_1D)
-    surface = quadratic_surface(factor, q)
-    checker, result = _characterise(surface if index_2 is not None else _one_d(surface), name, UNIFORM, index_2)
-    assert len(result.index_1) == most and result.passes == passes
-    if index_2 is not None:
-        assert np.array_equal(result.index_2, UNIFORM)
-    if factor < 1:
-        _assert_holds_everywhere(surface if index_2 is not None else _one_d(surface), result)
-    else:
-        assert "error budget" in result.left_out and f"{most} points" in result.left_out
-        assert all(not row["holds"] for row in result.centres)
-
-
-def test_a_one_variable_table_refines_along_its_one_axis():
-    surface = _one_d(sqrt_surface(3e-6))
-    checker, result = _characterise(surface, "pulse_clk_high", AXIS, None)
-    assert result.index_2 is None and result.passes >= 1
-    assert result.values.shape == (len(result.index_1), 1) and len(result.index_1) > len(AXIS)
-    _assert_holds_everywhere(surface, result)
-    assert all(row["related"] is None for row in result.centres)
-
-
-def test_jobs_do_not_change_the_table():
-    surface = sqrt_surface(3e-6)
-    _, alone = _characterise(surface, "setup_rise", AXIS, AXIS)
-    _, parallel = _characterise(surface, "setup_rise", AXIS, AXIS, jobs=4)
-    assert np.array_equal(alone.index_2, parallel.index_2) and np.array_equal(alone.values, parallel.values)
-    assert [record["point"] for record in alone.searches] == [record["point"] for record in parallel.searches]
-
-
-@pytest.mark.parametrize("where", ["grid point", "centre", "refined point"])
-@pytest.mark.parametrize("name, one_d", [("setup_rise", False), ("pulse_clk_low", True)], ids=["2-D", "1-D"])
-def test_a_failed_search_leaves_the_table_out_naming_its_point(where, name, one_d):
-    centre = (AXIS[1] + AXIS[2]) / 2
-    target = {"grid point": (AXIS[2], 0.0 if one_d else AXIS[1]), "centre": (centre, 0.0 if one_d else centre),
-              # the first refinement splits the first interval (and, in 2-D, along related only)
-              "refined point": ((AXIS[0] + AXIS[1]) / 2, 0.0) if one_d else (AXIS[2], (AXIS[0] + AXIS[1]) / 2)}[where]
-    if one_d and where == "refined point":
-        # a 1-D refinement's new points are centres already searched: the next centre fails instead
-        target = ((AXIS[0] + target[0]) / 2, 0.0)
-    surface = sqrt_surface(3e-6)
-    checker, result = _characterise(_one_d(surface) if one_d else surface, name, AXIS, None if one_d else AXIS,
-                                    fails=lambda t, c: (t, c) == target)
-    failed = [call for call in checker.calls if call["key"] == target]
-    assert len(failed) == 1
-    label = failed[0]["label"]
-    assert result.left_out == f"search failed at {label}: {label}: no bracket after 3 widenings"
-    assert result.values is None
-    assert any(record["value"] is None for record in result.searches)
-    if where == "grid point":
-        # the first pass stops at once
-        assert checker.calls[-1]["key"] == target
-
-
-def test_a_failed_one_variable_table_is_still_one_variable():
-    _, result = _characterise(_one_d(sqrt_surface(3e-6)), "pulse_reset_low", AXIS, None,
-                              fails=lambda t, c: t == AXIS[2])
-    assert result.left_out and result.index_2 is None
-
-
-def _documented(surface, index_1, index_2):
-    """{(t, c): (pass, half-width)} of every search after the first pass as the module docstring states
-    the refinement: a centre whose budget fails halves its cell (where split_axes says, in 2-D); each new
-    point and each new centre is searched within MISS_WIDTH x the largest miss of the centres of the
-    grid it was refined from whose cells hold it (None before any miss is known). pass: the grid whose
-    misses set the half-width, -1 for none."""
-    one_d = index_2 is None
-    g_1 = [float(t) for t in index_1]
-    g_2 = [0.0] if one_d else [float(c) for c in index_2]
-    value = (lambda t, c: surface(t, t)) if one_d else surface
-    known = {(t, c) for t in g_1 for c in g_2}
-    found, previous, passes = {}, [], -1
-
-    def half(t, c, cells):
-        near = [abs(miss) for miss, t0, t1, c0, c1, _ in cells if t0 <= t <= t1 and c0 <= c <= c1]
-        return MISS_WIDTH * max(near) if near else None
-
-    while True:
-        cells = []
-        for a in range(len(g_1) - 1):
-            for b in range(max(len(g_2) - 1, 1)):
-                c0, c1 = (0.0, 0.0) if one_d else (g_2[b], g_2[b + 1])
-                t, c = (g_1[a] + g_1[a + 1]) / 2, (c0 + c1) / 2
-                if (t, c) not in known:
-                    found[(t, c)] = (passes, half(t, c, previous))
-                    known.add((t, c))
-                corners = [value(g_1[a + i], (c0, c1)[j]) for i in (0, 1) for j in ((0,) if one_d else (0, 1))]
-                cells.append((float(np.mean(corners)) - value(t, c), g_1[a], g_1[a + 1], c0, c1, (a, b)))
-        passes += 1
-        failing = [cell for cell in cells if not criterion.budget(abs(cell[0]), search.RESOLUTION, FLOOR).holds]
-        if not failing:
-            return found
-        grid = np.array([[value(t, c) for c in g_2] for t in g_1])
-        split_1, split_2 = set(), set()
-        for *_, (a, b) in failing:
-            one, two = (True, False) if one_d else checks.split_axes(grid, g_1, g_2, a, b)
-            if one:
-                split_1.add(a)
-            if two:
-                split_2.add(b)
-        if len(g_1) + len(split_1) > checks.MAX_POINTS or len(g_2) + len(split_2) > checks.MAX_POINTS:
-            return found
-        g_1 = sorted(g_1 + [(g_1[k] + g_1[k + 1]) / 2 for k in split_1])
-        g_2 = sorted(g_2 + [(g_2[k] + g_2[k + 1]) / 2 for k in split_2])
-        for t in g_1:
-            for c in g_2:
-                if (t, c) not in known:
-                    found[(t, c)] = (passes, half(t, c, cells))
-                    known.add((t, c))
-        previous = cells
-
-
-REFINED = [("setup_rise", AXIS, "sqrt"), ("setup_fall", UNIFORM, "quadratic"), ("pulse_clk_high", None, "sqrt")]
-
-
-def _refined_searches(name, index_2, shape):
-    surface = sqrt_surface(3e-6) if shape == "sqrt" else quadratic_surface(1 - 1e-6)
-    index_1 = UNIFORM if shape == "quadratic" else AXIS
-    if index_2 is None:
-        surface = _one_d(surface)
-    checker, result = _characterise(surface, name, index_1, index_2)
-    documented = _documented(surface, index_1, index_2)
-    searched = {call["key"]: call for call in checker.calls}
-    first = len(index_1) * (1 if index_2 is None else len(index_2))
-    assert set(searched) == set(documented) | {call["key"] for call in checker.calls[:first]}
-    return result, searched, documented
-
-
-@pytest.mark.parametrize("name, index_2, shape", REFINED, ids=[f"{n}-{s}" for n, _, s in REFINED])
-def test_points_refined_from_the_first_pass_are_searched_within_miss_width_times_the_miss_beside_them(
-        name, index_2, shape):
-    result, searched, documented = _refined_searches(name, index_2, shape)
-    assert result.left_out is None and result.passes >= 1
-    checked = 0
-    for key, (made, half) in documented.items():
-        if made <= 0:
-            assert searched[key]["half_width"] == (None if half is None else pytest.approx(half, rel=1e-9)), key
-            checked += made == 0
-    assert checked > 0
-
-
-@pytest.mark.parametrize("name, index_2, shape", REFINED, ids=[f"{n}-{s}" for n, _, s in REFINED])
-def test_points_refined_in_every_pass_are_searched_within_miss_width_times_the_miss_beside_them(
-        name, index_2, shape):
-    result, searched, documented = _refined_searches(name, index_2, shape)
-    assert result.passes >= 2
-    for key, (made, half) in documented.items():
-        assert searched[key]["half_width"] == (None if half is None else pytest.approx(half, rel=1e-9)), key
+    def answer(run, names, kind):
+        values = base(run, names, kind)
+        key = f"{measure}_" + next(name for name in names if name.endswith(f"_{side}"))
+        if value == "missing":
+            values.pop(key, None)
+        else:
+            values[key] = value
+        return values
+    if measure == "slew" and side != "l":
+        # only the reference's slew sets the step; the judged sides are timed, not slewed
+        found, _ = _pair("setup_fall", answer)
+        assert found.holds
+        return
+    with pytest.raises(spice.SpiceError):
+        _pair("setup_fall", answer)
 
 
 # ---- flow.check_models: a timing group is written whole or left out whole

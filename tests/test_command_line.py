@@ -47,7 +47,7 @@ def runs(monkeypatch, tmp_path):
         seen["run"] = jobs
         return [], None
 
-    def check_command(cells, corners, libraries, netlists, build, report, jobs=None):
+    def check_command(cells, corners, libraries, netlists, build, report, jobs=None, edge=False):
         seen["check"] = jobs
         return 0, {}
 
@@ -142,6 +142,29 @@ def test_unknown_corner_names_it_and_the_known_ones(monkeypatch, capsys, tmp_pat
     assert "unknown corner 'tt_9p99V_25C'" in line and "typ_1p20V_25C" in line
     # refused before the first corner ran
     assert not (tmp_path / "build").exists()
+
+
+@pytest.mark.parametrize("flags, edge", [(("--check-constraints",), False), (("--check-constraints", "--edge"), True)],
+                         ids=["ci", "release"])
+def test_edge_selects_the_release_check(monkeypatch, tmp_path, flags, edge):
+    seen = []
+
+    def check_command(cells, corners, libraries, netlists, build, report, jobs=None, edge=False):
+        seen.append(edge)
+        return 0, {}
+    monkeypatch.setattr(independent, "check_command", check_command)
+    assert main(["char", "--corners", "typ_1p20V_25C", "--jobs", "1", "--build", str(tmp_path / "build"), *flags]) == 0
+    assert seen == [edge]
+
+
+def test_edge_without_the_check_is_refused(monkeypatch, capsys, tmp_path):
+    def run(*arguments, **options):
+        raise AssertionError("char ran without --check-constraints")
+    monkeypatch.setattr(flow, "run", run)
+    monkeypatch.setattr(independent, "check_command", run)
+    assert main(["char", "--edge", "--corners", "typ_1p20V_25C", "--jobs", "1", "--netlists",
+                 str(fake_netlists(tmp_path / "netlists")), "--build", str(tmp_path / "build")]) == 2
+    assert "--edge is the release mode of --check-constraints" in one_line(capsys, "char")
 
 
 def test_missing_library_folder_names_it(monkeypatch, capsys, tmp_path):

@@ -459,3 +459,42 @@ def test_a_plane_is_predicted_exactly_wherever_an_axis_has_two_neighbours_in_ser
     # (0, 1) and (1, 3) have one neighbour; (1, 2) has one on each axis; every other point has two on an axis
     assert exact == 16 - 4
 
+
+
+# ---- a least offset: a pulse width never below one full ramp
+
+LEAST = 850 * PS
+
+
+def _offsets(dut):
+    return [offset for batch in dut.batches for offset in batch]
+
+
+@pytest.mark.parametrize("root", [LEAST - 1 * PS, LEAST], ids=["edge just under", "edge at the least"])
+@pytest.mark.parametrize("predicted", [LEAST - 300 * PS, LEAST + 60 * PS], ids=["predicted under", "predicted over"])
+def test_an_edge_at_or_under_the_least_offset_gives_the_least_offset(root, predicted):
+    dut = _linear_at(root)
+    result = find_constraint(dut, predicted, "pulse", least=LEAST)
+    assert result.value == LEAST
+    assert min(_offsets(dut)) == LEAST
+
+
+@pytest.mark.parametrize("above", [0.4 * PS, 5 * PS, 120 * PS])
+def test_an_edge_just_over_the_least_offset_is_searched_without_going_under_it(above):
+    root = LEAST + above
+    dut = _linear_at(root)
+    result = find_constraint(dut, LEAST - 100 * PS, "pulse", least=LEAST)
+    _check(result, dut, root)
+    assert min(_offsets(dut)) >= LEAST
+
+
+def test_without_a_least_offset_the_search_goes_under_it():
+    dut = _linear_at(LEAST - 1 * PS)
+    result = find_constraint(dut, LEAST - 300 * PS, "no least")
+    assert result.value < LEAST and min(_offsets(dut)) < LEAST
+
+
+@pytest.mark.parametrize("least", [math.nan, math.inf])
+def test_a_garbled_least_offset_fails(least):
+    with pytest.raises(SearchError, match="least offset"):
+        find_constraint(_linear_at(LEAST), LEAST, "pulse", least=least)

@@ -41,23 +41,17 @@ LEAD_FLOOR = 10e-12
 NOISE_POINT = "d2c2"
 # digits of a time in a deck: the search resolves 1 ps, and its offsets sit on times of up to 1e-6 s
 TIME_FORMAT = ".12e"
+# a ramp that starts this share of the ramp before it ends is taken as starting at its end (float rounding)
+OVERLAP_ROUNDING = 1e-9
 # the shipped templates whose axes the checks take
 TEMPLATE = "CONSTRAINT_4x4"
 PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
 
-# Points per axis at which refinement stops: the shipped template's 4 halved twice (4, 7, 13). The
-# setup pilot at tt_0p60V_m40C (reports/constraint-pilot.md) missed by up to 366 ps between the
-# shipped points; a miss falls with the square of the interval, so two halvings bring 366 ps to
-# about 23 ps there, and what still misses is left out and listed with its error.
-MAX_POINTS = 13
-# A one-variable table (min_pulse_width) costs a search per point, not a row of them: it may take two
-# more halvings (4, 7, 13, 25, 49), as many searches as a 7 x 7 table. At tt_0p60V_m40C the CLK high
-# pulse width missed by 289 ps at 13 points and held the budget at 32 (probe at 37ff054, 9.4 ps).
-MAX_POINTS_1D = 49
-# an axis takes a point where its term is at least this share of the cell's estimated miss
-AXIS_SHARE = 1 / 3
-# a searched point's bracket half-width is this many times the largest miss beside it
-MISS_WIDTH = 2.0
+# A table's cap, in searched values and judged pairs together. At tt_0p60V_m40C a search takes about
+# 9 DUT-transients and a pair 3, so 600 is about 130 values and 470 pairs, some 2,600 DUT-transients:
+# the cost at which the rule of 13 points per axis left its dearest table out there (2,529). A table
+# that would pass it is left out with its worst failed verdict.
+MAX_JUDGED = 600
 # The search's bracket half-width is at least this share of the point's long-offset delay. search.py's
 # 25 ps floor suits typ_1p20V_25C, where the delays are 0.2 to 0.6 ns, but at tt_0p60V_m40C hold of D
 # falling went from 0.07 ns at (0.26 ns, 0.26 ns) to more than 1.67 ns at (0.26 ns, 7.28 ns), beyond
@@ -278,10 +272,10 @@ class Dut:
 
 def pwl(initial, ramps):
     """PWL points (t, level) of one pin: the initial level, then each ramp (start, end, level after) in the
-    order given, each from the level the one before left. Where a ramp starts before the one before it
-    ended (a pulse narrower than its edges), the two meet where their lines cross and the pulse peaks
-    short of the rail, its threshold crossings still the ramps' own; where the lines cross at or before
-    the first ramp starts, there is no pulse and the pin keeps its level."""
+    order given, each from the level the one before reached. A ramp may not start before the one before
+    it ended: a pulse narrower than its edges is a triangle that never reaches the rail, not a pulse of
+    its transition. A start within OVERLAP_ROUNDING of that ramp's length before its end is the rounding
+    of a pulse exactly one full ramp wide, and starts at that end."""
     if isinstance(initial, bool) or initial not in (0, 1):
         raise ValueError(f"initial level {initial!r} is not 0 or 1")
     points = [(0.0, float(initial))]
@@ -300,25 +294,13 @@ def pwl(initial, ramps):
         if not end > start > 0:
             raise ValueError(f"ramp {start!r} .. {end!r} is not a ramp after time 0")
         last_t, last_v = points[-1]
-        if start >= last_t:
-            points += [(float(start), last_v), (float(end), float(level))]
-            continue
-        if len(points) < 3:
-            raise ValueError(f"ramp {ramp!r} starts before the level it leaves was reached")
-        # the ramp before ran from points[-2] to points[-1]; this one leaves that ramp's level
-        (t0, v0), (t1, v1) = points[-2], points[-1]
-        slope_a = (v1 - v0) / (t1 - t0)
-        slope_b = (level - v1) / (end - start)
-        if slope_a == slope_b:
-            raise ValueError("two ramps in the same direction overlap")
-        crossing = (v1 - v0 + slope_a * t0 - slope_b * start) / (slope_a - slope_b)
-        if crossing <= t0:
-            if level != v0:
-                raise ValueError(f"ramps cross before the first starts and do not return to {v0:g}")
-            points = points[:-2]
-            continue
-        points[-1] = (crossing, v0 + slope_a * (crossing - t0))
-        points.append((float(end), float(level)))
+        if start < last_t:
+            length = last_t - points[-2][0] if len(points) > 1 else 0.0
+            if last_t - start > OVERLAP_ROUNDING * length:
+                raise ValueError(f"ramp {start!r} .. {end!r} starts before the ramp before it ends at {last_t!r}: "
+                                 "a pulse narrower than its full ramp never reaches the rail")
+            start = last_t
+        points += [(float(start), last_v), (float(end), float(level))]
     return points
 
 
@@ -332,6 +314,19 @@ def dut_ramps(kind, case, point, offset, anchor, thresholds):
         start = edge.crossing(anchor, offset) - threshold_share(thresholds, bool(edge.to)) * ramp
         found[edge.pin][1].append((start, start + ramp, edge.to))
     return found
+
+
+def least_offset(kind, point, thresholds):
+    """The least offset a DUT of the kind may take at the point: for a pulse width, the width at which
+    the first ramp has reached its rail as the second leaves it, (1 - s1) R + s2 R with R the full ramp
+    of the constrained transition and s the share of each ramp before its threshold (R at 50%). A
+    narrower pulse is a triangle that never reaches the supply, not a pulse of that transition. None
+    for the other kinds, whose offsets may take any sign."""
+    if not kind.one_d:
+        return None
+    first, second = kind.cases[0].edges
+    ramp = thresholds.full_swing(point.constrained)
+    return (1 - threshold_share(thresholds, bool(first.to))) * ramp + threshold_share(thresholds, bool(second.to)) * ramp
 
 
 def trigger_time(kind, case, point, offset, anchor, thresholds):
@@ -374,9 +369,7 @@ def _time(value):
 
 
 def _level(value):
-    # a pulse's peak short of the rail sets its second crossing: 1 ps of width in a 59 ns ramp needs
-    # more than six digits
-    return f"{{{value:.12g}*vdd}}"
+    return f"{{{value:g}*vdd}}"
 
 
 def _wiring(setting, name):
@@ -400,6 +393,11 @@ def render(setting, kind, duts, point, lead, after, tstep, slew=False):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"{name} {value!r} is not a positive time")
     limits = setting.thresholds
+    least = least_offset(kind, point, limits)
+    narrow = [dut for dut in duts if least is not None and dut.offset < least * (1 - OVERLAP_ROUNDING)]
+    if narrow:
+        raise ValueError(f"{narrow[0].name}: a pulse {narrow[0].offset:.6g} s wide is below its full ramp, "
+                         f"{least:.6g} s at {point.constrained:.6g} s transition: it never reaches the rail")
     variant = setting.variant
     shift = variant.shift_share * limits.full_swing(point.related)
     tstep = tstep * variant.step_factor
@@ -454,6 +452,33 @@ def render(setting, kind, duts, point, lead, after, tstep, slew=False):
                         duts="\n".join(blocks), ic="\n".join(ic), measures="\n".join(measures),
                         tstep=_time(tstep), tstop=_time(tstop))
     return deck, tstop, t_final
+
+
+VERDICTS = {(True, True): "holds", (False, True): "safe side fails", (True, False): "unsafe side passes",
+            (False, False): "both wrong"}
+
+
+@dataclass(frozen=True)
+class Pair:
+    """A table value judged by a pair: the worst Outcome over the cases at value + d (safe) and at
+    value - d (unsafe; None where not run, below the least offset), and the reference delays."""
+    point: Point
+    value: float
+    d: float
+    safe: criterion.Outcome
+    unsafe: criterion.Outcome
+    delays: dict
+    transients: int
+
+    @property
+    def verdict(self):
+        """holds: the safe side passed and the unsafe side failed; safe side fails: the edge is more than
+        d later than the value; unsafe side passes: more than d earlier; both wrong: not monotone."""
+        return VERDICTS[(self.safe.captured, self.unsafe is None or not self.unsafe.captured)]
+
+    @property
+    def holds(self):
+        return self.verdict == "holds"
 
 
 def judge_duts(values, duts, vdd, long_delays):
@@ -614,6 +639,57 @@ class Checker:
         width = len(kind.cases)
         return [found[n * width:(n + 1) * width] for n in range(len(offsets))]
 
+    def pair(self, kind, point, value, d, tag):
+        """Pair of one table value, in one deck: the moving kind's cases at the long offset L (the
+        reference), the kind's cases at value + d (the safe side, must pass) and at value - d (the
+        unsafe side, must fail), judged by criterion.judge against the reference's delays in the same
+        deck. The unsafe side is not run where it lies below the kind's least offset (a pulse that
+        would not reach the rail): no value there can be below it. The deck runs again once at a finer
+        step where its reference's own edges ask for one, as a reference does."""
+        moving = self._moving_kind(kind)
+        estimate = self.delay_estimate(moving, point)
+        long = long_offset(self.setting.thresholds, point, estimate)
+        least = least_offset(kind, point, self.setting.thresholds)
+        sides = [("safe", value + d)]
+        if least is None or value - d >= least:
+            sides.append(("unsafe", value - d))
+        references = [Dut(f"{moving.name}_{case.name}_{point.label}_{tag}_l", case, long) for case in moving.cases]
+        judged = [Dut(f"{kind.name}_{case.name}_{point.label}_{tag}_{side}", case, offset)
+                  for side, offset in sides for case in kind.cases]
+        duts = references + judged
+        slews = [slew for _, _, slew in self.estimates[moving.name]]
+        # the finer step of the two ends, and the window of the slower: the point's own slew lies between
+        step = min(point.constrained, point.related, min(slews)) / delay.STEPS_PER_EDGE
+        after = SEARCH_WINDOW * estimate + SETTLE_EDGES * min(point.constrained, point.related, max(slews))
+        transients = 0
+        for attempt in range(REFERENCE_RUNS):
+            deck, _, _ = render(self.setting, kind, duts, point, lead_of(estimate), after, step, slew=True)
+            where = self.folder / kind.name / point.label / f"{tag}_{attempt}"
+            values = self._run(f"{kind.table} {kind.timing_type} {point.label} pair {tag}", deck, where)
+            transients += len(duts)
+            delays = {dut.case.name: self._reference_delay(values, dut, where) for dut in references}
+            fastest = min([_number(values, f"slew_{dut.name}") * self.setting.thresholds.derate for dut in references]
+                          + [point.constrained, point.related])
+            if fastest <= 0:
+                raise spice.SpiceError(f"{where}: a slew of Q is not a positive time")
+            needed = point_step(min(delays.values()), fastest)
+            if needed * (1 + STEP_SLACK) >= step:
+                break
+            step = needed
+        else:
+            raise spice.SpiceError(f"{where}: after {REFERENCE_RUNS} runs the pair's reference still asks for a "
+                                   f"step of {needed:.4g} s, finer than the {step:.4g} s run")
+        if max(delays.values()) > estimate:
+            raise spice.SpiceError(f"{where}: tcq_long {max(delays.values()):.4g} s is above the estimate "
+                                   f"{estimate:.4g} s that set L and the window")
+        if moving is not kind:
+            # a held case has no delay of its own: its window follows the moving kind's slowest case
+            delays = {case.name: max(delays.values()) for case in kind.cases}
+        found = judge_duts(values, judged, self.setting.vdd, delays)
+        width = len(kind.cases)
+        outcomes = [criterion.worst(found[n * width:(n + 1) * width]) for n in range(len(sides))]
+        return Pair(point, value, d, outcomes[0], outcomes[1] if len(sides) > 1 else None, delays, transients)
+
     def search(self, kind, point, predicted, half_width=None):
         """One table value: {value, trace, transients, ...}, value None with the error where the search
         stopped."""
@@ -630,11 +706,13 @@ class Checker:
 
         name = f"{self.bench.cell} {kind.pin} {kind.timing_type} {kind.related_pin} {kind.table} {point.label}"
         record = {"point": point.label, "kind": kind.name, "predicted": predicted}
+        least = least_offset(kind, point, self.setting.thresholds)
         try:
             if half_width is None:
-                found = search.find_constraint(evaluate, predicted, name, floor=floor)
+                found = search.find_constraint(evaluate, predicted, name, floor=floor, least=least)
             else:
-                found = search.find_constraint(evaluate, predicted, name, share=0.0, floor=max(half_width, floor))
+                found = search.find_constraint(evaluate, predicted, name, share=0.0, floor=max(half_width, floor),
+                                               least=least)
             record.update(value=found.value, calls=found.calls, transients=found.transients * len(kind.cases))
         except search.SearchError as error:
             record.update(value=None, error=str(error), calls=None, transients=len(log) * len(kind.cases))
@@ -652,34 +730,6 @@ def bracket_floor(delays):
     return max(search.BRACKET_FLOOR, FLOOR_SHARE * max(values))
 
 
-def split_axes(values, index_1, index_2, i, j):
-    """(split axis 1, split axis 2) for grid cell (i, j) whose centre missed: each axis' share of the
-    bilinear miss, |second difference| x h^2 / 8 from the grid's own values beside the cell, taken
-    where three points along the axis exist; an axis takes a point where its share is at least
-    AXIS_SHARE; both where no share can be formed."""
-    def term(axis_values, axis, k, other):
-        # second derivative along the axis at the cell's two lines, from the nearest three points
-        if len(axis) < 3:
-            return None
-        first = min(max(k - 1, 0), len(axis) - 3)
-        x = axis[first:first + 3]
-        found = []
-        for line in other:
-            y = axis_values(line)[first:first + 3]
-            slope_a = (y[1] - y[0]) / (x[1] - x[0])
-            slope_b = (y[2] - y[1]) / (x[2] - x[1])
-            found.append(abs(2 * (slope_b - slope_a) / (x[2] - x[0])))
-        h = axis[k + 1] - axis[k]
-        return max(found) * h * h / 8
-    values = np.asarray(values, float)
-    one = term(lambda line: values[:, line], np.asarray(index_1, float), i, (j, j + 1))
-    two = term(lambda line: values[line, :], np.asarray(index_2, float), j, (i, i + 1))
-    if one is None or two is None or one + two == 0:
-        return True, True
-    total = one + two
-    return one >= AXIS_SHARE * total, two >= AXIS_SHARE * total
-
-
 def _refined(index, intervals):
     index = list(np.asarray(index, float))
     added = sorted({(index[k] + index[k + 1]) / 2 for k in intervals})
@@ -688,146 +738,244 @@ def _refined(index, intervals):
 
 @dataclass
 class TableResult:
+    """One table after refinement. judged: one row per pair; worst: the worst failed verdict of the
+    last pass where the table is left out; searched and pairs: counts toward MAX_JUDGED."""
     kind: str
     index_1: np.ndarray
     index_2: np.ndarray
     values: np.ndarray
     passes: int = 0
-    centres: list = None
-    worst: float = None
+    judged: list = None
+    worst: str = None
     left_out: str = None
     searches: list = None
     transients: int = 0
+    pairs: int = 0
+
+    @property
+    def searched(self):
+        return len(self.searches or [])
 
 
 def _label(*transitions):
     return "p" + "_".join(f"{t * 1e12:.6g}".replace(".", "p").replace("-", "m") for t in transitions)
 
 
-def characterise_table(checker, kind, index_1, index_2, floor, jobs=1):
-    """A table of one kind, refined against the budget; index_2 is None for a one-variable table.
+@dataclass(frozen=True)
+class Item:
+    """A point judged by a pair: a cell's centre, or the midpoint of an edge along axis 1 or 2; cell is
+    (a, b), the intervals it lies in (an edge along axis 1 lies on grid line b of axis 2)."""
+    where: str
+    cell: tuple
+    constrained: float
+    related: float
 
-    Grid points of the first pass are searched in serpentine order, each predicted from its known
-    neighbours (search.predict_grid), the first at GUESS_SHARE x tcq_long. Then every centre of the
-    grid is searched, and it holds where
 
-        |bilinear(centre) - searched(centre)| + 2 x search.RESOLUTION + 2 x floor <= ERROR_BOUND.
+def judged_items(index_1, index_2):
+    """Every centre and edge midpoint of a grid, each edge once (two cells share it); of a
+    one-variable table (index_2 None), the midpoint of every interval, an edge along axis 1."""
+    if index_2 is None:
+        return [Item("edge 1", (a, 0), (index_1[a] + index_1[a + 1]) / 2, None) for a in range(len(index_1) - 1)]
+    items = []
+    for a in range(len(index_1) - 1):
+        for b in range(len(index_2) - 1):
+            items.append(Item("centre", (a, b), (index_1[a] + index_1[a + 1]) / 2, (index_2[b] + index_2[b + 1]) / 2))
+    for a in range(len(index_1) - 1):
+        for b in range(len(index_2)):
+            items.append(Item("edge 1", (a, b), (index_1[a] + index_1[a + 1]) / 2, index_2[b]))
+    for a in range(len(index_1)):
+        for b in range(len(index_2) - 1):
+            items.append(Item("edge 2", (a, b), index_1[a], (index_2[b] + index_2[b + 1]) / 2))
+    return items
 
-    Where a centre misses, split_axes picks the intervals to halve; the pass repeats until every
-    centre holds, or the table is left out where an axis would pass MAX_POINTS (MAX_POINTS_1D for a
-    one-variable table). Every later point and centre is predicted by the table's bilinear value and
-    searched within MISS_WIDTH x the largest miss beside it, in parallel."""
+
+def _badness(pair):
+    """Order of failed verdicts, the worst last: a contradiction, then a safe side that failed by its
+    push-out (one that never captured above any), then an unsafe side that passed by its margin under
+    the limit; position settles ties, so order never matters."""
+    rank = {"holds": 0, "unsafe side passes": 1, "safe side fails": 2, "both wrong": 3}[pair.verdict]
+    if pair.verdict == "safe side fails":
+        side = pair.safe
+        size = math.inf if not side.settled else _share_of(side)
+    elif pair.verdict == "unsafe side passes":
+        size = criterion.PUSH_OUT - _share_of(pair.unsafe)
+    else:
+        size = 0.0
+    return rank, size, pair.point.constrained, pair.point.related
+
+
+def _share_of(outcome):
+    """The push-out of a moving output, or a held output's excursion on the push-out's scale."""
+    return criterion.steer(outcome)[1]
+
+
+def worst_pair(pairs):
+    """The worst failed Pair of a list, the same whatever the order; None where every pair holds."""
+    failed = [pair for pair in pairs if not pair.holds]
+    return max(failed, key=_badness) if failed else None
+
+
+def describe(pair, one_d=False):
+    """One line of a Pair: where, the table's value and d, the verdict and the side that set it."""
+    side = pair.safe if pair.verdict == "safe side fails" else pair.unsafe
+    why = "" if side is None or pair.verdict in ("holds", "both wrong") else f": {side.why or 'passed'}"
+    where = f"{pair.point.constrained * 1e9:.5g} ns" + ("" if one_d else f", {pair.point.related * 1e9:.5g} ns")
+    return f"{pair.verdict} at ({where}), table {pair.value * 1e9:.5g} ns, d {pair.d * 1e12:.2f} ps{why}"
+
+
+def characterise_table(checker, kind, index_1, index_2, floor, jobs=1, cap=MAX_JUDGED):
+    """A table of one kind, refined by pass/fail pairs; index_2 is None for a one-variable table.
+
+    The first pass searches every grid point in serpentine order, each predicted from its known
+    neighbours (search.predict_grid), the first at GUESS_SHARE x tcq_long. Each pass then judges every
+    centre and every edge midpoint by a pair (Checker.pair) at d = ERROR_BOUND - NOISE_FACTOR x floor:
+    the bilinear value moved d to the safe side must pass and d to the unsafe side must fail. To second
+    order the bilinear error in a cell is A 4u(1-u) + B 4v(1-v), so an edge sees A or B and the centre
+    A + B, which cancel where the axes curve in opposite senses; judging both covers the cell's largest
+    error. Where an edge fails, its axis gets a point in that interval. Where a centre fails and its
+    four edges hold at d, they are judged again at d / 2: each axis with an edge failing there gets a
+    point, both axes where none fails. New points are searched, predicted by the table's bilinear
+    value, and the pass repeats until every pair holds. A table whose searched values and pairs would
+    pass `cap` is left out with its worst failed verdict; a contradiction (both sides wrong) or a failed
+    search leaves it out at once."""
     one_d = index_2 is None
     index_1 = np.asarray(index_1, float)
     index_2 = np.array([0.0]) if one_d else np.asarray(index_2, float)
-    known, records = {}, []
+    d = criterion.ERROR_BOUND - criterion.NOISE_FACTOR * floor
+    known, records, verdicts, rows = {}, [], {}, []
 
     def point_of(t, c):
         return Point(_label(t) if one_d else _label(t, c), t, t if one_d else c)
 
     corners = {(index_1[a], index_2[b]) for a in (0, -1) for b in (0, -1)}
 
-    def run(t, c, predicted, half):
+    def run(t, c, predicted):
         point = point_of(t, c)
         # at the grid's four corners a second DUT at 2 L shows that L is long
         checker.reference(kind, point, check_long=(t, c) in corners)
         if predicted is None:
             delays = checker.reference(kind, point)[0]
             predicted = GUESS_SHARE * max(delays.values())
-        record = checker.search(kind, point, predicted, half)
+        record = checker.search(kind, point, predicted)
         record.update(constrained=float(t), related=None if one_d else float(c))
         return record
 
     def table_of(i1, i2):
         return np.array([[known[(t, c)] for c in i2] for t in i1])
 
+    def result(values, passes, worst=None, left_out=None, grid=None):
+        i1, i2 = grid or (index_1, index_2)
+        return TableResult(kind.name, np.asarray(i1), None if one_d else np.asarray(i2), values, passes, rows, worst,
+                           left_out, records, sum(record["transients"] for record in records)
+                           + sum(pair.transients for pair in verdicts.values()), len(verdicts))
+
+    def over(more, passes, values, grid=None):
+        """The table left out where `more` items would pass the cap."""
+        if len(records) + len(verdicts) + more <= cap:
+            return None
+        worst = worst_pair(verdicts.values())
+        shape = f"{len(index_1)}" + ("" if one_d else f" x {len(index_2)}")
+        text = describe(worst, one_d) if worst else "no pair judged"
+        reason = (f"cap of {cap} searched values and pairs reached with {shape} points, {len(records)} values and "
+                  f"{len(verdicts)} pairs; worst verdict: {text}")
+        return result(values, passes, text, reason, grid)
+
+    def key_of(item, share, values):
+        value = _table_value(values, index_1, index_2, item.constrained, index_2[0] if one_d else item.related, one_d)
+        return item.constrained, item.related, value, share
+
+    def fresh(items, share, values):
+        return sum(1 for item in dict.fromkeys(items) if key_of(item, share, values) not in verdicts)
+
+    def judge(items, share, values):
+        """Pairs of the items at share x d, each run once: {item: Pair}."""
+        todo = []
+        for item in dict.fromkeys(items):
+            key = key_of(item, share, values)
+            if key not in verdicts:
+                todo.append((key, item, f"j{len(verdicts) + len(todo):04d}"))
+
+        def one(entry):
+            key, item, tag = entry
+            return checker.pair(kind, point_of(item.constrained, item.related), key[2], share * d, tag)
+        for (key, item, _), pair in zip(todo, _parallel_map(one, todo, jobs)):
+            verdicts[key] = pair
+            rows.append({"where": item.where, "constrained": float(item.constrained),
+                         "related": None if one_d else float(item.related), "interpolated": pair.value,
+                         "d": pair.d, "verdict": pair.verdict, "safe": pair.safe.why or "passed",
+                         "unsafe": "not run" if pair.unsafe is None else (pair.unsafe.why or "passed")})
+        return {item: verdicts[key_of(item, share, values)] for item in items}
+
     # first pass over the grid, in serpentine order so that each point has a searched neighbour
-    order = serpentine(len(index_1), len(index_2))
-    for i, j in order:
+    for i, j in serpentine(len(index_1), len(index_2)):
         t, c = index_1[i], index_2[j]
         grid = {(a, b): known[(index_1[a], index_2[b])] for a in range(len(index_1)) for b in range(len(index_2))
                 if (index_1[a], index_2[b]) in known}
-        predicted = predict_grid(grid, i, j, index_1, index_2)
-        record = run(t, c, predicted, None)
+        record = run(t, c, predict_grid(grid, i, j, index_1, index_2))
         records.append(record)
         if record["value"] is None:
-            return _failed(kind, index_1, index_2, records, f"search failed at {record['point']}: {record['error']}")
+            return result(None, 0, left_out=f"search failed at {record['point']}: {record['error']}")
         known[(t, c)] = record["value"]
     passes = 0
-    misses = {}
     while True:
         values = table_of(index_1, index_2)
-        centres = [(a, b) for a in range(len(index_1) - 1) for b in range(max(len(index_2) - 1, 1))]
-        todo = []
-        for a, b in centres:
-            t = (index_1[a] + index_1[a + 1]) / 2
-            c = index_2[0] if one_d else (index_2[b] + index_2[b + 1]) / 2
-            if (t, c) in known:
+        items = judged_items(index_1, None if one_d else index_2)
+        stop = over(fresh(items, 1.0, values), passes, values)
+        if stop:
+            return stop
+        found = judge(items, 1.0, values)
+        contradiction = [pair for pair in found.values() if pair.verdict == "both wrong"]
+        if contradiction:
+            worst = worst_pair(contradiction)
+            text = describe(worst, one_d)
+            return result(values, passes, text, f"not monotone in the offset: {text}")
+        split_1 = {item.cell[0] for item, pair in found.items() if item.where == "edge 1" and not pair.holds}
+        split_2 = {item.cell[1] for item, pair in found.items() if item.where == "edge 2" and not pair.holds}
+        # centres that fail with their four edges holding: their edges again at d / 2
+        lonely = []
+        for item, pair in found.items():
+            if item.where != "centre" or pair.holds:
                 continue
-            todo.append((t, c, _table_value(values, index_1, index_2, t, c, one_d), _half_width(misses, t, c)))
-        records += _parallel(run, todo, jobs)
-        if any(record["value"] is None for record in records):
-            bad = next(record for record in records if record["value"] is None)
-            return _failed(kind, index_1, index_2, records, f"search failed at {bad['point']}: {bad['error']}")
-        for record in records:
-            key = (record["constrained"], record["related"] if not one_d else index_2[0])
-            known.setdefault(key, record["value"])
-        rows, split_1, split_2 = [], set(), set()
-        # the half-widths of the next points come from this pass's centres, the cells they lie in
-        misses_now = {}
-        for a, b in centres:
-            t = (index_1[a] + index_1[a + 1]) / 2
-            c = index_2[0] if one_d else (index_2[b] + index_2[b + 1]) / 2
-            predicted = _table_value(values, index_1, index_2, t, c, one_d)
-            miss = predicted - known[(t, c)]
-            misses_now[(t, c)] = (miss, index_1[a], index_1[a + 1], index_2[b] if not one_d else 0.0,
-                              index_2[b + 1] if not one_d else 0.0)
-            held = criterion.budget(abs(miss), search.RESOLUTION, floor)
-            rows.append({"constrained": float(t), "related": None if one_d else float(c), "searched": known[(t, c)],
-                         "interpolated": predicted, "miss": miss, "budget": held.total, "holds": held.holds})
-            if not held.holds:
-                if one_d:
-                    split_1.add(a)
-                else:
-                    one, two = split_axes(values, index_1, index_2, a, b)
-                    if one:
-                        split_1.add(a)
-                    if two:
-                        split_2.add(b)
-        misses = misses_now
-        worst = max(row["budget"] for row in rows) if rows else 0.0
+            edges = _edges_of(item, index_1, index_2)
+            if all(found[edge].holds for edge in edges):
+                lonely.append((item, edges))
+        if lonely:
+            halves = [edge for _, edges in lonely for edge in edges]
+            stop = over(fresh(halves, 0.5, values), passes, values)
+            if stop:
+                return stop
+            again = judge(halves, 0.5, values)
+            for item, edges in lonely:
+                failing = {edge.where for edge in edges if not again[edge].holds} or {"edge 1", "edge 2"}
+                if "edge 1" in failing:
+                    split_1.add(item.cell[0])
+                if "edge 2" in failing:
+                    split_2.add(item.cell[1])
         if not split_1 and not split_2:
-            return TableResult(kind.name, index_1, None if one_d else index_2, values, passes, rows, worst, None,
-                               records, sum(record["transients"] for record in records))
-        grown_1 = len(index_1) + len(split_1)
-        grown_2 = len(index_2) + len(split_2)
-        most = MAX_POINTS_1D if one_d else MAX_POINTS
-        if grown_1 > most or (not one_d and grown_2 > most):
-            worst_row = max(rows, key=lambda row: row["budget"])
-            where = f"{worst_row['constrained'] * 1e9:.5g} ns" + (
-                "" if one_d else f", {worst_row['related'] * 1e9:.5g} ns")
-            reason = (f"error budget {worst * 1e12:.1f} ps > {criterion.ERROR_BOUND * 1e12:g} ps at ({where}), "
-                      f"miss {worst_row['miss'] * 1e12:.1f} ps, with {len(index_1)}"
-                      + ("" if one_d else f" x {len(index_2)}") + f" points; another pass would pass "
-                      f"{most} points per axis")
-            result = TableResult(kind.name, index_1, None if one_d else index_2, values, passes, rows, worst, reason,
-                                 records, sum(record["transients"] for record in records))
-            return result
-        new_1, new_2 = _refined(index_1, split_1), index_2 if one_d else _refined(index_2, split_2)
-        todo = []
-        for t in new_1:
-            for c in new_2:
-                if (t, c) in known:
-                    continue
-                todo.append((t, c, _table_value(values, index_1, index_2, t, c, one_d), _half_width(misses, t, c)))
-        records += _parallel(run, todo, jobs)
-        for record in records:
-            key = (record["constrained"], record["related"] if not one_d else index_2[0])
+            return result(values, passes)
+        new_1 = _refined(index_1, split_1)
+        new_2 = index_2 if one_d else _refined(index_2, split_2)
+        todo = [(t, c) for t in new_1 for c in new_2 if (t, c) not in known]
+        stop = over(len(todo), passes, values)
+        if stop:
+            return stop
+        made = _parallel_map(lambda tc: run(*tc, _table_value(values, index_1, index_2, *tc, one_d)), todo, jobs)
+        records += made
+        for record, (t, c) in zip(made, todo):
             if record["value"] is None:
-                return _failed(kind, new_1, new_2, records, f"search failed at {record['point']}: {record['error']}")
-            known.setdefault(key, record["value"])
+                return result(None, passes, left_out=f"search failed at {record['point']}: {record['error']}",
+                              grid=(new_1, new_2))
+            known[(t, c)] = record["value"]
         index_1, index_2 = new_1, new_2
         passes += 1
+
+
+def _edges_of(item, index_1, index_2):
+    """The four edge Items around a centre Item of cell (a, b)."""
+    a, b = item.cell
+    t, c = item.constrained, item.related
+    return [Item("edge 1", (a, b), t, index_2[b]), Item("edge 1", (a, b + 1), t, index_2[b + 1]),
+            Item("edge 2", (a, b), index_1[a], c), Item("edge 2", (a + 1, b), index_1[a + 1], c)]
 
 
 def _table_value(values, index_1, index_2, t, c, one_d):
@@ -837,24 +985,11 @@ def _table_value(values, index_1, index_2, t, c, one_d):
     return float(bilinear(index_1, index_2, values, t, c))
 
 
-def _half_width(misses, t, c):
-    """MISS_WIDTH x the largest |miss| of the searched centres whose cell holds (t, c), or None (the
-    search's own share) where no such centre is known."""
-    near = [abs(miss) for miss, t0, t1, c0, c1 in misses.values() if t0 <= t <= t1 and c0 <= c <= c1]
-    return MISS_WIDTH * max(near) if near else None
-
-
-def _parallel(run, todo, jobs):
-    if not todo:
+def _parallel_map(function, items, jobs):
+    if not items:
         return []
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as executor:
-        return list(executor.map(lambda item: run(*item), todo))
-
-
-def _failed(kind, index_1, index_2, records, reason):
-    index_2 = None if kind.one_d else index_2
-    return TableResult(kind.name, np.asarray(index_1), index_2, None, 0, [], None, reason, records,
-                       sum(record["transients"] for record in records))
+        return list(executor.map(function, items))
 
 
 # ---- one cell at one corner: noise floor, estimates, history, every table

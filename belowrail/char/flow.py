@@ -224,7 +224,7 @@ def summary(result):
 
 
 def check_summary(found):
-    """Plain data of a checks.CheckResult: the floor, and per table its axes, values, centres and cost."""
+    """Plain data of a checks.CheckResult: the floor, and per table its axes, values, pairs and cost."""
     if found is None:
         return None
     tables = {}
@@ -236,10 +236,11 @@ def check_summary(found):
             "index_1_ns": [round(float(v) * 1e9, 6) for v in table.index_1],
             "index_2_ns": None if table.index_2 is None else [round(float(v) * 1e9, 6) for v in table.index_2],
             "values_ns": None if table.values is None else np.round(table.values * 1e9, 6).tolist(),
-            "passes": table.passes, "worst_budget_ps": None if table.worst is None else round(table.worst * 1e12, 3),
-            "centres": [{key: (round(value * 1e9, 6) if isinstance(value, float) and key != "holds" else value)
-                         for key, value in row.items()} for row in (table.centres or [])],
-            "left_out": table.left_out, "searched": len(table.searches), "values_found": len(values),
+            "passes": table.passes, "worst": table.worst,
+            "judged": [{key: (round(value * (1e12 if key == "d" else 1e9), 6) if isinstance(value, float) else value)
+                        for key, value in row.items()} for row in (table.judged or [])],
+            "left_out": table.left_out, "searched": table.searched, "values_found": len(values), "pairs": table.pairs,
+            "written": 0 if table.values is None or table.left_out else int(table.values.size),
             "dut_transients": table.transients}
     floor = dict(found.floor)
     return {"floor": floor, "tables": tables, "left_out": found.left_out}

@@ -2,6 +2,7 @@
 cost, failures."""
 from pathlib import Path
 
+from .checks import MAX_JUDGED
 from .flow import commit, summary
 
 
@@ -93,17 +94,19 @@ def _check_lines(found):
              + (", under the bound." if floor["holds"] else ", not under the bound: every check is left out.")]
     if not found["tables"]:
         return lines
-    lines += ["", "Each table is searched at every grid point and every centre; a centre holds where |bilinear - "
-                  "searched| + 2 x 1 ps + 2 x the floor is within 10 ps, and where one does not, its intervals are "
-                  "halved (checks.MAX_POINTS points per axis at most). Values in ns; the constrained pin's "
-                  "transition is index_1, the related pin's index_2.", "",
-              "| pin | timing_type | table | index_1 (ns) | index_2 (ns) | passes | worst budget (ps) | values searched | "
-              "DUT-transients | per value | left out |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+    lines += ["", "Each table is searched at every grid point; then every cell's centre and every edge midpoint is "
+                  "judged by a pair in one deck (the reference, the bilinear value moved d = 10 ps - 2 x the floor to "
+                  "the safe side, which must pass, and d to the unsafe side, which must fail), and an axis gains a "
+                  "point where an edge failed, or where a centre failed and its edges failed again at d / 2 (both "
+                  f"where none did). A table stops at checks.MAX_JUDGED ({MAX_JUDGED}) searched values and pairs. "
+                  "Values in ns; the constrained pin's transition is index_1, the related pin's index_2.", "",
+              "| pin | timing_type | table | index_1 (ns) | index_2 (ns) | passes | values searched | pairs | "
+              "DUT-transients | per written value | left out |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for table in found["tables"].values():
-        per = table["dut_transients"] / table["searched"] if table["searched"] else float("nan")
+        per = f"{table['dut_transients'] / table['written']:.2f}" if table["written"] else "-"
         index_2 = ", ".join(f"{v:g}" for v in table["index_2_ns"]) if table["index_2_ns"] else "-"
-        worst = "-" if table["worst_budget_ps"] is None else f"{table['worst_budget_ps']:.1f}"
         lines.append(f"| {table['pin']} | {table['timing_type']} | {table['table']} | "
-                     f"{', '.join(f'{v:g}' for v in table['index_1_ns'])} | {index_2} | {table['passes']} | {worst} | "
-                     f"{table['searched']} | {table['dut_transients']} | {per:.2f} | {table['left_out'] or 'no'} |")
+                     f"{', '.join(f'{v:g}' for v in table['index_1_ns'])} | {index_2} | {table['passes']} | "
+                     f"{table['searched']} | {table['pairs']} | {table['dut_transients']} | {per} | "
+                     f"{table['left_out'] or 'no'} |")
     return lines

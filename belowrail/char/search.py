@@ -128,10 +128,13 @@ class _Runs:
         return [residual(outcome) for outcome in outcomes]
 
 
-def _bracket(runs, predicted, half, growth, tries):
+def _bracket(runs, predicted, half, growth, tries, least=None):
     """Unsafe end, its residual, safe end, its residual; both evaluated, the first failing and the
-    second passing, or SearchError."""
-    low, high = predicted - half, predicted + half
+    second passing, or SearchError. With a least offset no end lies below it, and where that least
+    offset itself passes, the unsafe end is None: nothing below it may be run."""
+    clamp = (lambda x: x) if least is None else (lambda x: max(x, least))
+    low = clamp(predicted - half)
+    high = max(predicted + half, low + half)
     g_low, g_high = runs([low, high])
     if g_low <= 0 < g_high:
         raise SearchError(f"{runs.point}: passes at {low!r} and fails at {high!r}, the safer offset; "
@@ -139,17 +142,21 @@ def _bracket(runs, predicted, half, growth, tries):
     for k in range(1, tries + 1):
         if g_low > 0 and g_high <= 0:
             return low, g_low, high, g_high
+        if g_low <= 0 and low == least:
+            return None, None, low, g_low
         if g_high > 0:
             # the safe end failed: it is the best unsafe end known, and the constraint lies above it
             low, g_low = high, g_high
-            high = predicted + half * growth ** k
+            high = max(predicted + half * growth ** k, low + half)
             (g_high,) = runs([high])
         else:
             high, g_high = low, g_low
-            low = predicted - half * growth ** k
+            low = clamp(predicted - half * growth ** k)
             (g_low,) = runs([low])
     if g_low > 0 and g_high <= 0:
         return low, g_low, high, g_high
+    if g_low <= 0 and low == least:
+        return None, None, low, g_low
     side = "fails at both ends" if g_high > 0 else "passes at both ends"
     raise SearchError(f"{runs.point}: no bracket after {tries} widenings by {growth}: "
                       f"[{low!r}, {high!r}] {side} (prediction {predicted!r}, half-width {half!r})")
@@ -157,7 +164,7 @@ def _bracket(runs, predicted, half, growth, tries):
 
 def find_constraint(evaluate, predicted, point, *, share=BRACKET_SHARE, floor=BRACKET_FLOOR,
                     growth=BRACKET_GROWTH, tries=BRACKET_TRIES, resolution=RESOLUTION,
-                    max_steps=MAX_STEPS):
+                    max_steps=MAX_STEPS, least=None):
     """The least offset that passes, to `resolution`, from a verified bracket around `predicted`.
 
     A larger offset is safer. At offset x the DUT either fails to capture the right value, or captures
@@ -182,6 +189,9 @@ def find_constraint(evaluate, predicted, point, *, share=BRACKET_SHARE, floor=BR
     value is never below a simulated pass, and it is pessimistic by less than `resolution`. The
     midpoint would be closer on average but may be an offset at which the DUT fails.
 
+    With `least` (a pulse width's one full ramp) no offset below it is run: the bracket's unsafe end
+    is clamped to it, and where it passes it is the value.
+
     Raises SearchError naming `point` where no bracket verifies within `tries` widenings, where an
     outcome is garbled or their count is not the offsets', and after `max_steps` steps of regula
     falsi; no value is returned from an unverified bracket.
@@ -192,8 +202,12 @@ def find_constraint(evaluate, predicted, point, *, share=BRACKET_SHARE, floor=BR
         raise SearchError(f"{point}: resolution {resolution!r} and floor {floor!r} must be positive, "
                           f"share {share!r} not negative, growth {growth!r} above 1, "
                           f"tries {tries!r} not negative")
+    if least is not None and not math.isfinite(least):
+        raise SearchError(f"{point}: least offset {least!r} is not a number")
     runs = _Runs(evaluate, point)
-    low, g_low, high, g_high = _bracket(runs, predicted, half_width(predicted, share, floor), growth, tries)
+    low, g_low, high, g_high = _bracket(runs, predicted, half_width(predicted, share, floor), growth, tries, least)
+    if low is None:
+        return Search(point, high, runs.calls, len(runs.trace), tuple(runs.trace), (high, high), (high, high))
     bracket = (low, high)
     replaced = 0
     steps = 0

@@ -107,20 +107,25 @@ transition) times the corner's transition scale. Each value is the least offset 
 passes one criterion (`criterion.judge`): Q ends at its value and its delay from the clock (or from
 RESET_B) is at most 10% above the same DUT's delay at a long offset; where Q must not move (removal),
 its excursion over the whole window stays under a tenth of the supply, so a runt that settles back is a
-failure. A pulse width passes only where both Q edges pass. The search brackets a prediction from the
-table's neighbours, checks both ends, and runs regula falsi (Illinois) to 1 ps. Before a corner's checks,
-one setup point is searched again with reltol 1e-4 and 1e-5, the step halved and the time origin
-shifted; the spread must stay under 2 ps. After each pass every centre of the grid is searched, and
-where |bilinear - searched| + 2 x 1 ps + 2 x the floor exceeds 10 ps the cell's intervals are halved, up
-to 13 points per axis (49 for a pulse-width table, whose cost grows with its points, not their square); a
-table that still misses is left out with its error. `python -m belowrail char
---check-constraints --libraries lib` reads the written tables and runs, at points off the grid (one in
-the last interval of both axes), the interpolated value 10 ps to the safe side (must pass) and 10 ps to
-the unsafe side (must fail), and sweeps in 1 ps steps where either does not; where both hold it finds
-the edge between them to 1 ps by bisection. It writes `constraint-check-<corner>.md` (committed for
-each corner in `reports/`) and fails on a miss. At typ_1p20V_25C all nine tables are written and 10 ps
-holds; at tt_0p60V_m40C the three pulse-width tables are written and the setup, hold, recovery and removal
-tables are left out with their errors (`signoff/pending`); the threshold corners have none yet.
+failure. A pulse width passes only where both Q edges pass, and only pulses that reach both rails are
+run, so no pulse width is below one full ramp of its transition. The search brackets a prediction from
+the table's neighbours, checks both ends, and runs regula falsi (Illinois) to 1 ps. Before a corner's
+checks, one setup point is searched again with reltol 1e-4 and 1e-5, the step halved and the time origin
+shifted; the spread must stay under 2 ps. After the grid's first pass every cell's centre and every edge
+midpoint is judged by a pair in one deck: the reference at a long offset, the bilinear value moved d =
+10 ps - 2 x the floor to the safe side (must pass) and d to the unsafe side (must fail). An axis gains a
+point where an edge fails, or where a centre fails and its edges fail again at d / 2 (both axes where
+none does), and the pass repeats; a table that would pass `checks.MAX_JUDGED` searched values and pairs
+is left out with its worst verdict. `python -m belowrail char --definition-study` compares our check
+values with the kit's under other pass rules (`reports/check-definition-typ_1p20V_25C.md`,
+`doc/check_definition.rst`).
+
+`python -m belowrail char --check-constraints --libraries lib` reads the written tables and judges a
+pair at three points a table (off the grid in both axes, in the last interval of both, and on a grid
+line of one axis mid-interval in the other): the interpolated value 10 ps to the safe side must pass and
+10 ps to the unsafe side must fail. CI runs the pair only (`make check-constraints`); with `--edge`
+(`make check-constraints-release`) each point's edge is then found to 1 ps, and that run writes the
+committed `reports/constraint-check-<corner>.md`. A point that does not hold fails the command.
 
 The corner's own attributes (library name, `nom_*`, operating conditions, `max_transition`,
 `max_capacitance`) are written from the corner and its grid, never copied from the kit's header. Each

@@ -60,7 +60,7 @@ def _char(arguments):
     for path, results in written:
         print(f"wrote {path}")
         if arguments.report:
-            target = report.write(Path(arguments.report), results, generator, pool)
+            target = report.write(Path(arguments.report), results, generator, pool, path)
             print(f"wrote {target}")
     failed = [item for _, results in written for result in results for item in result.left_out]
     for item in failed:

@@ -12,18 +12,21 @@ library against the same criterion at points off the grid.
 
 The work is split over these modules.
 
-================  ==============================================================================
-module            what it computes
-================  ==============================================================================
-``delay.py``      delay and transition tables of a group of arcs, the history presets, the step
-                  study, pin capacitance
-``checks.py``     check decks, long-offset references, check tables and their refinement, the noise
-                  floor, the independent check of a written library
-``criterion.py``  pass or fail of one DUT, the error budget, the verdicts of the independent check
-``search.py``     the least passing offset of one point, and its prediction from neighbours
-``tables.py``     bilinear interpolation and the midpoint test of the delay tables
-``flow.py``       one cell at one corner, the corner's transition scale, the Liberty models
-================  ==============================================================================
+==================  ==============================================================================
+module              what it computes
+==================  ==============================================================================
+``delay.py``        delay and transition tables of a group of arcs, the history presets, the step
+                    study, pin capacitance
+``checks.py``       check decks, long-offset references, pairs, check tables and their refinement, the
+                    noise floor
+``independent.py``  the independent check of a written library
+``definition.py``   our check tables against the kit's, and the least passing offset under other pass
+                    rules
+``criterion.py``    pass or fail of one DUT, the error budget, the verdicts of the independent check
+``search.py``       the least passing offset of one point, and its prediction from neighbours
+``tables.py``       bilinear interpolation and the midpoint test of the delay tables
+``flow.py``         one cell at one corner, the corner's transition scale, the Liberty models
+==================  ==============================================================================
 
 The setup pilot that came before ``checks.py`` is no longer in the package, and
 ``reports/constraint-pilot.md`` names the commit that holds it. Its report is still the source of
@@ -206,23 +209,40 @@ costs about twice as much.
 Refinement and noise floor
 --------------------------
 
-OpenSTA interpolates a check table bilinearly, so the bound must hold between the points too. After
-the first pass over the shipped template's points (times the corner's transition scale), every centre
-of the grid is searched, the last intervals included, and a centre holds where
+OpenSTA interpolates a check table bilinearly, so the bound must hold between the points too, and the
+only measured test of that is a pass/fail run. The first pass searches the shipped template's points
+(times the corner's transition scale). Then every cell's centre and every edge midpoint, each edge
+shared by two cells, is judged by a pair in one deck (``Checker.pair``): the moving kind's cases at a
+long offset as the reference, the bilinear value v moved d to the safe side, which must pass, and d to
+the unsafe side, which must fail, each judged by ``criterion.judge`` against the reference in the same
+deck, with
 
 .. math::
 
-   |\text{bilinear}(c) - \text{searched}(c)| + 2 \times 1\,\text{ps} + 2\, f \le 10\,\text{ps},
+   d = 10\,\text{ps} - 2 f,
 
-with f the corner's noise floor. Where a centre misses, its cell's intervals are halved. An axis gets
-a point where its share of the miss is at least a third of the two axes' shares. An axis' share is
-the second derivative of the grid's own values along it, taken from the three nearest points beside
-the cell, times h^2 / 8, and both axes get a point where no share can be formed. New points are
-predicted by the table's bilinear value and searched within twice the largest miss of the centres
-beside them, or within the bracket floor where that is wider. The passes repeat until every centre
-holds. A table that would need more than 13 points per axis is left out with its worst budget. A
-one-variable table (a pulse width) costs one search per point, not a row of them, and may take 49.
-A timing group with one table left out is left out whole, since the shipped group lists both.
+f the corner's noise floor. A pair that holds shows that the edge lies within d of the table's value,
+so the search's resolution is no part of the budget. A pair has four outcomes: it holds, its safe side
+fails (the edge is more than d later than the table), its unsafe side passes (more than d earlier),
+or both are wrong, which is not monotone in the offset and leaves the table out at once.
+
+Edges are judged as well as centres. To second order a cell's bilinear error is
+A 4u(1-u) + B 4v(1-v), A and B the misses at the midpoints of its edges along the two axes, so the
+centre sees A + B, which cancel where the axes curve in opposite senses (design review T1). Where an
+edge fails, its axis gets a point in that interval. Where a centre fails while its four edges hold at
+d, its edges are judged again at d / 2, and each axis with an edge failing there gets a point, both
+axes where none fails (T2). New points go only where a verdict failed, pass by pass. Every new point
+was itself judged as an edge midpoint or a centre, so where its pair held, its search starts from the
+bracket v +- d; elsewhere from the search's own share of v. A table stops at ``checks.MAX_JUDGED``
+searched values and pairs together, and one that would pass it is left out with its worst failed
+verdict, its grid and its cost. A timing group with one table left out is left out whole, since the
+shipped group lists both.
+
+A pulse width is only run on pulses that reach both rails. A pulse whose 50% width is below its own
+full ramp is a triangle that never reaches the supply, not a pulse of that transition, so ``pwl`` and
+``render`` refuse it, the search never runs below one full ramp (``checks.least_offset``) and returns it
+where it passes, and a pair whose unsafe side would lie below it runs the safe side alone: no value
+there can be below the ramp.
 
 The noise floor is measured once per corner, before any table. Setup at grid point d2c2 is searched
 again with ``.option reltol=1e-4``, with ``reltol=1e-5``, with the step halved and with the time
@@ -230,40 +250,20 @@ origin shifted by 0.37 of the CLK ramp. The floor is the larger spread of the tw
 these five runs, and where it is not under 2 ps, or a variant's search failed, every check table of
 the corner is left out.
 
-Example. The noise floor was 0.032 ps at typ_1p20V_25C and 0.507 ps at tt_0p60V_m40C. At
-typ_1p20V_25C setup of D rising grew from 4 x 4 to 9 x 7 points in two passes, with a worst budget
-of 6.3 ps, and all nine tables were written. At tt_0p60V_m40C the three pulse-width tables held, the
-CLK high pulse at 32 points after six passes with a worst budget of 9.3 ps. Hold of D rising missed
-at (33.161 ns, 2.0169 ns) by 121.4 ps with 11 x 11 points, so its budget was 121.4 + 2 + 2 x 0.507 =
-124.4 ps, and the next pass would have passed 13 points. The setup, hold, recovery and removal
-groups there are left out with their budgets and stand in ``signoff/pending``
-(``reports/char-typ_1p20V_25C.md`` and ``reports/char-tt_0p60V_m40C.md``, release batch 4 at
-``8a859d3``).
-
-The shipped points alone were far from the budget at that corner. The pilot's centres missed by up
-to 365.9 ps for setup of D rising, and a miss falls with the square of the interval, which is why
-two halvings (4, 7 and 13 points) were allowed (``reports/constraint-pilot.md``).
-
 Independent check
 -----------------
 
-``python -m belowrail char --check-constraints --libraries lib`` reads a written library and checks
-each table at two points per table that the refinement never searched. One lies 0.37 of the way
-through the middle interval of each axis and one 0.63 through the last. At each point the table's
-value v is interpolated as OpenSTA reads it, bilinearly or along the one axis. Then v + 10 ps must
-pass and v - 10 ps must fail, with ``criterion.judge``, against a reference run at that point.
-Where both hold, the edge between them is found to 1 ps by bisection, and the report gives edge
-minus table per point. Where either side does not hold, a sweep in 1 ps steps walks away from the
-table until the verdict turns, and the error is the least passing offset minus v. A sweep that
-finds no edge within 40 steps fails the point. A table that was left out when the library was built
-is named in the report, and a library with no check table of the cell at all is an error.
-
-Example. At typ_1p20V_25C all 18 points held, and edge minus table ran from -6 to +8 ps, at a cost
-of 142 decks and 201 DUT-transients (``reports/constraint-check-typ_1p20V_25C.md``, ``python -m
-belowrail char --check-constraints --cells sg13g2_dfrbp_1 --corners typ_1p20V_25C --libraries lib``
-at ``cabc0c0``). The setup point above, 0.31500 ns, has its edge 1 ps below the table. At
-tt_0p60V_m40C the six pulse-width points held, 3 to 6 ps above the table
-(``reports/constraint-check-tt_0p60V_m40C.md`` at ``f804a54``).
+``python -m belowrail char --check-constraints --libraries lib`` reads a written library and judges
+each table by a pair at three points: one 0.37 of the way through a middle interval of both axes, one
+0.63 through the last interval of both, and one on the middle grid line of the constrained axis and
+halfway through a middle interval of the related axis, where a refinement's edge pair sat at the
+smaller d (design review T1). A pulse-width table's third point is halfway through its first interval.
+At each point the table's value v is interpolated as OpenSTA reads it, and v + 10 ps must pass and
+v - 10 ps must fail. CI runs only the pair (design review T4). With ``--edge``, the release check, the
+edge is then found to 1 ps, by bisection between the two offsets where the pair held and by a sweep in
+1 ps steps where it did not, and the report gives edge minus table per point. A table that was left
+out when the library was built is named in the report, and a library with no check table of the cell
+at all is an error.
 
 Where the code differs from the plan
 ------------------------------------
@@ -280,25 +280,10 @@ The architecture notes plan these parts differently, and the code does the follo
   (``reports/constraint-pilot.md``), so the code takes the neighbours' values unscaled.
 * The plan runs one related-transition row per deck. The code runs one point per deck, with every
   offset of one search step and every case in it, and runs points side by side.
-* The plan judges centres and edge midpoints by a pass-fail pair at 10 ps less twice the noise
-  floor, splits an axis where a measured verdict fails, and caps a table by its count of searches.
-  The code searches every centre, so the search's resolution stays in the budget, splits by second
-  differences of the grid's values and caps the points per axis. The plan records a case at
-  tt_0p60V_m40C where second differences put 34.7 ps of a 121 ps hold miss on D while the edge
-  midpoints measured 114.7 ps along CLK. The delay tables, by contrast, split by measured edge
-  midpoints (``delay._axes_to_refine``).
-* The plan searches pulse widths only over pulses that reach both rails, so that no value is below
-  one full ramp. The code lets a pulse narrower than its edges peak short of the rail
-  (``checks.pwl``), and written pulse widths are below one full ramp. At typ_1p20V_25C the CLK high
-  pulse reads 0.58449 ns at transition 2.2772 ns, whose full ramp is 3.80 ns
-  (``reports/constraint-check-typ_1p20V_25C.md``).
-* The plan's independent check in CI judges the pair only, at three points a table, one of them on a
-  grid line of one axis. The code checks two points a table, both off every grid line, and finds
-  the edge to 1 ps at each, in CI as well.
 * The plan presets the state by ``.ic`` on the storage nodes or one settling edge. The code seeds
   every node from the history run.
 * The plan holds a side input at the state that gives the slowest output. The code simulates every
   side state, keeps those within 3% of the slowest and takes the slowest per point.
-* The plan's comparison of our check values with the kit's own tables, per check type, is in no
-  committed report, and this note does not give it. The checks are built for sg13g2_dfrbp_1 alone,
-  and the plan's other cells (SET_B, the scan flop, the latch, the clock gate) have none yet.
+* The checks are built for sg13g2_dfrbp_1 alone, and the plan's other cells (SET_B, the scan flop, the
+  latch, the clock gate) have none yet. Our check values against the kit's own tables, per check
+  type, are in ``doc/check_definition.rst``.

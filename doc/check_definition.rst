@@ -78,11 +78,8 @@ Against the kit at its grid points
 ----------------------------------
 
 The study ``python -m belowrail char --definition-study --cells sg13g2_dfrbp_1 --corners
-typ_1p20V_25C --jobs 2`` ran at commit ``cdb1c32+changes`` on cores 6 and 7, with 579 ngspice decks,
-635 DUT-transients and 446 core-seconds (``reports/check-definition-typ_1p20V_25C.md``). The
-uncommitted changes were this study and work on the refinement, the pulse-width bound and the
-independent check, none of which changes a setup, hold, recovery or removal search at one point.
-It searched each 2-D check at the kit's grid points (t, t) for t = 0.0186, 0.51636 and 2.5074 ns on
+typ_1p20V_25C --jobs 2`` ran at commit ``9b62e1d`` on cores 6 and 7, with 579 ngspice decks,
+635 DUT-transients and 437 core-seconds (``reports/check-definition-typ_1p20V_25C.md``). It searched each 2-D check at the kit's grid points (t, t) for t = 0.0186, 0.51636 and 2.5074 ns on
 both pins, with our checker and long-offset references, under push-out limits of 5, 10, 20 and 40%
 and under capture only (Q ends at the right value, its delay not judged). For removal the limits were
 excursions of 5, 10, 20 and 40% of the supply, and "ends cleared". At every point the row at our own

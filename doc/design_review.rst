@@ -777,3 +777,75 @@ files are in the repository, so each case below has a case of our own.
        report, and where the code differs from the plan. Each module header is one line, and the
        formulas sit in the docstrings of the functions that compute them.
      - ``doc/characterisation.rst``; no unit test
+
+Refinement of check tables at low supply
+----------------------------------------
+
+The plan's third review read the low-supply refinement before it was built, computed bilinear cases on
+the setup pilot's figures and ran the kit's latch netlist. Rows T1, T2 and T4 are its findings for this
+work (T3 belongs to the latch and the scan flip-flop); the other rows were found while building it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - T1
+     - To second order a cell's bilinear error is A 4u(1-u) + B 4v(1-v), so its centre sees A + B. On a
+       0.60 V cell (D 17.81-35.35 ns, CLK 7.28-17.81 ns) with A = +15 ps along CLK and B = -12 ps along
+       D the centre misses by 3 ps and a pair at 8.99 ps holds there, while the CLK edge misses by
+       15 ps; the independent check's two diagonal points see 2.8 ps.
+     - high
+     - Every centre and every edge midpoint is judged by a pair; the independent check adds a point on a
+       grid line of one axis, mid-interval in the other.
+     - ``tests/test_refinement.py::test_a_centre_that_holds_does_not_hide_an_edge_that_misses``,
+       ``tests/test_checks.py::test_the_three_check_points_of_a_table_lie_off_the_grid_in_the_last_intervals_and_on_a_grid_line``
+   * - T2
+     - A centre that fails while its four edge pairs hold at d has no measured miss to say which axis
+       to split (4.35 ps along CLK, 5.03 ps along D, 9.38 ps at the centre against d = 8.99 ps).
+     - medium
+     - Its edge midpoints are judged again at d / 2: each axis whose edge fails there gets a point, both
+       axes where none fails. The split by second differences of grid values is removed.
+     - ``tests/test_refinement.py::test_a_centre_failing_with_its_edges_holding_splits_the_axis_whose_edge_fails_at_half_d``,
+       ``::test_a_centre_failing_with_every_edge_holding_at_half_d_splits_both_axes``
+   * - T4
+     - The independent check's cost in CI grows with the cells: about 55 tables a corner after five
+       cells, and the 1 ps edge search is about 5 of a point's 7 offsets.
+     - high
+     - CI judges the pair only (``make check-constraints``); the edge search runs with the release
+       check (``make check-constraints-release``, ``--edge``), whose report is committed.
+     - ``tests/test_check_library.py::test_in_ci_edges_within_10_ps_of_the_table_hold_with_one_pair_a_point_and_no_other_deck``,
+       ``::test_the_release_check_finds_the_edge_of_a_point_that_held_within_1_ps_on_its_passing_side``
+   * - C1
+     - Pulse-width searches ran pulses whose 50% width was below their own full ramp: triangles that
+       never reach the supply. At typ_1p20V_25C the written CLK high pulse was 0.58449 ns at a
+       2.2772 ns transition, whose full ramp is 3.80 ns, and the kit medians of the three pulse widths
+       were 0.285, 0.245 and 0.296.
+     - high
+     - A pulse may not be narrower than one full ramp (``checks.least_offset``): ``pwl`` and ``render``
+       refuse it, the search never runs below it and returns it where it passes, and a pair or the
+       independent check does not run an unsafe side below it.
+     - ``tests/test_checks.py::test_a_pulse_just_under_its_full_ramp_is_refused_in_the_deck``,
+       ``::test_pulses_at_their_full_ramp_and_1_ps_wider_cross_at_their_widths_and_reach_the_rail``,
+       ``tests/test_search.py::test_an_edge_at_or_under_the_least_offset_gives_the_least_offset``,
+       ``tests/test_check_library.py::test_a_sweep_down_to_one_full_ramp_stops_there``
+   * - C2
+     - Our check tables differ from the kit's at its own grid points at typ_1p20V_25C (ours over kit:
+       setup of D rising 1.33, hold of D rising 0.84, recovery 1.23, removal 1.15), and no pass rule
+       tried (push-out 5, 10, 20 or 40%, capture only) reproduces them.
+     - medium
+     - The 10% push-out stays; ``doc/check_definition.rst`` gives the definition and the measured
+       offset per check type, from ``python -m belowrail char --definition-study``.
+     - ``tests/test_definition.py``; ``reports/check-definition-typ_1p20V_25C.md``
+   * - C3
+     - A table's cap of 13 points per axis said nothing about its cost: at tt_0p60V_m40C the six 2-D
+       tables spent 1,651 to 2,529 DUT-transients each and were still left out.
+     - medium
+     - The cap is ``checks.MAX_JUDGED`` searched values and pairs together, about the cost of the
+       dearest table of the old rule; a table that would pass it is left out with its worst verdict.
+     - ``tests/test_refinement.py::test_a_table_within_its_cap_is_written``,
+       ``::test_a_table_one_past_its_cap_is_left_out_naming_its_worst_verdict``

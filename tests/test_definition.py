@@ -299,3 +299,16 @@ def test_the_study_refuses_a_corner_without_kit_tables(monkeypatch, capsys, tmp_
     line = capsys.readouterr().err.strip()
     assert line.startswith("belowrail char: tt_0p60V_m40C is not a kit corner")
     assert not (tmp_path / "reports").exists()
+
+
+# ---- the report's lines against the kit
+
+def test_the_report_gives_each_tables_medians_against_the_kit(monkeypatch):
+    from belowrail.char import report
+    ours = Table([0, 1 * NS], [0, 2 * NS], np.array([[1, 3], [5, 11]]) * PS)
+    kit = Table([0.5 * NS], [0.5 * NS, 1 * NS], np.array([[2, 10]]) * PS)
+    found = compare(monkeypatch, {SETUP: ours, HOLD: ours}, {SETUP: kit})
+    lines = report._kit_lines(found)
+    (row,) = [line for line in lines if line.startswith("| D |")]
+    assert row == "| D | setup_rising | CLK | rise_constraint | 2 | 1.250 | -1.5 |"
+    assert lines[-1] == "Tables in ours only: D CLK hold_rising rise_constraint."

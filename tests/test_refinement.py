@@ -36,7 +36,7 @@ class Fake:
 
     def __init__(self, edge, least=None):
         self.edge, self.least = edge, least
-        self.searches, self.pairs = [], []
+        self.searches, self.pairs, self.widths = [], [], {}
         self._lock = threading.Lock()
 
     def reference(self, kind, point, check_long=False):
@@ -45,6 +45,7 @@ class Fake:
     def search(self, kind, point, predicted, half_width=None):
         with self._lock:
             self.searches.append((point.constrained, point.related))
+            self.widths[(point.constrained, point.related)] = (predicted, half_width)
         return {"point": point.label, "value": self.edge(point.constrained, point.related), "transients": 9}
 
     def pair(self, kind, point, value, d, tag):
@@ -93,6 +94,20 @@ def test_a_centre_that_holds_does_not_hide_an_edge_that_misses():
     assert result.left_out is None
     # a quarter of each miss after one split of each axis: 3.75 and 3 ps
     assert len(result.index_1) == 3 and len(result.index_2) == 3 and result.passes == 1
+
+
+def test_a_new_point_whose_pair_held_is_searched_within_d_of_its_prediction():
+    fake, result = refine(bilinear_error(a=15 * PS, b=-12 * PS))
+    t, c = (DATA[0] + DATA[1]) / 2, (CLOCK[0] + CLOCK[1]) / 2
+    plane = bilinear_error()
+    # the centre held: within d of the bilinear value there, the plane's
+    predicted, half = fake.widths[(t, c)]
+    assert predicted == pytest.approx(plane(t, c), rel=1e-12) and half == D
+    # the edges failed: the search's own bracket
+    for point in ((t, CLOCK[0]), (t, CLOCK[1]), (DATA[0], c), (DATA[1], c)):
+        assert fake.widths[point][1] is None
+    # the first pass, from neighbours
+    assert all(fake.widths[(a, b)][1] is None for a in DATA for b in CLOCK)
 
 
 @pytest.mark.parametrize("swap", [False, True], ids=["D misses more", "CLK misses more"])

@@ -692,7 +692,9 @@ class Checker:
 
     def search(self, kind, point, predicted, half_width=None):
         """One table value: {value, trace, transients, ...}, value None with the error where the search
-        stopped."""
+        stopped. half_width, where given, is taken as it is (a pair held d either side of the
+        prediction there); else the bracket is the search's share of the prediction, at least
+        bracket_floor."""
         delays = self.reference(kind, point)[0]
         floor = bracket_floor(delays)
         calls = itertools.count()
@@ -711,8 +713,7 @@ class Checker:
             if half_width is None:
                 found = search.find_constraint(evaluate, predicted, name, floor=floor, least=least)
             else:
-                found = search.find_constraint(evaluate, predicted, name, share=0.0, floor=max(half_width, floor),
-                                               least=least)
+                found = search.find_constraint(evaluate, predicted, name, share=0.0, floor=half_width, least=least)
             record.update(value=found.value, calls=found.calls, transients=found.transients * len(kind.cases))
         except search.SearchError as error:
             record.update(value=None, error=str(error), calls=None, transients=len(log) * len(kind.cases))
@@ -835,7 +836,7 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1, cap=MAX_J
     error. Where an edge fails, its axis gets a point in that interval. Where a centre fails and its
     four edges hold at d, they are judged again at d / 2: each axis with an edge failing there gets a
     point, both axes where none fails. New points are searched, predicted by the table's bilinear
-    value, and the pass repeats until every pair holds. A table whose searched values and pairs would
+    value, within d of it where the pair there held, and the pass repeats until every pair holds. A table whose searched values and pairs would
     pass `cap` is left out with its worst failed verdict; a contradiction (both sides wrong) or a failed
     search leaves it out at once."""
     one_d = index_2 is None
@@ -849,14 +850,14 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1, cap=MAX_J
 
     corners = {(index_1[a], index_2[b]) for a in (0, -1) for b in (0, -1)}
 
-    def run(t, c, predicted):
+    def run(t, c, predicted, half=None):
         point = point_of(t, c)
         # at the grid's four corners a second DUT at 2 L shows that L is long
         checker.reference(kind, point, check_long=(t, c) in corners)
         if predicted is None:
             delays = checker.reference(kind, point)[0]
             predicted = GUESS_SHARE * max(delays.values())
-        record = checker.search(kind, point, predicted)
+        record = checker.search(kind, point, predicted, half)
         record.update(constrained=float(t), related=None if one_d else float(c))
         return record
 
@@ -959,7 +960,13 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1, cap=MAX_J
         stop = over(len(todo), passes, values)
         if stop:
             return stop
-        made = _parallel_map(lambda tc: run(*tc, _table_value(values, index_1, index_2, *tc, one_d)), todo, jobs)
+        def new_point(tc):
+            # every new point was judged: where its pair held, the edge lies within d of the prediction
+            item = Item("", (0, 0), tc[0], None if one_d else tc[1])
+            key = key_of(item, 1.0, values)
+            held = key in verdicts and verdicts[key].holds
+            return run(*tc, key[2], d if held else None)
+        made = _parallel_map(new_point, todo, jobs)
         records += made
         for record, (t, c) in zip(made, todo):
             if record["value"] is None:

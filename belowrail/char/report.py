@@ -2,11 +2,14 @@
 cost, failures."""
 from pathlib import Path
 
+from . import definition
 from .checks import MAX_JUDGED
+from .corners import KIT_CORNERS, shipped_liberty
 from .flow import commit, summary
 
 
-def write(folder, results, generator, pool):
+def write(folder, results, generator, pool, library=None):
+    """The report; with the written library at a kit corner, our check tables against the kit's too."""
     corner = results[0].corner
     path = Path(folder) / f"char-{corner.name}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -37,6 +40,8 @@ def write(folder, results, generator, pool):
             lines.append(f"| {pin} | {values['rise_capacitance']:.6f} | {values['fall_capacitance']:.6f} |")
         lines += ["", *_step_lines(data["step_study"]), "", *_cost_lines(data["cost"])]
         lines += _check_lines(data.get("checks"))
+        if library is not None and data.get("checks") and corner.name in KIT_CORNERS:
+            lines += _kit_lines(definition.kit_ratios(library, shipped_liberty(corner), data["cell"]))
         failures = [item for group in data["groups"].values() for item in group["failures"]]
         lines += ["", "Functional failures: " + ("; ".join(failures) if failures else "none") + ".",
                   "Left out of the library: " + ("; ".join(data["left_out"]) if data["left_out"] else "nothing") + ".",
@@ -109,4 +114,23 @@ def _check_lines(found):
                      f"{', '.join(f'{v:g}' for v in table['index_1_ns'])} | {index_2} | {table['passes']} | "
                      f"{table['searched']} | {table['pairs']} | {table['dut_transients']} | {per} | "
                      f"{table['left_out'] or 'no'} |")
+    return lines
+
+
+def _kit_lines(comparison):
+    """Our timing-check tables against the kit's at the kit's grid points (definition.kit_ratios)."""
+    lines = ["", "Against the kit's own tables at its grid points (ours read as OpenSTA reads them): the median of "
+                 "ours over the kit's, and of ours less the kit's. doc/check_definition.rst gives the definition.", "",
+             "| pin | timing_type | related_pin | table | points | median ours / kit | median ours - kit (ps) |",
+             "|---|---|---|---|---|---|---|"]
+    for row in comparison.tables:
+        pin, related, timing_type, _, table = row.key
+        ratio = "-" if row.ratio is None else f"{row.ratio:.3f}"
+        lines.append(f"| {pin} | {timing_type} | {related} | {table} | {row.points} | {ratio} | "
+                     f"{row.difference * 1e12:+.1f} |")
+    for name, keys in (("ours only", comparison.only_ours), ("the kit's only", comparison.only_kit)):
+        if keys:
+            lines.append("")
+            lines.append(f"Tables in {name}: " + "; ".join(" ".join(str(part) for part in key if part) for key in keys)
+                         + ".")
     return lines

@@ -2,6 +2,17 @@
 
 CI must end within 60 minutes on a 2-core machine, and the plan's target is 40.
 
+## The independent check by pairs, budgeted before its first CI run
+
+From the refinement of check tables by pairs on, CI's independent check judges one pair at each of three
+points a table and finds no edge (design review T4; the edge search runs with the release check,
+`make check-constraints-release`, whose reports are committed). With all nine tables of sg13g2_dfrbp_1
+written at both CI corners that is 27 pair decks a corner, each three DUT-transients a case (six for a
+CLK pulse width): about 90 DUT-transients a corner and 180 in all. The pair decks of the probes at
+tt_0p60V_m40C took 1.2 to 8 s each, and at typ_1p20V_25C 1 to 4 s, so the check costs about 250
+core-seconds, about two minutes on two cores, against 297 DUT-transients with the edge search before.
+The measured run is below, once CI has run it.
+
 ## With the timing checks
 
 The last run: `.ci/run` on a fresh clone of commit `2ba1299`, started as

@@ -845,7 +845,8 @@ work (T3 belongs to the latch and the scan flip-flop); the other rows were found
      - A table's cap of 13 points per axis said nothing about its cost: at tt_0p60V_m40C the six 2-D
        tables spent 1,651 to 2,529 DUT-transients each and were still left out.
      - medium
-     - The cap is ``checks.MAX_JUDGED`` searched values and pairs together, about the cost of the
-       dearest table of the old rule; a table that would pass it is left out with its worst verdict.
+     - The cap is ``checks.MAX_JUDGED`` searched values and pairs together (2,000), set so that a
+       release batch of one corner stays within the plan's 20 core-hours; a table that would pass it
+       is left out with its worst verdict, its grid and its cost.
      - ``tests/test_refinement.py::test_a_table_within_its_cap_is_written``,
        ``::test_a_table_one_past_its_cap_is_left_out_naming_its_worst_verdict``

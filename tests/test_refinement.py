@@ -96,16 +96,21 @@ def test_a_centre_that_holds_does_not_hide_an_edge_that_misses():
     assert len(result.index_1) == 3 and len(result.index_2) == 3 and result.passes == 1
 
 
-def test_a_new_point_whose_pair_held_is_searched_within_d_of_its_prediction():
+def test_a_new_point_is_searched_on_the_side_its_pair_names():
     fake, result = refine(bilinear_error(a=15 * PS, b=-12 * PS))
     t, c = (DATA[0] + DATA[1]) / 2, (CLOCK[0] + CLOCK[1]) / 2
     plane = bilinear_error()
     # the centre held: within d of the bilinear value there, the plane's
     predicted, half = fake.widths[(t, c)]
     assert predicted == pytest.approx(plane(t, c), rel=1e-12) and half == D
-    # the edges failed: the search's own bracket
-    for point in ((t, CLOCK[0]), (t, CLOCK[1]), (DATA[0], c), (DATA[1], c)):
-        assert fake.widths[point][1] is None
+    # the edges failed: from the failing side's offset, FAILED_WIDTH x d wide, on that side
+    width = checks.FAILED_WIDTH * D
+    for point in ((t, CLOCK[0]), (t, CLOCK[1])):
+        # -12 ps along D: the unsafe side passed, the edge is earlier
+        assert fake.widths[point] == (pytest.approx(plane(*point) - D - width, rel=1e-12), width)
+    for point in ((DATA[0], c), (DATA[1], c)):
+        # +15 ps along CLK: the safe side failed, the edge is later
+        assert fake.widths[point] == (pytest.approx(plane(*point) + D + width, rel=1e-12), width)
     # the first pass, from neighbours
     assert all(fake.widths[(a, b)][1] is None for a in DATA for b in CLOCK)
 

@@ -47,11 +47,18 @@ OVERLAP_ROUNDING = 1e-9
 TEMPLATE = "CONSTRAINT_4x4"
 PULSE_TEMPLATE = "mpw_CONSTRAINT_4x4"
 
-# A table's cap, in searched values and judged pairs together. At tt_0p60V_m40C a search takes about
-# 9 DUT-transients and a pair 3, so 600 is about 130 values and 470 pairs, some 2,600 DUT-transients:
-# the cost at which the rule of 13 points per axis left its dearest table out there (2,529). A table
-# that would pass it is left out with its worst failed verdict.
-MAX_JUDGED = 600
+# A table's cap, in searched values and judged pairs together, from the plan's bound of 20 core-hours
+# a release batch. At tt_0p60V_m40C a pair takes 3 DUT-transients, a search about 7, and a
+# DUT-transient about a core-second, so an item costs about 4 core-seconds (probes of setup and hold
+# there). Six 2-D tables of 2,000 items are about 48,000 core-seconds, which with the corner's delay
+# arcs and pulse widths (about 12,000) keeps a batch of that one corner within 72,000. A table that
+# would pass the cap is left out with its worst failed verdict.
+MAX_JUDGED = 2000
+# A new point whose pair failed is searched from the failing side's offset, v + d or v - d, over a
+# bracket this many d wide: at tt_0p60V_m40C the first passes' misses ran to about 120 ps, which this
+# covers after one widening by search.BRACKET_GROWTH (4 d is 36 ps there, 144 ps after a widening),
+# where the search's own share of a value of several ns would start a bracket of ns.
+FAILED_WIDTH = 4
 # The search's bracket half-width is at least this share of the point's long-offset delay. search.py's
 # 25 ps floor suits typ_1p20V_25C, where the delays are 0.2 to 0.6 ns, but at tt_0p60V_m40C hold of D
 # falling went from 0.07 ns at (0.26 ns, 0.26 ns) to more than 1.67 ns at (0.26 ns, 7.28 ns), beyond
@@ -836,7 +843,8 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1, cap=MAX_J
     error. Where an edge fails, its axis gets a point in that interval. Where a centre fails and its
     four edges hold at d, they are judged again at d / 2: each axis with an edge failing there gets a
     point, both axes where none fails. New points are searched, predicted by the table's bilinear
-    value, within d of it where the pair there held, and the pass repeats until every pair holds. A table whose searched values and pairs would
+    value v: within v +- d where the pair there held, else from v +- d on the side its verdict
+    names, FAILED_WIDTH x d wide; the pass repeats until every pair holds. A table whose searched values and pairs would
     pass `cap` is left out with its worst failed verdict; a contradiction (both sides wrong) or a failed
     search leaves it out at once."""
     one_d = index_2 is None
@@ -961,11 +969,17 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1, cap=MAX_J
         if stop:
             return stop
         def new_point(tc):
-            # every new point was judged: where its pair held, the edge lies within d of the prediction
-            item = Item("", (0, 0), tc[0], None if one_d else tc[1])
-            key = key_of(item, 1.0, values)
-            held = key in verdicts and verdicts[key].holds
-            return run(*tc, key[2], d if held else None)
+            # every new point was judged, and its pair says on which side of d the edge lies
+            key = key_of(Item("", (0, 0), tc[0], None if one_d else tc[1]), 1.0, values)
+            pair = verdicts.get(key)
+            value = key[2]
+            if pair is not None and pair.holds:
+                return run(*tc, value, d)
+            side = {"safe side fails": 1, "unsafe side passes": -1}.get(pair.verdict if pair else None)
+            if side is None:
+                return run(*tc, value)
+            width = FAILED_WIDTH * d
+            return run(*tc, value + side * (d + width), width)
         made = _parallel_map(new_point, todo, jobs)
         records += made
         for record, (t, c) in zip(made, todo):

@@ -126,3 +126,28 @@ Both are batch 2's to the deck, and every value equals the committed libraries' 
 with template names, the header's `default_input_pin_cap` and the comments set aside). The same six 2-D
 tables are left out at tt_0p60V_m40C with the same budgets (`signoff/pending`). These libraries
 replace batch 2's in `lib/`.
+
+## Batch 5: the CI corners with sg13g2_dfrbp_1's timing checks refined by pairs
+
+The timing checks are now refined by pass/fail pairs at every centre and edge midpoint, capped by a
+count of searched values and pairs (`checks.MAX_JUDGED`, 2,000), and pulse widths are never below one
+full ramp (design review T1, T2, C1 and C3). Both CI corners are built again whole, with sg13g2_dfrbp_1
+and the four buffers, at commit `COMMIT`.
+
+Expected, written before the batch. The delay arcs and the buffers are batch 4's decks: about 4,300
+DUT-transients at typ_1p20V_25C and 9,500 at tt_0p60V_m40C (batch 4's totals less its checks). The
+checks, from probes of the pair refinement that were not kept:
+
+- typ_1p20V_25C: setup of D rising ended at 5 x 6 points with 30 searched values and 91 pairs, 510
+  DUT-transients, and the CLK high pulse at 8 points with 112, so about 500 a table and 4,500 for
+  the nine. The corner is about 8,800 DUT-transients and 5,000 core-seconds, about 45 minutes on
+  two cores.
+- tt_0p60V_m40C: setup and hold of D rising had reached 11 x 13 and 13 x 13 points after two passes
+  (1,964 and 2,071 DUT-transients) and the CLK low pulse was written at 16 points (340); with the cap
+  raised, hold of D rising went on to 16 x 21 points after its third pass with 637 pairs and about
+  2,400 search decks, and had not yet held. Each 2-D table may spend up to its cap, about 8,000
+  DUT-transients, so the corner is at most about 60,000 DUT-transients and core-seconds (16.7
+  core-hours), about 2.5 hours on six cores, and less where tables hold earlier.
+
+The goal is all nine tables written at tt_0p60V_m40C; a table that reaches the cap is left out and
+listed with its worst failed verdict, grid and cost.

@@ -132,7 +132,7 @@ replace batch 2's in `lib/`.
 The timing checks are now refined by pass/fail pairs at every centre and edge midpoint, capped by a
 count of searched values and pairs (`checks.MAX_JUDGED`, 2,000), and pulse widths are never below one
 full ramp (design review T1, T2, C1 and C3). Both CI corners are built again whole, with sg13g2_dfrbp_1
-and the four buffers, at commit `COMMIT`.
+and the four buffers, at commit `c2cd269`.
 
 Expected, written before the batch. The delay arcs and the buffers are batch 4's decks: about 4,300
 DUT-transients at typ_1p20V_25C and 9,500 at tt_0p60V_m40C (batch 4's totals less its checks). The

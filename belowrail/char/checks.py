@@ -494,6 +494,12 @@ def judge_duts(values, duts, vdd, long_delays):
                             long_delays[dut.case.name], dut.case.moves) for dut in duts]
 
 
+def _within_estimate(delays, estimate, where):
+    if max(delays.values()) > estimate:
+        raise spice.SpiceError(f"{where}: tcq_long {max(delays.values()):.4g} s is above the estimate "
+                               f"{estimate:.4g} s that set L and the window")
+
+
 def long_offset(thresholds, point, estimate):
     """L = (constrained ramp + related ramp) / 2 + LONG_DELAYS x estimate."""
     return (thresholds.full_swing(point.constrained) + thresholds.full_swing(point.related)) / 2 \
@@ -616,22 +622,24 @@ class Checker:
                         raise spice.SpiceError(f"{where}: {case.name} tcq {delays[case.name]:.6g} s at L and "
                                                f"{longer:.6g} s at 2 L differ by more than "
                                                f"{REFERENCE_AGREE:.2%}: L is not a long offset")
-            slews = [_number(values, f"slew_{dut.name}") for dut in duts]
-            fastest = min([value * self.setting.thresholds.derate for value in slews]
-                          + [point.constrained, point.related])
-            if fastest <= 0:
-                raise spice.SpiceError(f"{where}: a slew of Q is not a positive time")
-            needed = point_step(min(delays.values()), fastest)
+            fastest, needed = self._own_step(values, duts, point, delays, where)
             if needed * (1 + STEP_SLACK) >= step:
                 break
             step = needed
         else:
             raise spice.SpiceError(f"{where}: after {REFERENCE_RUNS} runs the point's edges still ask for a "
                                    f"step of {needed:.4g} s, finer than the {step:.4g} s run")
-        if max(delays.values()) > estimate:
-            raise spice.SpiceError(f"{where}: tcq_long {max(delays.values()):.4g} s is above the estimate "
-                                   f"{estimate:.4g} s that set L and the window")
+        _within_estimate(delays, estimate, where)
         return delays, fastest, step
+
+    def _own_step(self, values, duts, point, delays, where):
+        """(fastest edge, the step it asks for) of a deck's long-offset DUTs: their slews of Q derated,
+        and the point's two transitions."""
+        fastest = min([_number(values, f"slew_{dut.name}") * self.setting.thresholds.derate for dut in duts]
+                      + [point.constrained, point.related])
+        if fastest <= 0:
+            raise spice.SpiceError(f"{where}: a slew of Q is not a positive time")
+        return fastest, point_step(min(delays.values()), fastest)
 
     def offsets_outcomes(self, kind, point, offsets, tag):
         """criterion outcomes of every case at each offset, one deck for all: [[Outcome per case]]."""
@@ -675,20 +683,14 @@ class Checker:
             values = self._run(f"{kind.table} {kind.timing_type} {point.label} pair {tag}", deck, where)
             transients += len(duts)
             delays = {dut.case.name: self._reference_delay(values, dut, where) for dut in references}
-            fastest = min([_number(values, f"slew_{dut.name}") * self.setting.thresholds.derate for dut in references]
-                          + [point.constrained, point.related])
-            if fastest <= 0:
-                raise spice.SpiceError(f"{where}: a slew of Q is not a positive time")
-            needed = point_step(min(delays.values()), fastest)
+            _, needed = self._own_step(values, references, point, delays, where)
             if needed * (1 + STEP_SLACK) >= step:
                 break
             step = needed
         else:
             raise spice.SpiceError(f"{where}: after {REFERENCE_RUNS} runs the pair's reference still asks for a "
                                    f"step of {needed:.4g} s, finer than the {step:.4g} s run")
-        if max(delays.values()) > estimate:
-            raise spice.SpiceError(f"{where}: tcq_long {max(delays.values()):.4g} s is above the estimate "
-                                   f"{estimate:.4g} s that set L and the window")
+        _within_estimate(delays, estimate, where)
         if moving is not kind:
             # a held case has no delay of its own: its window follows the moving kind's slowest case
             delays = {case.name: max(delays.values()) for case in kind.cases}

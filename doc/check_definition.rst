@@ -147,19 +147,22 @@ CLK low pulse                   0.245            -1152.2
 RESET_B low pulse               0.296            -1077.6
 ==============================  ===============  ======================
 
-The same medians of the library rebuilt with the pulse-width rule above are not measured yet. They
-are filled here after its release run at typ_1p20V_25C, with the command and commit that built it.
+The library rebuilt with the pulse-width rule above and the refinement by pairs (release batch 5,
+``python -m belowrail char --cells sg13g2_dfrbp_1,sg13g2_buf_1,sg13g2_buf_2,sg13g2_buf_8,sg13g2_buf_16
+--corners typ_1p20V_25C --checks`` at ``c2cd269``, ``reports/char-typ_1p20V_25C.md``) gives these medians.
+The pulse widths now stand at the full ramp, as the kit's do at its three larger transitions; the
+other check types keep the figures above to the third digit, since neither change touches them.
 
 ==============================  ===============  ======================
 check                           ours / kit       ours - kit (ps)
 ==============================  ===============  ======================
-setup of D rising               not measured     not measured
-setup of D falling              not measured     not measured
-hold of D rising                not measured     not measured
-hold of D falling               not measured     not measured
-recovery of RESET_B             not measured     not measured
-removal of RESET_B              not measured     not measured
-CLK high pulse                  not measured     not measured
-CLK low pulse                   not measured     not measured
-RESET_B low pulse               not measured     not measured
+setup of D rising               1.331            +72.3
+setup of D falling              1.186            +51.0
+hold of D rising                0.843            +34.2
+hold of D falling               1.005            -11.4
+recovery of RESET_B             1.232            +58.2
+removal of RESET_B              1.153            -29.2
+CLK high pulse                  1.010            +14.3
+CLK low pulse                   1.010            +27.4
+RESET_B low pulse               1.010            +14.3
 ==============================  ===============  ======================

@@ -838,3 +838,8 @@ def test_a_table_left_out_is_named_in_the_report_and_the_rest_are_checked(monkey
 def test_a_library_with_no_check_table_of_the_cell_fails(monkeypatch, tmp_path):
     with pytest.raises(spice.SpiceError, match="no timing-check table"):
         _command(monkeypatch, tmp_path, [CELL], {CELL: True}, absent=tuple(KINDS))
+
+
+@pytest.mark.parametrize("value, text", [(None, "-"), (-1e-25, "+0"), (0.0, "+0"), (-0.6e-12, "-1"), (2.4e-12, "+2")])
+def test_edge_minus_table_reads_in_whole_picoseconds_with_no_minus_zero(value, text):
+    assert independent._ps(value) == text

@@ -266,7 +266,8 @@ def write_check_report(path, corner, rows, generator, cost, absent=(), edge=Fals
 
 
 def _ps(value):
-    return "-" if value is None else f"{value * 1e12:+.0f}"
+    # whole picoseconds; an edge a rounding below the table reads +0, not -0
+    return "-" if value is None else f"{round(value * 1e12) + 0:+d}"
 
 
 def check_command(cells, corner_names, libraries, netlists, build, report_folder, jobs=None, edge=False):

@@ -244,6 +244,13 @@ full ramp is a triangle that never reaches the supply, not a pulse of that trans
 where it passes, and a pair whose unsafe side would lie below it runs the safe side alone: no value
 there can be below the ramp.
 
+Example. At typ_1p20V_25C (release batch 5 at ``c2cd269``, ``reports/char-typ_1p20V_25C.md``) setup of
+D rising grew from 4 x 4 to 5 x 6 points in two passes, with 30 searched values and 91 pairs, 486
+DUT-transients, 16.2 for each of its 30 written values; all nine tables were written, at 14.0 to
+17.6 DUT-transients a written value (6.0 for the RESET_B pulse, whose values all sit at the full
+ramp but the first). The CLK high pulse stands at its full ramp from 0.08 ns up: 0.8606 ns at
+0.51636 ns, where the kit writes 0.852 ns and the full ramp is 0.8606 ns. TT_EXAMPLE
+
 The noise floor is measured once per corner, before any table. Setup at grid point d2c2 is searched
 again with ``.option reltol=1e-4``, with ``reltol=1e-5``, with the step halved and with the time
 origin shifted by 0.37 of the CLK ramp. The floor is the larger spread of the two setup tables over

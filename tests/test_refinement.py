@@ -25,10 +25,12 @@ CLOCK = np.array([7.28, 17.81]) * NS
 TCQ = 7.7 * NS
 
 
-def _outcome(name, captured):
+def _outcome(name, captured, late=0.2):
+    """A side that passed, or one that captured `late` past the 10% limit (a share of tcq_long)."""
     if captured:
         return criterion.Outcome(name, True, 0.02)
-    return criterion.Outcome(name, False, 0.3, "tcq 30% above its long-offset value, limit 10%", True)
+    return criterion.Outcome(name, False, 0.1 + late, f"tcq {10 + 100 * late:.3g}% above its long-offset value, "
+                             "limit 10%", True)
 
 
 class Fake:
@@ -53,9 +55,11 @@ class Fake:
         with self._lock:
             self.pairs.append((point.constrained, point.related, d))
         unsafe = None
+        # a side further from the edge is further past the limit: 1% of tcq_long a picosecond
+        late = lambda offset: abs(edge - offset) / PS * 0.01
         if self.least is None or value - d >= self.least(point.constrained):
-            unsafe = _outcome("unsafe", value - d >= edge)
-        return Pair(point, value, d, _outcome("safe", value + d >= edge), unsafe, {"d": TCQ}, 3)
+            unsafe = _outcome("unsafe", value - d >= edge, late(value - d))
+        return Pair(point, value, d, _outcome("safe", value + d >= edge, late(value + d)), unsafe, {"d": TCQ}, 3)
 
 
 def bilinear_error(a=0.0, b=0.0, c=0.0, data=DATA, clock=CLOCK):
@@ -172,10 +176,14 @@ def test_a_bend_along_one_axis_gains_points_on_that_axis_in_the_bend_only():
     assert all(clock[0] < r < clock[1] for r in added)
 
 
-def _needed():
-    fake, result = refine(bilinear_error(a=15 * PS, b=-12 * PS))
+def _needed_for(edge):
+    fake, result = refine(edge)
     assert result.left_out is None
     return result.searched + result.pairs
+
+
+def _needed():
+    return _needed_for(bilinear_error(a=15 * PS, b=-12 * PS))
 
 
 def test_a_table_within_its_cap_is_written():
@@ -276,3 +284,14 @@ def test_the_report_gives_each_tables_grid_counts_and_cost_per_written_value():
     assert cells["setup_rising"][5:9] == ["1", str(held.searched), str(held.pairs), str(held.transients)]
     assert cells["setup_rising"][9] == f"{held.transients / 9:.2f}" and cells["setup_rising"][10] == "no"
     assert cells["hold_rising"][9] == "-" and cells["hold_rising"][10].startswith("cap of 10 searched values")
+
+
+def test_a_table_left_out_names_the_worst_verdict_of_its_last_round_not_an_earlier_one():
+    # the first round's worst (+40 ps along CLK) lies on a line that its split turns into grid points;
+    # the last round's misses are a quarter of it
+    needed = _needed_for(bilinear_error(a=40 * PS, b=-3 * PS))
+    fake, result = refine(bilinear_error(a=40 * PS, b=-3 * PS), cap=needed - 1)
+    assert result.left_out is not None and result.worst.startswith("safe side fails at (")
+    middle = (CLOCK[0] + CLOCK[1]) / 2
+    quarters = [f"{(CLOCK[0] + middle) / 2 * 1e9:.5g} ns)", f"{(middle + CLOCK[1]) / 2 * 1e9:.5g} ns)"]
+    assert any(quarter in result.worst for quarter in quarters), result.worst

@@ -846,14 +846,14 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1, cap=MAX_J
     four edges hold at d, they are judged again at d / 2: each axis with an edge failing there gets a
     point, both axes where none fails. New points are searched, predicted by the table's bilinear
     value v: within v +- d where the pair there held, else from v +- d on the side its verdict
-    names, FAILED_WIDTH x d wide; the pass repeats until every pair holds. A table whose searched values and pairs would
-    pass `cap` is left out with its worst failed verdict; a contradiction (both sides wrong) or a failed
-    search leaves it out at once."""
+    names, FAILED_WIDTH x d wide; the pass repeats until every pair holds. A table whose searched
+    values and pairs would pass `cap` is left out with the worst failed verdict of its last round at d;
+    a contradiction (both sides wrong) or a failed search leaves it out at once."""
     one_d = index_2 is None
     index_1 = np.asarray(index_1, float)
     index_2 = np.array([0.0]) if one_d else np.asarray(index_2, float)
     d = criterion.ERROR_BOUND - criterion.NOISE_FACTOR * floor
-    known, records, verdicts, rows = {}, [], {}, []
+    known, records, verdicts, rows, latest = {}, [], {}, [], {}
 
     def point_of(t, c):
         return Point(_label(t) if one_d else _label(t, c), t, t if one_d else c)
@@ -884,7 +884,8 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1, cap=MAX_J
         """The table left out where `more` items would pass the cap."""
         if len(records) + len(verdicts) + more <= cap:
             return None
-        worst = worst_pair(verdicts.values())
+        # the last round's verdicts: an earlier round's failure may lie on a line since split
+        worst = worst_pair(latest.values())
         shape = f"{len(index_1)}" + ("" if one_d else f" x {len(index_2)}")
         text = describe(worst, one_d) if worst else "no pair judged"
         reason = (f"cap of {cap} searched values and pairs reached with {shape} points, {len(records)} values and "
@@ -915,7 +916,11 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1, cap=MAX_J
                          "related": None if one_d else float(item.related), "interpolated": pair.value,
                          "d": pair.d, "verdict": pair.verdict, "safe": pair.safe.why or "passed",
                          "unsafe": "not run" if pair.unsafe is None else (pair.unsafe.why or "passed")})
-        return {item: verdicts[key_of(item, share, values)] for item in items}
+        found = {item: verdicts[key_of(item, share, values)] for item in items}
+        if share == 1.0:
+            latest.clear()
+            latest.update(found)
+        return found
 
     # first pass over the grid, in serpentine order so that each point has a searched neighbour
     for i, j in serpentine(len(index_1), len(index_2)):

@@ -13,8 +13,8 @@ RELEASE_CELLS ?= sg13g2_dfrbp_1
 RELEASE_CORNERS ?= tt_0p44V_m40C,tt_0p30V_125C
 # CHECKS=--checks measures the timing checks too (sg13g2_dfrbp_1)
 CHECKS ?=
-# corners whose committed library carries timing checks, checked in CI; at tt_0p60V_m40C only the
-# pulse widths are written (the 2-D tables are left out, with their errors in signoff/pending)
+# corners whose committed library carries timing checks, checked in CI; at tt_0p60V_m40C recovery and
+# the pulse widths are written (setup, hold and removal are left out, with their figures in signoff/pending)
 CHECK_CORNERS ?= typ_1p20V_25C,tt_0p60V_m40C
 comma := ,
 # the cells that set each corner's transition index scale, named in the generated corner file

@@ -249,7 +249,10 @@ D rising grew from 4 x 4 to 5 x 6 points in two passes, with 30 searched values 
 DUT-transients, 16.2 for each of its 30 written values; all nine tables were written, at 14.0 to
 17.6 DUT-transients a written value (6.0 for the RESET_B pulse, whose values all sit at the full
 ramp but the first). The CLK high pulse stands at its full ramp from 0.08 ns up: 0.8606 ns at
-0.51636 ns, where the kit writes 0.852 ns and the full ramp is 0.8606 ns. TT_EXAMPLE
+0.51636 ns, where the kit writes 0.852 ns and the full ramp is 0.8606 ns. At tt_0p60V_m40C recovery grew
+to 15 x 23 points in four passes, with 345 searched values and 1,416 pairs, 5,969 DUT-transients, 17.3
+a written value. Setup, hold and removal there reached the cap of 2,000 searched values and pairs at
+15 x 27 to 25 x 25 points and are left out (``reports/char-tt_0p60V_m40C.md``, the same batch).
 
 The noise floor is measured once per corner, before any table. Setup at grid point d2c2 is searched
 again with ``.option reltol=1e-4``, with ``reltol=1e-5``, with the step halved and with the time

@@ -126,6 +126,10 @@ line of one axis mid-interval in the other): the interpolated value 10 ps to the
 10 ps to the unsafe side must fail. CI runs the pair only (`make check-constraints`); with `--edge`
 (`make check-constraints-release`) each point's edge is then found to 1 ps, and that run writes the
 committed `reports/constraint-check-<corner>.md`. A point that does not hold fails the command.
+At typ_1p20V_25C all nine tables are written and 10 ps holds at every checked point; at tt_0p60V_m40C
+recovery and the three pulse widths are written, and setup, hold and removal are left out at the cap
+with their figures in `signoff/pending` (release batch 5, `reports/release.md`); the threshold corners
+have no timing checks yet.
 
 The corner's own attributes (library name, `nom_*`, operating conditions, `max_transition`,
 `max_capacitance`) are written from the corner and its grid, never copied from the kit's header. Each

@@ -151,3 +151,37 @@ checks, from probes of the pair refinement that were not kept:
 
 The goal is all nine tables written at tt_0p60V_m40C; a table that reaches the cap is left out and
 listed with its worst failed verdict, grid and cost.
+
+Measured. Each corner in a clean worktree of `c2cd269`, with the command of `make release` run without
+its install step: `python -m belowrail char --cells
+sg13g2_dfrbp_1,sg13g2_buf_1,sg13g2_buf_2,sg13g2_buf_8,sg13g2_buf_16 --corners CORNER --jobs N --out lib
+--build build/release --report reports --release --checks`, typ_1p20V_25C with 2 jobs on cores 0 and 1
+and tt_0p60V_m40C with 6 jobs on cores 2 to 7, side by side; a CI run shared cores 0 and 1 for part of
+the second corner's run.
+
+| corner | ngspice decks | DUT-transients | core-seconds | wall | check tables written |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 4,096 | 8,018 | 5,137 | 45 min | all nine, 4 x 5 to 7 x 6 points, 6.0 to 17.6 DUT-transients a written value |
+| tt_0p60V_m40C | 24,142 | 42,198 | 50,644 | 144 min | recovery (15 x 23, 17.3 a value) and the three pulse widths (5 to 17 points, 6.8 to 20.9) |
+
+At tt_0p60V_m40C setup of D (rising and falling), hold of D (rising and falling) and removal reached
+the cap with 15 x 27 to 25 x 25 points, 405 to 625 searched values and 609 to 1,509 pairs, 3,984 to
+7,260 DUT-transients each; they are left out and stand in `signoff/pending`. Their surfaces keep
+failing pairs at intervals of 0.9 to 4.4 ns along both axes: 10 ps is 0.03 to 0.2% of values of 5 to
+30 ns there. The delay arcs of both corners equal batch 4's, value for value (compared table by table
+with the check groups set aside), and so do the pin capacitances. The check tables against the kit's
+at typ_1p20V_25C are in its report: setup, hold, recovery and removal as before, the three pulse widths
+now 1.010 of the kit's (0.245 to 0.296 before), since no pulse is below one full ramp.
+
+Against the estimate: typ_1p20V_25C as expected. tt_0p60V_m40C took 42,198 DUT-transients and
+50,644 core-seconds (14.1 core-hours, within the plan's 20 for a batch) where at most about 60,000 were
+expected, since three tables stopped at the cap before spending all of it.
+
+From the runs made, 10 ps holds for every check type at 1.2 V, and at 0.60 V for recovery and the pulse
+widths only: 0.60 V is the lowest supply run, and its setup, hold and removal tables are left out.
+
+Sign-off and the release check: `signoff run signoff/release-ci.toml` on the committed libraries (the
+CI run below), and `make check-constraints-release` at both corners: at typ_1p20V_25C all 27 points
+hold, edge minus table -8 to +4 ps (`reports/constraint-check-typ_1p20V_25C.md`, at `7999ec0`); at
+tt_0p60V_m40C all 12 points of the four written tables hold, -2 to +9 ps
+(`reports/constraint-check-tt_0p60V_m40C.md`, at `b0c79ca`).

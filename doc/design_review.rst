@@ -850,3 +850,12 @@ work (T3 belongs to the latch and the scan flip-flop); the other rows were found
        is left out with its worst verdict, its grid and its cost.
      - ``tests/test_refinement.py::test_a_table_within_its_cap_is_written``,
        ``::test_a_table_one_past_its_cap_is_left_out_naming_its_worst_verdict``
+   * - C4
+     - A table left out at the cap named the worst failed verdict over all its passes, which may lie on
+       an edge that a later pass turned into grid points: at tt_0p60V_m40C release batch 5 named setup
+       of D rising's first-pass miss at (26.581 ns, 35.354 ns) where its last round had judged a 15 x 27
+       grid.
+     - low
+     - The reason names the worst failed verdict of the last round at d. The committed report of batch 5
+       keeps the old reasons, and ``signoff/pending`` says so.
+     - ``tests/test_refinement.py::test_a_table_left_out_names_the_worst_verdict_of_its_last_round_not_an_earlier_one``

@@ -975,6 +975,7 @@ def characterise_table(checker, kind, index_1, index_2, floor, jobs=1, cap=MAX_J
         stop = over(len(todo), passes, values)
         if stop:
             return stop
+
         def new_point(tc):
             # every new point was judged, and its pair says on which side of d the edge lies
             key = key_of(Item("", (0, 0), tc[0], None if one_d else tc[1]), 1.0, values)

@@ -11,7 +11,15 @@ written at both CI corners that is 27 pair decks a corner, each three DUT-transi
 CLK pulse width): about 90 DUT-transients a corner and 180 in all. The pair decks of the probes at
 tt_0p60V_m40C took 1.2 to 8 s each, and at typ_1p20V_25C 1 to 4 s, so the check costs about 250
 core-seconds, about two minutes on two cores, against 297 DUT-transients with the edge search before.
-The measured run is below, once CI has run it.
+
+Measured: `.ci/run` on a fresh clone of commit `c9e0cf5`, started as `HOME=$(mktemp -d) CI=true taskset
+-c 0,1 bash .ci/run` on 2026-12-21 with nothing else running on the machine. It took 856 s (14.3 min) by
+the script's stage clock: install 6 s, `make test` 51 s (1,511 passed, 3 expected failures), `make
+ci-sample` 748 s (the library: 1,739 runs, 4,098 DUT-transients, 1,145 core-seconds; the reduction
+checks; the independent check by pairs: 44 decks, 115 DUT-transients and 86 core-seconds at
+typ_1p20V_25C, 21 decks, 66 DUT-transients and 45 core-seconds at tt_0p60V_m40C, where four tables are
+written), the three sign-offs 21, 11 and 19 s, each `SIGNOFF PASS`. The check by pairs took under a
+minute of wall time, against about three with the edge search.
 
 ## With the timing checks
 

@@ -9,6 +9,7 @@ fake's edge is known off the grid without calling independent.interpolate: Q pas
 least that surface plus a shift per kind (and per case). The axes are made up, of unequal lengths, so
 that an axis taken for the other shows. Times SI, figures in the reports ns and ps.
 """
+import itertools
 from types import SimpleNamespace
 import threading
 
@@ -292,12 +293,14 @@ def test_the_three_check_points_of_every_table_are_the_ones_the_pairs_judge(monk
         assert mine["grid line"] == (DATA[(len(DATA) - 1) // 2], (CLOCK[k] + CLOCK[k + 1]) / 2)
 
 
-PULSES = [name for name, kind in KINDS.items() if len(kind.cases) == 2]
+# every ordered pair of unequal cases of a table of more than one case: CLK pulses rising and falling,
+# the RESET_B pulse in its four CLK and D states
+CASE_PAIRS = [(name, first.name, second.name) for name, kind in KINDS.items() if len(kind.cases) > 1
+              for first, second in itertools.permutations(kind.cases, 2)]
 
 
-@pytest.mark.parametrize("name", PULSES)
-@pytest.mark.parametrize("late, early", [("qr", "qf"), ("qf", "qr")])
-def test_a_pulse_width_fails_where_either_case_fails(monkeypatch, name, late, early):
+@pytest.mark.parametrize("name, late, early", CASE_PAIRS)
+def test_a_table_of_several_cases_fails_where_one_case_fails(monkeypatch, name, late, early):
     shifts = {(name, late): PAST, (name, early): -INSIDE}
     for row in _by_kind(check(monkeypatch, shifts)[0])[name]:
         assert (row["holds"], row["verdict"]) == (False, "safe side fails")
@@ -305,9 +308,8 @@ def test_a_pulse_width_fails_where_either_case_fails(monkeypatch, name, late, ea
         assert row["holds"] is False and row["error"] == pytest.approx(11 * PS, rel=0, abs=1e-16)
 
 
-@pytest.mark.parametrize("name", PULSES)
-@pytest.mark.parametrize("slow, fast", [("qr", "qf"), ("qf", "qr")])
-def test_a_pulse_width_is_its_larger_case(monkeypatch, name, slow, fast):
+@pytest.mark.parametrize("name, slow, fast", CASE_PAIRS)
+def test_a_table_of_several_cases_is_its_largest_case(monkeypatch, name, slow, fast):
     # the faster case alone passes at -10 ps; the slower does not, so the table holds
     rows, _ = check(monkeypatch, {(name, slow): -INSIDE, (name, fast): -PAST})
     assert all(row["holds"] and row["runs"] == 2 for row in _by_kind(rows)[name])

@@ -40,6 +40,22 @@ def test_the_kinds_are_the_shipped_cells_checks():
     assert ONE_D == ["pulse_clk_high", "pulse_clk_low", "pulse_reset_low"]
 
 
+def test_the_reset_pulse_clears_a_stored_1_in_every_clk_and_d_state():
+    cases = KINDS["pulse_reset_low"].cases
+    assert sorted((case.level("CLK"), case.level("D")) for case in cases) == [(0, 0), (0, 1), (1, 0), (1, 1)]
+    for case in cases:
+        # CLK low: the master follows D; CLK high: the master holds the 1 it gave the slave
+        master = 1 if case.level("CLK") else case.level("D")
+        assert (case.state, case.level("RESET_B"), case.expected, case.moves) == ((1, master), 1, 0, True)
+
+
+def test_the_history_reaches_every_state_a_check_starts_from():
+    held = {preset[1:3] + preset[5:7] for side in checks.GROUP.sides for preset in side.presets}
+    wanted = {case.state + (case.level("CLK"), case.level("D")) for kind in KINDS.values() for case in kind.cases
+              if case.state is not None}
+    assert held == wanted and (1, 1, 1, 1) in held and (1, 0, 0, 0) in held
+
+
 # ---- pwl: one pin's waveform
 
 def _level_at(points, t):
@@ -465,7 +481,9 @@ def test_the_least_positive_times_are_taken():
 
 # ---- judging the DUTs of a check deck
 
-LONG = {"qr": 2.9e-9, "qf": 3.4e-9, "r": 3.1e-9, "d": 2.7e-9, "q": 1.8e-9}
+# unequal long delays a case, the RESET_B pulse's four CLK and D states among them
+LONG = {"qr": 2.9e-9, "qf": 3.4e-9, "r": 3.1e-9, "d": 2.7e-9, "c0d1": 1.8e-9, "c0d0": 1.9e-9, "c1d0": 2.2e-9,
+        "c1d1": 2.3e-9}
 LIMIT = 1 + criterion.PUSH_OUT
 
 
@@ -497,6 +515,28 @@ def test_every_dut_is_judged_in_deck_order_against_its_own_long_delay(name):
         assert all(outcome.captured for outcome in outcomes)
         for outcome, dut in zip(outcomes, order):
             assert outcome.push_out == (pytest.approx(0.02, rel=1e-9) if dut.case.moves else None)
+
+
+@pytest.mark.parametrize("late", [case.name for case in KINDS["pulse_reset_low"].cases])
+def test_a_failure_among_several_cases_names_its_clk_and_d_levels(late):
+    kind = KINDS["pulse_reset_low"]
+    duts = _duts(kind, (3e-9,))
+    values = _values(duts)
+    dut = next(dut for dut in duts if dut.case.name == late)
+    values[f"tcq_{dut.name.lower()}"] = 1.3 * LONG[late]
+    outcomes = checks.judge_duts(values, duts, VDD, LONG)
+    failed = [outcome for outcome in outcomes if not outcome.captured]
+    levels = f"CLK {'high' if late[1] == '1' else 'low'}, D {'high' if late[3] == '1' else 'low'}: "
+    assert [outcome.dut for outcome in failed] == [dut.name.lower()] and failed[0].why.startswith(levels)
+    assert all(outcome.why == "" for outcome in outcomes if outcome.captured)
+
+
+def test_a_failure_of_a_one_case_table_is_not_prefixed():
+    kind = KINDS["setup_rise"]
+    duts = _duts(kind, (3e-9,))
+    values = _values(duts)
+    values[f"tcq_{duts[0].name.lower()}"] = 1.3 * LONG["d"]
+    assert checks.judge_duts(values, duts, VDD, LONG)[0].why.startswith("tcq ")
 
 
 def _break(measure, value="missing"):

@@ -184,6 +184,11 @@ class Case:
     def level(self, pin):
         return dict(zip(("CLK", "D", "RESET_B"), self.levels))[pin]
 
+    @property
+    def levels_text(self):
+        """'CLK high, D low': the clock and data levels the DUT starts from."""
+        return ", ".join(f"{pin} {'high' if self.level(pin) else 'low'}" for pin in ("CLK", "D"))
+
 
 @dataclass(frozen=True)
 class Kind:
@@ -240,9 +245,13 @@ def _kinds():
     kinds.append(Kind("pulse_clk_low", "CLK", "CLK", "min_pulse_width", "fall_constraint", tuple(
         Case(f"q{way}", (1, new, 1), (1 - new, 1 - new), (Edge("CLK", 0, "anchor"), Edge("CLK", 1, "after")), new,
              True, ("CLK", True)) for way, new in (("r", 1), ("f", 0)))))
-    kinds.append(Kind("pulse_reset_low", "RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", (
-        Case("q", (0, 1, 1), (1, 1), (Edge("RESET_B", 0, "anchor"), Edge("RESET_B", 1, "after")), 0, True,
-             ("RESET_B", False)),)))
+    # RESET_B low pulse: Q stored at 1 in every CLK and D state, since STA applies the one written width
+    # whatever the clock does. With CLK low the master follows D and only the slave must clear; with CLK
+    # high the master holds the 1 and must clear as well. The table is the widest state's width.
+    kinds.append(Kind("pulse_reset_low", "RESET_B", "RESET_B", "min_pulse_width", "fall_constraint", tuple(
+        Case(f"c{clock}d{data}", (clock, data, 1), (1, 1 if clock else data),
+             (Edge("RESET_B", 0, "anchor"), Edge("RESET_B", 1, "after")), 0, True, ("RESET_B", False))
+        for clock, data in ((0, 1), (0, 0), (1, 0), (1, 1)))))
     return {kind.name: kind for kind in kinds}
 
 
@@ -489,9 +498,14 @@ class Pair:
 
 
 def judge_duts(values, duts, vdd, long_delays):
-    """criterion.Outcome of every DUT; long_delays[case name] is its tcq_long."""
-    return [criterion.judge(criterion.measures_of(values, dut.name), dut.case.expected, vdd,
-                            long_delays[dut.case.name], dut.case.moves) for dut in duts]
+    """criterion.Outcome of every DUT; long_delays[case name] is its tcq_long. Where the DUTs are of
+    more than one case, a failure's text starts with its case's CLK and D levels."""
+    outcomes = [criterion.judge(criterion.measures_of(values, dut.name), dut.case.expected, vdd,
+                                long_delays[dut.case.name], dut.case.moves) for dut in duts]
+    if len({dut.case.name for dut in duts}) > 1:
+        outcomes = [replace(outcome, why=f"{dut.case.levels_text}: {outcome.why}") if outcome.why else outcome
+                    for outcome, dut in zip(outcomes, duts)]
+    return outcomes
 
 
 def _within_estimate(delays, estimate, where):

@@ -185,3 +185,20 @@ CI run below), and `make check-constraints-release` at both corners: at typ_1p20
 hold, edge minus table -8 to +4 ps (`reports/constraint-check-typ_1p20V_25C.md`, at `7999ec0`); at
 tt_0p60V_m40C all 12 points of the four written tables hold, -2 to +9 ps
 (`reports/constraint-check-tt_0p60V_m40C.md`, at `b0c79ca`).
+
+## Batch 6: the CI corners with the RESET_B pulse width in every CLK and D state
+
+The RESET_B low pulse (`min_pulse_width` of RESET_B, fall_constraint) is now searched, refined and
+checked with Q stored at 1 in each of the four CLK and D states, and the widest is written; before, it
+ran CLK low and D high only. Both CI corners are built again whole, with sg13g2_dfrbp_1 and the four
+buffers, by the command of batch 5.
+
+Expected, written before the batch. The RESET_B pulse has four DUTs a deck where it had one: its 42
+DUT-transients at typ_1p20V_25C and 34 at tt_0p60V_m40C become about 170 and 140, more where the
+CLK-high widths lie above one full ramp and need searches and pairs of their own, so a few hundred at
+most. typ_1p20V_25C: about 8,300 DUT-transients and 5,300 core-seconds, 45 minutes on two cores.
+tt_0p60V_m40C: about 42,600 DUT-transients and 51,000 core-seconds, 2.4 hours on six cores, where the
+five tables that reached the cap in batch 5 spend it again. Every other table is expected to equal
+batch 5's value for value. The history run gains one DUT (Q and the master at 1, CLK and D high), and
+ngspice's step control over the whole deck may then move the other states' stored voltages in their
+sixth digit; a table that differs is named below.

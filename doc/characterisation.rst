@@ -74,7 +74,8 @@ recovery_rising      t(CLK rises) - t(RESET_B rises)             1, clocked in
 removal_rising       t(RESET_B rises) - t(CLK rises)             held at 0
 min_pulse_width      width of a CLK high or low pulse            the new value, Q rising and
                                                                  Q falling alike
-min_pulse_width      width of a RESET_B low pulse                cleared to 0
+min_pulse_width      width of a RESET_B low pulse                cleared from 1 to 0, in each
+                                                                 of the four CLK and D states
 ===================  ==========================================  ==============================
 
 Each time is a threshold crossing (50% at every corner built). The states with RESET_B high come
@@ -151,13 +152,16 @@ One DUT at one offset passes (``criterion.judge``) where
    \max |v_Q - \text{rail}| < 0.1\, V_{DD} \text{ over the window} & \text{where Q must hold.}
    \end{cases}
 
-tcq is measured to Q's last threshold crossing, so an output that crosses, falls back and settles
-late is timed at its settling edge. A held output is watched by its maximum and minimum from half the
-lead to the end of the run, so a runt that settles back is a failure. An output that ended right
-without a crossing after the clock either started there or crossed before the window opened, and
-both are deck errors, never passes. A CLK pulse width passes only where both of its cases pass, Q
-rising and Q falling (``criterion.worst``). The search and the independent check both call ``judge``, so
-the two judge alike.
+tcq is measured to Q's last threshold crossing, so an output that crosses, falls back and settles late is
+timed at its settling edge. A held output is watched by its maximum and minimum from half the lead to the
+end of the run, so a runt that settles back is a failure. An output that ended right without a crossing
+after the clock either started there or crossed before the window opened, and both are deck errors, never
+passes. A CLK pulse width passes only where both of its cases pass, Q rising and Q falling
+(``criterion.worst``). The RESET_B pulse passes only where all four of its cases pass: Q stored at 1 with
+CLK low and D high or low, where the master follows D and only the slave must clear, and with CLK high
+and D low or high, where the master holds the 1 and must clear as well. STA applies the one written width
+whatever the clock does. The search and the independent check both call ``judge``, so the two judge
+alike.
 
 Example. At typ_1p20V_25C the written setup of D rising at (D 0.77208 ns, CLK 0.35957 ns) reads
 0.31500 ns. Ten picoseconds to the unsafe side Q came 302.2 ps after CLK against tcq_long 266.9 ps,
@@ -244,15 +248,18 @@ full ramp is a triangle that never reaches the supply, not a pulse of that trans
 where it passes, and a pair whose unsafe side would lie below it runs the safe side alone: no value
 there can be below the ramp.
 
-Example. At typ_1p20V_25C (release batch 5 at ``c2cd269``, ``reports/char-typ_1p20V_25C.md``) setup of
-D rising grew from 4 x 4 to 5 x 6 points in two passes, with 30 searched values and 91 pairs, 486
-DUT-transients, 16.2 for each of its 30 written values; all nine tables were written, at 14.0 to
-17.6 DUT-transients a written value (6.0 for the RESET_B pulse, whose values all sit at the full
-ramp but the first). The CLK high pulse stands at its full ramp from 0.08 ns up: 0.8606 ns at
-0.51636 ns, where the kit writes 0.852 ns and the full ramp is 0.8606 ns. At tt_0p60V_m40C recovery grew
-to 15 x 23 points in four passes, with 345 searched values and 1,416 pairs, 5,969 DUT-transients, 17.3
-a written value. Setup, hold and removal there reached the cap of 2,000 searched values and pairs at
-15 x 27 to 25 x 25 points and are left out (``reports/char-tt_0p60V_m40C.md``, the same batch).
+Example. At typ_1p20V_25C (release batch 6 at ``5ec5180``, ``reports/char-typ_1p20V_25C.md``) setup of D
+rising grew from 4 x 4 to 5 x 6 points in two passes, with 30 searched values and 91 pairs, 486
+DUT-transients, 16.2 for each of its 30 written values; all nine tables were written, at 14.0 to 17.6
+DUT-transients a written value (22.7 for the RESET_B pulse, whose four cases each count; its values sit
+at the full ramp but the first, 0.1228 ns at 0.0186 ns, where CLK high with D low clears 9.9% late and 1
+ps less fails, in a probe of the written value, not kept). The CLK high pulse stands at its full ramp
+from 0.08 ns up: 0.8606 ns at 0.51636 ns, where the kit writes 0.852 ns and the full ramp is 0.8606 ns.
+At tt_0p60V_m40C recovery grew to 15 x 23 points in four passes, with 345 searched values and 1,416
+pairs, 5,969 DUT-transients, 17.3 a written value, and the RESET_B pulse to 13 points, above one full
+ramp up to 5.53 ns (2.2914 ns at 0.26226 ns). Setup, hold and removal there reached the cap of 2,000
+searched values and pairs at 15 x 27 to 25 x 25 points and are left out
+(``reports/char-tt_0p60V_m40C.md``, the same batch).
 
 The noise floor is measured once per corner, before any table. Setup at grid point d2c2 is searched
 again with ``.option reltol=1e-4``, with ``reltol=1e-5``, with the step halved and with the time

@@ -24,8 +24,11 @@ min_pulse_width, CLK        width of a CLK high pulse               take the mas
 rise_constraint                                                     falling alike
 min_pulse_width, CLK        width of a CLK low pulse                take D in the master before CLK rises
 fall_constraint                                                     again, Q rising and Q falling alike
-min_pulse_width, RESET_B    width of a RESET_B low pulse            clear from 1 to 0
-fall_constraint
+min_pulse_width, RESET_B    width of a RESET_B low pulse            clear a stored 1 to 0 with CLK low and D
+fall_constraint                                                     high or low (the master follows D) and
+                                                                    with CLK high and D low or high (the
+                                                                    master holds the 1 and must clear too);
+                                                                    the widest of the four is written
 ==========================  ======================================  ========================================
 
 In a hold DUT, Q starts at the value D moves to, so that Q must move at the clock edge and its delay
@@ -129,40 +132,25 @@ bilinearly (linearly along a pulse width), and gives per table the median of our
 median of ours minus the kit's, and the tables that stand in one file only. A kit value of 0 leaves
 its point out of the ratio's median and is counted.
 
-For the committed library ``lib/typ_1p20V_25C/sg13g2_belowrail_typ_1p20V_25C.lib`` (release batch 4,
-built at ``8a859d3``), read at ``cdb1c32``, the medians over 16 points a 2-D table and 4 a pulse width
-were these.
-
-==============================  ===============  ======================
-check                           ours / kit       ours - kit (ps)
-==============================  ===============  ======================
-setup of D rising               1.331            +72.3
-setup of D falling              1.186            +51.0
-hold of D rising                0.843            +34.2
-hold of D falling               1.005            -11.4
-recovery of RESET_B             1.232            +58.2
-removal of RESET_B              1.153            -29.2
-CLK high pulse                  0.285            -1091.8
-CLK low pulse                   0.245            -1152.2
-RESET_B low pulse               0.296            -1077.6
-==============================  ===============  ======================
-
-The library rebuilt with the pulse-width rule above and the refinement by pairs (release batch 5,
+For the committed library ``lib/typ_1p20V_25C/sg13g2_belowrail_typ_1p20V_25C.lib`` (release batch 6,
 ``python -m belowrail char --cells sg13g2_dfrbp_1,sg13g2_buf_1,sg13g2_buf_2,sg13g2_buf_8,sg13g2_buf_16
---corners typ_1p20V_25C --checks`` at ``c2cd269``, ``reports/char-typ_1p20V_25C.md``) gives these medians.
-The pulse widths now stand at the full ramp, as the kit's do at its three larger transitions; the
-other check types keep the figures above to the third digit, since neither change touches them.
+--corners typ_1p20V_25C --checks`` at ``5ec5180``, ``reports/char-typ_1p20V_25C.md``) the medians over
+16 points a 2-D table and 4 a pulse width are these.
 
 ==============================  ===============  ======================
 check                           ours / kit       ours - kit (ps)
 ==============================  ===============  ======================
 setup of D rising               1.331            +72.3
 setup of D falling              1.186            +51.0
-hold of D rising                0.843            +34.2
-hold of D falling               1.005            -11.4
+hold of D rising                0.845            +33.7
+hold of D falling               1.005            -11.5
 recovery of RESET_B             1.232            +58.2
 removal of RESET_B              1.153            -29.2
 CLK high pulse                  1.010            +14.3
 CLK low pulse                   1.010            +27.4
-RESET_B low pulse               1.010            +14.3
+RESET_B low pulse               1.010            +15.5
 ==============================  ===============  ======================
+
+The pulse widths stand at the full ramp at the kit's three larger transitions, as the kit's do, and
+the full ramp sets their medians. Before pulses were run only where they reach both rails (release
+batch 4, built at ``8a859d3``) the three read 0.245 to 0.296 of the kit's.

@@ -859,3 +859,10 @@ work (T3 belongs to the latch and the scan flip-flop); the other rows were found
      - The reason names the worst failed verdict of the last round at d. The committed report of batch 5
        keeps the old reasons, and ``signoff/pending`` says so.
      - ``tests/test_refinement.py::test_a_table_left_out_names_the_worst_verdict_of_its_last_round_not_an_earlier_one``
+   * - C5
+     - RESET_B's low pulse was judged with CLK low only; with CLK high the master holds the 1 and the
+       written width left Q high.
+     - high
+     - Every CLK and D state is a case; the widest is written.
+     - ``tests/test_checks.py::test_the_reset_pulse_clears_a_stored_1_in_every_clk_and_d_state``, the
+       independent check

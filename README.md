@@ -107,8 +107,10 @@ transition) times the corner's transition scale. Each value is the least offset 
 passes one criterion (`criterion.judge`): Q ends at its value and its delay from the clock (or from
 RESET_B) is at most 10% above the same DUT's delay at a long offset; where Q must not move (removal),
 its excursion over the whole window stays under a tenth of the supply, so a runt that settles back is a
-failure. A pulse width passes only where both Q edges pass, and only pulses that reach both rails are
-run, so no pulse width is below one full ramp of its transition. The search brackets a prediction from
+failure. A CLK pulse width passes only where both Q edges pass, and the RESET_B pulse only where it
+clears a stored 1 in each of the four CLK and D states (with CLK high the master holds the 1 and must
+clear too). Only pulses that reach both rails are run, so no pulse width is below one full ramp of its
+transition. The search brackets a prediction from
 the table's neighbours, checks both ends, and runs regula falsi (Illinois) to 1 ps. Before a corner's
 checks, one setup point is searched again with reltol 1e-4 and 1e-5, the step halved and the time origin
 shifted; the spread must stay under 2 ps. After the grid's first pass every cell's centre and every edge
@@ -128,7 +130,7 @@ line of one axis mid-interval in the other): the interpolated value 10 ps to the
 committed `reports/constraint-check-<corner>.md`. A point that does not hold fails the command.
 At typ_1p20V_25C all nine tables are written and 10 ps holds at every checked point; at tt_0p60V_m40C
 recovery and the three pulse widths are written, and setup, hold and removal are left out at the cap
-with their figures in `signoff/pending` (release batch 5, `reports/release.md`); the threshold corners
+with their figures in `signoff/pending` (release batch 6, `reports/release.md`); the threshold corners
 have no timing checks yet.
 
 The corner's own attributes (library name, `nom_*`, operating conditions, `max_transition`,

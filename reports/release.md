@@ -177,8 +177,9 @@ Against the estimate: typ_1p20V_25C as expected. tt_0p60V_m40C took 42,198 DUT-t
 50,644 core-seconds (14.1 core-hours, within the plan's 20 for a batch) where at most about 60,000 were
 expected, since three tables stopped at the cap before spending all of it.
 
-From the runs made, 10 ps holds for every check type at 1.2 V, and at 0.60 V for recovery and the pulse
-widths only: 0.60 V is the lowest supply run, and its setup, hold and removal tables are left out.
+From the runs made then, 10 ps held for every check type at 1.2 V, and at 0.60 V for recovery and the
+pulse widths only; the RESET_B pulse was then searched and checked with CLK low and D high alone, and
+batch 6 measures it in all four CLK and D states.
 
 Sign-off and the release check: `signoff run signoff/release-ci.toml` on the committed libraries (the
 CI run below), and `make check-constraints-release` at both corners: at typ_1p20V_25C all 27 points
@@ -202,3 +203,37 @@ five tables that reached the cap in batch 5 spend it again. Every other table is
 batch 5's value for value. The history run gains one DUT (Q and the master at 1, CLK and D high), and
 ngspice's step control over the whole deck may then move the other states' stored voltages in their
 sixth digit; a table that differs is named below.
+
+Measured. Each corner in a clean worktree of `5ec5180`, with the command of batch 5, typ_1p20V_25C
+with 2 jobs on cores 0 and 1 and tt_0p60V_m40C with 6 jobs on cores 2 to 7, side by side. Cores 0 and
+1 also ran unit tests and short probes for part of the second corner's run, and core 7 a helper's
+short preset decks for some minutes.
+
+| corner | ngspice decks | DUT-transients | core-seconds | wall | RESET_B pulse width |
+|---|---|---|---|---|---|
+| typ_1p20V_25C | 4,091 | 8,143 | 5,026 | 43 min | 6 points, 136 DUT-transients; 0.12285 ns at 0.0186 ns (0.09365 before), the full ramp from 0.14304 ns |
+| tt_0p60V_m40C | 24,296 | 42,844 | 56,495 | 159 min | 13 points, 496 DUT-transients; 2.2914 ns at 0.26226 ns (1.7026 before), above one full ramp up to 5.52607 ns |
+
+Every other table is still written where it was, and the five tables of tt_0p60V_m40C that reached the
+cap in batch 5 reach it again. The delay arcs, pin capacitances, recovery and the buffers equal batch
+5's value for value at both corners (compared table by table), removal at typ_1p20V_25C as well. The
+history's new state moved the check tables that start from the history: at typ_1p20V_25C hold of D
+rising by up to 1.05 ps, hold of D falling 0.14 ps, the CLK pulses 0.06 ps and setup 0.006 ps; at
+tt_0p60V_m40C the CLK high pulse by up to 2.08 ps and the CLK low pulse 0.44 ps. The kit medians at
+typ_1p20V_25C: hold of D rising 0.845 (0.843), hold of D falling 1.005 with -11.5 ps (-11.4), the
+RESET_B pulse 1.010 with +15.5 ps (+14.3); the others as in batch 5.
+
+Against the estimate: typ_1p20V_25C as expected (8,143 DUT-transients against about 8,300).
+tt_0p60V_m40C took 42,844 against about 42,600, and 56,495 core-seconds against about 51,000, 159
+minutes against 2.4 hours: the RESET_B pulse took 496 DUT-transients, more than the few hundred
+expected, as its CLK-high widths lie above one full ramp up to 5.5 ns and were refined to 13 points,
+and the decks ran about 10% slower per DUT-transient than in batch 5.
+
+The release check, `python -m belowrail char --check-constraints --edge` on the committed libraries:
+at typ_1p20V_25C all 27 points hold, edge minus table -6 to +4 ps, the RESET_B pulse -2 ps at
+0.08082 ns where CLK high with D low sets it (`reports/constraint-check-typ_1p20V_25C.md`, at
+`9811250`, 328 DUT-transients); at tt_0p60V_m40C all 12 points of the four written tables hold,
+-2 to +8 ps, the RESET_B pulse +0 and +8 ps where CLK high with D low sets it
+(`reports/constraint-check-tt_0p60V_m40C.md`, at `26b1f23`, 228 DUT-transients). From these runs, 10
+ps holds for every check type at 1.2 V, and at 0.60 V for recovery and the pulse widths only: 0.60 V
+is the lowest supply run, and its setup, hold and removal tables are left out.

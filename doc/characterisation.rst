@@ -78,10 +78,17 @@ min_pulse_width      width of a RESET_B low pulse                cleared from 1 
                                                                  of the four CLK and D states
 ===================  ==========================================  ==============================
 
-Each time is a threshold crossing (50% at every corner built). The states with RESET_B high come
-from one history run per corner. The states with RESET_B low (recovery and removal) start from a
-bare preset of the cleared storage nodes, which the clear holds, and the rest of the cell settles
-during the deck's lead, a fifth of the estimated delay or at least 10 ps.
+Each time is a threshold crossing (50% at every corner built). The states with RESET_B high come from one
+history run per corner. Its CLK edge and then its D edge have the corner's fastest check transition (the
+least first index of the check axes) and come two delay estimates apart (``checks.LONG_DELAYS`` times the
+largest estimate at the grid's two ends), and the nodes are read as long again after the D edge; each
+DUT's first edge follows its lead. Setup, hold and the pulse widths are measured from that state. Slower
+or older edges leave other charge on the flop's floating nodes, and at slow transitions a check can then
+lie more than 10 ps from the table: at typ_1p20V_25C hold of D rising at (2.5074 ns, 2.5074 ns) searched
+-0.2527 ns from this history and -0.2659 ns from the same history run with 2.5074 ns edges, 13.2 ps apart
+(a probe of the search, not kept). The states with RESET_B low (recovery and removal) start from a bare
+preset of the cleared storage nodes, which the clear holds, and the rest of the cell settles during the
+deck's lead, a fifth of the estimated delay or at least 10 ps.
 
 Each point first gets a long-offset reference. The delay is estimated at the grid's two ends, and
 the estimate at a point is 1.5 times that delay interpolated in the related pin's transition (the

@@ -19,7 +19,9 @@ CHECK_CORNERS ?= typ_1p20V_25C,tt_0p60V_m40C
 comma := ,
 # the cells that set each corner's transition index scale, named in the generated corner file
 FACTOR_CELLS := $(shell $(PYTHON) -c "import tomllib; print(','.join(tomllib.load(open('belowrail/char/corners.toml', 'rb'))['factor_cells']))")
-NETLISTS = $(foreach cell,$(sort $(subst $(comma), ,$(CELLS) $(FACTOR_CELLS))),build/extracted/$(cell).spice)
+# the flip-flops beyond the CI sample whose storage presets tests/test_cell_presets.py holds in ngspice
+PRESET_CELLS := sg13g2_dfrbpq_2,sg13g2_sdfbbp_1
+NETLISTS = $(foreach cell,$(sort $(subst $(comma), ,$(CELLS) $(FACTOR_CELLS) $(PRESET_CELLS))),build/extracted/$(cell).spice)
 RELEASE_NETLISTS = $(foreach cell,$(sort $(subst $(comma), ,$(RELEASE_CELLS) $(FACTOR_CELLS))),build/extracted/$(cell).spice)
 
 .PHONY: all ci-sample extract lib reduce-check test signoff publish clean install release signoff-release \

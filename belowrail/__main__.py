@@ -6,10 +6,10 @@ from pathlib import Path
 
 def _command_errors():
     """Errors that stop a command on its input, the kit or a failed run; each names its file or value."""
-    from belowrail.char import arcs, cells, corners, criterion, flow, pool, scaling, search, spice, vth
+    from belowrail.char import arcs, cells, corners, criterion, flow, inventory, pool, scaling, search, spice, vth
     from belowrail import units
     return (corners.CornerError, arcs.LibertyError, spice.SpiceError, flow.CharacterisationError, cells.CellError,
-            units.UnitError, criterion.CheckError, search.SearchError, scaling.ScalingError, vth.ThresholdError,
+            inventory.InventoryError, units.UnitError, criterion.CheckError, search.SearchError, scaling.ScalingError, vth.ThresholdError,
             pool.JobsError, OSError)
 
 

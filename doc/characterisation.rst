@@ -42,7 +42,9 @@ index times the slew derate over 0.6. Each DUT in a deck has its own ``.meas`` l
 check, and a DUT that ends short of 90% of the swing on its expected side is a functional failure of
 that point. A table with such a point is left out of the library and listed, and no value stands in for
 it. The clock deck holds four DUTs (Q rising and falling, Q_N rising and falling), and the reset deck
-two, one for the clear of Q and one for the preset of Q_N.
+two, one for the clear of Q and one for the preset of Q_N; a flip-flop without Q_N (sg13g2_dfrbpq_2)
+keeps Q's DUTs alone. Each DUT is wired in the port order of the cell's netlist, and a port that a deck
+does not wire, or one it wires that the netlist lacks, fails the deck by name.
 
 Before any edge, every node of a flip-flop DUT starts from an ``.ic`` value. Presetting only the storage
 nodes leaves the nodes between two off transistors at their DC values, and at low supply that

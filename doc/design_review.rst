@@ -856,8 +856,8 @@ work (T3 belongs to the latch and the scan flip-flop); the other rows were found
        of D rising's first-pass miss at (26.581 ns, 35.354 ns) where its last round had judged a 15 x 27
        grid.
      - low
-     - The reason names the worst failed verdict of the last round at d. The committed report of batch 5
-       keeps the old reasons, and ``signoff/pending`` says so.
+     - The reason names the worst failed verdict of the last round at d, as release batch 6's reports
+       and ``signoff/pending`` give it.
      - ``tests/test_refinement.py::test_a_table_left_out_names_the_worst_verdict_of_its_last_round_not_an_earlier_one``
    * - C5
      - RESET_B's low pulse was judged with CLK low only; with CLK high the master holds the 1 and the
@@ -866,3 +866,31 @@ work (T3 belongs to the latch and the scan flip-flop); the other rows were found
      - Every CLK and D state is a case; the widest is written.
      - ``tests/test_checks.py::test_the_reset_pulse_clears_a_stored_1_in_every_clk_and_d_state``, the
        independent check
+
+Cells beyond sg13g2_dfrbp_1
+---------------------------
+
+Found while adding sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - P1
+     - ``cells.check_storage`` took any word of the netlist file as a node, so a storage node named only in
+       a comment or in another cell passed and its preset did nothing.
+     - medium
+     - A storage node must be an internal node of the cell's own ``.subckt``.
+     - ``tests/test_cell_presets.py::test_a_storage_node_named_only_in_a_comment_or_another_cell_is_refused``
+   * - P2
+     - The buffer deck wired a port it did not know to a node of the port's own name, so an extra port
+       of a netlist floated without an error.
+     - low
+     - Every deck wires its DUTs by ``delay.port_nodes``, which names a port that the deck does not
+       wire or that the netlist lacks.
+     - ``tests/test_delay_ports.py::test_a_buffer_port_the_deck_cannot_wire_fails_naming_it``

@@ -165,6 +165,7 @@ def _fake_runs(surface):
 class _Bench:
     cell = "sg13g2_dfrbp_1"
     corner = corner("typ_1p20V_25C")
+    ports = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
 
     def __init__(self):
         self.history = {}
@@ -357,20 +358,38 @@ def test_step_study_that_never_agrees_fails(monkeypatch):
     assert len(made) == len(delay.STEP_CANDIDATES) + delay.STEP_HALVINGS
 
 
+class _PortBench:
+    """What the clock and reset decks read of a bench, for sg13g2_dfrbp_1's port order."""
+    header = "* models"
+    netlist = "sg13g2_dfrbp_1.spice"
+    cell = "sg13g2_dfrbp_1"
+    corner = _Corner()
+    thresholds = delay.Thresholds()
+    ports = ["Q", "Q_N", "CLK", "D", "RESET_B", "VDD", "VSS"]
+    max_step = None
+    flop = delay.CELLS["sg13g2_dfrbp_1"]
+    history = {}
+
+
+def _deck_lines(name, side=0):
+    group = delay.GROUPS[name]
+    deck = delay.point_deck(_PortBench(), group, group.sides[side], 0.1e-9, 5e-15, (1e-9, 0.1e-9))
+    loaded = {line.split()[1] for line in deck.splitlines() if re.match(r"c\w*\s", line, re.I)}
+    wired = {line.split()[0]: line.split()[1:3] for line in deck.splitlines() if re.match(r"x\w*\s", line, re.I)}
+    return loaded, wired
+
+
 def test_clock_deck_loads_only_the_measured_output():
     # a load on the other output shortens the measured delay by up to 2.6% (design review R2-11), so
     # the tables are the open case, the longest delay, and a change of that changes every clock table
-    text = (Path(delay.spice.DECKS) / "clock_to_q.sp").read_text()
-    loaded = {line.split()[1] for line in text.splitlines() if re.match(r"c\w*\s", line, re.I)}
+    loaded, wired = _deck_lines("clock")
     assert loaded == {"qr", "qf", "nr", "nf"}
-    wired = {line.split()[0]: line.split()[1:3] for line in text.splitlines() if re.match(r"x\w*\s", line, re.I)}
     assert wired == {"xqr": ["qr", "qr_n"], "xqf": ["qf", "qf_n"], "xnr": ["nr_q", "nr"], "xnf": ["nf_q", "nf"]}
 
 
-def test_reset_deck_loads_only_the_measured_output():
+@pytest.mark.parametrize("side", range(4))
+def test_reset_deck_loads_only_the_measured_output(side):
     # the other output open, as in the clock deck: 2.4 fF there moved Q's clear edge 3.9% at 0.6 V (R2-13)
-    text = (Path(delay.spice.DECKS) / "reset.sp").read_text()
-    loaded = {line.split()[1] for line in text.splitlines() if re.match(r"c\w*\s", line, re.I)}
+    loaded, wired = _deck_lines("reset", side)
     assert loaded == {"q", "n"}
-    wired = {line.split()[0]: line.split()[1:3] for line in text.splitlines() if re.match(r"x\w*\s", line, re.I)}
     assert wired == {"xq": ["q", "q_n"], "xn": ["n_q", "n"]}

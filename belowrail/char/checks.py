@@ -369,7 +369,8 @@ class Setting:
 
 def setting_of(bench, load):
     def preset(name, case):
-        q_node, qn_node = f"q_{name}", f"qn_{name}"
+        # Q_N is left open; a cell without Q_N has no node to preset there
+        q_node, qn_node = f"q_{name}", (f"qn_{name}" if "Q_N" in bench.ports else None)
         if case.state is None:
             # RESET_B low clears both latches; the deck's lead lets the other nodes follow the clear
             return bench.flop.preset(f"x{name}", 0, 0, q_node, qn_node)

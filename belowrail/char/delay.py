@@ -4,16 +4,18 @@ Delay is measured from the input's to the output's delay threshold, transition b
 thresholds, both read from the shipped Liberty header. An input is a straight ramp whose time
 between the slew thresholds equals the index value times the slew derate. Each point is one deck;
 each DUT in it has its own .meas and a final-state check, and a DUT that ends in the wrong state is
-a functional failure of that point, never a value.
+a functional failure of that point, never a value. Every DUT is wired in the port order of the cell's
+netlist, and a flip-flop without Q_N is measured by Q's DUTs alone.
 """
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
+from string import Template
 import math
 
 import numpy as np
 
 from . import spice
-from .cells import CELLS, check_storage, internal_nodes, netlist_ports
+from .cells import CELLS, CellError, check_storage, internal_nodes, netlist_ports
 from .tables import Table, midpoints, midpoint_miss, refine, MAX_PASSES
 
 # final-state check: an output must end beyond this share of the swing
@@ -76,6 +78,28 @@ class Side:
 
 
 @dataclass(frozen=True)
+class Dut:
+    """One DUT of a clock or reset deck: its node per port, and the output it loads and measures.
+
+    A node written ${name} is a field of the side state (the CLK and D levels of the reset deck).
+    """
+    instance: str
+    wiring: dict
+    # "Q" or "Q_N", and that output's edge, "rise" or "fall"
+    output: str
+    edge: str
+    timing_type: str
+
+    @property
+    def node(self):
+        return self.wiring[self.output]
+
+
+# measure names end in the output's short name: cell_rise_q, rise_transition_qn
+MEASURE_SUFFIX = {"Q": "q", "Q_N": "qn"}
+
+
+@dataclass(frozen=True)
 class Group:
     """Arcs measured together in one deck per point and side state."""
     name: str
@@ -87,25 +111,72 @@ class Group:
     sides: tuple
     # instance -> {port: node}, for decks that wire the cell from its netlist's port order
     wiring: dict = field(default_factory=dict)
+    # blocks of Duts, written as one run of instance lines then their loads; empty where the deck
+    # holds its DUTs itself
+    duts: tuple = ()
+    # the input node that every DUT shares and its edge
+    trigger: tuple = None
 
     def measures(self):
         return [name for arc in self.arcs.values() for name in arc.values()]
 
+    def dut_list(self):
+        return [dut for block in self.duts for dut in block]
+
+
+def _dut_group(name, deck, related_pin, trigger, blocks, sides):
+    """A group whose arcs and finals follow from its DUTs: each gives its output's delay (cell_rise or
+    cell_fall) and transition, and a final-state check named for its output node."""
+    arcs, finals = {}, {}
+    for dut in (dut for block in blocks for dut in block):
+        suffix, edge = MEASURE_SUFFIX[dut.output], dut.edge
+        arcs.setdefault((dut.output, dut.timing_type), {}).update(
+            {f"cell_{edge}": f"cell_{edge}_{suffix}", f"{edge}_transition": f"{edge}_transition_{suffix}"})
+        finals[f"final_{dut.node}"] = 1 if dut.edge == "rise" else 0
+    return Group(name, deck, related_pin, arcs, finals, tuple(sides), duts=blocks, trigger=trigger)
+
+
+def for_cell(group, ports):
+    """The group as a cell with these ports is measured: a flip-flop without Q_N keeps the group's name
+    and its Q DUTs alone, with no Q_N node in their wiring and none in their presets; other groups are
+    returned as they are."""
+    if not group.duts or "Q_N" in ports:
+        return group
+    blocks = tuple(tuple(replace(dut, wiring={port: node for port, node in dut.wiring.items() if port != "Q_N"})
+                         for dut in block if dut.output != "Q_N") for block in group.duts)
+    blocks = tuple(block for block in blocks if block)
+    kept = {dut.instance for block in blocks for dut in block}
+    sides = [replace(side, presets=tuple(preset[:4] + (None,) + preset[5:] for preset in side.presets
+                                         if preset[0] in kept)) for side in group.sides]
+    return _dut_group(group.name, group.deck, group.related_pin, group.trigger, blocks, sides)
+
+
+def _same_sides(group, sides):
+    """group's side states with the labels of sides, in their order."""
+    by_label = {side.label: side for side in group.sides}
+    return tuple(by_label[side.label] for side in sides)
+
 
 def _clock_group():
-    arcs = {("Q", "rising_edge"): {"cell_rise": "cell_rise_q", "rise_transition": "rise_transition_q",
-                                   "cell_fall": "cell_fall_q", "fall_transition": "fall_transition_q"},
-            ("Q_N", "rising_edge"): {"cell_rise": "cell_rise_qn", "rise_transition": "rise_transition_qn",
-                                     "cell_fall": "cell_fall_qn", "fall_transition": "fall_transition_qn"}}
-    finals = {"final_qr": 1, "final_qf": 0, "final_nr": 1, "final_nf": 0}
+    """CLK rises once: Q rises (xqr) and falls (xqf), Q_N rises (xnr) and falls (xnf), RESET_B high."""
+    def dut(instance, q_node, qn_node, data, output, edge):
+        wiring = {"Q": q_node, "Q_N": qn_node, "CLK": "clk", "D": data, "RESET_B": "reset_b", "VDD": "vdd",
+                  "VSS": "vss"}
+        return Dut(instance, wiring, output, edge, "rising_edge")
+    blocks = ((dut("xqr", "qr", "qr_n", "one", "Q", "rise"), dut("xqf", "qf", "qf_n", "zero", "Q", "fall")),
+              (dut("xnr", "nr_q", "nr", "zero", "Q_N", "rise"), dut("xnf", "nf_q", "nf", "one", "Q_N", "fall")))
     presets = (("xqr", 0, 1, "qr", "qr_n", 0, 1), ("xqf", 1, 0, "qf", "qf_n", 0, 0),
                ("xnr", 1, 0, "nr_q", "nr", 0, 0), ("xnf", 0, 1, "nf_q", "nf", 0, 1))
-    return Group("clock", "clock_to_q", "CLK", arcs, finals, (Side("", {}, presets),))
+    return _dut_group("clock", "clock_to_q", "CLK", ("clk", "rise"), blocks, (Side("", {}, presets),))
 
 
 def _reset_group():
-    arcs = {("Q", "clear"): {"cell_fall": "cell_fall_q", "fall_transition": "fall_transition_q"},
-            ("Q_N", "preset"): {"cell_rise": "cell_rise_qn", "rise_transition": "rise_transition_qn"}}
+    """RESET_B falls once: Q clears (xq) and Q_N rises (xn) from a stored 1, in every CLK and D state."""
+    def dut(instance, q_node, qn_node, output, edge, timing_type):
+        wiring = {"Q": q_node, "Q_N": qn_node, "CLK": "${clock}", "D": "${data}", "RESET_B": "reset_b",
+                  "VDD": "vdd", "VSS": "vss"}
+        return Dut(instance, wiring, output, edge, timing_type)
+    blocks = ((dut("xq", "q", "q_n", "Q", "fall", "clear"), dut("xn", "n_q", "n", "Q_N", "rise", "preset")),)
     sides = []
     for clock in (0, 1):
         for data in (0, 1):
@@ -114,19 +185,21 @@ def _reset_group():
             presets = (("xq", 1, master, "q", "q_n", clock, data), ("xn", 1, master, "n_q", "n", clock, data))
             fields = {"clock": ("one" if clock else "zero"), "data": ("one" if data else "zero")}
             sides.append(Side(f"c{clock}d{data}", fields, presets))
-    return Group("reset", "reset", "RESET_B", arcs, {"final_q": 0, "final_n": 1}, tuple(sides))
+    return _dut_group("reset", "reset", "RESET_B", ("reset_b", "fall"), blocks, sides)
 
 
 def _buffer_group(input_pin="A", output_pin="X"):
     arcs = {(output_pin, "combinational"): {"cell_rise": "cell_rise", "rise_transition": "rise_transition",
                                            "cell_fall": "cell_fall", "fall_transition": "fall_transition"}}
-    wiring = {"r": {input_pin: "in_r", output_pin: "out_r"}, "f": {input_pin: "in_f", output_pin: "out_f"}}
+    wiring = {way: {input_pin: f"in_{way}", output_pin: f"out_{way}", "VDD": "vdd", "VSS": "vss"} for way in "rf"}
     return Group("buffer", "buffer", input_pin, arcs, {"final_r": 1, "final_f": 0}, (Side("", {}, ()),), wiring)
 
 
+# a flip-flop without Q_N is measured by the same groups, reduced to Q's arcs by for_cell
 GROUPS = {"clock": _clock_group(), "reset": _reset_group(), "buffer": _buffer_group()}
-CELL_GROUPS = {"sg13g2_dfrbp_1": ("clock", "reset"), "sg13g2_buf_1": ("buffer",), "sg13g2_buf_2": ("buffer",),
-               "sg13g2_buf_8": ("buffer",), "sg13g2_buf_16": ("buffer",)}
+CELL_GROUPS = {"sg13g2_dfrbp_1": ("clock", "reset"), "sg13g2_dfrbpq_2": ("clock", "reset"),
+               "sg13g2_buf_1": ("buffer",), "sg13g2_buf_2": ("buffer",), "sg13g2_buf_8": ("buffer",),
+               "sg13g2_buf_16": ("buffer",)}
 
 # a side state this far below the slowest in every measure at every pilot point is not simulated further
 SIDE_MARGIN = 0.03
@@ -192,20 +265,83 @@ def _fields(bench, group, side, transition, load, estimate):
                   output_fall=limits.output_fall, slew_low=limits.slew_low, slew_high=limits.slew_high)
     fields.update(side.fields)
     for instance, wiring in group.wiring.items():
-        fields[f"ports_{instance}"] = " ".join(wiring.get(port, port.lower()) for port in bench.ports)
+        fields[f"ports_{instance}"] = " ".join(port_nodes(bench, wiring, group.deck))
+    if group.duts:
+        fields.update(duts=_dut_lines(bench, group, side, fields["load"]), measures=_measure_lines(group, fields))
     fields.update(pin=next(iter(group.arcs))[0], related_pin=group.related_pin)
     return fields
 
 
+def port_nodes(bench, wiring, deck, optional=()):
+    """A DUT's nodes in the order of its netlist's ports.
+
+    A port of the netlist that the deck does not wire would float, and a port the deck wires that the
+    netlist lacks would leave the deck measuring a node nothing drives; both are errors naming the port.
+    optional lists ports the deck wires only where the cell has them.
+    """
+    unwired = [port for port in bench.ports if port not in wiring]
+    if unwired:
+        raise CellError(f"{bench.netlist}: port(s) {', '.join(unwired)} of {bench.cell} have no node in the "
+                        f"{deck} deck")
+    lacking = [port for port in wiring if port not in bench.ports and port not in optional]
+    if lacking:
+        raise CellError(f"{bench.netlist}: {bench.cell} has no port {', '.join(lacking)}, which the {deck} deck needs")
+    return [wiring[port] for port in bench.ports]
+
+
+def _dut_lines(bench, group, side, load):
+    """Each block's DUT instances in port order, then the load on each DUT's measured output."""
+    blocks = []
+    for block in group.duts:
+        lines = []
+        for dut in block:
+            nodes = [Template(node).substitute(side.fields) for node in port_nodes(bench, dut.wiring, group.deck)]
+            lines.append(f"{dut.instance} {' '.join(nodes)} {bench.cell}")
+        lines += [f"c{dut.instance[1:]} {dut.node} 0 {load}" for dut in block]
+        blocks.append("\n".join(lines))
+    return "\n\n".join(blocks)
+
+
+# one .meas per table: delay from the trigger's to the output's threshold, transition between the
+# slew thresholds in the output's direction; then the output's level at the end of the window
+_DELAY = (".meas tran {name} trig v({trigger}) val={{{trigger_level}*vdd}} {trigger_edge}=1 td={td} "
+          "targ v({node}) val={{{level}*vdd}} {edge}=1 td={td}")
+_TRANSITION = (".meas tran {name} trig v({node}) val={{{first}*vdd}} {edge}=1 td={td} "
+               "targ v({node}) val={{{last}*vdd}} {edge}=1 td={td}")
+_FINAL = ".meas tran {name} find v({node}) at={at}"
+
+
+def _measure_lines(group, fields):
+    trigger, trigger_edge = group.trigger
+    lines = []
+    for dut in group.dut_list():
+        suffix, edge = MEASURE_SUFFIX[dut.output], dut.edge
+        first, last = ("slew_low", "slew_high") if edge == "rise" else ("slew_high", "slew_low")
+        lines.append(_DELAY.format(name=f"cell_{edge}_{suffix}", trigger=trigger,
+                                   trigger_level=fields[f"input_{trigger_edge}"], trigger_edge=trigger_edge,
+                                   node=dut.node, level=fields[f"output_{edge}"], edge=edge, td=fields["t_settle"]))
+        lines.append(_TRANSITION.format(name=f"{edge}_transition_{suffix}", node=dut.node, first=fields[first],
+                                        last=fields[last], edge=edge, td=fields["t_settle"]))
+    lines += [_FINAL.format(name=f"final_{dut.node}", node=dut.node, at=fields["t_final"]) for dut in group.dut_list()]
+    return "\n".join(lines)
+
+
 def _preset(bench, group, preset):
-    """.ic of one DUT: every internal node from the group's history run, or the storage nodes alone before it."""
+    """.ic of one DUT: every internal node from the group's history run, or the storage nodes alone before it.
+
+    A cell without Q_N has no Q_N node in any deck, so its DUTs get no Q_N level whatever the preset names.
+    """
     instance, q, master, q_node, qn_node, clock, data = preset
+    if "Q_N" not in bench.ports:
+        qn_node = None
     states = bench.history.get(group.name)
     if states is None:
         return bench.flop.preset(instance, q, master, q_node, qn_node)
     levels = states[(q, master, clock, data)]
     cards = [f"v({instance}.{node})={value:.6g}" for node, value in levels.items() if node not in ("Q", "Q_N")]
-    cards += [f"v({q_node})={levels['Q']:.6g}", f"v({qn_node})={levels['Q_N']:.6g}"]
+    cards.append(f"v({q_node})={levels['Q']:.6g}")
+    if qn_node is not None:
+        cards.append(f"v({qn_node})={levels['Q_N']:.6g}")
     return ".ic " + " ".join(cards)
 
 
@@ -217,11 +353,12 @@ def run_history(bench, group, transition, settle):
     preset of the storage nodes, 2.98 ns after a real clock-in). So each state is reached the way a
     circuit reaches it, and its every node seeds the .ic of the point decks. A state ending with CLK
     low starts with CLK high and sees CLK fall, then D move; one ending with CLK high sees CLK rise
-    with D at the stored value, then D move.
+    with D at the stored value, then D move. A cell without Q_N has Q alone measured and preset.
     """
     states = sorted({preset[1:3] + preset[5:7] for side in group.sides for preset in side.presets})
     ports = netlist_ports(bench.netlist, bench.cell)
     nodes = internal_nodes(bench.netlist, bench.cell)
+    outputs = ["Q", "Q_N"] if "Q_N" in ports else ["Q"]
     ramp = bench.thresholds.full_swing(transition)
     t_clock = max(0.1 * settle, 10e-12)
     t_data = t_clock + ramp + settle
@@ -235,9 +372,9 @@ def run_history(bench, group, transition, settle):
                        f"{t_data + ramp:.6e} {{{data}*vdd}})")
         wiring = {"CLK": "clkrise" if clock else "clkfall", "D": f"d{number}", "RESET_B": "reset_b",
                   "VDD": "vdd", "VSS": "vss", "Q": f"q{number}", "Q_N": f"qn{number}"}
-        instances.append(f"xh{number} {' '.join(wiring[port] for port in ports)} {bench.cell}")
-        ic.append(bench.flop.preset(f"xh{number}", q, q, f"q{number}", f"qn{number}"))
-        probes = [(node, f"xh{number}.{node}") for node in nodes] + [("Q", f"q{number}"), ("Q_N", f"qn{number}")]
+        instances.append(f"xh{number} {' '.join(port_nodes(bench, wiring, 'history', ('Q_N',)))} {bench.cell}")
+        ic.append(bench.flop.preset(f"xh{number}", q, q, f"q{number}", f"qn{number}" if "Q_N" in outputs else None))
+        probes = [(node, f"xh{number}.{node}") for node in nodes] + [(port, wiring[port]) for port in outputs]
         measures += [f".meas tran h{number}_{node.lower()} find v({probe}) at={t_end:.6e}" for node, probe in probes]
     fields = dict(header=bench.header.rstrip(), netlist=bench.netlist, cell=bench.cell, corner=bench.corner.name,
                   sources="\n".join(sources), instances="\n".join(instances), ic="\n".join(ic),
@@ -249,7 +386,7 @@ def run_history(bench, group, transition, settle):
     vdd = bench.corner.vdd
     result = {}
     for number, state in enumerate(states):
-        levels = {node: values[f"h{number}_{node.lower()}"] for node in nodes + ["Q", "Q_N"]}
+        levels = {node: values[f"h{number}_{node.lower()}"] for node in nodes + outputs}
         if any(level is None for level in levels.values()):
             raise spice.SpiceError(f"{folder}: a history node was not measured")
         stored = levels["Q"] / vdd
@@ -272,6 +409,11 @@ def _failures(bench, group, side, transition, load, values, where):
     return found
 
 
+def point_deck(bench, group, side, transition, load, estimate):
+    """The deck of one point in one side state."""
+    return spice.render(group.deck, **_fields(bench, group, side, transition, load, estimate))
+
+
 def run_points(bench, group, sides, points, estimate, tag):
     """Simulate every (transition, load) point in every side state.
 
@@ -281,8 +423,7 @@ def run_points(bench, group, sides, points, estimate, tag):
     runs, keys = [], []
     for transition, load in points:
         for side in sides:
-            fields = _fields(bench, group, side, transition, load, estimate(transition, load))
-            deck = spice.render(group.deck, **fields)
+            deck = point_deck(bench, group, side, transition, load, estimate(transition, load))
             label = _point_label(transition, load) + (f"_{side.label}" if side.label else "")
             runs.append((f"{bench.cell} {group.name} {label}", deck, bench.folder / group.name / tag / label))
             keys.append(((transition, load), side))
@@ -334,7 +475,12 @@ def kept_sides(group, pilot_results, margin=SIDE_MARGIN):
 
 
 def grown(bench, group, sides, points, tag):
-    """Run points with a window that grows by count until every DUT switches; (results, window)."""
+    """Run points with a window that grows by count until every DUT switches; (results, window).
+
+    The group is taken as the bench's cell is measured (for_cell), so its results hold that cell's arcs.
+    """
+    group = for_cell(group, bench.ports)
+    sides = _same_sides(group, sides)
     window = PILOT_FIRST_WINDOW
     for attempt in range(PILOT_TRIES):
         # before any measure the window is also the edge scale
@@ -467,7 +613,9 @@ def pick_step(runs):
 
 
 def characterise_group(bench, group, transitions, loads):
-    """Grid, every midpoint and refinement of one group, at most MAX_PASSES times."""
+    """Grid, every midpoint and refinement of one group, at most MAX_PASSES times; the tables are the
+    arcs of the group as the bench's cell is measured (for_cell)."""
+    group = for_cell(group, bench.ports)
     estimate, sides, dropped = pilot(bench, group, transitions, loads)
     if any(side.presets for side in group.sides):
         settle = max(estimate(t, l)[0] for t in (transitions[0], transitions[-1]) for l in (loads[0], loads[-1]))
@@ -566,6 +714,9 @@ CAPACITANCE_STATES = {
     "sg13g2_dfrbp_1": {"CLK": ({"D": 0, "RESET_B": 1}, 0, 0),
                        "D": ({"CLK": 0, "RESET_B": 1}, 0, 0),
                        "RESET_B": ({"CLK": 0, "D": 0}, 0, 0)},
+    "sg13g2_dfrbpq_2": {"CLK": ({"D": 0, "RESET_B": 1}, 0, 0),
+                        "D": ({"CLK": 0, "RESET_B": 1}, 0, 0),
+                        "RESET_B": ({"CLK": 0, "D": 0}, 0, 0)},
     "sg13g2_buf_1": {"A": ({}, 0, 0)},
     "sg13g2_buf_2": {"A": ({}, 0, 0)},
     "sg13g2_buf_8": {"A": ({}, 0, 0)},
@@ -597,7 +748,7 @@ def capacitance(bench, pin, ports, transition, window, sides=None, preset=True):
     tstep = min(window / STEPS_PER_ESTIMATE, tstop / STEPS_PER_WINDOW, ramp / STEPS_PER_RAMP)
     ic = ""
     if preset and bench.flop:
-        ic = bench.flop.preset("xdut", q, master, "out_q", "out_q_n")
+        ic = bench.flop.preset("xdut", q, master, "out_q", "out_q_n" if "Q_N" in ports else None)
     fields = dict(header=bench.header.rstrip(), netlist=bench.netlist, cell=bench.cell, corner=bench.corner.name,
                   pin=pin, transition_ns=f"{transition * 1e9:.5g}", instance=instance, ic=ic,
                   t_rise=f"{t_rise:.6e}", t_rise_end=f"{t_rise + ramp:.6e}", t_fall=f"{t_fall:.6e}",

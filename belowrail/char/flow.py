@@ -6,10 +6,11 @@ import json
 import numpy as np
 
 from . import checks, delay
-from .arcs import load_index
+from .arcs import load_index, read_cell
 from .cells import netlist_ports
 from .corners import KIT_CORNERS, corner as corner_by_name, factor_cells, shipped_liberty, threshold_corners
 from .liberty import CellModel, Table1D, TimingModel, read_conventions, write_library
+from .inventory import decks_needed
 from .pool import Pool
 # report.py, vth.py, mpr/report.py and __main__.py take commit from here
 from .provenance import commit  # noqa: F401
@@ -17,8 +18,9 @@ from .tables import Table, midpoints
 from .thresholds import thresholds_of
 
 REFERENCE_CORNER = "typ_1p20V_25C"
-# cells whose timing checks checks.py measures (its cases wire CLK, D and RESET_B of a flip-flop)
-CHECK_CELLS = ("sg13g2_dfrbp_1",)
+# cells whose timing checks checks.py measures (its cases wire CLK, D and RESET_B of a flip-flop with
+# no other input; Q_N, where there is one, is left open)
+CHECK_CELLS = ("sg13g2_dfrbp_1", "sg13g2_dfrbpq_2")
 DELAY_TEMPLATE = "TIMING_DELAY_7x7ds1"
 CAPACITANCE_INDEX = 2
 
@@ -100,6 +102,9 @@ def characterise(cell, corner_name, netlist, folder, pool, factor, with_checks=F
     kit_loads = load_index(shipped, cell)
     transitions = units.to_si("time", kit_transitions * factor)
     loads = units.to_si("capacitance", kit_loads)
+    # every shipped table named by its deck before any run: one that no built deck measures fails here
+    decks_needed(read_cell(shipped, cell), delay.CELL_GROUPS.get(cell, ()),
+                 checks.KINDS if cell in CHECK_CELLS else {}, with_checks)
     bench = delay.Bench(cell, target, netlist, thresholds_of(conventions), folder, pool)
     if target.name not in [item.name for item in threshold_corners()]:
         # The step study runs at the threshold corners only. At tt_0p60V_m40C it caps the delay decks

@@ -66,6 +66,13 @@ The netlist is the one signoff simulates: `signoff extract` writes the kit layou
 the shipped Liberty of the nearest kit corner, and so do the cells' pins, functions and timing groups.
 The numbers are all ours, area aside.
 
+Before any deck runs, every table of the shipped cell is named by the deck that measures it
+(`belowrail/char/inventory.py`), from its pins' roles in the cell's `ff` group: clock, data, scan data
+and scan enable, clear and preset. A timing type, `when` condition or pin role that no deck of the
+project measures fails the run with the cell and the arc named; timing checks are asked for only with
+`--checks`. Decks wire each DUT in the port order of the cell's netlist, and a flip-flop without Q_N
+(sg13g2_dfrbpq_2) is measured by its Q DUTs alone.
+
 Each table point is one deck (`belowrail/char/decks/*.sp`). The input is a straight ramp, and every DUT
 has its own `.meas` and a final-state check. The output that a deck does not measure is left open, the case of an
 unused output: a load on it shortens the measured delay but can lengthen its edge (design review R2-11

@@ -2,6 +2,31 @@
 
 CI must end within 60 minutes on a 2-core machine, and the plan's target is 40.
 
+## Budget of the independent check of sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1, set before their build
+
+The shipped typ_1p20V_25C Liberty gives sg13g2_dfrbpq_2 9 timing-check tables and sg13g2_sdfbbp_1 22
+(setup and hold of D, SCD and SCE rising and falling, recovery and removal of RESET_B and SET_B, the CLK
+high and low pulses, the RESET_B and SET_B low pulses, `non_seq_setup_rising` and `non_seq_hold_rising`
+of SET_B to RESET_B): 31 tables a corner, 93 pair decks a corner at three points a table (design review
+T4). Per table, the check by pairs of sg13g2_dfrbp_1 costs about 28 core-seconds at typ_1p20V_25C (251
+core-seconds for its nine tables, the RESET_B pulse with four cases, run on the committed libraries
+before batch 6) and about 37 at tt_0p60V_m40C (150 for its four written tables). sg13g2_dfrbpq_2 has
+sg13g2_dfrbp_1's 34 devices and cases; sg13g2_sdfbbp_1 has 48 devices and 138 capacitors against 34
+and 85, so its decks are taken at 1.5 times the cost.
+
+| corner | sg13g2_dfrbpq_2 | sg13g2_sdfbbp_1 | both |
+|---|---|---|---|
+| typ_1p20V_25C, every table written | 9 x 28 = 250 core-s | 22 x 28 x 1.5 = 920 core-s | about 1,200 core-s |
+| tt_0p60V_m40C, every table written | 9 x 37 = 330 core-s | 22 x 37 x 1.5 = 1,220 core-s | about 1,550 core-s |
+
+At most about 2,750 core-seconds, some 23 minutes of wall time on two cores, less where tables are
+left out at tt_0p60V_m40C as five of sg13g2_dfrbp_1's are. With CI's last measured 11 to 14 minutes
+the run would take about 35 to 40 minutes: within the 60-minute bound and near the plan's 40, so the
+check keeps three points a table at both corners and the CI sample does not shrink. The sign-off of
+the two cells at both corners (`signoff run signoff/release-ci.toml`) adds its own simulations, about
+a minute by the present run's 19 s for five cells. The measured run replaces this estimate once the
+two cells' tables are written.
+
 ## The independent check by pairs, budgeted before its first CI run
 
 From the refinement of check tables by pairs on, CI's independent check judges one pair at each of three

@@ -1,7 +1,8 @@
 # Test cases
 
 This folder holds the inputs that the project writes itself: the SPICE cell of the pin-capacitance
-bench (`capacitor_cell.spice`) and the SPEF nets of the reduction engine. `make_nets.py` writes every
+bench (`capacitor_cell.spice`), the deck template of the storage-preset test (`preset_hold.sp`,
+filled by `tests/test_cell_presets.py`) and the SPEF nets of the reduction engine. `make_nets.py` writes every
 `net_*.spef` and `bad_*.spef` with the Python standard library only. Run
 `python3 tests/cases/make_nets.py` after changing it and commit what it writes. The header date is
 fixed, so a rerun gives the same bytes. Each writer takes its output path, so a test can write a

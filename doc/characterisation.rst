@@ -44,7 +44,13 @@ that point. A table with such a point is left out of the library and listed, and
 it. The clock deck holds four DUTs (Q rising and falling, Q_N rising and falling), and the reset deck
 two, one for the clear of Q and one for the preset of Q_N; a flip-flop without Q_N (sg13g2_dfrbpq_2)
 keeps Q's DUTs alone. Each DUT is wired in the port order of the cell's netlist, and a port that a deck
-does not wire, or one it wires that the netlist lacks, fails the deck by name.
+does not wire, or one it wires that the netlist lacks, fails the deck by name. The scan flip-flop
+(sg13g2_sdfbbp_1) holds RESET_B and SET_B high in its clock decks, which run in two side states, SCE
+low with the data on D and SCD opposite, and SCE high with the data on SCD and D opposite; the slower
+sets the unconditioned arcs. Its ``when "SCE"`` arcs (group ``clock_scan``) hold SCE high with the data
+on SCD and D low or high, the slower kept. Its RESET_B and SET_B decks run the four CLK and D states
+with SCE low, SCD at D and the other asynchronous pin high, SET_B presetting Q from a stored 0. The
+history run moves SCD with D and holds SCE and SET_B.
 
 Before any edge, every node of a flip-flop DUT starts from an ``.ic`` value. Presetting only the storage
 nodes leaves the nodes between two off transistors at their DC values, and at low supply that

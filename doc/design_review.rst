@@ -894,3 +894,11 @@ Found while adding sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1.
      - Every deck wires its DUTs by ``delay.port_nodes``, which names a port that the deck does not
        wire or that the netlist lacks.
      - ``tests/test_delay_ports.py::test_a_buffer_port_the_deck_cannot_wire_fails_naming_it``
+   * - P3
+     - sg13g2_sdfbbp_1's unconditioned CLK arcs and its ``when "SCE"`` arcs run in separate decks with
+       their own histories and steps, so a ``when "SCE"`` value can lie above the unconditioned one that
+       should bound it: 13 fs at CLK->Q cell_rise, 0.0186 ns, 1 fF, typ_1p20V_25C.
+     - low
+     - Open, in ``signoff/pending`` (cell-sdfbbp_1): taking the unconditioned table as the larger of the
+       two would close it.
+     - a run of sg13g2_sdfbbp_1's delay arcs at typ_1p20V_25C, not kept

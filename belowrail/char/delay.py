@@ -5,7 +5,8 @@ thresholds, both read from the shipped Liberty header. An input is a straight ra
 between the slew thresholds equals the index value times the slew derate. Each point is one deck;
 each DUT in it has its own .meas and a final-state check, and a DUT that ends in the wrong state is
 a functional failure of that point, never a value. Every DUT is wired in the port order of the cell's
-netlist, and a flip-flop without Q_N is measured by Q's DUTs alone.
+netlist, and a flip-flop without Q_N is measured by Q's DUTs alone. A scan flip-flop with a set (SCD, SCE
+and SET_B) is measured by each group's scan form, its other inputs held where the arc happens.
 """
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -73,7 +74,8 @@ class Side:
     """One side state of a group: deck fields and the .ic presets of its DUTs."""
     label: str
     fields: dict
-    # instance, stored q, master, Q node, Q_N node, CLK level, D level
+    # instance, stored q, master, Q node, Q_N node, CLK level, D level; then SCD and SCE levels in a
+    # scan form, whose SET_B is high up to the measured edge
     presets: tuple
 
 
@@ -116,6 +118,8 @@ class Group:
     duts: tuple = ()
     # the input node that every DUT shares and its edge
     trigger: tuple = None
+    # the shipped arcs' when condition, None for the unconditioned arcs
+    when: str = None
 
     def measures(self):
         return [name for arc in self.arcs.values() for name in arc.values()]
@@ -124,7 +128,7 @@ class Group:
         return [dut for block in self.duts for dut in block]
 
 
-def _dut_group(name, deck, related_pin, trigger, blocks, sides):
+def _dut_group(name, deck, related_pin, trigger, blocks, sides, when=None):
     """A group whose arcs and finals follow from its DUTs: each gives its output's delay (cell_rise or
     cell_fall) and transition, and a final-state check named for its output node."""
     arcs, finals = {}, {}
@@ -133,13 +137,16 @@ def _dut_group(name, deck, related_pin, trigger, blocks, sides):
         arcs.setdefault((dut.output, dut.timing_type), {}).update(
             {f"cell_{edge}": f"cell_{edge}_{suffix}", f"{edge}_transition": f"{edge}_transition_{suffix}"})
         finals[f"final_{dut.node}"] = 1 if dut.edge == "rise" else 0
-    return Group(name, deck, related_pin, arcs, finals, tuple(sides), duts=blocks, trigger=trigger)
+    return Group(name, deck, related_pin, arcs, finals, tuple(sides), duts=blocks, trigger=trigger, when=when)
 
 
 def for_cell(group, ports):
-    """The group as a cell with these ports is measured: a flip-flop without Q_N keeps the group's name
+    """The group as a cell with these ports is measured: a cell with every port of SCAN_PORTS gets the
+    group's scan form (SCAN_FORMS) where it has one; a flip-flop without Q_N keeps the group's name
     and its Q DUTs alone, with no Q_N node in their wiring and none in their presets; other groups are
     returned as they are."""
+    if group.name in SCAN_FORMS and all(port in ports for port in SCAN_PORTS):
+        group = SCAN_FORMS[group.name]
     if not group.duts or "Q_N" in ports:
         return group
     blocks = tuple(tuple(replace(dut, wiring={port: node for port, node in dut.wiring.items() if port != "Q_N"})
@@ -148,7 +155,7 @@ def for_cell(group, ports):
     kept = {dut.instance for block in blocks for dut in block}
     sides = [replace(side, presets=tuple(preset[:4] + (None,) + preset[5:] for preset in side.presets
                                          if preset[0] in kept)) for side in group.sides]
-    return _dut_group(group.name, group.deck, group.related_pin, group.trigger, blocks, sides)
+    return _dut_group(group.name, group.deck, group.related_pin, group.trigger, blocks, sides, group.when)
 
 
 def _same_sides(group, sides):
@@ -188,6 +195,63 @@ def _reset_group():
     return _dut_group("reset", "reset", "RESET_B", ("reset_b", "fall"), blocks, sides)
 
 
+RAIL = {0: "zero", 1: "one"}
+# ports whose presence makes a cell take the scan forms of the groups
+SCAN_PORTS = ("SCD", "SCE", "SET_B")
+
+
+def _scan_clock_group(name, sides, when=None):
+    """CLK rises once on the scan flip-flop, RESET_B and SET_B high: the DUTs of _clock_group, with D
+    and SCD per side state.
+
+    sides holds (label, SCE level, D level, SCD level), the levels as functions of the value that a
+    DUT clocks in. Its master holds the mux output, SCD where SCE is high and D where it is low.
+    """
+    def dut(instance, q_node, qn_node, new, output, edge):
+        wiring = {"Q": q_node, "Q_N": qn_node, "CLK": "clk", "D": f"${{d_in{new}}}", "RESET_B": "reset_b",
+                  "SCD": f"${{scd_in{new}}}", "SCE": "${sce}", "SET_B": "one", "VDD": "vdd", "VSS": "vss"}
+        return Dut(instance, wiring, output, edge, "rising_edge")
+    blocks = ((dut("xqr", "qr", "qr_n", 1, "Q", "rise"), dut("xqf", "qf", "qf_n", 0, "Q", "fall")),
+              (dut("xnr", "nr_q", "nr", 0, "Q_N", "rise"), dut("xnf", "nf_q", "nf", 1, "Q_N", "fall")))
+    # instance, the value clocked in, Q node, Q_N node
+    states = (("xqr", 1, "qr", "qr_n"), ("xqf", 0, "qf", "qf_n"), ("xnr", 0, "nr_q", "nr"), ("xnf", 1, "nf_q", "nf"))
+    found = []
+    for label, sce, data, scan_data in sides:
+        fields = {"sce": RAIL[sce]}
+        for new in (0, 1):
+            fields.update({f"d_in{new}": RAIL[data(new)], f"scd_in{new}": RAIL[scan_data(new)]})
+        presets = tuple((instance, 1 - new, new, q_node, qn_node, 0, data(new), scan_data(new), sce)
+                        for instance, new, q_node, qn_node in states)
+        found.append(Side(label, fields, presets))
+    return _dut_group(name, "clock_to_q", "CLK", ("clk", "rise"), blocks, found, when)
+
+
+def _scan_async_group(name, deck, related_pin, pin_node, clear_output):
+    """One asynchronous pin of the scan flip-flop falls once, in every CLK and D state, SCD at D, SCE low
+    and the other asynchronous pin high: Q and Q_N each loaded in their own DUT (xq, xn).
+
+    clear_output is the output driven low: Q for RESET_B (from a stored 1), Q_N for SET_B (from a
+    stored 0). A closed master (CLK high) holds the value it passed to the slave.
+    """
+    q = 1 if clear_output == "Q" else 0
+    other = {"RESET_B": "SET_B", "SET_B": "RESET_B"}[related_pin]
+
+    def dut(instance, q_node, qn_node, output):
+        edge, timing_type = ("fall", "clear") if output == clear_output else ("rise", "preset")
+        wiring = {"Q": q_node, "Q_N": qn_node, "CLK": "${clock}", "D": "${data}", related_pin: pin_node,
+                  other: "one", "SCD": "${data}", "SCE": "zero", "VDD": "vdd", "VSS": "vss"}
+        return Dut(instance, wiring, output, edge, timing_type)
+    blocks = ((dut("xq", "q", "q_n", "Q"), dut("xn", "n_q", "n", "Q_N")),)
+    sides = []
+    for clock in (0, 1):
+        for data in (0, 1):
+            master = q if clock else data
+            presets = (("xq", q, master, "q", "q_n", clock, data, data, 0),
+                       ("xn", q, master, "n_q", "n", clock, data, data, 0))
+            sides.append(Side(f"c{clock}d{data}", {"clock": RAIL[clock], "data": RAIL[data]}, presets))
+    return _dut_group(name, deck, related_pin, (pin_node, "fall"), blocks, sides)
+
+
 def _buffer_group(input_pin="A", output_pin="X"):
     arcs = {(output_pin, "combinational"): {"cell_rise": "cell_rise", "rise_transition": "rise_transition",
                                            "cell_fall": "cell_fall", "fall_transition": "fall_transition"}}
@@ -195,9 +259,22 @@ def _buffer_group(input_pin="A", output_pin="X"):
     return Group("buffer", "buffer", input_pin, arcs, {"final_r": 1, "final_f": 0}, (Side("", {}, ()),), wiring)
 
 
-# a flip-flop without Q_N is measured by the same groups, reduced to Q's arcs by for_cell
-GROUPS = {"clock": _clock_group(), "reset": _reset_group(), "buffer": _buffer_group()}
+# The unconditioned CLK arcs of the scan flip-flop are the slower of the data on D (SCE low, SCD at the
+# opposite value) and the data on SCD (SCE high, D at the opposite value); the `when "SCE"` arcs keep SCE
+# high with the data on SCD, and D at the level that gives the slower output.
+SCAN_FORMS = {
+    "clock": _scan_clock_group("clock", (("sce0", 0, lambda new: new, lambda new: 1 - new),
+                                         ("sce1", 1, lambda new: 1 - new, lambda new: new))),
+    "reset": _scan_async_group("reset", "reset", "RESET_B", "reset_b", "Q"),
+}
+# a flip-flop without Q_N is measured by the same groups, reduced to Q's arcs by for_cell, and a scan
+# flip-flop by their scan forms
+GROUPS = {"clock": _clock_group(), "reset": _reset_group(), "buffer": _buffer_group(),
+          "clock_scan": _scan_clock_group("clock_scan", (("d0", 1, lambda new: 0, lambda new: new),
+                                                         ("d1", 1, lambda new: 1, lambda new: new)), when="SCE"),
+          "set": _scan_async_group("set", "set", "SET_B", "set_b", "Q_N")}
 CELL_GROUPS = {"sg13g2_dfrbp_1": ("clock", "reset"), "sg13g2_dfrbpq_2": ("clock", "reset"),
+               "sg13g2_sdfbbp_1": ("clock", "clock_scan", "reset", "set"),
                "sg13g2_buf_1": ("buffer",), "sg13g2_buf_2": ("buffer",), "sg13g2_buf_8": ("buffer",),
                "sg13g2_buf_16": ("buffer",)}
 
@@ -331,18 +408,23 @@ def _preset(bench, group, preset):
 
     A cell without Q_N has no Q_N node in any deck, so its DUTs get no Q_N level whatever the preset names.
     """
-    instance, q, master, q_node, qn_node, clock, data = preset
+    instance, q, master, q_node, qn_node = preset[:5]
     if "Q_N" not in bench.ports:
         qn_node = None
     states = bench.history.get(group.name)
     if states is None:
         return bench.flop.preset(instance, q, master, q_node, qn_node)
-    levels = states[(q, master, clock, data)]
+    levels = states[history_state(preset)]
     cards = [f"v({instance}.{node})={value:.6g}" for node, value in levels.items() if node not in ("Q", "Q_N")]
     cards.append(f"v({q_node})={levels['Q']:.6g}")
     if qn_node is not None:
         cards.append(f"v({qn_node})={levels['Q_N']:.6g}")
     return ".ic " + " ".join(cards)
+
+
+def history_state(preset):
+    """The state a preset names in the history run: (q, master, CLK, D), then SCD and SCE in a scan form."""
+    return preset[1:3] + preset[5:]
 
 
 def run_history(bench, group, transition, settle):
@@ -353,9 +435,13 @@ def run_history(bench, group, transition, settle):
     preset of the storage nodes, 2.98 ns after a real clock-in). So each state is reached the way a
     circuit reaches it, and its every node seeds the .ic of the point decks. A state ending with CLK
     low starts with CLK high and sees CLK fall, then D move; one ending with CLK high sees CLK rise
-    with D at the stored value, then D move. A cell without Q_N has Q alone measured and preset.
+    with D at the stored value, then D move. A cell without Q_N has Q alone measured and preset. In a
+    scan form SCD starts at the stored value and moves with D, SCE is held at its level throughout (both
+    mux inputs agree before the data edge, so the value clocked in is the stored one whatever SCE is),
+    and SET_B is high.
     """
-    states = sorted({preset[1:3] + preset[5:7] for side in group.sides for preset in side.presets})
+    states = sorted({history_state(preset) for side in group.sides for preset in side.presets})
+    scan = any(len(state) > 4 for state in states)
     ports = netlist_ports(bench.netlist, bench.cell)
     nodes = internal_nodes(bench.netlist, bench.cell)
     outputs = ["Q", "Q_N"] if "Q_N" in ports else ["Q"]
@@ -366,12 +452,19 @@ def run_history(bench, group, transition, settle):
     tstop = t_end + ramp
     sources = [f"vclkfall clkfall 0 pwl(0 {{vdd}} {t_clock:.6e} {{vdd}} {t_clock + ramp:.6e} 0)",
                f"vclkrise clkrise 0 pwl(0 0 {t_clock:.6e} 0 {t_clock + ramp:.6e} {{vdd}})"]
+    if scan:
+        sources += ["vone one 0 {vdd}", "vzero zero 0 0"]
     instances, ic, measures = [], [], []
-    for number, (q, master, clock, data) in enumerate(states):
+    for number, (q, master, clock, data, *scan_levels) in enumerate(states):
         sources.append(f"vd{number} d{number} 0 pwl(0 {{{q}*vdd}} {t_data:.6e} {{{q}*vdd}} "
                        f"{t_data + ramp:.6e} {{{data}*vdd}})")
         wiring = {"CLK": "clkrise" if clock else "clkfall", "D": f"d{number}", "RESET_B": "reset_b",
                   "VDD": "vdd", "VSS": "vss", "Q": f"q{number}", "Q_N": f"qn{number}"}
+        if scan_levels:
+            scan_data, scan_enable = scan_levels
+            sources.append(f"vs{number} s{number} 0 pwl(0 {{{q}*vdd}} {t_data:.6e} {{{q}*vdd}} "
+                           f"{t_data + ramp:.6e} {{{scan_data}*vdd}})")
+            wiring.update({"SCD": f"s{number}", "SCE": RAIL[scan_enable], "SET_B": "one"})
         instances.append(f"xh{number} {' '.join(port_nodes(bench, wiring, 'history', ('Q_N',)))} {bench.cell}")
         ic.append(bench.flop.preset(f"xh{number}", q, q, f"q{number}", f"qn{number}" if "Q_N" in outputs else None))
         probes = [(node, f"xh{number}.{node}") for node in nodes] + [(port, wiring[port]) for port in outputs]
@@ -456,6 +549,31 @@ def arc_values(group, by_side):
     return result
 
 
+def slowest_sides(group, by_side):
+    """{(pin, timing_type): {table: label}}: the side state whose measure arc_values takes at a point, the
+    first in side order on a tie, None where a side state failed."""
+    result = {}
+    for arc, tables in group.arcs.items():
+        entry = {}
+        for table, measure in tables.items():
+            numbers = {label: values[measure] for label, values in by_side.items()}
+            entry[table] = None if not numbers or None in numbers.values() else max(numbers, key=numbers.get)
+        result[arc] = entry
+    return result
+
+
+def side_counts(group, points, results):
+    """{(arc, table): {label: points}}: how many of the points each side state set each table at; a point
+    where a side state failed counts for none. results holds ({label: measures}, failures) per point."""
+    counts = {(arc, table): {} for arc, tables in group.arcs.items() for table in tables}
+    for point, (by_side, _) in zip(points, results):
+        for arc, tables in slowest_sides(group, by_side).items():
+            for table, label in tables.items():
+                if label is not None:
+                    counts[(arc, table)][label] = counts[(arc, table)].get(label, 0) + 1
+    return counts
+
+
 def kept_sides(group, pilot_results, margin=SIDE_MARGIN):
     """Side states within margin of the slowest, for some measure at some pilot point, with the least shortfall of the rest."""
     if len(group.sides) == 1:
@@ -537,6 +655,8 @@ class GroupResult:
     worst_midpoint: dict = field(default_factory=dict)
     sides: tuple = ()
     dropped_sides: dict = field(default_factory=dict)
+    # (arc, table) -> {side label: grid points of the final grid where that side state set the value}
+    set_by: dict = field(default_factory=dict)
 
 
 def edge_rule_step(bench, group, sides, point, estimate):
@@ -645,7 +765,9 @@ def characterise_group(bench, group, transitions, loads):
         index_1, index_2 = refine(index_1, refine_1), refine(index_2, refine_2)
     result.index_1, result.index_2 = index_1, index_2
     result.tables = grid
-    used = [(t, l) for t in index_1 for l in index_2] + centres
+    grid_points = [(t, l) for t in index_1 for l in index_2]
+    result.set_by = side_counts(group, grid_points, [cache[point] for point in grid_points])
+    used = grid_points + centres
     result.failures = [failure for point in used for failure in cache[point][1]]
     return result
 
@@ -711,6 +833,14 @@ def _tables(group, index_1, index_2, cache):
 
 # input pin capacitance: the other inputs and the stored state, chosen so that no output moves
 CAPACITANCE_STATES = {
+    # D and SCD each with the mux selecting it and CLK low, so the open master follows it as dfrbp's D;
+    # SET_B starts low (asserted) with a stored 1 that D and SCD at 1 agree with
+    "sg13g2_sdfbbp_1": {"CLK": ({"D": 0, "SCD": 0, "SCE": 0, "RESET_B": 1, "SET_B": 1}, 0, 0),
+                        "D": ({"CLK": 0, "SCD": 0, "SCE": 0, "RESET_B": 1, "SET_B": 1}, 0, 0),
+                        "SCD": ({"CLK": 0, "D": 0, "SCE": 1, "RESET_B": 1, "SET_B": 1}, 0, 0),
+                        "SCE": ({"CLK": 0, "D": 0, "SCD": 0, "RESET_B": 1, "SET_B": 1}, 0, 0),
+                        "RESET_B": ({"CLK": 0, "D": 0, "SCD": 0, "SCE": 0, "SET_B": 1}, 0, 0),
+                        "SET_B": ({"CLK": 0, "D": 1, "SCD": 1, "SCE": 0, "RESET_B": 1}, 1, 1)},
     "sg13g2_dfrbp_1": {"CLK": ({"D": 0, "RESET_B": 1}, 0, 0),
                        "D": ({"CLK": 0, "RESET_B": 1}, 0, 0),
                        "RESET_B": ({"CLK": 0, "D": 0}, 0, 0)},

@@ -172,20 +172,24 @@ def cell_model(result):
         for arc, tables in group.tables.items():
             pin, timing_type = arc
             related = delay.GROUPS[group.group].related_pin
+            # the clock_scan group's arcs are the shipped `when "SCE"` ones; the writer takes when and
+            # sdf_cond from the shipped arc that the key matches
+            when = delay.GROUPS[group.group].when
+            related_text = f"{related} when {when}" if when else related
             failures = [failure for failure in group.failures if arc in group_arcs_of_output(group, failure.output)]
             missed = [miss for miss in group.misses if miss[0] == arc]
             if failures:
-                result.left_out.append(f"{result.cell} {pin} {timing_type} {related}: functional failure, "
+                result.left_out.append(f"{result.cell} {pin} {timing_type} {related_text}: functional failure, "
                                        f"{len(failures)} point(s), first {failures[0]}")
                 continue
             if missed:
                 table, _, _, predicted, simulated = max(missed, key=lambda miss: abs(miss[4] / miss[5] - 1))[1:]
-                result.left_out.append(f"{result.cell} {pin} {timing_type} {related}: interpolation misses after "
+                result.left_out.append(f"{result.cell} {pin} {timing_type} {related_text}: interpolation misses after "
                                        f"{group.passes} refinements at {len(missed)} midpoint(s), worst {table} "
                                        f"{abs(predicted / simulated - 1) * 100:.2f}% "
                                        f"({abs(predicted - simulated) * 1e12:.2f} ps)")
                 continue
-            timing.append(TimingModel(pin, delay.GROUPS[group.group].related_pin, timing_type, dict(tables)))
+            timing.append(TimingModel(pin, related, timing_type, dict(tables), when))
     return CellModel(result.cell, result.capacitance, timing + check_models(result))
 
 
@@ -210,6 +214,9 @@ def summary(result):
             "passes": group.passes,
             "sides": list(group.sides),
             "dropped_sides": {label: round(value * 100, 2) for label, value in group.dropped_sides.items()},
+            # per table, the grid points of the final grid at which each side state was the slowest
+            "set_by": [{"pin": arc[0], "timing_type": arc[1], "table": table, "points": dict(points)}
+                       for (arc, table), points in group.set_by.items()],
             "worst_midpoint": [{"pin": arc[0], "timing_type": arc[1], "table": table, "error_pct": round(rel * 100, 3),
                                 "error_ps": round(absolute * 1e12, 3), "transition_ns": round(t * 1e9, 5),
                                 "load_pf": round(l * 1e12, 6)}

@@ -21,20 +21,23 @@ def write(folder, results, generator, pool, library=None):
         data = summary(result)
         lines += [f"## {data['cell']}", "",
                   f"Transition index scale over the kit's: {data['transition_factor']:g}.", "",
-                  "| group | index_1 (ns) | index_2 (pF) | refinement passes | side states kept | dropped (least shortfall) |",
-                  "|---|---|---|---|---|---|"]
+                  "| group | index_1 (ns) | index_2 (pF) | refinement passes | side states kept | dropped (least shortfall) "
+                  "| slowest side state (grid points) |",
+                  "|---|---|---|---|---|---|---|"]
         for name, group in data["groups"].items():
             dropped = ", ".join(f"{label} ({value:g}%)" for label, value in group["dropped_sides"].items()) or "none"
             lines.append(f"| {name} | {', '.join(f'{v:g}' for v in group['index_1_ns'])} | "
                          f"{', '.join(f'{v:g}' for v in group['index_2_pf'])} | {group['passes']} | "
-                         f"{', '.join(group['sides']) or 'one'} | {dropped} |")
+                         f"{', '.join(group['sides']) or 'one'} | {dropped} | {set_by(group)} |")
         lines += ["", "Worst bilinear error at the midpoints of the final grid (bound 2% or 1 ps):", "",
-                  "| pin | timing_type | table | error (%) | error (ps) | at transition (ns) | at load (pF) |",
-                  "|---|---|---|---|---|---|---|"]
-        for group in data["groups"].values():
+                  "| group | pin | timing_type | table | error (%) | error (ps) | at transition (ns) | at load (pF) |",
+                  "|---|---|---|---|---|---|---|---|"]
+        # the group names the table where two groups measure the same pin and timing type (clock, clock_scan)
+        for name, group in data["groups"].items():
             for row in group["worst_midpoint"]:
-                lines.append(f"| {row['pin']} | {row['timing_type']} | {row['table']} | {row['error_pct']:.3f} | "
-                             f"{row['error_ps']:.3f} | {row['transition_ns']:g} | {row['load_pf']:g} |")
+                lines.append(f"| {name} | {row['pin']} | {row['timing_type']} | {row['table']} | "
+                             f"{row['error_pct']:.3f} | {row['error_ps']:.3f} | {row['transition_ns']:g} | "
+                             f"{row['load_pf']:g} |")
         lines += ["", "| pin | rise_capacitance (pF) | fall_capacitance (pF) |", "|---|---|---|"]
         for pin, values in data["capacitance_pf"].items():
             lines.append(f"| {pin} | {values['rise_capacitance']:.6f} | {values['fall_capacitance']:.6f} |")
@@ -48,6 +51,24 @@ def write(folder, results, generator, pool, library=None):
                   "Shipped timing groups not written yet: " + ("; ".join(data["omitted"]) or "none") + ".", ""]
     path.write_text("\n".join(lines))
     return path
+
+
+def set_by(group):
+    """Per table, the side state that was the slowest at most grid points, with its share of them; one
+    state for the whole group where it set every table at every point; '-' for a group of one unnamed state."""
+    rows = group.get("set_by") or []
+    if not any(group["sides"]) or not rows:
+        return "-"
+    entries, leaders = [], set()
+    for row in rows:
+        points = row["points"]
+        label = max(points, key=points.get) if points else "none"
+        total = sum(points.values())
+        leaders.add(label if points and points[label] == total else None)
+        entries.append(f"{row['pin']} {row['table']} {label} {points.get(label, 0)}/{total}")
+    if len(leaders) == 1 and None not in leaders:
+        return f"{leaders.pop()} at every point"
+    return "; ".join(entries)
 
 
 def _step_lines(study):

@@ -71,7 +71,11 @@ Before any deck runs, every table of the shipped cell is named by the deck that 
 and scan enable, clear and preset. A timing type, `when` condition or pin role that no deck of the
 project measures fails the run with the cell and the arc named; timing checks are asked for only with
 `--checks`. Decks wire each DUT in the port order of the cell's netlist, and a flip-flop without Q_N
-(sg13g2_dfrbpq_2) is measured by its Q DUTs alone.
+(sg13g2_dfrbpq_2) is measured by its Q DUTs alone. The scan flip-flop sg13g2_sdfbbp_1 takes each
+group's scan form: its unconditioned CLK arcs are the slower of SCE low (data on D) and SCE high (data
+on SCD), its `when "SCE"` arcs hold SCE high with the data on SCD and D at the level that gives the
+slower output, and SET_B has a preset deck of its own; the report names the side state that set each
+table. Its timing checks have no deck yet.
 
 Each table point is one deck (`belowrail/char/decks/*.sp`). The input is a straight ramp, and every DUT
 has its own `.meas` and a final-state check. The output that a deck does not measure is left open, the case of an

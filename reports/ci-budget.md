@@ -2,6 +2,25 @@
 
 CI must end within 60 minutes on a 2-core machine, and the plan's target is 40.
 
+## Last measured
+
+`.ci/run` on fresh clones of `6cdbe31` and `5bf2974`, started side by side on 2026-12-21 as
+`HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` and `... taskset -c 2,3 ...`, with a helper's
+short ngspice runs on cores 4 and 5 and nothing else on the machine. Both passed, each sign-off
+`SIGNOFF PASS`:
+
+| commit | total | `make test` | `make ci-sample` | sign-offs (ci, release, release-ci) |
+|---|---|---|---|---|
+| `6cdbe31` | 1,200 s (20.0 min) | 78 s, 1,542 passed, 3 expected failures | 1,037 s | 35, 14, 27 s |
+| `5bf2974` | 1,249 s (20.8 min) | 106 s, 1,619 passed, 3 expected failures | 1,042 s | 42, 19, 34 s |
+
+The library took 1,739 runs, 4,098 DUT-transients and about 1,430 core-seconds in each, against 1,145
+core-seconds alone on cores 0 and 1 at `c9e0cf5` (856 s in all): the two runs side by side shared the
+machine's memory and caches. The independent check by pairs, with the RESET_B pulse's four cases, took
+44 decks and 143 DUT-transients at typ_1p20V_25C and 21 decks and 98 at tt_0p60V_m40C (92 to 180
+core-seconds a corner). `5bf2974`'s tests extract two more netlists and hold the storage presets of
+three flip-flops in six ngspice runs.
+
 ## Budget of the independent check of sg13g2_dfrbpq_2 and sg13g2_sdfbbp_1, set before their build
 
 The shipped typ_1p20V_25C Liberty gives sg13g2_dfrbpq_2 9 timing-check tables and sg13g2_sdfbbp_1 22
@@ -20,11 +39,12 @@ and 85, so its decks are taken at 1.5 times the cost.
 | tt_0p60V_m40C, every table written | 9 x 37 = 330 core-s | 22 x 37 x 1.5 = 1,220 core-s | about 1,550 core-s |
 
 At most about 2,750 core-seconds, some 23 minutes of wall time on two cores, less where tables are
-left out at tt_0p60V_m40C as five of sg13g2_dfrbp_1's are. With CI's last measured 11 to 14 minutes
-the run would take about 35 to 40 minutes: within the 60-minute bound and near the plan's 40, so the
-check keeps three points a table at both corners and the CI sample does not shrink. The sign-off of
-the two cells at both corners (`signoff run signoff/release-ci.toml`) adds its own simulations, about
-a minute by the present run's 19 s for five cells. The measured run replaces this estimate once the
+left out at tt_0p60V_m40C as five of sg13g2_dfrbp_1's are. CI alone on two cores took 11 to 14
+minutes (`904d754` and `c9e0cf5`; 20 minutes side by side with a second CI, above), so the run would
+take about 35 to 40 minutes alone: within the 60-minute bound and near the plan's 40, so the check
+keeps three points a table at both corners and the CI sample does not shrink. The sign-off of the two
+cells at both corners (`signoff run signoff/release-ci.toml`) adds its own simulations, about a minute
+by the 19 to 34 s it takes for five cells. The measured run replaces this estimate once the
 two cells' tables are written.
 
 ## The independent check by pairs, budgeted before its first CI run

@@ -4,7 +4,14 @@ CI must end within 60 minutes on a 2-core machine, and the plan's target is 40.
 
 ## Last measured
 
-`.ci/run` on fresh clones of `6cdbe31` and `5bf2974`, started side by side on 2026-12-21 as
+`.ci/run` on a fresh clone of `ba56726`, started as `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
+.ci/run` on 2026-12-21 with nothing else running on the machine, passed in 1,285 s (21.4 min): install
+7 s, `make test` 110 s (1,651 passed, 3 expected failures), `make ci-sample` 1,088 s, the three
+sign-offs 35, 16 and 29 s, each `SIGNOFF PASS`. Its library took 1,739 runs, 4,098 DUT-transients and
+1,483 core-seconds, against 1,145 for the same decks at `c9e0cf5`; the release batches of the day also
+ran about 10% slower per DUT-transient than the day before, so part of the difference is the machine.
+
+Before it, `.ci/run` on fresh clones of `6cdbe31` and `5bf2974`, started side by side on 2026-12-21 as
 `HOME=$(mktemp -d) CI=true taskset -c 0,1 bash .ci/run` and `... taskset -c 2,3 ...`, with a helper's
 short ngspice runs on cores 4 and 5 and nothing else on the machine. Both passed, each sign-off
 `SIGNOFF PASS`:
